@@ -1,0 +1,94 @@
+use artworksynth::template::Template;
+use std::path::{Path, PathBuf};
+use std::process::ExitCode;
+
+const USAGE: &str = "usage: artworksynth [--template DIR] [--out DIR] CELL.spice ...\n       artworksynth site [--template DIR] [--out DIR]";
+
+fn write(path: &Path, text: &str) -> std::io::Result<()> {
+    if let Some(folder) = path.parent() {
+        std::fs::create_dir_all(folder)?;
+    }
+    let partial = path.with_extension("partial");
+    std::fs::write(&partial, text)?;
+    std::fs::rename(&partial, path)
+}
+
+fn main() -> ExitCode {
+    let mut args = std::env::args().skip(1);
+    let mut template = PathBuf::from("template");
+    let mut out = PathBuf::from("build");
+    let mut inputs = Vec::new();
+    let mut site = false;
+    while let Some(arg) = args.next() {
+        match arg.as_str() {
+            "--template" | "--out" => {
+                let Some(value) = args.next() else {
+                    eprintln!("{arg} needs a folder\n{USAGE}");
+                    return ExitCode::from(2);
+                };
+                if arg == "--template" { template = value.into() } else { out = value.into() }
+            }
+            "site" if inputs.is_empty() => site = true,
+            "-h" | "--help" => {
+                println!("{USAGE}");
+                return ExitCode::SUCCESS;
+            }
+            _ if arg.starts_with('-') => {
+                eprintln!("unknown option {arg}\n{USAGE}");
+                return ExitCode::from(2);
+            }
+            _ => inputs.push(PathBuf::from(arg)),
+        }
+    }
+    let t = match Template::load(&template) {
+        Ok(t) => t,
+        Err(e) => {
+            eprintln!("error: {e}");
+            return ExitCode::FAILURE;
+        }
+    };
+    if site {
+        let text = match artworksynth::emit::site(&t) {
+            Ok(text) => text,
+            Err(e) => {
+                eprintln!("error: site LEF: {e}");
+                return ExitCode::FAILURE;
+            }
+        };
+        let path = out.join(format!("{}.lef", t.site_name));
+        if let Err(e) = write(&path, &text) {
+            eprintln!("error: {}: {e}", path.display());
+            return ExitCode::FAILURE;
+        }
+        return ExitCode::SUCCESS;
+    }
+    if inputs.is_empty() {
+        eprintln!("{USAGE}");
+        return ExitCode::from(2);
+    }
+    let mut failed = 0;
+    for (n, input) in inputs.iter().enumerate() {
+        match artworksynth::synthesise(input, &t) {
+            Ok(cell) => {
+                let files = [
+                    (out.join("mag").join(format!("{}.mag", cell.name)), &cell.magic),
+                    (out.join("lef").join(format!("{}.lef", cell.name)), &cell.lef),
+                    (out.join("reports").join(format!("{}.yield.toml", cell.name)), &cell.yield_report),
+                    (out.join("reports").join(format!("{}.order.toml", cell.name)), &cell.order_report),
+                ];
+                for (path, text) in files {
+                    if let Err(e) = write(&path, text) {
+                        eprintln!("error: {}: {e}", path.display());
+                        return ExitCode::FAILURE;
+                    }
+                }
+                eprintln!("[{}/{}] {} {} sites", n + 1, inputs.len(), cell.name, cell.sites);
+            }
+            Err(e) => {
+                eprintln!("error: {e}");
+                failed += 1;
+            }
+        }
+    }
+    if failed > 0 { ExitCode::FAILURE } else { ExitCode::SUCCESS }
+}

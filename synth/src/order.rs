@@ -1,0 +1,314 @@
+use crate::fold::Finger;
+use std::collections::{BTreeMap, BTreeSet, HashMap};
+
+/// A transistor in a row, drawn with `left` and `right` as its diffusion nets.
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub struct Slot {
+    pub finger: usize,
+    pub left: String,
+    pub right: String,
+}
+
+pub type Chain = Vec<Slot>;
+
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub struct RowOrder {
+    pub chains: Vec<Chain>,
+}
+
+impl RowOrder {
+    pub fn breaks(&self) -> usize {
+        self.chains.len().saturating_sub(1)
+    }
+
+    fn signature(&self, fingers: &[Finger]) -> String {
+        let parts: Vec<String> = self
+            .chains
+            .iter()
+            .map(|chain| chain.iter().map(|s| format!("{}:{}>{}", fingers[s.finger].name, s.left, s.right)).collect::<Vec<_>>().join(" "))
+            .collect();
+        parts.join(" | ")
+    }
+}
+
+struct Search<'a> {
+    fingers: &'a [Finger],
+    edges: Vec<usize>,
+    used: Vec<bool>,
+    chains: Vec<Chain>,
+    found: Vec<RowOrder>,
+    limit: usize,
+    steps: usize,
+    step_limit: usize,
+}
+
+impl Search<'_> {
+    fn ends(&self, e: usize) -> (&str, &str) {
+        let f = &self.fingers[self.edges[e]];
+        (f.source.as_str(), f.drain.as_str())
+    }
+
+    fn unused_at(&self, node: &str) -> Vec<usize> {
+        let mut out: Vec<usize> = (0..self.edges.len())
+            .filter(|&e| !self.used[e])
+            .filter(|&e| {
+                let (a, b) = self.ends(e);
+                a == node || b == node
+            })
+            .collect();
+        out.sort_by(|&a, &b| {
+            let fa = &self.fingers[self.edges[a]];
+            let fb = &self.fingers[self.edges[b]];
+            (&fa.gate, &fa.name).cmp(&(&fb.gate, &fb.name))
+        });
+        // parallel fingers with the same gate and ends are interchangeable
+        let mut seen = BTreeSet::new();
+        out.retain(|&e| {
+            let f = &self.fingers[self.edges[e]];
+            let (a, b) = if f.source <= f.drain { (&f.source, &f.drain) } else { (&f.drain, &f.source) };
+            seen.insert((f.gate.clone(), a.clone(), b.clone()))
+        });
+        out
+    }
+
+    fn degree(&self) -> BTreeMap<String, usize> {
+        let mut degree = BTreeMap::new();
+        for e in 0..self.edges.len() {
+            if !self.used[e] {
+                let (a, b) = self.ends(e);
+                *degree.entry(a.to_string()).or_insert(0) += 1;
+                *degree.entry(b.to_string()).or_insert(0) += 1;
+            }
+        }
+        degree
+    }
+
+    fn run(&mut self, current: Option<String>) {
+        if self.found.len() >= self.limit || self.steps >= self.step_limit {
+            return;
+        }
+        self.steps += 1;
+        if self.used.iter().all(|&u| u) {
+            self.found.push(RowOrder { chains: self.chains.clone() });
+            return;
+        }
+        if let Some(node) = current {
+            let next = self.unused_at(&node);
+            if !next.is_empty() {
+                for e in next {
+                    let (a, b) = self.ends(e);
+                    let other = if a == node { b.to_string() } else { a.to_string() };
+                    self.used[e] = true;
+                    self.chains.last_mut().unwrap().push(Slot { finger: self.edges[e], left: node.clone(), right: other.clone() });
+                    self.run(Some(other));
+                    self.chains.last_mut().unwrap().pop();
+                    self.used[e] = false;
+                }
+                return;
+            }
+        }
+        let degree = self.degree();
+        let odd: Vec<String> = degree.iter().filter(|(_, &d)| d % 2 == 1).map(|(n, _)| n.clone()).collect();
+        let starts = if odd.is_empty() { degree.keys().cloned().collect() } else { odd };
+        for start in starts {
+            self.chains.push(Vec::new());
+            self.run(Some(start));
+            self.chains.pop();
+        }
+    }
+}
+
+/// Euler-trail orders of one row, fewest breaks first, bounded by count.
+pub fn row_orders(fingers: &[Finger], members: &[usize], limit: usize) -> Vec<RowOrder> {
+    if members.is_empty() {
+        return vec![RowOrder { chains: Vec::new() }];
+    }
+    let mut search = Search {
+        fingers,
+        edges: members.to_vec(),
+        used: vec![false; members.len()],
+        chains: Vec::new(),
+        found: Vec::new(),
+        limit,
+        steps: 0,
+        step_limit: 200_000,
+    };
+    search.run(None);
+    let mut found = search.found;
+    let mut seen = BTreeSet::new();
+    found.retain(|order| seen.insert(order.signature(fingers)));
+    found.sort_by_key(|order| (order.breaks(), order.signature(fingers)));
+    found
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+enum Token {
+    Gate(usize, usize),
+    Break,
+}
+
+fn tokens(order: &RowOrder) -> Vec<Token> {
+    let mut out = Vec::new();
+    for (c, chain) in order.chains.iter().enumerate() {
+        if c > 0 {
+            out.push(Token::Break);
+        }
+        for p in 0..chain.len() {
+            out.push(Token::Gate(c, p));
+        }
+    }
+    out
+}
+
+/// A gate column: the slot of each row drawn in it, as (chain, position).
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Default)]
+pub struct Column {
+    pub n: Option<(usize, usize)>,
+    pub p: Option<(usize, usize)>,
+}
+
+#[derive(Debug, Clone)]
+pub struct Aligned {
+    pub n: RowOrder,
+    pub p: RowOrder,
+    pub columns: Vec<Column>,
+}
+
+impl Aligned {
+    pub fn sites(&self) -> usize {
+        self.columns.len() + 2
+    }
+}
+
+struct Align<'a> {
+    n: Vec<Token>,
+    p: Vec<Token>,
+    ng: Vec<&'a str>,
+    pg: Vec<&'a str>,
+    memo: HashMap<(usize, usize, u8, u8), (usize, u8)>,
+}
+
+impl Align<'_> {
+    // moves: 0 match, 1 N alone, 2 P alone, 3 empty, 4 N break, 5 P break, 6 done
+    fn best(&mut self, i: usize, j: usize, on: u8, op: u8) -> (usize, u8) {
+        if let Some(&hit) = self.memo.get(&(i, j, on, op)) {
+            return hit;
+        }
+        let dec = |o: u8| o.saturating_sub(1);
+        let result = if i < self.n.len() && self.n[i] == Token::Break {
+            (self.best(i + 1, j, 2, op).0, 4)
+        } else if j < self.p.len() && self.p[j] == Token::Break {
+            (self.best(i, j + 1, on, 2).0, 5)
+        } else if i == self.n.len() && j == self.p.len() {
+            (0, 6)
+        } else {
+            let mut best = (usize::MAX, 7);
+            let n_gate = i < self.n.len();
+            let p_gate = j < self.p.len();
+            if n_gate && p_gate && on == 0 && op == 0 && self.ng[i] == self.pg[j] {
+                best = best.min((1 + self.best(i + 1, j + 1, 0, 0).0, 0));
+            }
+            if n_gate && on == 0 {
+                let c = 1 + self.best(i + 1, j, 0, dec(op)).0;
+                if c < best.0 {
+                    best = (c, 1);
+                }
+            }
+            if p_gate && op == 0 {
+                let c = 1 + self.best(i, j + 1, dec(on), 0).0;
+                if c < best.0 {
+                    best = (c, 2);
+                }
+            }
+            if on > 0 || op > 0 {
+                let c = 1 + self.best(i, j, dec(on), dec(op)).0;
+                if c < best.0 {
+                    best = (c, 3);
+                }
+            }
+            best
+        };
+        self.memo.insert((i, j, on, op), result);
+        result
+    }
+}
+
+/// Gate columns for two row orders, sharing a column wherever both rows gate the same net.
+pub fn align(fingers: &[Finger], n: &RowOrder, p: &RowOrder) -> Aligned {
+    let nt = tokens(n);
+    let pt = tokens(p);
+    let gate_of = |order: &RowOrder, t: &Token| -> String {
+        match t {
+            Token::Gate(c, s) => fingers[order.chains[*c][*s].finger].gate.clone(),
+            Token::Break => String::new(),
+        }
+    };
+    let ngates: Vec<String> = nt.iter().map(|t| gate_of(n, t)).collect();
+    let pgates: Vec<String> = pt.iter().map(|t| gate_of(p, t)).collect();
+    let mut a = Align {
+        n: nt.clone(),
+        p: pt.clone(),
+        ng: ngates.iter().map(|s| s.as_str()).collect(),
+        pg: pgates.iter().map(|s| s.as_str()).collect(),
+        memo: HashMap::new(),
+    };
+    let (mut i, mut j, mut on, mut op) = (0usize, 0usize, 0u8, 0u8);
+    let mut columns = Vec::new();
+    loop {
+        let (_, mv) = a.best(i, j, on, op);
+        let slot = |t: Token| match t {
+            Token::Gate(c, s) => Some((c, s)),
+            Token::Break => None,
+        };
+        match mv {
+            0 => {
+                columns.push(Column { n: slot(nt[i]), p: slot(pt[j]) });
+                i += 1;
+                j += 1;
+            }
+            1 => {
+                columns.push(Column { n: slot(nt[i]), p: None });
+                i += 1;
+                op = op.saturating_sub(1);
+            }
+            2 => {
+                columns.push(Column { n: None, p: slot(pt[j]) });
+                j += 1;
+                on = on.saturating_sub(1);
+            }
+            3 => {
+                columns.push(Column::default());
+                on = on.saturating_sub(1);
+                op = op.saturating_sub(1);
+            }
+            4 => {
+                i += 1;
+                on = 2;
+            }
+            5 => {
+                j += 1;
+                op = 2;
+            }
+            _ => break,
+        }
+    }
+    Aligned { n: n.clone(), p: p.clone(), columns }
+}
+
+/// The narrowest alignment over the candidate orders of both rows; ties go to fewer breaks, then by name.
+pub fn place(fingers: &[Finger], limit: usize) -> Aligned {
+    let members = |kind| -> Vec<usize> { (0..fingers.len()).filter(|&f| fingers[f].kind == kind).collect() };
+    let n_orders = row_orders(fingers, &members(crate::netlist::Kind::N), limit);
+    let p_orders = row_orders(fingers, &members(crate::netlist::Kind::P), limit);
+    let mut best: Option<(usize, usize, String, Aligned)> = None;
+    for n in &n_orders {
+        for p in &p_orders {
+            let aligned = align(fingers, n, p);
+            let key = (aligned.sites(), n.breaks() + p.breaks(), format!("{} / {}", n.signature(fingers), p.signature(fingers)));
+            if best.as_ref().map_or(true, |b| (key.0, key.1, &key.2) < (b.0, b.1, &b.2)) {
+                best = Some((key.0, key.1, key.2, aligned));
+            }
+        }
+    }
+    best.expect("at least one order per row").3
+}
