@@ -1,5 +1,4 @@
-# writes build/gds/CELL.gds for each CELL in the list given after -c
-# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc scripts/gds.tcl
+# streams build/mag/CELL.mag to build/gds/CELL.gds for each cell named in $CELLS
 set cells $::env(CELLS)
 addpath build/mag
 file mkdir build/gds

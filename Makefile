@@ -1,0 +1,45 @@
+CELLS := ncl_inv_1 ncl_th12_1 ncl_tap_1
+SYNTH := target/release/artworksynth
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON ?= $(PYTHON_EXE)
+SOURCES := Cargo.toml Cargo.lock synth/Cargo.toml $(wildcard synth/src/*.rs)
+TEMPLATE := template/template.toml template/rules.toml
+BENCH_RUNS ?= 20
+
+.PHONY: all cells lef check test taps signoff bench clean
+
+all: cells
+
+$(SYNTH): $(SOURCES)
+	cargo build --release --locked
+	touch $@
+
+build/cells.stamp: $(SYNTH) $(TEMPLATE) $(CELLS:%=cells/%.spice) scripts/gds.tcl
+	$(SYNTH) --template template --out build $(CELLS:%=cells/%.spice)
+	$(SYNTH) site --template template --out build/lef
+	CELLS="$(CELLS)" magic -dnull -noconsole -rcfile $(MAGICRC) scripts/gds.tcl > build/magic_gds.log 2>&1 || (cat build/magic_gds.log; exit 1)
+	touch $@
+
+cells: build/cells.stamp
+
+# renews the committed LEF files from a fresh build
+lef: cells
+	cp $(CELLS:%=build/lef/%.lef) build/lef/ncl_site.lef lef/
+
+test: $(SYNTH)
+	cargo test --release --locked
+
+taps: cells
+	$(PYTHON) tests/test_tap_implants.py
+	$(PYTHON) scripts/tap_implants.py build/gds/ncl_tap_1.gds
+
+signoff: cells
+	signoff run signoff/ncl.toml
+
+check: test taps signoff
+
+bench: $(SYNTH)
+	scripts/bench.sh $(BENCH_RUNS) $(CELLS:%=cells/%.spice)
+
+clean:
+	rm -rf build target
