@@ -18,6 +18,9 @@ pub fn yield_report(cell: &str, cuts: &[Cut], relaxed: &[Relaxed]) -> String {
     writeln!(out, "cell = \"{cell}\"").unwrap();
     writeln!(out, "room = {room}").unwrap();
     writeln!(out, "doubled = {doubled}").unwrap();
+    if room > 0 {
+        writeln!(out, "share = {:.3}", doubled as f64 / room as f64).unwrap();
+    }
     for c in cuts.iter().filter(|c| c.room && c.cuts < 2) {
         writeln!(out, "\n[[miss]]").unwrap();
         writeln!(out, "layer = \"{}\"\nrule = \"{}\"\nnet = \"{}\"\nx = {}\ny = {}\nreason = \"{}\"", c.layer, c.rule, c.net, um(c.x), um(c.y), c.reason).unwrap();
