@@ -48,3 +48,88 @@ pub fn fold(cell: &Subckt, template: &Template) -> Result<Vec<Finger>> {
     }
     Ok(fingers)
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::netlist::Device;
+    use std::path::{Path, PathBuf};
+
+    fn template() -> Template {
+        Template::load(Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/../template"))).unwrap()
+    }
+
+    fn cell(kind: Kind, w: Nm, m: usize) -> Subckt {
+        let (drain, source, body) = match kind {
+            Kind::N => ("Y", "VGND", "VNB"),
+            Kind::P => ("Y", "VPWR", "VPB"),
+        };
+        let device = Device {
+            name: "XM".into(),
+            kind,
+            drain: drain.into(),
+            gate: "A".into(),
+            source: source.into(),
+            body: body.into(),
+            w,
+            l: 150,
+            m,
+            line: 3,
+        };
+        Subckt {
+            name: "ncl_fold_1".into(),
+            ports: ["A", "VGND", "VNB", "VPB", "VPWR", "Y"].map(String::from).to_vec(),
+            devices: vec![device],
+            file: PathBuf::from("fold.spice"),
+            line: 2,
+        }
+    }
+
+    fn widths(kind: Kind, w: Nm, m: usize) -> Vec<Nm> {
+        fold(&cell(kind, w, m), &template()).unwrap().iter().map(|f| f.w).collect()
+    }
+
+    #[test]
+    fn at_maximum_stays_one_finger() {
+        let t = template();
+        assert_eq!(widths(Kind::N, t.nfet_max, 1), vec![615]);
+        assert_eq!(widths(Kind::P, t.pfet_max, 1), vec![715]);
+    }
+
+    #[test]
+    fn just_over_maximum_folds_in_two() {
+        let t = template();
+        // two fingers of 0.31 um, which is under the least width
+        let error = fold(&cell(Kind::N, t.nfet_max + 5, 1), &t).unwrap_err();
+        assert_eq!(error.line, 3);
+        assert!(error.message.contains("fingers of 0.31 um"), "{}", error.message);
+        let error = fold(&cell(Kind::P, t.pfet_max + 5, 1), &t).unwrap_err();
+        assert!(error.message.contains("fingers of 0.36 um"), "{}", error.message);
+    }
+
+    #[test]
+    fn two_fingers() {
+        assert_eq!(widths(Kind::N, 840, 1), vec![420, 420]);
+        assert_eq!(widths(Kind::N, 1230, 1), vec![615, 615]);
+        assert_eq!(widths(Kind::P, 1430, 1), vec![715, 715]);
+        let fingers = fold(&cell(Kind::N, 840, 1), &template()).unwrap();
+        assert_eq!(fingers.iter().map(|f| f.name.as_str()).collect::<Vec<_>>(), ["XM.1", "XM.2"]);
+    }
+
+    #[test]
+    fn fingers_under_least_width_fail() {
+        let t = template();
+        let error = fold(&cell(Kind::N, 830, 1), &t).unwrap_err();
+        assert_eq!((error.file.as_path(), error.line), (Path::new("fold.spice"), 3));
+        assert!(error.message.contains("under the least width"), "{}", error.message);
+    }
+
+    #[test]
+    fn multiplier_gives_fingers() {
+        assert_eq!(widths(Kind::N, 420, 2), vec![420, 420]);
+        assert_eq!(widths(Kind::P, 1000, 2), vec![500, 500, 500, 500]);
+        let fingers = fold(&cell(Kind::N, 420, 2), &template()).unwrap();
+        assert_eq!(fingers.iter().map(|f| f.name.as_str()).collect::<Vec<_>>(), ["XM.1", "XM.2"]);
+        assert!(fingers.iter().all(|f| f.device == 0 && f.gate == "A"));
+    }
+}

@@ -136,3 +136,103 @@ pub fn tile(painted: &[(u32, Rect)]) -> BTreeMap<u32, Vec<Rect>> {
     }
     out
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn r(x0: Nm, y0: Nm, x1: Nm, y1: Nm) -> Rect {
+        Rect::new(x0, y0, x1, y1)
+    }
+
+    // the kind each unit square ends up with, or None
+    fn painted_at(out: &BTreeMap<u32, Vec<Rect>>, x: Nm, y: Nm) -> Option<u32> {
+        let unit = r(x, y, x + 1, y + 1);
+        let hits: Vec<u32> = out.iter().flat_map(|(&k, rects)| rects.iter().filter(|q| q.contains(&unit)).map(move |_| k)).collect();
+        assert!(hits.len() <= 1, "({x}, {y}) is covered {} times", hits.len());
+        hits.first().copied()
+    }
+
+    fn check_tile(painted: &[(u32, Rect)]) {
+        let out = tile(painted);
+        for x in 0..12 {
+            for y in 0..12 {
+                let unit = r(x, y, x + 1, y + 1);
+                let want = painted.iter().filter(|(_, q)| q.contains(&unit)).map(|&(k, _)| k).min();
+                assert_eq!(painted_at(&out, x, y), want, "at ({x}, {y})");
+            }
+        }
+        let all: Vec<Rect> = out.values().flatten().copied().collect();
+        for (a, ra) in all.iter().enumerate() {
+            for rb in &all[a + 1..] {
+                assert!(!ra.overlaps(rb), "{ra:?} overlaps {rb:?}");
+            }
+        }
+    }
+
+    #[test]
+    fn tile_is_disjoint_and_lowest_kind_wins() {
+        check_tile(&[(2, r(0, 0, 8, 6)), (1, r(4, 2, 10, 10)), (3, r(2, 4, 6, 11))]);
+        check_tile(&[(3, r(2, 4, 6, 11)), (1, r(4, 2, 10, 10)), (2, r(0, 0, 8, 6))]);
+    }
+
+    #[test]
+    fn tile_priority_both_ways() {
+        let (a, b) = (r(0, 0, 6, 4), r(4, 0, 10, 4));
+        for painted in [[(1, a), (2, b)], [(2, b), (1, a)]] {
+            let out = tile(&painted);
+            assert_eq!(out[&1], vec![a]);
+            assert_eq!(out[&2], vec![r(6, 0, 10, 4)]);
+        }
+        for painted in [[(2, a), (1, b)], [(1, b), (2, a)]] {
+            let out = tile(&painted);
+            assert_eq!(out[&1], vec![b]);
+            assert_eq!(out[&2], vec![r(0, 0, 4, 4)]);
+        }
+    }
+
+    #[test]
+    fn touching_and_overlapping() {
+        let a = r(0, 0, 100, 100);
+        let edge = r(100, 0, 200, 100);
+        let over = r(50, 50, 150, 150);
+        let corner = r(100, 100, 200, 200);
+        let apart = r(101, 0, 200, 100);
+        for (p, q) in [(a, edge), (edge, a)] {
+            assert!(p.touches(&q) && !p.overlaps(&q) && p.too_close(&q, 170));
+        }
+        for (p, q) in [(a, over), (over, a)] {
+            assert!(p.touches(&q) && p.overlaps(&q) && p.too_close(&q, 170));
+        }
+        for (p, q) in [(a, corner), (corner, a)] {
+            assert!(!p.touches(&q) && !p.overlaps(&q) && p.too_close(&q, 170));
+        }
+        for (p, q) in [(a, apart), (apart, a)] {
+            assert!(!p.touches(&q) && !p.overlaps(&q));
+        }
+    }
+
+    #[test]
+    fn spacing_just_under_and_over() {
+        let a = r(0, 0, 100, 100);
+        let under = r(269, 0, 369, 100);
+        let exact = r(270, 0, 370, 100);
+        let over = r(271, 0, 371, 100);
+        for (p, q) in [(a, under), (under, a)] {
+            assert!(p.too_close(&q, 170));
+        }
+        for (p, q) in [(a, exact), (exact, a), (a, over), (over, a)] {
+            assert!(!p.too_close(&q, 170));
+        }
+
+        // diagonal gaps of 120 nm (169.7 apart) and 121 nm (171.1 apart)
+        let near = r(220, 220, 300, 300);
+        let far = r(221, 221, 300, 300);
+        for (p, q) in [(a, near), (near, a)] {
+            assert!(p.too_close(&q, 170));
+        }
+        for (p, q) in [(a, far), (far, a)] {
+            assert!(!p.too_close(&q, 170));
+        }
+    }
+}

@@ -122,8 +122,9 @@ pub fn tap(t: &Template) -> Drawn {
     let half = t.tap_width / 2;
     for (layer, net, (y0, y1), rail) in [(Layer::Ptap, "VGND", t.ptap, 0), (Layer::Ntap, "VPWR", t.ntap, t.height)] {
         d.add(layer, Rect::new(x - half, y0, x + half, y1), Some(net));
-        let first = y0 + 120;
-        let second = y1 - 120 - t.licon;
+        let end = t.rule("licon.7");
+        let first = y0 + end;
+        let second = y1 - end - t.licon;
         for y in [first, second] {
             d.add(Layer::TapCut, Rect::new(x - t.licon / 2, y, x + t.licon / 2, y + t.licon), Some(net));
         }

@@ -312,3 +312,105 @@ pub fn place(fingers: &[Finger], limit: usize) -> Aligned {
     }
     best.expect("at least one order per row").3
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::netlist::Kind;
+
+    fn finger(name: &str, kind: Kind, drain: &str, gate: &str, source: &str) -> Finger {
+        Finger {
+            name: name.into(),
+            device: 0,
+            kind,
+            drain: drain.into(),
+            gate: gate.into(),
+            source: source.into(),
+            w: 420,
+        }
+    }
+
+    fn gates(fingers: &[Finger], aligned: &Aligned) -> Vec<(Option<String>, Option<String>)> {
+        let gate = |order: &RowOrder, slot: Option<(usize, usize)>| slot.map(|(c, p)| fingers[order.chains[c][p].finger].gate.clone());
+        aligned.columns.iter().map(|col| (gate(&aligned.n, col.n), gate(&aligned.p, col.p))).collect()
+    }
+
+    #[test]
+    fn series_pair_is_one_chain() {
+        let fingers = [finger("XA", Kind::N, "mid", "A", "VGND"), finger("XB", Kind::N, "Y", "B", "mid")];
+        for members in [[0, 1], [1, 0]] {
+            let orders = row_orders(&fingers, &members, 64);
+            assert_eq!(orders[0].chains.len(), 1);
+            assert_eq!(orders[0].breaks(), 0);
+            assert_eq!(orders[0].chains[0].len(), 2);
+        }
+    }
+
+    #[test]
+    fn unshared_pair_needs_a_break() {
+        let fingers = [finger("XA", Kind::N, "Y", "A", "VGND"), finger("XB", Kind::N, "Z", "B", "W")];
+        for members in [[0, 1], [1, 0]] {
+            let orders = row_orders(&fingers, &members, 64);
+            assert!(!orders.is_empty());
+            assert!(orders.iter().all(|order| order.breaks() == 1));
+        }
+    }
+
+    #[test]
+    fn align_shares_only_matching_gates() {
+        let fingers = [
+            finger("XNA", Kind::N, "Y", "A", "VGND"),
+            finger("XPA", Kind::P, "Y", "A", "VPWR"),
+            finger("XPB", Kind::P, "Y", "B", "VPWR"),
+        ];
+        let n = &row_orders(&fingers, &[0], 64)[0];
+        let pa = &row_orders(&fingers, &[1], 64)[0];
+        let pb = &row_orders(&fingers, &[2], 64)[0];
+
+        let same = align(&fingers, n, pa);
+        assert_eq!(gates(&fingers, &same), vec![(Some("A".into()), Some("A".into()))]);
+        assert_eq!(same.sites(), 3);
+
+        let other = align(&fingers, n, pb);
+        assert_eq!(other.columns.len(), 2);
+        assert!(other.columns.iter().all(|col| col.n.is_none() || col.p.is_none()));
+        assert_eq!(other.sites(), 4);
+    }
+
+    // nor gate with parallel N and series P, where one N order lines up with the P chain
+    fn nor(reverse: bool) -> Vec<Finger> {
+        let mut fingers = vec![
+            finger("XNA", Kind::N, "Y", "A", "VGND"),
+            finger("XNB", Kind::N, "Y", "B", "VGND"),
+            finger("XPA", Kind::P, "mid", "A", "VPWR"),
+            finger("XPB", Kind::P, "Y", "B", "mid"),
+        ];
+        if reverse {
+            fingers.reverse();
+        }
+        fingers
+    }
+
+    #[test]
+    fn place_picks_the_narrower() {
+        for reverse in [false, true] {
+            let fingers = nor(reverse);
+            let members = |kind| -> Vec<usize> { (0..fingers.len()).filter(|&f| fingers[f].kind == kind).collect() };
+            let n_orders = row_orders(&fingers, &members(Kind::N), 64);
+            let p_orders = row_orders(&fingers, &members(Kind::P), 64);
+            let mut widths: Vec<usize> = Vec::new();
+            for n in &n_orders {
+                for p in &p_orders {
+                    widths.push(align(&fingers, n, p).sites());
+                }
+            }
+            let (least, most) = (*widths.iter().min().unwrap(), *widths.iter().max().unwrap());
+            assert!(least < most, "no narrower alternative: {widths:?}");
+
+            let placed = place(&fingers, 64);
+            assert_eq!(placed.sites(), least);
+            assert_eq!(placed.sites(), 4);
+            assert!(gates(&fingers, &placed).iter().all(|(n, p)| n == p));
+        }
+    }
+}

@@ -1,0 +1,147 @@
+Design review findings
+======================
+
+The design review of the architecture found the twelve failing cases R1 to R12 below. Each was checked against the
+kit's files or a small simulation, and the design was changed as the fix says. A finding whose part is not built yet
+is covered by a row of ``signoff/pending`` under the key given, and that row stays until the test or run exists and
+passes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 20 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - R1
+     - One ngspice deck for each arc, slew and load reloads the models every time (6 to 9 s), so the library's
+       5,400 or so decks would take nearly five hours on two cores.
+     - blocks CI
+     - One ngspice process for each cell and corner sweeps every case inside its ``.control`` block with alterparam
+       and reset.
+     - a timed characterisation run, quoted in the README
+     - not built, ``characterise``
+   * - R2
+     - A planted fault that rebuilds the whole library costs about half an hour.
+     - blocks CI
+     - Each ``[[fault]]`` entry has a narrow build that recompiles the synthesiser and remakes one cell, without
+       characterisation or the block.
+     - the timed signoff run with its faults
+     - not built, the ``fault:`` rows
+   * - R3
+     - Two mcons on neighbouring met1 tracks failed the relaxed ct.2, and with room judged after placement a
+       connection that got one cut would leave the denominator, so the contact share could never fail.
+     - blocks a requirement
+     - ct.2 carries a stated margin of 0.01. Room is judged from the template and the device's width, never from what
+       placement left.
+     - the yield reports ``build/reports/*.yield.toml``, then the contact study and the drop-contact fault
+     - built, the study and the fault not built (``study:contacts``, the ``fault:`` rows)
+   * - R4
+     - Relaxed poly contact pads in one row on neighbouring gates break poly.2, and the vertical budget of the row
+       had not been worked.
+     - blocks sign-off
+     - Two staggered poly contact rows. The cell template fixes the whole vertical stack.
+     - drc of every cell in signoff
+     - built
+   * - R5
+     - Diffusion breaks alone meet the ordering target by construction, the objective ignored the two sites a break
+       costs, and the TH23 and TH44 rows exceed the exhaustive bound.
+     - degrades
+     - The objective is the cell width in sites over both rows, with each row's breaks reported beside it. TH23 and
+       TH44 are listed as beyond the bound.
+     - the ordering study
+     - not built, ``study:ordering``
+   * - R6
+     - An aggressor on Q cannot show a missing hold network, because the output inverter restores Q, and leakage
+       depends on the held state.
+     - blocks sign-off
+     - In every hold state the bench measures the input disturbance that upsets the state and the retention over
+       20 us at ss_100C_1v60, at both corners.
+     - the remove-hold-network fault, caught by its spec row
+     - not built, ``spec:hold``
+   * - R7
+     - Diffusion merged across a required break is legal geometry, so drc cannot catch it.
+     - blocks sign-off
+     - The merge patch is caught by lvs. A second patch draws the break narrower than difftap.3 and is caught by drc.
+     - the two fault entries
+     - not built, the ``fault:`` rows
+   * - R8
+     - The article's XOR gives XNOR, and a bench that checks only for 11 and early completion passes the wrong sum.
+     - blocks a requirement
+     - The adder keeps the article's four TH12 and two TH22 with the rails exchanged, and the bench compares every
+       DATA output with a + b + cin.
+     - the Icarus bench
+     - not built, ``bench:icarus``
+   * - R9
+     - The central block has no filler, and a gap of one site splits the nwell against nwell.2a.
+     - blocks the central milestone
+     - ``ncl_tap_1`` is the filler until ``ncl_fill_1`` exists.
+     - routed drc
+     - not built, ``block:adder4``
+   * - R10
+     - Flipped rows keep their nwells apart across VGND, so met1 rails alone leave VPWR in several pieces and lvs of
+       the routed block fails.
+     - blocks sign-off
+     - met4 straps with via stacks to every rail, with the block's supply pins on the straps.
+     - routed lvs
+     - not built, ``block:adder4``
+   * - R11
+     - Magic has no nsdm or psdm paint type and regrows nsdm too narrowly across a shared VGND, and it generates
+       areaid.standardc only for a cell with FIXED_BBOX.
+     - blocks sign-off
+     - The emitter writes full-width MASKHINTS_NSDM and MASKHINTS_PSDM rectangles and FIXED_BBOX into every ``.mag``.
+     - drc and abutment in signoff
+     - built
+   * - R12
+     - An nfet narrower than 0.42 um has no model bin at L 0.15 um and is extracted by Magic as special_nfet_01v8, so
+       lvs fails on device kind.
+     - blocks sign-off
+     - The least W is 0.42 um for nfet and pfet. The reader rejects less with file and line, and folding never makes
+       a narrower finger.
+     - the reader rejects 0.415 um and accepts 0.42 um (``tests/cases``, ``synth/tests/bad_input.rs``)
+     - built
+
+Review of the plan
+------------------
+
+A second review read the plan and the specification. It simulated nothing, and its cases were found by reading
+alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 20 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - C1
+     - Full-width implant hints would put nsdm on the ptap and psdm on the ntap of ``ncl_tap_1``. The taps would be
+       counter-doped, and lvs would still pass.
+     - blocks a requirement
+     - ``ncl_tap_1`` cuts a window of its own implant round each tap, with full-width strips at the rails.
+     - drc and abutment in signoff, and ``scripts/tap_implants.py`` on the streamed GDS
+     - built
+   * - C2
+     - Registers gated by their own completion lose data when the receiver stalls.
+     - blocks a requirement
+     - The input register is gated by the output register's inverted completion and the output register by ki, and
+       ko is the input register's inverted completion. The Icarus bench stalls ki in both the DATA and the NULL
+       phase.
+     - the Icarus bench with stalls
+     - not built, ``adder4:bench:stall``
+   * - C3
+     - A bench that never varies cin leaves a cin_t that is unconnected in bit 0 unseen.
+     - blocks a requirement
+     - The bench runs all 512 combinations of a, b and cin, each followed by NULL.
+     - the Icarus bench
+     - not built, ``adder4:bench:cin``
+
+A lesser point was raised as well. With a = b = 1, the TH12 gate of a_t and b_t in the XOR switches but no output
+depends on it, so completion detection does not see its return to NULL. The block document states this as a timing
+assumption. The block is not built yet.

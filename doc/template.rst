@@ -1,0 +1,481 @@
+Cell template
+=============
+
+Every cell of the ``ncl`` library is drawn on one template. The template fixes the row, the supply rails, the
+routing tracks, the columns on which gates and contacts are placed and the height of every layer edge, so the
+synthesiser chooses only the order of the devices and the routes between them. The synthesiser reads every number in
+this document from ``template/template.toml`` and the relaxed rule values from ``template/rules.toml``. Lengths are
+in um. x is measured from the left cell edge and y from the VGND edge.
+
+Row and site
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 35 45
+
+   * - item
+     - value
+     - reason
+   * - row height
+     - 3.33
+     - nine met1 track pitches
+   * - site
+     - ``ncl_site``, 0.48 wide and one row high, CLASS CORE, SYMMETRY Y
+     - one gate column and one contact column
+   * - cell width
+     - a whole number of sites
+     -
+   * - drawing grid
+     - 0.005
+     - the kit's manufacturing grid
+
+``ncl_site`` is not the kit's ``unithd`` site, so rows of this library never abut the kit's standard cells.
+
+Rails and tracks
+----------------
+
+VPWR runs along the top edge and VGND along the bottom edge. Each rail is a met1 strip over an li1 strip, both
+centred on the edge, and the two are joined by an mcon at every site centre.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - item
+     - value
+     - set by
+   * - met1 rail width
+     - 0.48
+     -
+   * - li1 rail width
+     - 0.34
+     -
+   * - licon and mcon size
+     - 0.17
+     - licon.1, ct.1
+   * - li1 wire width
+     - 0.17
+     - li.1
+   * - met1 wire width
+     - 0.14
+     - m1.1
+
+The met1 tracks are horizontal at y = 0.185 + 0.37 k. The offset is half a pitch, so track k of a flipped row lands
+on track 8 - k and the tracks of neighbouring rows stay on one grid. Tracks 0 and 8 lie in the rails, and tracks 1 to
+7 are free for cell wiring and for the block router. An mcon on a track gets a met1 pad that encloses it by m1.5
+along the track and m1.4 across it, which keeps m1.2 to a wire on the neighbouring track. Two mcons on neighbouring
+tracks are exactly the ct.2 value of the rules table apart.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - track
+     - y
+     - fixed use
+   * - 1
+     - 0.555
+     - N diffusion contacts
+   * - 2
+     - 0.925
+     -
+   * - 3
+     - 1.295
+     - signal pins
+   * - 4
+     - 1.665
+     - signal pins
+   * - 5
+     - 2.035
+     -
+   * - 6
+     - 2.405
+     - lower licon of a double P contact
+   * - 7
+     - 2.775
+     - P diffusion contacts
+
+The li1 pin tracks are vertical, on the site centres. Every signal pin is an li1 shape on a pin track that covers met1
+tracks 3 and 4, so the block router has two access points on every pin.
+
+Relaxed rules
+-------------
+
+Every rule that the synthesiser decides is held at a relaxed value, the kit's minimum plus a margin of 0.02 on the
+drawing grid. One rule carries a smaller margin. ct.2 gets 0.01 so that mcons on neighbouring met1 tracks are
+legal. Cut and wire widths stay at the kit's values given above. The template uses the
+following values.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 55 15 15
+
+   * - rule
+     - meaning
+     - kit
+     - used
+   * - difftap.3
+     - diffusion spacing
+     - 0.27
+     - 0.29
+   * - difftap.8
+     - nwell enclosure of P diffusion
+     - 0.18
+     - 0.20
+   * - difftap.9
+     - N diffusion spacing to nwell
+     - 0.34
+     - 0.36
+   * - nwell.2a
+     - nwell spacing
+     - 1.27
+     - 1.29
+   * - nsd.5a
+     - implant enclosure of diffusion
+     - 0.125
+     - 0.145
+   * - poly.2
+     - poly spacing
+     - 0.21
+     - 0.23
+   * - poly.4
+     - poly spacing to diffusion
+     - 0.075
+     - 0.095
+   * - poly.7
+     - diffusion extension past a gate
+     - 0.25
+     - 0.27
+   * - poly.8
+     - poly end cap past diffusion
+     - 0.13
+     - 0.15
+   * - licon.2
+     - licon spacing
+     - 0.17
+     - 0.19
+   * - licon.5a
+     - diffusion enclosure of licon
+     - 0.04
+     - 0.06
+   * - licon.5c
+     - diffusion enclosure of licon in one direction
+     - 0.06
+     - 0.08
+   * - licon.7
+     - tap enclosure of licon in one direction
+     - 0.12
+     - 0.14
+   * - licon.8
+     - poly enclosure of poly licon
+     - 0.05
+     - 0.07
+   * - licon.8a
+     - poly enclosure of poly licon in one direction
+     - 0.08
+     - 0.10
+   * - licon.9
+     - poly licon spacing to psdm
+     - 0.11
+     - 0.13
+   * - licon.11
+     - diffusion licon spacing to gate
+     - 0.055
+     - 0.075
+   * - licon.14
+     - poly licon spacing to diffusion
+     - 0.19
+     - 0.21
+   * - li.3
+     - li1 spacing
+     - 0.17
+     - 0.19
+   * - li.5
+     - li1 enclosure of licon in one direction
+     - 0.08
+     - 0.10
+   * - ct.2
+     - mcon spacing
+     - 0.19
+     - 0.20
+   * - m1.2
+     - met1 spacing
+     - 0.14
+     - 0.16
+   * - m1.4
+     - met1 enclosure of mcon
+     - 0.03
+     - 0.05
+   * - m1.5
+     - met1 enclosure of mcon in one direction
+     - 0.06
+     - 0.08
+
+Gate and contact columns
+------------------------
+
+Poly gates are placed on gate columns at x = 0.24 + 0.48 k (the site centres) and diffusion contacts on contact
+columns at x = 0.48 j (the site edges), so a contact column lies between every pair of neighbouring gates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 15 35
+
+   * - distance
+     - value
+     - set by
+   * - contact column to gate edge
+     - 0.165
+     - half a site less half the gate length
+   * - licon to gate edge
+     - 0.08
+     - licon.11
+   * - diffusion end past its outer contact column
+     - 0.165
+     - half a licon plus licon.5c
+   * - diffusion end past its outer gate edge
+     - 0.33
+     - poly.7
+   * - first diffusion to the cell edge
+     - 0.315
+     - half of difftap.3
+   * - diffusion ends on neighbouring contact columns
+     - 0.15
+     - under difftap.3, never drawn
+   * - diffusion ends across a skipped contact column
+     - 0.63
+     - difftap.3
+
+Diffusion on contact column 0 would cross the cell edge, so the first contact column in use is 1 and a cell with n
+gate columns in use is n + 2 sites wide. Two diffusion chains cannot end on neighbouring contact columns, so the
+second chain starts one contact column further on. A diffusion break therefore costs two sites, and the ordering
+counts it at that cost.
+
+Two gates of unequal width that share a contact column step their diffusion there. The wider gate's diffusion ends
+0.25 past its gate edge, which is the kit's poly.7, so that it keeps 0.08 from the narrower gate's poly, which meets
+the kit's poly.4. Both lie below the relaxed values, and every such step is a relaxed line in the cell's yield report
+(``build/reports/NAME.yield.toml``).
+
+Vertical stack
+--------------
+
+N diffusion grows upwards from a fixed bottom edge and P diffusion downwards from a fixed top edge. The poly contact
+band between them sets the widest device of each row. Every edge is listed below, from VGND upwards.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 37 45
+
+   * - y
+     - edge
+     - set by
+   * - 0.17
+     - li1 rail top
+     - li1 rail width
+   * - 0.24
+     - met1 rail top
+     - met1 rail width
+   * - 0.26
+     - N gate poly bottom
+     - poly.8 below N diffusion, far more than poly.2 from the mirrored gate across a shared VGND
+   * - 0.37
+     - N contact li1 bottom
+     - li.5 below the N licon, and clear of the li1 rail by li.3
+   * - 0.41
+     - N diffusion bottom
+     - licon.5a below the N licon
+   * - 0.47 to 0.64
+     - N licon
+     - centred on met1 track 1, so an mcon can stack on it
+   * - 0.74
+     - N contact li1 top
+     - li.5
+   * - 1.025
+     - N diffusion top of the widest nfet
+     - licon.14 below the lower poly licon
+   * - 1.135
+     - lower pad bottom, lower-row pin li1 bottom
+     - licon.8a
+   * - 1.21
+     - upper-row pin li1 bottom
+     - covers met1 track 3
+   * - 1.235 to 1.405
+     - lower poly licon row
+     -
+   * - 1.505
+     - lower pad top
+     - licon.8a
+   * - 1.66
+     - upper pad bottom
+     - licon.8a, and poly.2 corner to corner from the neighbouring lower pad
+   * - 1.695
+     - nwell bottom
+     - midway between 1.385 (difftap.9 above the widest nfet) and 2.005 (difftap.8 below the widest pfet)
+   * - 1.75
+     - lower-row pin li1 top
+     - covers met1 track 4
+   * - 1.76 to 1.93
+     - upper poly licon row
+     - 0.525 above the lower row
+   * - 2.03
+     - upper pad top, upper-row pin li1 top
+     - licon.8a
+   * - 2.06
+     - implant boundary
+     - licon.9 above the upper poly licon
+   * - 2.205
+     - P diffusion bottom of the widest pfet
+     - nsd.5a above the implant boundary
+   * - 2.22
+     - double P contact li1 bottom
+     - li.5 below the lower P licon, exactly li.3 above an upper-row pin
+   * - 2.26
+     - P diffusion bottom at the double contact width
+     - licon.5a below the lower P licon
+   * - 2.32 to 2.49
+     - lower P licon
+     - centred on met1 track 6
+   * - 2.69 to 2.86
+     - upper P licon
+     - centred on met1 track 7, and more than licon.2 above the lower one
+   * - 2.92
+     - P diffusion top
+     - licon.5a above the upper P licon
+   * - 2.96
+     - P contact li1 top
+     - li.5, and clear of the li1 rail by li.3
+   * - 3.07
+     - P gate poly top
+     - poly.8
+   * - 3.09
+     - met1 rail bottom
+     - met1 rail width
+   * - 3.16
+     - li1 rail bottom
+     - li1 rail width
+   * - 3.52
+     - nwell top
+     - the nwell overhang past the top edge
+
+Poly contacts
+-------------
+
+A poly contact pad is 0.31 wide (licon.8 on each side) and 0.37 tall (licon.8a above and below). Pads in one row on
+neighbouring gate columns would be 0.17 apart, under poly.2, so the pads are placed in two staggered rows. Gates on
+even columns take the lower row and gates on odd columns the upper row. Pads of neighbouring gates are then 0.155
+apart in height as well, which is 0.230 corner to corner and meets poly.2. Magic reported no error on a
+trial layout of two such pads. A gate column with no gate on either side takes a licon in both rows, and that is the
+only double poly contact the template allows.
+
+A pin's li1 runs over its gate's pad and is extended to cover met1 tracks 3 and 4. An upper-row pin ends
+exactly li.3 below the li1 of a double P contact. The N contact li1 lies far below a lower-row pin.
+
+Device widths
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - item
+     - nfet
+     - pfet
+   * - gate length
+     - 0.15
+     - 0.15
+   * - least W
+     - 0.42
+     - 0.42
+   * - widest finger
+     - 0.615
+     - 0.715
+   * - two diffusion licons
+     - never
+     - from 0.66
+
+The widest finger is the room between the fixed diffusion edge and the poly contact band in the stack table. A wider
+device is folded into the fewest equal fingers that fit, and each finger must lie on the drawing grid and be no
+narrower than the least W. The reader rejects a device below the least W with the file and line. The least W is the
+same for both devices because nfet_01v8 has no model bin below it at this gate length, and Magic extracts a narrower
+scnfet as special_nfet_01v8, which fails LVS on device kind (design review R12).
+
+A P contact takes both P licons when the diffusion reaches the lower one, and only the upper licon on narrower
+diffusion. The N row holds one licon at every width, because a second licon on track 2 would bring its li1 within li.3
+of a lower-row pin. The yield report judges room for a double contact by these limits.
+
+Wells and implants
+------------------
+
+nsdm covers the cell from the VGND edge up to the implant boundary and psdm from there to the VPWR edge, both over
+the whole cell width, so the implants of abutted and flipped cells meet edge to edge. Magic has no paint type for
+nsdm or psdm and regrows nsdm from ndiff, which leaves too little nsdm spacing across a shared VGND (design review
+R11). The emitter therefore writes the two regions as MASKHINTS_NSDM and MASKHINTS_PSDM properties into every
+``.mag``. Every ``.mag`` also carries FIXED_BBOX with the cell outline, because Magic generates areaid.standardc from
+the cell boundary only when that property is present.
+
+One nwell covers the P row and reaches 0.19 past the top, left and right edges, so abutted cells and cells flipped
+across a shared VPWR merge their wells. The nwells of cells that share a VGND lie far more than nwell.2a apart.
+
+Tap cell
+--------
+
+Logic cells carry no taps. ``ncl_tap_1`` is one site wide and holds a ptap and an ntap, each a column 0.17 wide on
+the site centre with two licons and li1 down or up to its rail. Each tap is exactly as long as its two licons at
+licon.2 with licon.7 at both ends.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - shape
+     - y
+     - set by
+   * - nsdm strip
+     - 0 to 0.40
+     - nsdm.1 and psdm.1 (kit 0.38) with the margin
+   * - ptap
+     - 0.545 to 1.355
+     - nsd.5a above the nsdm strip
+   * - psdm window
+     - 0.40 to 1.50
+     - nsd.5a round the ptap
+   * - ntap
+     - 1.975 to 2.785
+     - nsd.5a below the psdm strip
+   * - nsdm window
+     - 1.50 to 2.93
+     - nsd.5a above the ntap
+   * - psdm strip
+     - 2.93 to 3.33
+     - as the nsdm strip
+
+The logic cells' full-width implants would put nsdm on the ptap and psdm on the ntap, giving counter-doped taps that
+LVS still passes. The tap cell therefore cuts a window of its own implant round each tap. The strips at the rails carry
+the same implant as a logic cell at that edge, so flipped rows and taps placed diagonally never bring two regions of
+one implant together at a corner only. The ptap lies 0.34 outside the nwell (difftap.11, kit 0.13) and the ntap 0.28
+inside it (difftap.10, kit 0.18).
+
+The tap distance is 15, the kit's latch-up limit (LU.2 and LU.3) on the distance from any N diffusion to a ptap and
+from any P diffusion to an ntap. Rows must carry ``ncl_tap_1`` often enough that no diffusion is farther than this
+from a tap of the other kind.
+
+Devices and body pins
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 30
+
+   * - device
+     - model
+     - Magic type
+   * - N
+     - sky130_fd_pr__nfet_01v8
+     - scnfet
+   * - P
+     - sky130_fd_pr__pfet_01v8
+     - scpfet
+
+Both are drawn under areaid.standardc. VPB (the nwell) and VNB (the substrate) are ports of every cell, separate from
+VPWR and VGND. ``ncl_tap_1`` and the block's power connection join them.

@@ -1,0 +1,5 @@
+* ncl_garbled_1: a width that is not a number
+.subckt ncl_garbled_1 A VGND VNB VPB VPWR Y
+XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.61 l=0.15
+XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=abc l=0.15
+.ends

@@ -1,0 +1,4 @@
+* ncl_nohead_1: devices without their .subckt line
+XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.61 l=0.15
+XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+.ends
