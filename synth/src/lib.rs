@@ -7,6 +7,7 @@ pub mod netlist;
 pub mod order;
 pub mod report;
 pub mod route;
+pub mod study;
 pub mod template;
 
 use error::{Error, Result};
@@ -17,7 +18,9 @@ use template::Template;
 /// Candidate Euler orders kept for each row
 pub const ORDERS_PER_ROW: usize = 64;
 /// Rip-up and reroute passes before a cell is given up
-pub const ROUTE_PASSES: usize = 8;
+pub const ROUTE_PASSES: usize = 40;
+/// Placements of the least width that are tried in turn until one routes
+pub const PLACEMENT_TRIES: usize = 48;
 
 pub struct Cell {
     pub name: String,
@@ -34,14 +37,23 @@ pub fn synthesise(path: &Path, t: &Template) -> Result<Cell> {
     if tap && !cell.name.contains("_tap_") {
         return Err(cell.error(cell.line, format!("{} has no transistors; only a tap cell may have none", cell.name)));
     }
-    let (drawn, order_report) = if tap {
-        (layout::tap(t), String::new())
-    } else {
-        let fingers = fold::fold(&cell, t)?;
-        let aligned = order::place(&fingers, ORDERS_PER_ROW);
-        (layout::transistors(t, &cell, &fingers, &aligned), report::order_report(&cell.name, &fingers, &aligned))
-    };
+    if tap {
+        return finish(path, t, &cell, layout::tap(t), String::new(), true);
+    }
+    let fingers = fold::fold(&cell, t)?;
+    let tries = order::candidates(&fingers, ORDERS_PER_ROW, PLACEMENT_TRIES);
+    let mut last = None;
+    for aligned in &tries {
+        let drawn = layout::transistors(t, &cell, &fingers, aligned);
+        match finish(path, t, &cell, drawn, report::order_report(&cell.name, &fingers, aligned), false) {
+            Ok(done) => return Ok(done),
+            Err(e) => last = Some(e),
+        }
+    }
+    Err(last.expect("at least one placement"))
+}
 
+fn finish(path: &Path, t: &Template, cell: &netlist::Subckt, drawn: layout::Drawn, order_report: String, tap: bool) -> Result<Cell> {
     let mut groups: BTreeMap<String, Vec<Vec<(i64, i64)>>> = BTreeMap::new();
     for terminal in &drawn.terminals {
         if terminal.net == "VPWR" || terminal.net == "VGND" {
@@ -65,13 +77,12 @@ pub fn synthesise(path: &Path, t: &Template) -> Result<Cell> {
     let routed = grid.route(&nets, ROUTE_PASSES, route::Search::Lee).map_err(|f| {
         cell.error(cell.line, format!("cannot route net {} within the template after {ROUTE_PASSES} passes: {}", f.net, f.reason))
     })?;
-    grid.close_notches().map_err(|e| cell.error(cell.line, e))?;
+    grid.close_notches(None).map_err(|e| cell.error(cell.line, e))?;
     let mut cuts = drawn.cuts.clone();
-    cuts.extend(grid.double_vias());
-    grid.close_notches().map_err(|e| cell.error(cell.line, e))?;
+    cuts.extend(grid.cuts.iter().cloned());
 
     let width = drawn.width(t);
-    let ports = emit::ports(&cell, &routed.pins);
+    let ports = emit::ports(cell, &routed.pins);
     let magic = emit::magic(t, &cell.name, width, &grid.shapes, &ports);
     let lef = emit::lef(t, &cell.name, width, &grid.shapes, &ports, tap).map_err(|e| Error::new(path, 0, format!("LEF: {e}")))?;
     Ok(Cell {

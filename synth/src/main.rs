@@ -2,7 +2,7 @@ use artworksynth::template::Template;
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-const USAGE: &str = "usage: artworksynth [--template DIR] [--out DIR] CELL.spice ...\n       artworksynth site [--template DIR] [--out DIR]";
+const USAGE: &str = "usage: artworksynth [--template DIR] [--out DIR] CELL.spice ...\n       artworksynth site [--template DIR] [--out DIR]\n       artworksynth study contacts [--min PERCENT] [--out FILE.rst] REPORT.yield.toml ...";
 
 fn write(path: &Path, text: &str) -> std::io::Result<()> {
     if let Some(folder) = path.parent() {
@@ -13,8 +13,66 @@ fn write(path: &Path, text: &str) -> std::io::Result<()> {
     std::fs::rename(&partial, path)
 }
 
+fn study(args: &[String]) -> ExitCode {
+    if args.first().map(String::as_str) != Some("contacts") {
+        eprintln!("unknown study {}\n{USAGE}", args.first().map(String::as_str).unwrap_or(""));
+        return ExitCode::from(2);
+    }
+    let mut min = 90.0;
+    let mut out = None;
+    let mut inputs = Vec::new();
+    let mut args = args[1..].iter();
+    while let Some(arg) = args.next() {
+        match arg.as_str() {
+            "--min" => match args.next().and_then(|v| v.parse::<f64>().ok()) {
+                Some(value) if (0.0..=100.0).contains(&value) => min = value,
+                _ => {
+                    eprintln!("--min needs a percentage from 0 to 100\n{USAGE}");
+                    return ExitCode::from(2);
+                }
+            },
+            "--out" => match args.next() {
+                Some(value) => out = Some(PathBuf::from(value)),
+                None => {
+                    eprintln!("--out needs a file\n{USAGE}");
+                    return ExitCode::from(2);
+                }
+            },
+            _ if arg.starts_with('-') => {
+                eprintln!("unknown option {arg}\n{USAGE}");
+                return ExitCode::from(2);
+            }
+            _ => inputs.push(PathBuf::from(arg)),
+        }
+    }
+    if inputs.is_empty() {
+        eprintln!("error: study contacts needs at least one yield report\n{USAGE}");
+        return ExitCode::from(2);
+    }
+
+    let contacts = match artworksynth::study::contacts(&inputs) {
+        Ok(contacts) => contacts,
+        Err(e) => {
+            eprintln!("error: {e}");
+            return ExitCode::FAILURE;
+        }
+    };
+    if let Some(path) = out {
+        if let Err(e) = write(&path, &contacts.document(min)) {
+            eprintln!("error: {}: {e}", path.display());
+            return ExitCode::FAILURE;
+        }
+    }
+    print!("{}", contacts.summary(min));
+    if contacts.passes(min) { ExitCode::SUCCESS } else { ExitCode::FAILURE }
+}
+
 fn main() -> ExitCode {
-    let mut args = std::env::args().skip(1);
+    let all: Vec<String> = std::env::args().skip(1).collect();
+    if all.first().map(String::as_str) == Some("study") {
+        return study(&all[1..]);
+    }
+    let mut args = all.into_iter();
     let mut template = PathBuf::from("template");
     let mut out = PathBuf::from("build");
     let mut inputs = Vec::new();

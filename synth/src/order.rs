@@ -295,22 +295,58 @@ pub fn align(fingers: &[Finger], n: &RowOrder, p: &RowOrder) -> Aligned {
     Aligned { n: n.clone(), p: p.clone(), columns }
 }
 
-/// The narrowest alignment over the candidate orders of both rows; ties go to fewer breaks, then by name.
-pub fn place(fingers: &[Finger], limit: usize) -> Aligned {
-    let members = |kind| -> Vec<usize> { (0..fingers.len()).filter(|&f| fingers[f].kind == kind).collect() };
-    let n_orders = row_orders(fingers, &members(crate::netlist::Kind::N), limit);
-    let p_orders = row_orders(fingers, &members(crate::netlist::Kind::P), limit);
-    let mut best: Option<(usize, usize, String, Aligned)> = None;
-    for n in &n_orders {
-        for p in &p_orders {
-            let aligned = align(fingers, n, p);
-            let key = (aligned.sites(), n.breaks() + p.breaks(), format!("{} / {}", n.signature(fingers), p.signature(fingers)));
-            if best.as_ref().map_or(true, |b| (key.0, key.1, &key.2) < (b.0, b.1, &b.2)) {
-                best = Some((key.0, key.1, key.2, aligned));
+/// The spread of every signal net over the columns, in half sites: a guide to how hard the cell is to route.
+pub fn spread(fingers: &[Finger], aligned: &Aligned) -> usize {
+    let mut places: BTreeMap<&str, Vec<usize>> = BTreeMap::new();
+    let mut rows: BTreeMap<(usize, &str), Vec<usize>> = BTreeMap::new();
+    for (c, column) in aligned.columns.iter().enumerate() {
+        for (row, order, slot) in [(0, &aligned.n, column.n), (1, &aligned.p, column.p)] {
+            if let Some((ch, p)) = slot {
+                let s = &order.chains[ch][p];
+                let f = &fingers[s.finger];
+                places.entry(f.gate.as_str()).or_default().push(2 * c + 3);
+                for (net, at) in [(s.left.as_str(), 2 * c + 2), (s.right.as_str(), 2 * c + 4)] {
+                    places.entry(net).or_default().push(at);
+                    rows.entry((row, net)).or_default().push(at);
+                }
             }
         }
     }
-    best.expect("at least one order per row").3
+    let span = |at: &Vec<usize>| at.iter().max().unwrap() - at.iter().min().unwrap();
+    let signal = |net: &str| !matches!(net, "VPWR" | "VGND");
+    // a net split within one row needs a wire across that row's contacts, the scarcest room in the cell
+    let across: usize = places.iter().filter(|(net, _)| signal(net)).map(|(_, at)| span(at)).sum();
+    let within: usize = rows.iter().filter(|((_, net), _)| signal(net)).map(|(_, at)| span(at)).sum();
+    across + 3 * within
+}
+
+/// Alignments of the candidate row orders, narrowest first, then by breaks, spread and name; at most `keep`.
+pub fn candidates(fingers: &[Finger], limit: usize, keep: usize) -> Vec<Aligned> {
+    let members = |kind| -> Vec<usize> { (0..fingers.len()).filter(|&f| fingers[f].kind == kind).collect() };
+    let n_orders = row_orders(fingers, &members(crate::netlist::Kind::N), limit);
+    let p_orders = row_orders(fingers, &members(crate::netlist::Kind::P), limit);
+    let mut all: Vec<((usize, usize, usize, String), Aligned)> = Vec::new();
+    for n in &n_orders {
+        for p in &p_orders {
+            let aligned = align(fingers, n, p);
+            let key = (aligned.sites(), n.breaks() + p.breaks(), spread(fingers, &aligned), format!("{} / {}", n.signature(fingers), p.signature(fingers)));
+            all.push((key, aligned));
+        }
+    }
+    all.sort_by(|a, b| a.0.cmp(&b.0));
+    all.into_iter().take(keep).map(|(_, aligned)| aligned).collect()
+}
+
+/// The alignment with an empty gate column inserted before column `at`, a free channel for routing.
+pub fn widen(aligned: &Aligned, at: usize) -> Aligned {
+    let mut wider = aligned.clone();
+    wider.columns.insert(at.min(wider.columns.len()), Column::default());
+    wider
+}
+
+/// The narrowest alignment over the candidate orders of both rows; ties go to fewer breaks, less spread, then by name.
+pub fn place(fingers: &[Finger], limit: usize) -> Aligned {
+    candidates(fingers, limit, 1).remove(0)
 }
 
 #[cfg(test)]

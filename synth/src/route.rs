@@ -13,6 +13,8 @@ pub enum Item {
     M1Right(i64, i64),
     M1Up(i64, i64),
     Via(i64, i64),
+    /// two mcons, on tracks k and k + 1
+    ViaPair(i64, i64),
 }
 
 type Node = (u8, i64, i64);
@@ -20,6 +22,7 @@ type Node = (u8, i64, i64);
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Search {
     Lee,
+    AStar,
 }
 
 pub struct Grid<'a> {
@@ -27,12 +30,14 @@ pub struct Grid<'a> {
     sites: i64,
     pub shapes: Vec<Shape>,
     fixed: usize,
+    pub cuts: Vec<Cut>,
 }
 
 #[derive(Debug, Clone)]
 pub struct Routed {
     pub pins: BTreeMap<String, Rect>,
     pub passes: usize,
+    pub cost: u64,
 }
 
 #[derive(Debug, Clone)]
@@ -46,10 +51,53 @@ const LI_RISE: u32 = 37;
 const M1_STEP: u32 = 48;
 const M1_RISE: u32 = 74;
 const VIA: u32 = 100;
+/// price of an item's past overlaps, and of each net that would share it now
+const HISTORY: u32 = 40;
+const SHARING: u32 = 60;
+const MOST_PRESENT: u32 = 2_000;
+/// charged on an mcon that is not one of a pair
+const LONE_VIA: u32 = 100;
+
+struct Universe {
+    items: Vec<Item>,
+    index: std::collections::HashMap<Item, usize>,
+    #[allow(dead_code)]
+    shapes: Vec<Vec<(Layer, Rect)>>,
+    conflicts: Vec<Vec<usize>>,
+}
+
+struct Negotiation {
+    users: Vec<Vec<usize>>,
+    history: Vec<u32>,
+    routes: Vec<BTreeSet<usize>>,
+    pins: Vec<Option<Rect>>,
+    present: u32,
+}
+
+impl Negotiation {
+    /// How many other nets hold an item that clashes with this one.
+    fn occupied(&self, u: &Universe, id: usize, net: usize) -> u32 {
+        let mut others: Vec<usize> = u.conflicts[id].iter().flat_map(|&c| self.users[c].iter().copied()).filter(|&m| m != net).collect();
+        others.sort_unstable();
+        others.dedup();
+        others.len() as u32
+    }
+}
+
+/// The rectangle that fills the gap between two shapes.
+fn bridge(ra: &Rect, rb: &Rect) -> Rect {
+    if ra.gap_x(rb) < 0 {
+        Rect::new(ra.x0.max(rb.x0), ra.y1.min(rb.y1), ra.x1.min(rb.x1), ra.y0.max(rb.y0))
+    } else if ra.gap_y(rb) < 0 {
+        Rect::new(ra.x1.min(rb.x1), ra.y0.max(rb.y0), ra.x0.max(rb.x0), ra.y1.min(rb.y1))
+    } else {
+        ra.hull(rb)
+    }
+}
 
 impl<'a> Grid<'a> {
     pub fn new(t: &'a Template, drawn: &Drawn) -> Grid<'a> {
-        Grid { t, sites: drawn.sites, shapes: drawn.shapes.clone(), fixed: drawn.shapes.len() }
+        Grid { t, sites: drawn.sites, shapes: drawn.shapes.clone(), fixed: drawn.shapes.len(), cuts: Vec::new() }
     }
 
     fn x(&self, i: i64) -> Nm {
@@ -73,6 +121,12 @@ impl<'a> Grid<'a> {
             Item::Via(i, k) => vec![
                 (Layer::Mcon, Rect::around(self.x(i), self.y(k), t.mcon / 2, t.mcon / 2)),
                 (Layer::Met1, Rect::around(self.x(i), self.y(k), t.mcon / 2 + t.m1_along, t.mcon / 2 + t.m1_across)),
+            ],
+            Item::ViaPair(i, k) => vec![
+                (Layer::Mcon, Rect::around(self.x(i), self.y(k), t.mcon / 2, t.mcon / 2)),
+                (Layer::Mcon, Rect::around(self.x(i), self.y(k + 1), t.mcon / 2, t.mcon / 2)),
+                (Layer::Li, Rect::new(self.x(i) - hl, self.y(k) - hl, self.x(i) + hl, self.y(k + 1) + hl)),
+                (Layer::Met1, Rect::new(self.x(i) - t.mcon / 2 - t.m1_along, self.y(k) - t.mcon / 2 - t.m1_across, self.x(i) + t.mcon / 2 + t.m1_along, self.y(k + 1) + t.mcon / 2 + t.m1_across)),
             ],
         }
     }
@@ -107,7 +161,15 @@ impl<'a> Grid<'a> {
     }
 
     fn free(&self, item: Item, net: &str) -> bool {
-        self.shapes_of(item).iter().all(|(layer, rect)| self.blocker(*layer, rect, net).is_none())
+        self.shapes_of(item).iter().all(|(layer, rect)| self.blocker(*layer, rect, net).is_none() && self.fillable(*layer, rect, net))
+    }
+
+    /// False where the shape would stand too near a piece of its own net and another net holds the gap between.
+    fn fillable(&self, layer: Layer, rect: &Rect, net: &str) -> bool {
+        let Some(space) = self.space(layer).filter(|_| layer != Layer::Mcon) else { return true };
+        self.shapes.iter().filter(|s| s.layer == layer && s.net.as_deref() == Some(net)).all(|s| {
+            s.rect.touches(rect) || !s.rect.too_close(rect, space) || self.blocker(layer, &bridge(&s.rect, rect), net).is_none()
+        })
     }
 
     fn inside(&self, node: Node) -> bool {
@@ -124,23 +186,32 @@ impl<'a> Grid<'a> {
         }
     }
 
-    fn moves(&self, node: Node) -> Vec<(Node, Vec<Item>, u32)> {
+    fn moves(&self, node: Node) -> Vec<(Node, Item, u32)> {
         let (layer, i, k) = node;
         let mut out = Vec::new();
         if layer == 0 {
-            out.push(((0, i + 1, k), vec![Item::LiRight(i, k)], LI_STEP));
-            out.push(((0, i - 1, k), vec![Item::LiRight(i - 1, k)], LI_STEP));
-            out.push(((0, i, k + 1), vec![Item::LiUp(i, k)], LI_RISE));
-            out.push(((0, i, k - 1), vec![Item::LiUp(i, k - 1)], LI_RISE));
-            out.push(((1, i, k), vec![Item::Via(i, k)], VIA));
+            out.push(((0, i + 1, k), Item::LiRight(i, k), LI_STEP));
+            out.push(((0, i - 1, k), Item::LiRight(i - 1, k), LI_STEP));
+            out.push(((0, i, k + 1), Item::LiUp(i, k), LI_RISE));
+            out.push(((0, i, k - 1), Item::LiUp(i, k - 1), LI_RISE));
+            out.push(((1, i, k), Item::Via(i, k), VIA + LONE_VIA));
+            out.push(((1, i, k), Item::ViaPair(i, k), VIA));
+            out.push(((1, i, k), Item::ViaPair(i, k - 1), VIA));
         } else {
-            out.push(((1, i + 1, k), vec![Item::M1Right(i, k)], M1_STEP));
-            out.push(((1, i - 1, k), vec![Item::M1Right(i - 1, k)], M1_STEP));
-            out.push(((1, i, k + 1), vec![Item::M1Up(i, k)], M1_RISE));
-            out.push(((1, i, k - 1), vec![Item::M1Up(i, k - 1)], M1_RISE));
-            out.push(((0, i, k), vec![Item::Via(i, k)], VIA));
+            out.push(((1, i + 1, k), Item::M1Right(i, k), M1_STEP));
+            out.push(((1, i - 1, k), Item::M1Right(i - 1, k), M1_STEP));
+            out.push(((1, i, k + 1), Item::M1Up(i, k), M1_RISE));
+            out.push(((1, i, k - 1), Item::M1Up(i, k - 1), M1_RISE));
+            out.push(((0, i, k), Item::Via(i, k), VIA + LONE_VIA));
+            out.push(((0, i, k), Item::ViaPair(i, k), VIA));
+            out.push(((0, i, k), Item::ViaPair(i, k - 1), VIA));
         }
-        out.retain(|(next, _, _)| self.inside(*next));
+        out.retain(|(next, item, _)| {
+            self.inside(*next) && match *item {
+                Item::ViaPair(i, k) => self.inside((0, i, k)) && self.inside((1, i, k + 1)) && self.inside((0, i, k + 1)) && self.inside((1, i, k)),
+                _ => true,
+            }
+        });
         out
     }
 
@@ -152,47 +223,6 @@ impl<'a> Grid<'a> {
         }
     }
 
-    /// Lee wavefront from the tree to the nearest target, with costs by length and a charge for each via.
-    fn search(&self, tree: &BTreeSet<Node>, targets: &BTreeMap<Node, usize>, net: &str, _how: Search) -> Option<(Vec<Item>, Vec<Node>, usize)> {
-        let mut dist: BTreeMap<Node, u32> = BTreeMap::new();
-        let mut back: BTreeMap<Node, (Node, Vec<Item>)> = BTreeMap::new();
-        let mut heap = BinaryHeap::new();
-        for &n in tree {
-            dist.insert(n, 0);
-            heap.push(Reverse((0u32, n)));
-        }
-        while let Some(Reverse((d, node))) = heap.pop() {
-            if dist.get(&node).is_some_and(|&best| d > best) {
-                continue;
-            }
-            if let Some(&group) = targets.get(&node) {
-                let mut items = vec![Self::node_item(node)];
-                let mut nodes = vec![node];
-                let mut at = node;
-                while let Some((prev, step)) = back.get(&at) {
-                    items.extend(step.iter().copied());
-                    items.push(Self::node_item(*prev));
-                    nodes.push(*prev);
-                    at = *prev;
-                }
-                return Some((items, nodes, group));
-            }
-            for (next, step, cost) in self.moves(node) {
-                let nd = d + cost;
-                if dist.get(&next).is_some_and(|&best| best <= nd) {
-                    continue;
-                }
-                if !self.free(Self::node_item(next), net) || !step.iter().all(|&item| self.free(item, net)) {
-                    continue;
-                }
-                dist.insert(next, nd);
-                back.insert(next, (node, step));
-                heap.push(Reverse((nd, next)));
-            }
-        }
-        None
-    }
-
     fn pin_items(&self, i: i64) -> Vec<Item> {
         let (a, b) = self.t.pin_tracks;
         let mut items: Vec<Item> = (a..=b).map(|k| Item::LiNode(i, k)).collect();
@@ -200,14 +230,134 @@ impl<'a> Grid<'a> {
         items
     }
 
-    fn route_net(&mut self, net: &str, groups: &[Vec<(i64, i64)>], pin: bool, how: Search) -> Result<Option<Rect>, String> {
+    fn universe(&self) -> Universe {
+        let t = self.t;
+        let mut items = Vec::new();
+        for k in t.first_track..=t.last_track {
+            for i in 0..=2 * self.sites {
+                for (layer, item) in [(0u8, Item::LiNode(i, k)), (1, Item::M1Node(i, k))] {
+                    if self.inside((layer, i, k)) {
+                        items.push(item);
+                    }
+                }
+                for (from, to, item) in [
+                    ((0u8, i, k), (0u8, i + 1, k), Item::LiRight(i, k)),
+                    ((0, i, k), (0, i, k + 1), Item::LiUp(i, k)),
+                    ((1, i, k), (1, i + 1, k), Item::M1Right(i, k)),
+                    ((1, i, k), (1, i, k + 1), Item::M1Up(i, k)),
+                    ((1, i, k), (0, i, k), Item::Via(i, k)),
+                    ((1, i, k), (0, i, k + 1), Item::ViaPair(i, k)),
+                ] {
+                    if self.inside(from) && self.inside(to) {
+                        items.push(item);
+                    }
+                }
+            }
+        }
+        items.sort();
+        let shapes: Vec<Vec<(Layer, Rect)>> = items.iter().map(|&item| self.shapes_of(item)).collect();
+        let mut conflicts = vec![Vec::new(); items.len()];
+        for a in 0..items.len() {
+            for b in a..items.len() {
+                let clash = shapes[a].iter().any(|(la, ra)| {
+                    shapes[b].iter().any(|(lb, rb)| la == lb && self.space(*la).is_some_and(|space| ra.too_close(rb, space)))
+                });
+                if clash {
+                    conflicts[a].push(b);
+                    if a != b {
+                        conflicts[b].push(a);
+                    }
+                }
+            }
+        }
+        let index = items.iter().enumerate().map(|(n, &item)| (item, n)).collect();
+        Universe { items, index, shapes, conflicts }
+    }
+
+    /// Routes every net, letting nets share grid items at a rising price and ripping each up in turn (negotiated
+    /// congestion), for at most `passes` passes; then pairs the mcons and fills notches.
+    pub fn route(&mut self, nets: &[(String, Vec<Vec<(i64, i64)>>, bool)], passes: usize, how: Search) -> Result<Routed, Failure> {
+        self.shapes.truncate(self.fixed);
+        self.cuts.clear();
+        let u = self.universe();
+        let allowed: Vec<Vec<bool>> = nets
+            .iter()
+            .map(|(net, _, _)| u.items.iter().map(|&item| self.free(item, net)).collect())
+            .collect();
+        let mut state = Negotiation {
+            users: vec![Vec::new(); u.items.len()],
+            history: vec![0; u.items.len()],
+            routes: vec![BTreeSet::new(); nets.len()],
+            pins: vec![None; nets.len()],
+            present: 1,
+        };
+        let mut worst = String::new();
+        for pass in 1..=passes {
+            let mut cost = 0u64;
+            for (n, (net, groups, pin)) in nets.iter().enumerate() {
+                for &item in &state.routes[n] {
+                    state.users[item].retain(|&m| m != n);
+                }
+                let (items, pin_rect, spent) = self
+                    .route_net(&u, &state, &allowed[n], n, groups, *pin, how)
+                    .map_err(|reason| Failure { net: net.clone(), reason })?;
+                cost += spent;
+                for &item in &items {
+                    state.users[item].push(n);
+                }
+                state.routes[n] = items;
+                state.pins[n] = pin_rect;
+            }
+            let mut clashes: BTreeMap<usize, usize> = BTreeMap::new();
+            for (n, route) in state.routes.iter().enumerate() {
+                for &item in route {
+                    if u.conflicts[item].iter().any(|&c| state.users[c].iter().any(|&m| m != n)) {
+                        state.history[item] += 1;
+                        *clashes.entry(n).or_default() += 1;
+                    }
+                }
+            }
+            if clashes.is_empty() {
+                for (n, route) in state.routes.iter().enumerate() {
+                    for &item in route {
+                        self.place(u.items[item], &nets[n].0);
+                    }
+                }
+                for (net, _, _) in nets {
+                    self.double_net(net);
+                }
+                self.close_notches(None).map_err(|reason| Failure { net: String::new(), reason })?;
+                let pins = nets.iter().zip(&state.pins).filter_map(|((net, _, _), pin)| pin.map(|r| (net.clone(), r))).collect();
+                return Ok(Routed { pins, passes: pass, cost });
+            }
+            let (&n, _) = clashes.iter().max_by_key(|(&n, &c)| (c, std::cmp::Reverse(n))).unwrap();
+            worst = nets[n].0.clone();
+            state.present = (state.present * 3 / 2 + 1).min(MOST_PRESENT);
+        }
+        Err(Failure { net: worst.clone(), reason: format!("{worst} still overlaps another net after {passes} passes") })
+    }
+
+    fn route_net(
+        &self,
+        u: &Universe,
+        state: &Negotiation,
+        allowed: &[bool],
+        net: usize,
+        groups: &[Vec<(i64, i64)>],
+        pin: bool,
+        how: Search,
+    ) -> Result<(BTreeSet<usize>, Option<Rect>, u64), String> {
+        let node_id = |node: Node| u.index.get(&Self::node_item(node)).copied();
+        let mut items: BTreeSet<usize> = BTreeSet::new();
         let mut tree: BTreeSet<Node> = BTreeSet::new();
         let mut joined = vec![false; groups.len()];
         let mut pin_rect = None;
+        let mut total = 0u64;
         if let Some(first) = groups.first() {
             tree.extend(first.iter().map(|&(i, k)| (0u8, i, k)));
             joined[0] = true;
         }
+        let (a, b) = self.t.pin_tracks;
         loop {
             for (g, nodes) in groups.iter().enumerate() {
                 if !joined[g] && nodes.iter().any(|&(i, k)| tree.contains(&(0, i, k))) {
@@ -216,7 +366,12 @@ impl<'a> Grid<'a> {
             }
             let pin_open = pin && pin_rect.is_none();
             if joined.iter().all(|&j| j) && !pin_open {
-                return Ok(pin_rect);
+                for &node in &tree {
+                    if let Some(id) = node_id(node) {
+                        items.insert(id);
+                    }
+                }
+                return Ok((items, pin_rect, total));
             }
             let mut targets: BTreeMap<Node, usize> = BTreeMap::new();
             for (g, nodes) in groups.iter().enumerate() {
@@ -227,34 +382,35 @@ impl<'a> Grid<'a> {
                 }
             }
             if pin_open {
-                for i in (1..2 * self.sites).step_by(2) {
-                    if self.pin_items(i).iter().all(|&item| self.free(item, net)) {
-                        let (a, b) = self.t.pin_tracks;
-                        for k in a..=b {
-                            targets.entry((0, i, k)).or_insert(usize::MAX);
+                // a free strip if there is one, else one that another net holds for now
+                for shared in [false, true] {
+                    for i in (1..2 * self.sites).step_by(2) {
+                        let strip: Vec<usize> = self.pin_items(i).iter().filter_map(|item| u.index.get(item).copied()).collect();
+                        if strip.len() == self.pin_items(i).len() && strip.iter().all(|&id| allowed[id] && (shared || state.occupied(u, id, net) == 0)) {
+                            for k in a..=b {
+                                targets.entry((0, i, k)).or_insert(usize::MAX);
+                            }
                         }
+                    }
+                    if targets.values().any(|&g| g == usize::MAX) {
+                        break;
                     }
                 }
             }
             if tree.is_empty() {
-                // a net with only a pin starts from the pin
                 let Some((&node, _)) = targets.iter().next() else { return Err("no free pin column".into()) };
                 tree.insert(node);
             }
-            let Some((items, nodes, group)) = self.search(&tree, &targets, net, how) else {
+            let Some((path, nodes, group, cost)) = self.search(u, state, allowed, net, &tree, &targets, how) else {
                 let what = if targets.values().all(|&g| g == usize::MAX) { "its pin" } else { "all of its terminals" };
                 return Err(format!("no path joins {what}"));
             };
-            for item in items {
-                self.place(item, net);
-            }
+            total += cost as u64;
+            items.extend(path);
             tree.extend(nodes.iter().copied());
             if group == usize::MAX {
                 let (_, i, _) = nodes[0];
-                for item in self.pin_items(i) {
-                    self.place(item, net);
-                }
-                let (a, b) = self.t.pin_tracks;
+                items.extend(self.pin_items(i).iter().filter_map(|item| u.index.get(item).copied()));
                 tree.extend((a..=b).map(|k| (0u8, i, k)));
                 let h = self.t.li_width / 2;
                 pin_rect = Some(Rect::new(self.x(i) - h, self.y(a) - h, self.x(i) + h, self.y(b) + h));
@@ -262,64 +418,90 @@ impl<'a> Grid<'a> {
         }
     }
 
-    /// Routes every net, ripping all up and putting the failed net first, at most `passes` times.
-    pub fn route(&mut self, nets: &[(String, Vec<Vec<(i64, i64)>>, bool)], passes: usize, how: Search) -> Result<Routed, Failure> {
-        let mut order: Vec<usize> = (0..nets.len()).collect();
-        let mut last = None;
-        for pass in 1..=passes {
-            self.shapes.truncate(self.fixed);
-            let mut pins = BTreeMap::new();
-            let mut failed = None;
-            for &n in &order {
-                let (net, groups, pin) = &nets[n];
-                match self.route_net(net, groups, *pin, how) {
-                    Ok(Some(rect)) => {
-                        pins.insert(net.clone(), rect);
-                    }
-                    Ok(None) => {}
-                    Err(reason) => {
-                        if std::env::var_os("ARTWORKSYNTH_MAP").is_some() {
-                            eprintln!("pass {pass}, net {net}: {reason}\n{}", self.map(net));
-                        }
-                        failed = Some((n, reason));
-                        break;
-                    }
-                }
+    /// Lee wavefront (or A*, on the same grid and costs) from the tree to the nearest target. Each item costs its
+    /// length, a via its charge, and an item near another net's wire the present and past price of sharing.
+    #[allow(clippy::too_many_arguments)]
+    fn search(
+        &self,
+        u: &Universe,
+        state: &Negotiation,
+        allowed: &[bool],
+        net: usize,
+        tree: &BTreeSet<Node>,
+        targets: &BTreeMap<Node, usize>,
+        how: Search,
+    ) -> Option<(Vec<usize>, Vec<Node>, usize, u32)> {
+        let guess = |node: Node| -> u32 {
+            if how == Search::Lee {
+                return 0;
             }
-            match failed {
-                None => return Ok(Routed { pins, passes: pass }),
-                Some((n, reason)) => {
-                    order.retain(|&m| m != n);
-                    order.insert(0, n);
-                    last = Some(Failure { net: nets[n].0.clone(), reason });
+            targets
+                .keys()
+                .map(|&(_, i, k)| (node.1 - i).unsigned_abs() as u32 * LI_STEP + (node.2 - k).unsigned_abs() as u32 * LI_RISE)
+                .min()
+                .unwrap_or(0)
+        };
+        let price = |id: usize, base: u32| -> Option<u32> {
+            let shared = state.present.saturating_mul(state.occupied(u, id, net)).saturating_mul(SHARING);
+            allowed[id].then(|| base.saturating_add(state.history[id].saturating_mul(HISTORY)).saturating_add(shared))
+        };
+        let mut dist: BTreeMap<Node, u32> = BTreeMap::new();
+        let mut back: BTreeMap<Node, (Node, usize)> = BTreeMap::new();
+        let mut heap = BinaryHeap::new();
+        for &n in tree {
+            dist.insert(n, 0);
+            heap.push(Reverse((guess(n), 0u32, n)));
+        }
+        while let Some(Reverse((_, d, node))) = heap.pop() {
+            if dist.get(&node).is_some_and(|&best| d > best) {
+                continue;
+            }
+            if let Some(&group) = targets.get(&node) {
+                let mut path = Vec::new();
+                let mut nodes = vec![node];
+                let mut at = node;
+                while let Some(&(prev, step)) = back.get(&at) {
+                    path.push(step);
+                    nodes.push(prev);
+                    at = prev;
                 }
+                for &n in &nodes {
+                    if let Some(&id) = u.index.get(&Self::node_item(n)) {
+                        path.push(id);
+                    }
+                }
+                return Some((path, nodes, group, d));
+            }
+            for (next, step, base) in self.moves(node) {
+                let (Some(&step_id), Some(&next_id)) = (u.index.get(&step), u.index.get(&Self::node_item(next))) else { continue };
+                let (Some(step_cost), Some(node_cost)) = (price(step_id, base), price(next_id, 0)) else { continue };
+                let nd = d.saturating_add(step_cost).saturating_add(node_cost);
+                if dist.get(&next).is_some_and(|&best| best <= nd) {
+                    continue;
+                }
+                dist.insert(next, nd);
+                back.insert(next, (node, step_id));
+                heap.push(Reverse((nd + guess(next), nd, next)));
             }
         }
-        Err(last.unwrap_or(Failure { net: String::new(), reason: "no pass was allowed".into() }))
+        None
     }
 
-    /// Joins shapes of one net that stand closer than the spacing without touching.
-    pub fn close_notches(&mut self) -> Result<(), String> {
+    /// Joins shapes of one net (of every net, with None) that stand closer than the spacing without touching.
+    pub fn close_notches(&mut self, only: Option<&str>) -> Result<(), String> {
         for _ in 0..64 {
             let mut added = None;
             'scan: for a in 0..self.shapes.len() {
                 for b in a + 1..self.shapes.len() {
                     let (sa, sb) = (&self.shapes[a], &self.shapes[b]);
-                    if sa.layer != sb.layer || sa.net.is_none() || sa.net != sb.net {
+                    if sa.layer != sb.layer || sa.net.is_none() || sa.net != sb.net || only.is_some_and(|net| sa.net.as_deref() != Some(net)) {
                         continue;
                     }
                     let Some(space) = self.space(sa.layer).filter(|_| sa.layer != Layer::Mcon) else { continue };
                     if sa.rect.touches(&sb.rect) || !sa.rect.too_close(&sb.rect, space) {
                         continue;
                     }
-                    let (ra, rb) = (sa.rect, sb.rect);
-                    let bridge = if ra.gap_x(&rb) < 0 {
-                        Rect::new(ra.x0.max(rb.x0), ra.y1.min(rb.y1), ra.x1.min(rb.x1), ra.y0.max(rb.y0))
-                    } else if ra.gap_y(&rb) < 0 {
-                        Rect::new(ra.x1.min(rb.x1), ra.y0.max(rb.y0), ra.x0.max(rb.x0), ra.y1.min(rb.y1))
-                    } else {
-                        ra.hull(&rb)
-                    };
+                    let bridge = bridge(&sa.rect, &sb.rect);
                     let net = sa.net.clone().unwrap();
                     let mut painted: Vec<(u32, Rect)> = vec![(1, bridge)];
                     painted.extend(self.shapes.iter().filter(|s| s.layer == sa.layer && s.net.as_deref() == Some(net.as_str())).map(|s| (0, s.rect)));
@@ -341,60 +523,77 @@ impl<'a> Grid<'a> {
         Err("notches still open after 64 fills".into())
     }
 
-    /// Adds a second mcon on a neighbouring track beside every single one, and reports those that found no room.
-    pub fn double_vias(&mut self) -> Vec<Cut> {
+    /// The shapes of a second mcon beside the one at (i, k), on the track above or else below, or why neither fits.
+    fn pair_of(&self, net: &str, i: i64, k: i64) -> Result<Vec<(Layer, Rect)>, String> {
         let t = self.t;
-        let vias: Vec<(String, Rect)> = self.shapes[self.fixed..]
-            .iter()
-            .filter(|s| s.layer == Layer::Mcon)
-            .map(|s| (s.net.clone().unwrap_or_default(), s.rect))
-            .collect();
-        let mut report = Vec::new();
-        let mut done: BTreeSet<(i64, i64)> = BTreeSet::new();
-        for (net, rect) in vias {
-            let i = (rect.x0 + rect.x1) / 2 * 2 / t.site;
-            let k = ((rect.y0 + rect.y1) / 2 - t.track_offset) / t.track_pitch;
-            if done.contains(&(i, k)) {
+        let mut reason = format!("no met1 track beside track {k}");
+        for kk in [k + 1, k - 1] {
+            if kk < t.first_track || kk > t.last_track || !self.inside((1, i, kk)) {
                 continue;
             }
-            let mut cuts = 1;
-            let mut reason = String::new();
-            let has = |g: &Grid, kk: i64| g.shapes.iter().any(|s| s.layer == Layer::Mcon && s.net.as_deref() == Some(net.as_str()) && s.rect == g.shapes_of(Item::Via(i, kk))[0].1);
-            if has(self, k + 1) || has(self, k - 1) {
-                cuts = 2;
-                done.insert((i, k + 1));
-                done.insert((i, k - 1));
-            } else {
-                for kk in [k + 1, k - 1] {
-                    if kk < t.first_track || kk > t.last_track {
-                        continue;
-                    }
-                    let low = k.min(kk);
-                    let h = t.mcon / 2 + t.m1_along;
-                    let joint = (Layer::Met1, Rect::new(self.x(i) - h, self.y(low), self.x(i) + h, self.y(low + 1)));
-                    let mut shapes = Vec::new();
-                    for item in [Item::Via(i, kk), Item::LiNode(i, kk), Item::LiUp(i, low)] {
-                        shapes.extend(self.shapes_of(item));
-                    }
-                    shapes.push(joint);
-                    let blocked = shapes.iter().find_map(|(layer, rect)| self.blocker(*layer, rect, &net));
-                    match blocked {
-                        None => {
-                            for (layer, rect) in shapes {
-                                self.shapes.push(Shape { layer, rect, net: Some(net.clone()) });
-                            }
-                            cuts = 2;
-                            done.insert((i, kk));
-                            break;
-                        }
-                        Some(other) => reason = format!("track {kk} is held by {}", if other.is_empty() { "a cut".into() } else { other }),
-                    }
-                }
+            let low = k.min(kk);
+            let h = t.mcon / 2 + t.m1_along;
+            let mut shapes = Vec::new();
+            for item in [Item::Via(i, kk), Item::LiNode(i, kk), Item::LiUp(i, low)] {
+                shapes.extend(self.shapes_of(item));
             }
-            done.insert((i, k));
-            report.push(Cut { layer: "mcon", rule: "ct.2", net, x: self.x(i), y: self.y(k), room: true, cuts, reason: if cuts == 2 { String::new() } else { reason } });
+            shapes.push((Layer::Met1, Rect::new(self.x(i) - h, self.y(low), self.x(i) + h, self.y(low + 1))));
+            let unfillable = shapes.iter().any(|(layer, rect)| !self.fillable(*layer, rect, net));
+            match shapes.iter().find_map(|(layer, rect)| self.blocker(*layer, rect, net)) {
+                None if !unfillable => return Ok(shapes),
+                None => reason = format!("track {kk} would leave a gap in {net} that another net holds"),
+                Some(other) => reason = format!("track {kk} is held by {}", if other.is_empty() { "a cut".to_string() } else { other }),
+            }
         }
-        report
+        Err(reason)
+    }
+
+    /// True where the diffusion licon has a partner in the same contact column.
+    fn double_licon(&self, cut: &Rect) -> bool {
+        self.shapes[..self.fixed].iter().any(|s| s.layer == Layer::DiffCut && s.rect != *cut && s.rect.x0 == cut.x0 && s.rect.gap_y(cut) < self.t.track_pitch)
+    }
+
+    fn via_at(&self, net: &str, i: i64, k: i64) -> bool {
+        let cut = self.shapes_of(Item::Via(i, k))[0].1;
+        self.shapes.iter().any(|s| s.layer == Layer::Mcon && s.net.as_deref() == Some(net) && s.rect == cut)
+    }
+
+    /// Gives each mcon of a freshly routed net its pair on a neighbouring track, before the next net is routed.
+    fn double_net(&mut self, net: &str) {
+        let t = self.t;
+        let mut vias: Vec<(i64, i64)> = self.shapes[self.fixed..]
+            .iter()
+            .filter(|s| s.layer == Layer::Mcon && s.net.as_deref() == Some(net))
+            .map(|s| ((s.rect.x0 + s.rect.x1) / t.site, ((s.rect.y0 + s.rect.y1) / 2 - t.track_offset) / t.track_pitch))
+            .collect();
+        vias.sort();
+        vias.dedup();
+        let mut paired: BTreeSet<(i64, i64)> = BTreeSet::new();
+        for &(i, k) in &vias {
+            if paired.contains(&(i, k)) {
+                continue;
+            }
+            let (cuts, reason) = if let Some(kk) = [k + 1, k - 1].into_iter().find(|&kk| !paired.contains(&(i, kk)) && self.via_at(net, i, kk)) {
+                paired.insert((i, kk));
+                (2, String::new())
+            } else {
+                match self.pair_of(net, i, k) {
+                    Ok(shapes) => {
+                        for (layer, rect) in shapes {
+                            self.shapes.push(Shape { layer, rect, net: Some(net.to_string()) });
+                        }
+                        (2, String::new())
+                    }
+                    Err(reason) => (1, reason),
+                }
+            };
+            paired.insert((i, k));
+            // an mcon stacked on a one-licon contact has no room: that contact's li1 covers a single met1 track
+            let cut = self.shapes_of(Item::Via(i, k))[0].1;
+            let room = cuts == 2 || !self.shapes[..self.fixed].iter().any(|s| s.layer == Layer::DiffCut && s.rect == cut && !self.double_licon(&s.rect));
+            let reason = if room { reason } else { "stacked on a one-licon diffusion contact, whose li1 covers one met1 track".to_string() };
+            self.cuts.push(Cut { layer: "mcon", rule: "ct.2", net: net.to_string(), x: self.x(i), y: self.y(k), room, cuts, reason });
+        }
     }
 }
 

@@ -1,0 +1,12 @@
+cell = "ncl_miss_count"
+room = 4
+doubled = 2
+share = 0.500
+
+[[miss]]
+layer = "mcon"
+rule = "ct.2"
+net = "n0"
+x = 0.480
+y = 0.925
+reason = "track 3 is held by A"

@@ -1,0 +1,11 @@
+cell = "ncl_missing_field"
+room = 4
+share = 0.750
+
+[[miss]]
+layer = "mcon"
+rule = "ct.2"
+net = "n0"
+x = 0.480
+y = 0.925
+reason = "track 3 is held by A"

@@ -1,0 +1,57 @@
+cell = "ncl_pass_a"
+room = 60
+doubled = 56
+share = 0.933
+
+[[miss]]
+layer = "mcon"
+rule = "ct.2"
+net = "n0"
+x = 0.480
+y = 0.925
+reason = "track 3 is held by A"
+
+[[miss]]
+layer = "mcon"
+rule = "ct.2"
+net = "n1"
+x = 0.960
+y = 1.295
+reason = "track 4 is held by A"
+
+[[miss]]
+layer = "mcon"
+rule = "ct.2"
+net = "n2"
+x = 1.440
+y = 1.665
+reason = "track 5 is held by A"
+
+[[miss]]
+layer = "mcon"
+rule = "ct.2"
+net = "n3"
+x = 1.920
+y = 2.035
+reason = "track 6 is held by A"
+
+[[relaxed]]
+layer = "diff"
+rule = "poly.7"
+x = 1.440
+y = 0.715
+reason = "diffusion ends 0.250 um past its gate (kit poly.7) to keep poly.4 to the narrower gate"
+
+[[single]]
+layer = "licon"
+net = "VGND"
+x = 0.480
+y = 0.555
+reason = "the template's N row holds one licon"
+
+[[single]]
+layer = "licon"
+net = "VGND"
+x = 0.960
+y = 0.555
+reason = "the template's N row holds one licon"
