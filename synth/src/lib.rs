@@ -19,6 +19,8 @@ use template::Template;
 pub const ORDERS_PER_ROW: usize = 64;
 /// Rip-up and reroute passes before a cell is given up
 pub const ROUTE_PASSES: usize = 40;
+/// Charges on a lone pin via, tried in turn
+pub const LONE_VIA_CHARGES: [u32; 3] = [300, 100, 0];
 /// Placements of the least width that are tried in turn until one routes
 pub const PLACEMENT_TRIES: usize = 48;
 
@@ -73,8 +75,18 @@ fn finish(path: &Path, t: &Template, cell: &netlist::Subckt, drawn: layout::Draw
         groups.into_iter().map(|(net, g)| { let pin = cell.ports.contains(&net); (net, g, pin) }).collect();
     nets.sort_by(|a, b| (b.1.len(), &a.0).cmp(&(a.1.len(), &b.0)));
 
+    // the charge on a lone pin via trades pairs against congestion; the next is tried where one fails
     let mut grid = route::Grid::new(t, &drawn);
-    let routed = grid.route(&nets, ROUTE_PASSES, route::Search::Lee).map_err(|f| {
+    let mut outcome = Err(route::Failure { net: String::new(), reason: String::new() });
+    for lone_via in LONE_VIA_CHARGES {
+        grid = route::Grid::new(t, &drawn);
+        grid.lone_via = lone_via;
+        outcome = grid.route(&nets, ROUTE_PASSES, route::Search::Lee);
+        if outcome.is_ok() {
+            break;
+        }
+    }
+    let routed = outcome.map_err(|f| {
         cell.error(cell.line, format!("cannot route net {} within the template after {ROUTE_PASSES} passes: {}", f.net, f.reason))
     })?;
     grid.close_notches(None).map_err(|e| cell.error(cell.line, e))?;

@@ -31,6 +31,8 @@ pub struct Grid<'a> {
     pub shapes: Vec<Shape>,
     fixed: usize,
     pub cuts: Vec<Cut>,
+    /// charged on an mcon of a pin's net that is not one of a pair
+    pub lone_via: u32,
 }
 
 #[derive(Debug, Clone)]
@@ -55,8 +57,6 @@ const VIA: u32 = 100;
 const HISTORY: u32 = 40;
 const SHARING: u32 = 60;
 const MOST_PRESENT: u32 = 2_000;
-/// charged on an mcon that is not one of a pair
-const LONE_VIA: u32 = 100;
 
 struct Universe {
     items: Vec<Item>,
@@ -97,7 +97,7 @@ fn bridge(ra: &Rect, rb: &Rect) -> Rect {
 
 impl<'a> Grid<'a> {
     pub fn new(t: &'a Template, drawn: &Drawn) -> Grid<'a> {
-        Grid { t, sites: drawn.sites, shapes: drawn.shapes.clone(), fixed: drawn.shapes.len(), cuts: Vec::new() }
+        Grid { t, sites: drawn.sites, shapes: drawn.shapes.clone(), fixed: drawn.shapes.len(), cuts: Vec::new(), lone_via: 100 }
     }
 
     fn x(&self, i: i64) -> Nm {
@@ -186,7 +186,8 @@ impl<'a> Grid<'a> {
         }
     }
 
-    fn moves(&self, node: Node) -> Vec<(Node, Item, u32)> {
+    fn moves(&self, node: Node, pin: bool) -> Vec<(Node, Item, u32)> {
+        let lone = if pin { VIA + self.lone_via } else { VIA };
         let (layer, i, k) = node;
         let mut out = Vec::new();
         if layer == 0 {
@@ -194,7 +195,7 @@ impl<'a> Grid<'a> {
             out.push(((0, i - 1, k), Item::LiRight(i - 1, k), LI_STEP));
             out.push(((0, i, k + 1), Item::LiUp(i, k), LI_RISE));
             out.push(((0, i, k - 1), Item::LiUp(i, k - 1), LI_RISE));
-            out.push(((1, i, k), Item::Via(i, k), VIA + LONE_VIA));
+            out.push(((1, i, k), Item::Via(i, k), lone));
             out.push(((1, i, k), Item::ViaPair(i, k), VIA));
             out.push(((1, i, k), Item::ViaPair(i, k - 1), VIA));
         } else {
@@ -202,7 +203,7 @@ impl<'a> Grid<'a> {
             out.push(((1, i - 1, k), Item::M1Right(i - 1, k), M1_STEP));
             out.push(((1, i, k + 1), Item::M1Up(i, k), M1_RISE));
             out.push(((1, i, k - 1), Item::M1Up(i, k - 1), M1_RISE));
-            out.push(((0, i, k), Item::Via(i, k), VIA + LONE_VIA));
+            out.push(((0, i, k), Item::Via(i, k), lone));
             out.push(((0, i, k), Item::ViaPair(i, k), VIA));
             out.push(((0, i, k), Item::ViaPair(i, k - 1), VIA));
         }
@@ -323,8 +324,8 @@ impl<'a> Grid<'a> {
                         self.place(u.items[item], &nets[n].0);
                     }
                 }
-                for (net, _, _) in nets {
-                    self.double_net(net);
+                for (net, _, pin) in nets {
+                    self.double_net(net, *pin);
                 }
                 self.close_notches(None).map_err(|reason| Failure { net: String::new(), reason })?;
                 let pins = nets.iter().zip(&state.pins).filter_map(|((net, _, _), pin)| pin.map(|r| (net.clone(), r))).collect();
@@ -401,7 +402,7 @@ impl<'a> Grid<'a> {
                 let Some((&node, _)) = targets.iter().next() else { return Err("no free pin column".into()) };
                 tree.insert(node);
             }
-            let Some((path, nodes, group, cost)) = self.search(u, state, allowed, net, &tree, &targets, how) else {
+            let Some((path, nodes, group, cost)) = self.search(u, state, allowed, net, &tree, &targets, pin, how) else {
                 let what = if targets.values().all(|&g| g == usize::MAX) { "its pin" } else { "all of its terminals" };
                 return Err(format!("no path joins {what}"));
             };
@@ -429,6 +430,7 @@ impl<'a> Grid<'a> {
         net: usize,
         tree: &BTreeSet<Node>,
         targets: &BTreeMap<Node, usize>,
+        pin: bool,
         how: Search,
     ) -> Option<(Vec<usize>, Vec<Node>, usize, u32)> {
         let guess = |node: Node| -> u32 {
@@ -472,7 +474,7 @@ impl<'a> Grid<'a> {
                 }
                 return Some((path, nodes, group, d));
             }
-            for (next, step, base) in self.moves(node) {
+            for (next, step, base) in self.moves(node, pin) {
                 let (Some(&step_id), Some(&next_id)) = (u.index.get(&step), u.index.get(&Self::node_item(next))) else { continue };
                 let (Some(step_cost), Some(node_cost)) = (price(step_id, base), price(next_id, 0)) else { continue };
                 let nd = d.saturating_add(step_cost).saturating_add(node_cost);
@@ -559,7 +561,7 @@ impl<'a> Grid<'a> {
     }
 
     /// Gives each mcon of a freshly routed net its pair on a neighbouring track, before the next net is routed.
-    fn double_net(&mut self, net: &str) {
+    fn double_net(&mut self, net: &str, pin: bool) {
         let t = self.t;
         let mut vias: Vec<(i64, i64)> = self.shapes[self.fixed..]
             .iter()
@@ -590,8 +592,15 @@ impl<'a> Grid<'a> {
             paired.insert((i, k));
             // an mcon stacked on a one-licon contact has no room: that contact's li1 covers a single met1 track
             let cut = self.shapes_of(Item::Via(i, k))[0].1;
-            let room = cuts == 2 || !self.shapes[..self.fixed].iter().any(|s| s.layer == Layer::DiffCut && s.rect == cut && !self.double_licon(&s.rect));
-            let reason = if room { reason } else { "stacked on a one-licon diffusion contact, whose li1 covers one met1 track".to_string() };
+            let stacked = self.shapes[..self.fixed].iter().any(|s| s.layer == Layer::DiffCut && s.rect == cut && !self.double_licon(&s.rect));
+            let room = cuts == 2 || pin && !stacked;
+            let reason = if room {
+                reason
+            } else if !pin {
+                "on an inner net; two vias are asked only where the cell reaches a pin".to_string()
+            } else {
+                "stacked on a one-licon diffusion contact, whose li1 covers one met1 track".to_string()
+            };
             self.cuts.push(Cut { layer: "mcon", rule: "ct.2", net: net.to_string(), x: self.x(i), y: self.y(k), room, cuts, reason });
         }
     }
