@@ -6,7 +6,7 @@ SOURCES := Cargo.toml Cargo.lock synth/Cargo.toml $(wildcard synth/src/*.rs)
 TEMPLATE := template/template.toml template/rules.toml
 BENCH_RUNS ?= 20
 
-.PHONY: all cells lef check test taps signoff bench clean
+.PHONY: all cells narrow lef check test taps signoff bench clean
 
 all: cells
 
@@ -21,6 +21,11 @@ build/cells.stamp: $(SYNTH) $(TEMPLATE) $(CELLS:%=cells/%.spice) scripts/gds.tcl
 	touch $@
 
 cells: build/cells.stamp
+
+# one cell only, for a planted fault's copy: make narrow CELL=name
+narrow: $(SYNTH)
+	$(SYNTH) --template template --out build cells/$(CELL).spice
+	CELLS="$(CELL)" magic -dnull -noconsole -rcfile $(MAGICRC) scripts/gds.tcl > build/magic_gds.log 2>&1 || (cat build/magic_gds.log; exit 1)
 
 # renews the committed LEF files from a fresh build
 lef: cells

@@ -4,6 +4,6 @@ XNA nor A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XNB nor B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XPA mid A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XPB nor B mid VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XNQ Q nor VGND VNB sky130_fd_pr__nfet_01v8 w=0.61 l=0.15
+XNQ Q nor VGND VNB sky130_fd_pr__nfet_01v8 w=0.59 l=0.15
 XPQ Q nor VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
 .ends

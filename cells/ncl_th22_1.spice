@@ -10,6 +10,6 @@ XPB1 pset B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XPQ qb Q phold VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XPA2 phold A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XPB2 phold B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XNO Q qb VGND VNB sky130_fd_pr__nfet_01v8 w=0.61 l=0.15
+XNO Q qb VGND VNB sky130_fd_pr__nfet_01v8 w=0.59 l=0.15
 XPO Q qb VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
 .ends

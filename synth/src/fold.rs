@@ -92,17 +92,17 @@ mod tests {
     #[test]
     fn at_maximum_stays_one_finger() {
         let t = template();
-        assert_eq!(widths(Kind::N, t.nfet_max, 1), vec![615]);
-        assert_eq!(widths(Kind::P, t.pfet_max, 1), vec![715]);
+        assert_eq!(widths(Kind::N, t.nfet_max, 1), vec![t.nfet_max]);
+        assert_eq!(widths(Kind::P, t.pfet_max, 1), vec![t.pfet_max]);
     }
 
     #[test]
     fn just_over_maximum_folds_in_two() {
         let t = template();
-        // two fingers of 0.31 um, which is under the least width
-        let error = fold(&cell(Kind::N, t.nfet_max + 5, 1), &t).unwrap_err();
+        // two fingers of half the widest, which is under the least width
+        let error = fold(&cell(Kind::N, t.nfet_max + 10, 1), &t).unwrap_err();
         assert_eq!(error.line, 3);
-        assert!(error.message.contains("fingers of 0.31 um"), "{}", error.message);
+        assert!(error.message.contains("under the least width"), "{}", error.message);
         let error = fold(&cell(Kind::P, t.pfet_max + 5, 1), &t).unwrap_err();
         assert!(error.message.contains("fingers of 0.36 um"), "{}", error.message);
     }
@@ -110,7 +110,7 @@ mod tests {
     #[test]
     fn two_fingers() {
         assert_eq!(widths(Kind::N, 840, 1), vec![420, 420]);
-        assert_eq!(widths(Kind::N, 1230, 1), vec![615, 615]);
+        assert_eq!(widths(Kind::N, 1180, 1), vec![590, 590]);
         assert_eq!(widths(Kind::P, 1430, 1), vec![715, 715]);
         let fingers = fold(&cell(Kind::N, 840, 1), &template()).unwrap();
         assert_eq!(fingers.iter().map(|f| f.name.as_str()).collect::<Vec<_>>(), ["XM.1", "XM.2"]);

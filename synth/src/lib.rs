@@ -4,6 +4,7 @@ pub mod fold;
 pub mod geom;
 pub mod layout;
 pub mod netlist;
+pub mod optimum;
 pub mod order;
 pub mod report;
 pub mod route;
@@ -19,10 +20,12 @@ use template::Template;
 pub const ORDERS_PER_ROW: usize = 64;
 /// Rip-up and reroute passes before a cell is given up
 pub const ROUTE_PASSES: usize = 40;
-/// Charges on a lone pin via, tried in turn
-pub const LONE_VIA_CHARGES: [u32; 3] = [300, 100, 0];
-/// Placements of the least width that are tried in turn until one routes
+/// Charges on a lone pin via, and whether stacked ones pay it too, tried in turn
+pub const LONE_VIA_CHARGES: [(u32, bool); 6] = [(2000, true), (2000, false), (300, true), (300, false), (100, true), (0, false)];
+/// Placements that are tried in turn, narrowest first
 pub const PLACEMENT_TRIES: usize = 48;
+/// Placements of the least width that route, of which the one with fewest single cuts is kept
+pub const ROUTED_PLACEMENTS: usize = 16;
 
 pub struct Cell {
     pub name: String,
@@ -31,31 +34,75 @@ pub struct Cell {
     pub yield_report: String,
     pub order_report: String,
     pub sites: i64,
+    /// the router's cost of the wiring, and the passes it took
+    pub route_cost: u64,
+    pub route_passes: usize,
+    /// connections with room for two cuts that got one
+    pub misses: usize,
+}
+
+/// How a cell is routed: the search, and the most rip-up and reroute passes.
+#[derive(Debug, Clone, Copy)]
+pub struct Options {
+    pub search: route::Search,
+    pub passes: usize,
+}
+
+impl Default for Options {
+    fn default() -> Self {
+        Options { search: route::Search::Lee, passes: ROUTE_PASSES }
+    }
 }
 
 pub fn synthesise(path: &Path, t: &Template) -> Result<Cell> {
+    synthesise_with(path, t, Options::default())
+}
+
+pub fn synthesise_with(path: &Path, t: &Template, options: Options) -> Result<Cell> {
     let cell = netlist::read(path, t)?;
     let tap = cell.devices.is_empty();
     if tap && !cell.name.contains("_tap_") {
         return Err(cell.error(cell.line, format!("{} has no transistors; only a tap cell may have none", cell.name)));
     }
     if tap {
-        return finish(path, t, &cell, layout::tap(t), String::new(), true);
+        return finish(path, t, &cell, layout::tap(t), String::new(), true, options);
     }
     let fingers = fold::fold(&cell, t)?;
-    let tries = order::candidates(&fingers, ORDERS_PER_ROW, PLACEMENT_TRIES);
+    let mut tries = order::candidates(&fingers, ORDERS_PER_ROW, PLACEMENT_TRIES);
+    let heuristic = tries[0].clone();
+    let best = optimum::optimum(&fingers);
+    if let Some(best) = &best {
+        // the exhaustive optimum goes first where the heuristic's best is wider
+        if best.sites < heuristic.sites() {
+            tries.insert(0, best.aligned.clone());
+        } else {
+            tries.push(best.aligned.clone());
+        }
+    }
+    // the narrowest placement that routes, and among those of that width the one with fewest single cuts
     let mut last = None;
+    let mut found: Option<Cell> = None;
+    let mut routed = 0;
     for aligned in &tries {
+        if found.as_ref().is_some_and(|f| aligned.sites() as i64 > f.sites) || routed >= ROUTED_PLACEMENTS {
+            break;
+        }
         let drawn = layout::transistors(t, &cell, &fingers, aligned);
-        match finish(path, t, &cell, drawn, report::order_report(&cell.name, &fingers, aligned), false) {
-            Ok(done) => return Ok(done),
+        let order_report = report::order_report(&cell.name, &fingers, aligned, &heuristic, best.as_ref());
+        match finish(path, t, &cell, drawn, order_report, false, options) {
+            Ok(done) => {
+                routed += 1;
+                if found.as_ref().map_or(true, |f| (done.misses, done.route_cost) < (f.misses, f.route_cost)) {
+                    found = Some(done);
+                }
+            }
             Err(e) => last = Some(e),
         }
     }
-    Err(last.expect("at least one placement"))
+    found.ok_or_else(|| last.expect("at least one placement"))
 }
 
-fn finish(path: &Path, t: &Template, cell: &netlist::Subckt, drawn: layout::Drawn, order_report: String, tap: bool) -> Result<Cell> {
+fn finish(path: &Path, t: &Template, cell: &netlist::Subckt, drawn: layout::Drawn, order_report: String, tap: bool, options: Options) -> Result<Cell> {
     let mut groups: BTreeMap<String, Vec<Vec<(i64, i64)>>> = BTreeMap::new();
     for terminal in &drawn.terminals {
         if terminal.net == "VPWR" || terminal.net == "VGND" {
@@ -75,23 +122,30 @@ fn finish(path: &Path, t: &Template, cell: &netlist::Subckt, drawn: layout::Draw
         groups.into_iter().map(|(net, g)| { let pin = cell.ports.contains(&net); (net, g, pin) }).collect();
     nets.sort_by(|a, b| (b.1.len(), &a.0).cmp(&(a.1.len(), &b.0)));
 
-    // the charge on a lone pin via trades pairs against congestion; the next is tried where one fails
-    let mut grid = route::Grid::new(t, &drawn);
-    let mut outcome = Err(route::Failure { net: String::new(), reason: String::new() });
-    for lone_via in LONE_VIA_CHARGES {
-        grid = route::Grid::new(t, &drawn);
+    // the charge on a lone pin via trades pairs against congestion: each is tried, and the fewest single cuts win
+    let mut best: Option<(usize, u64, route::Grid, route::Routed)> = None;
+    let mut failure = None;
+    for (lone_via, charge_stacked) in LONE_VIA_CHARGES {
+        let mut grid = route::Grid::new(t, &drawn);
         grid.lone_via = lone_via;
-        outcome = grid.route(&nets, ROUTE_PASSES, route::Search::Lee);
-        if outcome.is_ok() {
-            break;
+        grid.charge_stacked = charge_stacked;
+        match grid.route(&nets, options.passes, options.search) {
+            Ok(routed) => {
+                let misses = grid.cuts.iter().filter(|c| c.room && c.cuts < 2).count();
+                if best.as_ref().map_or(true, |b| (misses, routed.cost) < (b.0, b.1)) {
+                    best = Some((misses, routed.cost, grid, routed));
+                }
+            }
+            Err(f) => failure = Some(f),
         }
     }
-    let routed = outcome.map_err(|f| {
-        cell.error(cell.line, format!("cannot route net {} within the template after {ROUTE_PASSES} passes: {}", f.net, f.reason))
-    })?;
-    grid.close_notches(None).map_err(|e| cell.error(cell.line, e))?;
+    let Some((_, _, grid, routed)) = best else {
+        let f = failure.expect("at least one charge");
+        return Err(cell.error(cell.line, format!("cannot route net {} within the template after {} passes: {}", f.net, options.passes, f.reason)));
+    };
     let mut cuts = drawn.cuts.clone();
     cuts.extend(grid.cuts.iter().cloned());
+    let misses = cuts.iter().filter(|c| c.room && c.cuts < 2).count();
 
     let width = drawn.width(t);
     let ports = emit::ports(cell, &routed.pins);
@@ -104,5 +158,8 @@ fn finish(path: &Path, t: &Template, cell: &netlist::Subckt, drawn: layout::Draw
         yield_report: report::yield_report(&cell.name, &cuts, &drawn.relaxed),
         order_report,
         sites: drawn.sites,
+        route_cost: routed.cost,
+        route_passes: routed.passes,
+        misses,
     })
 }

@@ -31,8 +31,10 @@ pub struct Grid<'a> {
     pub shapes: Vec<Shape>,
     fixed: usize,
     pub cuts: Vec<Cut>,
-    /// charged on an mcon of a pin's net that is not one of a pair
+    /// charged on an mcon of a pin's net that is not one of a pair, and whether on one stacked on a
+    /// one-licon contact too, which has no room for a pair but may be worth avoiding
     pub lone_via: u32,
+    pub charge_stacked: bool,
 }
 
 #[derive(Debug, Clone)]
@@ -84,6 +86,18 @@ impl Negotiation {
     }
 }
 
+/// The wiring cost of an item, without the price of sharing it.
+fn base_cost(item: Item) -> u64 {
+    (match item {
+        Item::LiNode(..) | Item::M1Node(..) => 0,
+        Item::LiRight(..) => LI_STEP,
+        Item::LiUp(..) => LI_RISE,
+        Item::M1Right(..) => M1_STEP,
+        Item::M1Up(..) => M1_RISE,
+        Item::Via(..) | Item::ViaPair(..) => VIA,
+    }) as u64
+}
+
 /// The rectangle that fills the gap between two shapes.
 fn bridge(ra: &Rect, rb: &Rect) -> Rect {
     if ra.gap_x(rb) < 0 {
@@ -97,7 +111,7 @@ fn bridge(ra: &Rect, rb: &Rect) -> Rect {
 
 impl<'a> Grid<'a> {
     pub fn new(t: &'a Template, drawn: &Drawn) -> Grid<'a> {
-        Grid { t, sites: drawn.sites, shapes: drawn.shapes.clone(), fixed: drawn.shapes.len(), cuts: Vec::new(), lone_via: 100 }
+        Grid { t, sites: drawn.sites, shapes: drawn.shapes.clone(), fixed: drawn.shapes.len(), cuts: Vec::new(), lone_via: 100, charge_stacked: false }
     }
 
     fn x(&self, i: i64) -> Nm {
@@ -145,8 +159,8 @@ impl<'a> Grid<'a> {
         let space = self.space(layer)?;
         for s in &self.shapes {
             let cut = matches!(s.layer, Layer::DiffCut | Layer::PolyCut | Layer::TapCut);
-            // an mcon may stack exactly on a diffusion or tap licon, never partly over one
-            if layer == Layer::Mcon && cut && s.rect.overlaps(rect) && (s.rect != *rect || s.layer == Layer::PolyCut) {
+            // an mcon may stack exactly on a licon, never partly over one
+            if layer == Layer::Mcon && cut && s.rect.overlaps(rect) && s.rect != *rect {
                 return Some(s.net.clone().unwrap_or_default());
             }
             if s.layer != layer {
@@ -187,7 +201,7 @@ impl<'a> Grid<'a> {
     }
 
     fn moves(&self, node: Node, pin: bool) -> Vec<(Node, Item, u32)> {
-        let lone = if pin { VIA + self.lone_via } else { VIA };
+        let lone = |i: i64, k: i64| if pin && (self.charge_stacked || !self.stacked_single(i, k)) { VIA.saturating_add(self.lone_via) } else { VIA };
         let (layer, i, k) = node;
         let mut out = Vec::new();
         if layer == 0 {
@@ -195,7 +209,7 @@ impl<'a> Grid<'a> {
             out.push(((0, i - 1, k), Item::LiRight(i - 1, k), LI_STEP));
             out.push(((0, i, k + 1), Item::LiUp(i, k), LI_RISE));
             out.push(((0, i, k - 1), Item::LiUp(i, k - 1), LI_RISE));
-            out.push(((1, i, k), Item::Via(i, k), lone));
+            out.push(((1, i, k), Item::Via(i, k), lone(i, k)));
             out.push(((1, i, k), Item::ViaPair(i, k), VIA));
             out.push(((1, i, k), Item::ViaPair(i, k - 1), VIA));
         } else {
@@ -203,10 +217,12 @@ impl<'a> Grid<'a> {
             out.push(((1, i - 1, k), Item::M1Right(i - 1, k), M1_STEP));
             out.push(((1, i, k + 1), Item::M1Up(i, k), M1_RISE));
             out.push(((1, i, k - 1), Item::M1Up(i, k - 1), M1_RISE));
-            out.push(((0, i, k), Item::Via(i, k), lone));
+            out.push(((0, i, k), Item::Via(i, k), lone(i, k)));
             out.push(((0, i, k), Item::ViaPair(i, k), VIA));
             out.push(((0, i, k), Item::ViaPair(i, k - 1), VIA));
         }
+        // a lone via of a pin's net at u32::MAX is not offered at all
+        out.retain(|(_, _, cost)| *cost != u32::MAX);
         out.retain(|(next, item, _)| {
             self.inside(*next) && match *item {
                 Item::ViaPair(i, k) => self.inside((0, i, k)) && self.inside((1, i, k + 1)) && self.inside((0, i, k + 1)) && self.inside((1, i, k)),
@@ -292,17 +308,19 @@ impl<'a> Grid<'a> {
             pins: vec![None; nets.len()],
             present: 1,
         };
+        if passes == 0 {
+            let net = nets.first().map(|n| n.0.clone()).unwrap_or_default();
+            return Err(Failure { net, reason: "no routing pass is allowed".into() });
+        }
         let mut worst = String::new();
         for pass in 1..=passes {
-            let mut cost = 0u64;
             for (n, (net, groups, pin)) in nets.iter().enumerate() {
                 for &item in &state.routes[n] {
                     state.users[item].retain(|&m| m != n);
                 }
-                let (items, pin_rect, spent) = self
+                let (items, pin_rect) = self
                     .route_net(&u, &state, &allowed[n], n, groups, *pin, how)
                     .map_err(|reason| Failure { net: net.clone(), reason })?;
-                cost += spent;
                 for &item in &items {
                     state.users[item].push(n);
                 }
@@ -329,6 +347,7 @@ impl<'a> Grid<'a> {
                 }
                 self.close_notches(None).map_err(|reason| Failure { net: String::new(), reason })?;
                 let pins = nets.iter().zip(&state.pins).filter_map(|((net, _, _), pin)| pin.map(|r| (net.clone(), r))).collect();
+                let cost = state.routes.iter().flatten().map(|&item| base_cost(u.items[item])).sum();
                 return Ok(Routed { pins, passes: pass, cost });
             }
             let (&n, _) = clashes.iter().max_by_key(|(&n, &c)| (c, std::cmp::Reverse(n))).unwrap();
@@ -347,13 +366,20 @@ impl<'a> Grid<'a> {
         groups: &[Vec<(i64, i64)>],
         pin: bool,
         how: Search,
-    ) -> Result<(BTreeSet<usize>, Option<Rect>, u64), String> {
+    ) -> Result<(BTreeSet<usize>, Option<Rect>), String> {
         let node_id = |node: Node| u.index.get(&Self::node_item(node)).copied();
+        // a terminal's grid nodes stretch its li1, so only those clear of other nets may be used
+        let groups: Vec<Vec<(i64, i64)>> = groups
+            .iter()
+            .map(|nodes| nodes.iter().copied().filter(|&(i, k)| node_id((0, i, k)).is_some_and(|id| allowed[id])).collect())
+            .collect();
+        if groups.iter().any(|g| g.is_empty()) {
+            return Err("a terminal has no routing node clear of other nets".into());
+        }
         let mut items: BTreeSet<usize> = BTreeSet::new();
         let mut tree: BTreeSet<Node> = BTreeSet::new();
         let mut joined = vec![false; groups.len()];
         let mut pin_rect = None;
-        let mut total = 0u64;
         if let Some(first) = groups.first() {
             tree.extend(first.iter().map(|&(i, k)| (0u8, i, k)));
             joined[0] = true;
@@ -372,7 +398,7 @@ impl<'a> Grid<'a> {
                         items.insert(id);
                     }
                 }
-                return Ok((items, pin_rect, total));
+                return Ok((items, pin_rect));
             }
             let mut targets: BTreeMap<Node, usize> = BTreeMap::new();
             for (g, nodes) in groups.iter().enumerate() {
@@ -402,11 +428,10 @@ impl<'a> Grid<'a> {
                 let Some((&node, _)) = targets.iter().next() else { return Err("no free pin column".into()) };
                 tree.insert(node);
             }
-            let Some((path, nodes, group, cost)) = self.search(u, state, allowed, net, &tree, &targets, pin, how) else {
+            let Some((path, nodes, group, _)) = self.search(u, state, allowed, net, &tree, &targets, pin, how) else {
                 let what = if targets.values().all(|&g| g == usize::MAX) { "its pin" } else { "all of its terminals" };
                 return Err(format!("no path joins {what}"));
             };
-            total += cost as u64;
             items.extend(path);
             tree.extend(nodes.iter().copied());
             if group == usize::MAX {
@@ -483,7 +508,7 @@ impl<'a> Grid<'a> {
                 }
                 dist.insert(next, nd);
                 back.insert(next, (node, step_id));
-                heap.push(Reverse((nd + guess(next), nd, next)));
+                heap.push(Reverse((nd.saturating_add(guess(next)), nd, next)));
             }
         }
         None
@@ -528,7 +553,7 @@ impl<'a> Grid<'a> {
     /// The shapes of a second mcon beside the one at (i, k), on the track above or else below, or why neither fits.
     fn pair_of(&self, net: &str, i: i64, k: i64) -> Result<Vec<(Layer, Rect)>, String> {
         let t = self.t;
-        let mut reason = format!("no met1 track beside track {k}");
+        let mut reasons = Vec::new();
         for kk in [k + 1, k - 1] {
             if kk < t.first_track || kk > t.last_track || !self.inside((1, i, kk)) {
                 continue;
@@ -543,11 +568,20 @@ impl<'a> Grid<'a> {
             let unfillable = shapes.iter().any(|(layer, rect)| !self.fillable(*layer, rect, net));
             match shapes.iter().find_map(|(layer, rect)| self.blocker(*layer, rect, net)) {
                 None if !unfillable => return Ok(shapes),
-                None => reason = format!("track {kk} would leave a gap in {net} that another net holds"),
-                Some(other) => reason = format!("track {kk} is held by {}", if other.is_empty() { "a cut".to_string() } else { other }),
+                None => reasons.push(format!("track {kk} would leave a gap in {net} that another net holds")),
+                Some(other) => reasons.push(format!("track {kk} is held by {}", if other.is_empty() { "a cut".to_string() } else { other })),
             }
         }
-        Err(reason)
+        if reasons.is_empty() {
+            reasons.push(format!("no met1 track beside track {k}"));
+        }
+        Err(reasons.join(", "))
+    }
+
+    /// True where an mcon at (i, k) would stack on a one-licon diffusion contact, which has no room for a pair.
+    fn stacked_single(&self, i: i64, k: i64) -> bool {
+        let cut = self.shapes_of(Item::Via(i, k))[0].1;
+        self.shapes[..self.fixed].iter().any(|s| s.layer == Layer::DiffCut && s.rect == cut && !self.double_licon(&s.rect))
     }
 
     /// True where the diffusion licon has a partner in the same contact column.
@@ -591,8 +625,7 @@ impl<'a> Grid<'a> {
             };
             paired.insert((i, k));
             // an mcon stacked on a one-licon contact has no room: that contact's li1 covers a single met1 track
-            let cut = self.shapes_of(Item::Via(i, k))[0].1;
-            let stacked = self.shapes[..self.fixed].iter().any(|s| s.layer == Layer::DiffCut && s.rect == cut && !self.double_licon(&s.rect));
+            let stacked = self.stacked_single(i, k);
             let room = cuts == 2 || pin && !stacked;
             let reason = if room {
                 reason

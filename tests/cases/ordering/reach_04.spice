@@ -1,0 +1,11 @@
+* reach_04: net_024 of scripts/gen_networks.py with seed 4231, renamed
+* N series-parallel of 3 devices, P series-parallel of 4 devices
+.subckt reach_04 A B C Y VGND VNB VPB VPWR
+XN1 Y C n1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN2 n1 A n2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN3 n2 B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XP1 Y A p1 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XP2 p1 B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XP3 Y B p2 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XP4 p2 C VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+.ends
