@@ -6,7 +6,7 @@ SOURCES := Cargo.toml Cargo.lock synth/Cargo.toml $(wildcard synth/src/*.rs)
 TEMPLATE := template/template.toml template/rules.toml
 BENCH_RUNS ?= 20
 
-.PHONY: all cells narrow lef check test taps signoff bench clean
+.PHONY: all cells narrow lef check test taps contacts ordering signoff bench clean
 
 all: cells
 
@@ -33,6 +33,7 @@ lef: cells
 
 test: $(SYNTH)
 	cargo test --release --locked
+	bash tests/test_open_figure.sh
 
 taps: cells
 	$(PYTHON) tests/test_tap_implants.py
@@ -41,7 +42,15 @@ taps: cells
 signoff: cells
 	signoff run signoff/ncl.toml
 
-check: test taps signoff
+# the contact study over every cell's yield report; its share is an open figure while under 90%
+contacts: cells
+	scripts/open_figure.sh study:contacts $(SYNTH) study contacts --out doc/studies/contacts.rst $(CELLS:%=build/reports/%.yield.toml)
+
+# the ordering study over the generated networks and the cells
+ordering: $(SYNTH)
+	scripts/open_figure.sh study:ordering $(SYNTH) study ordering --template template --out doc/studies/ordering.rst $(wildcard tests/cases/networks/net_*.spice) $(CELLS:%=cells/%.spice)
+
+check: test taps contacts ordering signoff
 
 bench: $(SYNTH)
 	scripts/bench.sh $(BENCH_RUNS) $(CELLS:%=cells/%.spice)

@@ -29,16 +29,17 @@ passes.
      - blocks CI
      - Each ``[[fault]]`` entry has a narrow build that recompiles the synthesiser and remakes one cell, without
        characterisation or the block.
-     - the timed signoff run with its faults
-     - not built, the ``fault:`` rows
+     - the timed signoff run with its faults (see Planted faults)
+     - built for two faults, the other three open
    * - R3
      - Two mcons on neighbouring met1 tracks failed the relaxed ct.2, and with room judged after placement a
        connection that got one cut would leave the denominator, so the contact share could never fail.
      - blocks a requirement
      - ct.2 carries a stated margin of 0.01. Room is judged from the template and the device's width, never from what
        placement left.
-     - the yield reports ``build/reports/*.yield.toml``, then the contact study and the drop-contact fault
-     - built, the study and the fault not built (``study:contacts``, the ``fault:`` rows)
+     - the yield reports ``build/reports/*.yield.toml``, the contact study (``doc/studies/contacts.rst``, made by
+       ``make contacts``) and the drop-contact fault
+     - built. The share is 80.0% over the five cells against 90%, open as ``study:contacts``
    * - R4
      - Relaxed poly contact pads in one row on neighbouring gates break poly.2, and the vertical budget of the row
        had not been worked.
@@ -50,10 +51,12 @@ passes.
      - Diffusion breaks alone meet the ordering target by construction, the objective ignored the two sites a break
        costs, and the TH23 and TH44 rows exceed the exhaustive bound.
      - degrades
-     - The objective is the cell width in sites over both rows, with each row's breaks reported beside it. TH23 and
-       TH44 are listed as beyond the bound.
-     - the ordering study
-     - not built, ``study:ordering``
+     - The objective is the cell width in sites over both rows, then the fewest breaks, with each row's breaks
+       reported beside it. An exhaustive search (``synth/src/optimum.rs``) gives the optimum for rows of up to 8
+       devices. TH23 and TH44 are listed as beyond the bound.
+     - the ordering study (``doc/studies/ordering.rst``, made by ``make ordering``), whose figures are given on that
+       page
+     - search built, study open as ``study:ordering``
    * - R6
      - An aggressor on Q cannot show a missing hold network, because the output inverter restores Q, and leakage
        depends on the held state.
@@ -61,13 +64,13 @@ passes.
      - In every hold state the bench measures the input disturbance that upsets the state and the retention over
        20 us at ss_100C_1v60, at both corners.
      - the remove-hold-network fault, caught by its spec row
-     - not built, ``spec:hold``
+     - not built, ``spec:hold`` and ``fault:remove_hold_network``
    * - R7
      - Diffusion merged across a required break is legal geometry, so drc cannot catch it.
      - blocks sign-off
      - The merge patch is caught by lvs. A second patch draws the break narrower than difftap.3 and is caught by drc.
      - the two fault entries
-     - not built, the ``fault:`` rows
+     - not built, ``fault:merge_across_break`` and ``fault:narrow_break``
    * - R8
      - The article's XOR gives XNOR, and a bench that checks only for 11 and early completion passes the wrong sum.
      - blocks a requirement
@@ -103,6 +106,43 @@ passes.
        a narrower finger.
      - the reader rejects 0.415 um and accepts 0.42 um (``tests/cases``, ``synth/tests/bad_input.rs``)
      - built
+
+Planted faults
+--------------
+
+Each built fault is a ``[[fault]]`` entry of ``signoff/ncl.toml`` whose narrow build recompiles the synthesiser and
+remakes the one cell that the patch touches, without characterisation or the block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 28 20 30
+
+   * - fault
+     - narrow build
+     - caught by
+     - status
+   * - ``tests/faults/th22n_swap_a_rst.patch``
+     - ``make narrow CELL=ncl_th22n_1``
+     - lvs of ncl_th22n_1
+     - built
+   * - ``tests/faults/drop_second_contact.patch``
+     - ``make narrow CELL=ncl_th22_1``
+     - the contact study on ncl_th22_1, whose share is 100% without the patch
+     - built
+   * - merge across a required break
+     -
+     - lvs
+     - ``fault:merge_across_break``, waits for a cell with a diffusion break
+   * - break narrower than difftap.3
+     -
+     - drc
+     - ``fault:narrow_break``, waits for a cell with a diffusion break
+   * - hold network removed
+     -
+     - the state-holding bench
+     - ``fault:remove_hold_network``, waits for the bench (``spec:hold``)
+
+No cell drawn so far has a diffusion break, so the two break faults have nothing to act on yet.
 
 Review of the plan
 ------------------

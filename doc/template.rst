@@ -82,7 +82,7 @@ tracks are exactly the ct.2 value of the rules table apart.
      -
    * - 3
      - 1.295
-     - signal pins
+     - signal pins, lower poly contact row
    * - 4
      - 1.665
      - signal pins
@@ -291,45 +291,43 @@ band between them sets the widest device of each row. Every edge is listed below
    * - 0.74
      - N contact li1 top
      - li.5
-   * - 1.025
+   * - 1.00
      - N diffusion top of the widest nfet
      - licon.14 below the lower poly licon
-   * - 1.135
-     - lower pad bottom, lower-row pin li1 bottom
+   * - 1.11
+     - lower pad and its li1 bottom, lower-row pin li1 bottom
      - licon.8a
-   * - 1.21
-     - upper-row pin li1 bottom
-     - covers met1 track 3
-   * - 1.235 to 1.405
+   * - 1.21 to 1.38
      - lower poly licon row
-     -
-   * - 1.505
-     - lower pad top
+     - centred on met1 track 3, so an mcon can stack on it. An upper-row pin's li1 starts at its bottom, covering
+       the track
+   * - 1.48
+     - lower pad and its li1 top
      - licon.8a
-   * - 1.66
-     - upper pad bottom
+   * - 1.655
+     - upper pad and its li1 bottom
      - licon.8a, and poly.2 corner to corner from the neighbouring lower pad
    * - 1.695
      - nwell bottom
-     - midway between 1.385 (difftap.9 above the widest nfet) and 2.005 (difftap.8 below the widest pfet)
+     - between 1.36 (difftap.9 above the widest nfet) and 2.005 (difftap.8 below the widest pfet)
    * - 1.75
      - lower-row pin li1 top
      - covers met1 track 4
-   * - 1.76 to 1.93
+   * - 1.755 to 1.925
      - upper poly licon row
-     - 0.525 above the lower row
-   * - 2.03
-     - upper pad top, upper-row pin li1 top
+     - 0.545 above the lower row, and clear of an mcon on met1 track 4
+   * - 2.025
+     - upper pad and its li1 top, upper-row pin li1 top
      - licon.8a
    * - 2.06
      - implant boundary
-     - licon.9 above the upper poly licon
+     - at least licon.9 above the upper poly licon (2.055)
    * - 2.205
      - P diffusion bottom of the widest pfet
      - nsd.5a above the implant boundary
    * - 2.22
      - double P contact li1 bottom
-     - li.5 below the lower P licon, exactly li.3 above an upper-row pin
+     - li.5 below the lower P licon, and more than li.3 above an upper-row pin
    * - 2.26
      - P diffusion bottom at the double contact width
      - licon.5a below the lower P licon
@@ -361,15 +359,15 @@ band between them sets the widest device of each row. Every edge is listed below
 Poly contacts
 -------------
 
-A poly contact pad is 0.31 wide (licon.8 on each side) and 0.37 tall (licon.8a above and below). Pads in one row on
-neighbouring gate columns would be 0.17 apart, under poly.2, so the pads are placed in two staggered rows. Gates on
-even columns take the lower row and gates on odd columns the upper row. Pads of neighbouring gates are then 0.155
-apart in height as well, which is 0.230 corner to corner and meets poly.2. Magic reported no error on a
-trial layout of two such pads. A gate column with no gate on either side takes a licon in both rows, and that is the
-only double poly contact the template allows.
+A poly contact pad is 0.31 wide (licon.8 on each side) and 0.37 tall (licon.8a above and below), and its li1 covers
+the pad. Pads in one row on neighbouring gate columns would be 0.17 apart, under poly.2, so the pads are placed in two
+staggered rows. Gates on even columns take the lower row and gates on odd columns the upper row. Pads of neighbouring
+gates are then 0.175 apart in height as well, which is 0.244 corner to corner and meets poly.2. A gate column with no
+gate on either side takes a licon in both rows, and that is the only double poly contact the template allows.
 
-A pin's li1 runs over its gate's pad and is extended to cover met1 tracks 3 and 4. An upper-row pin ends
-exactly li.3 below the li1 of a double P contact. The N contact li1 lies far below a lower-row pin.
+A signal pin is an li1 strip on a site centre that covers met1 tracks 3 and 4. The router places it on a free pin
+column and joins it to its net. On its own gate's column the strip merges with the pad's li1, which gives the pin
+edges of the stack table. The N contact li1 lies far below a lower-row pin.
 
 Device widths
 -------------
@@ -388,7 +386,7 @@ Device widths
      - 0.42
      - 0.42
    * - widest finger
-     - 0.615
+     - 0.59
      - 0.715
    * - two diffusion licons
      - never
@@ -401,8 +399,57 @@ same for both devices because nfet_01v8 has no model bin below it at this gate l
 scnfet as special_nfet_01v8, which fails LVS on device kind (design review R12).
 
 A P contact takes both P licons when the diffusion reaches the lower one, and only the upper licon on narrower
-diffusion. The N row holds one licon at every width, because a second licon on track 2 would bring its li1 within li.3
-of a lower-row pin. The yield report judges room for a double contact by these limits.
+diffusion. The N row holds one licon at every width. A second licon on track 2 would need N diffusion above the widest
+nfet finger, and its li1 would touch the li1 of a lower-row pad.
+
+Routing grid
+------------
+
+Cells are wired by a maze router on the met1 tracks and the half-site columns. In a cell of S sites, li1 nodes lie
+at x = 0.24 i for i = 1 to 2S - 1 and met1 nodes at i = 2 to 2S - 2, both on tracks 1 to 7. Odd i are the site
+centres and even i the contact columns. Nodes are joined by li1 and met1 wires in both directions, by single mcons,
+and by mcon pairs on two neighbouring tracks of one column, whose li1 and met1 cover both. Every contact's li1
+offers the nodes that lie on it, and a net that reaches a pin also takes a pin strip. The cells are routed by Lee
+wavefront search, and nets are ripped up and rerouted in turn (negotiated congestion) for a bounded count of passes.
+
+Every item's shapes are kept the relaxed li.3, m1.2 and ct.2 from the shapes of other nets, measured as the
+Euclidean distance at corners. mcons of one net keep ct.2 as well, unless they coincide. An mcon may stack exactly
+on a licon (diffusion, tap or poly), never partly over one. Where two shapes of one net stand closer than the spacing
+without touching, the notch between them is filled, so an item is refused where another net holds that notch.
+
+Room for two cuts
+-----------------
+
+Two cuts are placed wherever the template gives room for them. Room is judged from the template and the device's
+width, never from what placement and routing left, so a connection with room that got one cut stays a miss in the
+cell's yield report and in the contact study. Single cuts without room are listed in the yield report with their
+reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 35 45
+
+   * - cut
+     - room
+     - reason
+   * - P diffusion contact
+     - from the two-licon width
+     - two licons on tracks 6 and 7
+   * - N diffusion contact
+     - never
+     - one licon on track 1
+   * - tap licon
+     - always
+     - two licons in each tap
+   * - poly contact
+     - where neither neighbouring gate column carries poly
+     - both contact rows are used. Elsewhere the neighbours take the other row
+   * - mcon
+     - on a net that reaches a pin, except one stacked on a one-licon diffusion contact
+     - the template asks two vias only on pin connections. The li1 of a one-licon contact covers a single met1
+       track
+
+An mcon that got its pair is counted as a connection with room on any net.
 
 Wells and implants
 ------------------

@@ -2,11 +2,12 @@ use crate::fold::Finger;
 use crate::netlist::Kind;
 use crate::order::{Aligned, Chain, Column, RowOrder, Slot};
 use std::collections::{BTreeMap, HashMap};
+use std::hash::{BuildHasherDefault, Hasher};
 
 /// Rows up to this many devices are searched exhaustively
 pub const EXHAUSTIVE_BOUND: usize = 8;
 /// States the search may hold before it gives up
-pub const STATE_LIMIT: usize = 4_000_000;
+pub const STATE_LIMIT: usize = 12_000_000;
 
 const OPEN: u8 = u8::MAX;
 
@@ -25,12 +26,42 @@ enum Step {
     Column(Option<(u8, bool)>, Option<(u8, bool)>),
 }
 
-struct Search<'a> {
-    fingers: &'a [Finger],
+/// A multiplicative hash for the packed state keys, far quicker than the default one on this many states.
+#[derive(Default)]
+struct Packed(u64);
+
+impl Hasher for Packed {
+    fn finish(&self) -> u64 {
+        self.0
+    }
+
+    fn write(&mut self, bytes: &[u8]) {
+        for &b in bytes {
+            self.write_u64(b as u64);
+        }
+    }
+
+    fn write_u64(&mut self, v: u64) {
+        // splitmix64's finaliser, so that every bit of the key reaches the low bits the table indexes by
+        let mut z = (self.0 ^ v).wrapping_add(0x9e37_79b9_7f4a_7c15);
+        z = (z ^ (z >> 30)).wrapping_mul(0xbf58_476d_1ce4_e5b9);
+        z = (z ^ (z >> 27)).wrapping_mul(0x94d0_49bb_1331_11eb);
+        self.0 = z ^ (z >> 31);
+    }
+}
+
+fn key(n: Row, p: Row) -> u64 {
+    let row = |r: Row| (r.used as u64) << 16 | (r.end as u64) << 8 | r.owe as u64;
+    row(n) << 32 | row(p)
+}
+
+struct Search {
     n: Vec<usize>,
     p: Vec<usize>,
     ends: Vec<(u8, u8)>,
-    memo: HashMap<(Row, Row), (u16, u16, Step)>,
+    gates: Vec<u8>,
+    same: Vec<(u8, u8, u8)>,
+    memo: HashMap<u64, (u16, u16, Step), BuildHasherDefault<Packed>>,
     overflow: bool,
 }
 
@@ -41,7 +72,7 @@ pub struct Optimum {
     pub aligned: Aligned,
 }
 
-impl Search<'_> {
+impl Search {
     fn row(&self, kind: Kind) -> &[usize] {
         if kind == Kind::N { &self.n } else { &self.p }
     }
@@ -49,12 +80,16 @@ impl Search<'_> {
     /// Devices of a row that may go in the next column, with the end they leave open (as device, flipped).
     fn options(&self, kind: Kind, row: Row) -> Vec<(u8, bool, u8)> {
         let members = self.row(kind);
-        let mut out = Vec::new();
+        let mut out = Vec::with_capacity(2 * members.len());
         if row.owe > 0 {
             return out;
         }
         for (d, &f) in members.iter().enumerate() {
             if row.used & (1 << d) != 0 {
+                continue;
+            }
+            // of interchangeable devices (one gate, one pair of ends) only the first unused one is tried
+            if members[..d].iter().enumerate().any(|(e, &g)| row.used & (1 << e) == 0 && self.same[g] == self.same[f]) {
                 continue;
             }
             let (source, drain) = self.ends[f];
@@ -69,7 +104,7 @@ impl Search<'_> {
     }
 
     fn best(&mut self, n: Row, p: Row) -> (u16, u16) {
-        if let Some(&(c, b, _)) = self.memo.get(&(n, p)) {
+        if let Some(&(c, b, _)) = self.memo.get(&key(n, p)) {
             return (c, b);
         }
         if self.memo.len() >= STATE_LIMIT {
@@ -81,7 +116,7 @@ impl Search<'_> {
         let n_done = n.used as u32 == n_full;
         let p_done = p.used as u32 == p_full;
         if n_done && p_done {
-            self.memo.insert((n, p), (0, 0, Step::Done));
+            self.memo.insert(key(n, p), (0, 0, Step::Done));
             return (0, 0);
         }
         let mut choice = (u16::MAX, u16::MAX, Step::Done);
@@ -93,7 +128,7 @@ impl Search<'_> {
         let dec = |o: u8| o.saturating_sub(1);
         let n_options = if n_done { Vec::new() } else { self.options(Kind::N, n) };
         let p_options = if p_done { Vec::new() } else { self.options(Kind::P, p) };
-        let gate = |s: &Search, kind: Kind, d: u8| s.fingers[s.row(kind)[d as usize]].gate.clone();
+        let gate = |s: &Search, kind: Kind, d: u8| s.gates[s.row(kind)[d as usize]];
         for &(dn, fn_, rn) in &n_options {
             for &(dp, fp, rp) in &p_options {
                 if gate(self, Kind::N, dn) == gate(self, Kind::P, dp) {
@@ -128,7 +163,7 @@ impl Search<'_> {
             let (c, b) = self.best(n, Row { end: OPEN, owe: 2, ..p });
             consider((c, b.saturating_add(1)), Step::BreakP, &mut choice);
         }
-        self.memo.insert((n, p), choice);
+        self.memo.insert(key(n, p), choice);
         (choice.0, choice.1)
     }
 }
@@ -150,7 +185,21 @@ pub fn optimum(fingers: &[Finger]) -> Option<Optimum> {
     }
     let ends = fingers.iter().map(|f| (names[f.source.as_str()], names[f.drain.as_str()])).collect();
     let net_name: BTreeMap<u8, String> = names.iter().map(|(k, &v)| (v, k.to_string())).collect();
-    let mut search = Search { fingers, n, p, ends, memo: HashMap::new(), overflow: false };
+    let mut gate_names: BTreeMap<&str, u8> = BTreeMap::new();
+    for f in fingers {
+        let next = gate_names.len() as u8;
+        gate_names.entry(f.gate.as_str()).or_insert(next);
+    }
+    let gates: Vec<u8> = fingers.iter().map(|f| gate_names[f.gate.as_str()]).collect();
+    let same = fingers
+        .iter()
+        .enumerate()
+        .map(|(f, finger)| {
+            let (a, b) = (names[finger.source.as_str()], names[finger.drain.as_str()]);
+            (gates[f], a.min(b), a.max(b))
+        })
+        .collect();
+    let mut search = Search { n, p, ends, gates, same, memo: HashMap::default(), overflow: false };
     let start = Row { used: 0, end: OPEN, owe: 0 };
     let (columns, breaks) = search.best(start, start);
     if search.overflow {
@@ -163,7 +212,7 @@ pub fn optimum(fingers: &[Finger]) -> Option<Optimum> {
     let mut cols = Vec::new();
     let (mut n, mut p) = (start, start);
     loop {
-        let step = search.memo[&(n, p)].2;
+        let step = search.memo[&key(n, p)].2;
         match step {
             Step::Done => break,
             Step::BreakN => {

@@ -1,7 +1,14 @@
 use crate::error::{Error, Result};
+use crate::fold::Finger;
+use crate::netlist::Kind;
+use crate::template::Template;
+use crate::{fold, netlist, optimum, order};
 use serde::Deserialize;
 use std::fmt::Write;
 use std::path::{Path, PathBuf};
+use std::sync::atomic::{self, AtomicUsize};
+use std::sync::Mutex;
+use std::time::{Duration, Instant};
 use toml::Spanned;
 
 #[derive(Deserialize)]
@@ -162,11 +169,11 @@ impl Contacts {
         writeln!(out, "Contact study\n=============\n").unwrap();
         let room = "Two cuts are placed on every connection for which the template gives room. Room is judged from the \
             template and the device's width, never from what placement and routing left, so a connection with room that \
-            got one cut stays in the count as a miss. A P diffusion contact has room from the two-licon width of the Cell \
-            template (section Device widths), and an N diffusion contact never has. Every mcon of a routed net has room \
-            for a pair on a neighbouring met1 track. A poly contact has room only on a gate column with no gate beside it \
-            (Cell template, section Poly contacts). Each tap of the tap cell has room and two licons. Single cuts without \
-            room are listed in the yield reports and are not counted here.";
+            got one cut stays in the count as a miss. The cases are those of the Cell template, section Room for \
+            two cuts: a P diffusion contact from the two-licon width, never an N diffusion contact, every tap, a poly \
+            contact on a gate column with no gate beside it, and an mcon on a net that reaches a pin unless it stacks \
+            on a one-licon diffusion contact. Single cuts without room are listed in the yield reports and are not \
+            counted here.";
         writeln!(out, "{}\n", wrap(room)).unwrap();
 
         writeln!(out, "Cells\n-----\n").unwrap();
@@ -261,7 +268,7 @@ pub struct Network {
     pub sites: usize,
     pub breaks: usize,
     pub optimum: Optimal,
-    pub time: std::time::Duration,
+    pub time: Duration,
 }
 
 impl Network {
@@ -283,8 +290,8 @@ impl Network {
             (_, Some((false, true))) => "misses width".to_string(),
             (_, Some((true, false))) => "misses breaks".to_string(),
             (_, Some((false, false))) => "misses width and breaks".to_string(),
-            (Optimal::Beyond, _) => format!("beyond the exhaustive bound of {} devices a row", crate::optimum::EXHAUSTIVE_BOUND),
-            (Optimal::StateLimit, _) => format!("search outgrew its {} states", crate::optimum::STATE_LIMIT),
+            (Optimal::Beyond, _) => format!("beyond the exhaustive bound of {} devices a row", optimum::EXHAUSTIVE_BOUND),
+            (Optimal::StateLimit, _) => format!("search outgrew its {} states", grouped(optimum::STATE_LIMIT)),
             _ => "no transistors".to_string(),
         }
     }
@@ -296,25 +303,40 @@ pub struct Ordering {
     pub by_width: usize,
     pub by_breaks: usize,
     pub workers: usize,
-    pub time: std::time::Duration,
+    pub time: Duration,
 }
 
 fn plural(count: usize, one: &str, many: &str) -> String {
     format!("{count} {}", if count == 1 { one } else { many })
 }
 
-fn judge(path: &Path, name: &str, fingers: &[crate::fold::Finger]) -> Network {
-    use crate::netlist::Kind;
-    let start = std::time::Instant::now();
+fn grouped(value: usize) -> String {
+    let digits = value.to_string();
+    let mut out = String::new();
+    for (at, digit) in digits.chars().enumerate() {
+        if at > 0 && (digits.len() - at) % 3 == 0 {
+            out.push(',');
+        }
+        out.push(digit);
+    }
+    out
+}
+
+fn figures(sites: usize, breaks: usize) -> String {
+    format!("{sites} sites {}", plural(breaks, "break", "breaks"))
+}
+
+fn judge(path: &Path, name: &str, fingers: &[Finger]) -> Network {
+    let start = Instant::now();
     let n = fingers.iter().filter(|f| f.kind == Kind::N).count();
     let p = fingers.len() - n;
-    let heuristic = crate::order::candidates(fingers, crate::ORDERS_PER_ROW, 1).remove(0);
+    let heuristic = order::candidates(fingers, crate::ORDERS_PER_ROW, 1).remove(0);
     let optimum = if fingers.is_empty() {
         Optimal::Empty
-    } else if n > crate::optimum::EXHAUSTIVE_BOUND || p > crate::optimum::EXHAUSTIVE_BOUND {
+    } else if n > optimum::EXHAUSTIVE_BOUND || p > optimum::EXHAUSTIVE_BOUND {
         Optimal::Beyond
     } else {
-        match crate::optimum::optimum(fingers) {
+        match optimum::optimum(fingers) {
             Some(best) => Optimal::Found { sites: best.sites, breaks: best.breaks },
             None => Optimal::StateLimit,
         }
@@ -333,12 +355,12 @@ fn judge(path: &Path, name: &str, fingers: &[crate::fold::Finger]) -> Network {
 
 /// Reads and folds every netlist before anything is judged, then orders them on `workers` threads; the
 /// netlists are listed by name so that the order of the inputs never changes the result.
-pub fn ordering(paths: &[PathBuf], template: &crate::template::Template, workers: usize) -> Result<Ordering> {
-    let start = std::time::Instant::now();
+pub fn ordering(paths: &[PathBuf], template: &Template, workers: usize) -> Result<Ordering> {
+    let start = Instant::now();
     let mut read = Vec::new();
     for path in paths {
-        let cell = crate::netlist::read(path, template)?;
-        let fingers = crate::fold::fold(&cell, template)?;
+        let cell = netlist::read(path, template)?;
+        let fingers = fold::fold(&cell, template)?;
         read.push((cell, fingers));
     }
     read.sort_by(|a, b| a.0.name.cmp(&b.0.name));
@@ -349,14 +371,17 @@ pub fn ordering(paths: &[PathBuf], template: &crate::template::Template, workers
         }
     }
 
+    // largest first, so that no long search is left to run alone at the end
+    let mut queue: Vec<usize> = (0..read.len()).collect();
+    queue.sort_by_key(|&at| std::cmp::Reverse(read[at].1.len()));
     let workers = workers.clamp(1, read.len().max(1));
-    let next = std::sync::atomic::AtomicUsize::new(0);
-    let slots: Vec<std::sync::Mutex<Option<Network>>> = read.iter().map(|_| std::sync::Mutex::new(None)).collect();
+    let next = AtomicUsize::new(0);
+    let slots: Vec<Mutex<Option<Network>>> = read.iter().map(|_| Mutex::new(None)).collect();
     std::thread::scope(|scope| {
         for _ in 0..workers {
             scope.spawn(|| loop {
-                let at = next.fetch_add(1, std::sync::atomic::Ordering::Relaxed);
-                let Some((cell, fingers)) = read.get(at) else { break };
+                let Some(&at) = queue.get(next.fetch_add(1, atomic::Ordering::Relaxed)) else { break };
+                let (cell, fingers) = &read[at];
                 *slots[at].lock().unwrap() = Some(judge(&cell.file, &cell.name, fingers));
             });
         }
@@ -367,13 +392,8 @@ pub fn ordering(paths: &[PathBuf], template: &crate::template::Template, workers
     for network in &networks {
         if let Optimal::Found { sites, breaks } = network.optimum {
             if (network.sites, network.breaks) < (sites, breaks) {
-                let message = format!(
-                    "the heuristic's {} sites and {} beat the exhaustive optimum's {} sites and {}",
-                    network.sites,
-                    plural(network.breaks, "break", "breaks"),
-                    sites,
-                    plural(breaks, "break", "breaks")
-                );
+                let message =
+                    format!("the heuristic's {} beat the exhaustive optimum's {}", figures(network.sites, network.breaks), figures(sites, breaks));
                 return Err(Error::new(&network.path, 0, message));
             }
         }
@@ -387,8 +407,11 @@ pub fn ordering(paths: &[PathBuf], template: &crate::template::Template, workers
 impl Ordering {
     /// Nothing judged is no pass.
     pub fn passes(&self, min: f64) -> bool {
-        let enough = |reached: usize| reached as f64 * 100.0 >= min * self.judged as f64;
-        self.judged > 0 && enough(self.by_width) && enough(self.by_breaks)
+        self.judged > 0 && self.enough(self.by_width, min) && self.enough(self.by_breaks, min)
+    }
+
+    fn enough(&self, reached: usize, min: f64) -> bool {
+        reached as f64 * 100.0 >= min * self.judged as f64
     }
 
     fn left_out(&self, optimal: Optimal) -> Vec<&Network> {
@@ -403,7 +426,7 @@ impl Ordering {
         }
         let mut under = Vec::new();
         for (what, reached) in [("width", self.by_width), ("breaks", self.by_breaks)] {
-            if (reached as f64) * 100.0 < min * self.judged as f64 {
+            if !self.enough(reached, min) {
                 under.push(format!("{what} share {} under {min}%", share(reached as u64, self.judged as u64)));
             }
         }
@@ -414,25 +437,17 @@ impl Ordering {
         self.networks.iter().filter(|n| matches!(n.reaches(), Some((w, b)) if !(w && b))).collect()
     }
 
-    fn result(&self, optimal: Optimal) -> String {
-        match optimal {
-            Optimal::Found { sites, breaks } => format!("{sites} sites {}", plural(breaks, "break", "breaks")),
-            _ => String::new(),
-        }
-    }
-
     pub fn summary(&self, min: f64) -> String {
         let width = self.networks.iter().map(|n| n.name.len()).max().unwrap_or(0).max(7);
         let mut out = String::new();
         for network in &self.networks {
             let optimum = match network.optimum {
-                Optimal::Found { .. } => format!("optimum {}", self.result(network.optimum)),
+                Optimal::Found { sites, breaks } => format!("optimum {}", figures(sites, breaks)),
                 _ => network.outcome(),
             };
-            let heuristic = format!("{} sites {}", network.sites, plural(network.breaks, "break", "breaks"));
+            let heuristic = if network.optimum == Optimal::Empty { "-".to_string() } else { figures(network.sites, network.breaks) };
             writeln!(out, "{:<width$}  n {:>2}  p {:>2}  heuristic {heuristic:<18}  {optimum}", network.name, network.n, network.p).unwrap();
         }
-        let left = self.networks.len() - self.judged;
         let mut reasons = Vec::new();
         for (optimal, what) in [
             (Optimal::Beyond, "beyond the exhaustive bound"),
@@ -444,7 +459,7 @@ impl Ordering {
                 reasons.push(format!("{count} {what}"));
             }
         }
-        if left > 0 {
+        if !reasons.is_empty() {
             writeln!(out, "judged {} of {}, leaving out of both shares {}", self.judged, self.networks.len(), reasons.join(", ")).unwrap();
         } else {
             writeln!(out, "judged {} of {}", self.judged, self.networks.len()).unwrap();
@@ -453,15 +468,11 @@ impl Ordering {
             writeln!(out, "{what:<7} {reached:>4} of {:>4} reach the optimum, share {}", self.judged, share(reached as u64, self.judged as u64)).unwrap();
         }
         for network in self.misses() {
-            writeln!(
-                out,
-                "miss {} {}: heuristic {}, optimum {}",
-                network.name,
-                network.outcome().trim_start_matches("misses "),
-                self.result(Optimal::Found { sites: network.sites, breaks: network.breaks }),
-                self.result(network.optimum)
-            )
-            .unwrap();
+            if let Optimal::Found { sites, breaks } = network.optimum {
+                let what = network.outcome();
+                let what = what.trim_start_matches("misses ");
+                writeln!(out, "miss {} {what}: heuristic {}, optimum {}", network.name, figures(network.sites, network.breaks), figures(sites, breaks)).unwrap();
+            }
         }
         writeln!(out, "{}", self.verdict(min)).unwrap();
         out
@@ -473,7 +484,7 @@ impl Ordering {
         slow.sort_by(|a, b| b.time.cmp(&a.time).then(a.name.cmp(&b.name)));
         let slowest: Vec<String> = slow.iter().take(3).map(|n| format!("{} {:.2} s", n.name, n.time.as_secs_f64())).collect();
         format!(
-            "ordering: {} in {:.2} s on {}, slowest {}",
+            "timing: {} in {:.2} s on {}, slowest {}",
             plural(self.networks.len(), "netlist", "netlists"),
             self.time.as_secs_f64(),
             plural(self.workers, "thread", "threads"),
@@ -482,7 +493,7 @@ impl Ordering {
     }
 
     pub fn document(&self, min: f64) -> String {
-        let bound = crate::optimum::EXHAUSTIVE_BOUND;
+        let bound = optimum::EXHAUSTIVE_BOUND;
         let mut out = String::new();
         writeln!(out, ".. generated by artworksynth study ordering\n").unwrap();
         writeln!(out, "Ordering study\n==============\n").unwrap();
@@ -494,24 +505,27 @@ impl Ordering {
              order and orientation of the devices of both rows together and finds the least cell width in sites, then \
              the fewest breaks over both rows. The width is the number of gate columns plus two, a break costs two \
              columns in its row, and a column holds a P and an N gate only when both are on the same net. The search is \
-             run on rows of up to {bound} devices after folding, within {} search states. A netlist with a larger row is \
+             run on rows of up to {bound} transistors after folding, which is what the N row and P row columns below \
+             count, within a limit of {} search states. A netlist with a larger row is \
              listed as beyond the exhaustive bound and is left out of both shares. A netlist reaches the optimum by \
              width when the heuristic's width equals the optimum's, and by breaks when its breaks equal the optimum's. \
              Because the heuristic's orders are among those searched, a heuristic result ahead of the optimum stops the \
              study with an error.",
             crate::ORDERS_PER_ROW,
-            crate::optimum::STATE_LIMIT
+            grouped(optimum::STATE_LIMIT)
         );
         writeln!(out, "{}\n", wrap(&method)).unwrap();
 
         let row = |n: &Network| -> Vec<String> {
+            let none = || "-".to_string();
             let (sites, breaks) = match n.optimum {
                 Optimal::Found { sites, breaks } => (sites.to_string(), breaks.to_string()),
-                _ => ("-".to_string(), "-".to_string()),
+                _ => (none(), none()),
             };
-            vec![n.name.clone(), n.n.to_string(), n.p.to_string(), n.sites.to_string(), n.breaks.to_string(), sites, breaks, n.outcome()]
+            let (h_sites, h_breaks) = if n.optimum == Optimal::Empty { (none(), none()) } else { (n.sites.to_string(), n.breaks.to_string()) };
+            vec![n.name.clone(), n.n.to_string(), n.p.to_string(), h_sites, h_breaks, sites, breaks, n.outcome()]
         };
-        let header = ["netlist", "N devices", "P devices", "heuristic sites", "heuristic breaks", "optimum sites", "optimum breaks", "outcome"];
+        let header = ["netlist", "N row", "P row", "heuristic sites", "heuristic breaks", "optimum sites", "optimum breaks", "outcome"];
 
         writeln!(out, "Library cells\n-------------\n").unwrap();
         let library: Vec<Vec<String>> = self.networks.iter().filter(|n| n.library()).map(row).collect();
@@ -554,12 +568,19 @@ impl Ordering {
             "No netlist was judged, so the study fails.".to_string()
         } else {
             let outcome = if self.passes(min) { "passes" } else { "fails" };
-            let left = self.networks.len() - self.judged;
-            let left = if left == 0 {
-                String::new()
-            } else {
-                format!(" The other {} are left out.", left)
-            };
+            let mut left = Vec::new();
+            for (optimal, what) in [
+                (Optimal::Beyond, "beyond the exhaustive bound"),
+                (Optimal::StateLimit, "over the search's state limit"),
+                (Optimal::Empty, "without transistors"),
+            ] {
+                let count = self.left_out(optimal).len();
+                if count > 0 {
+                    left.push(format!("{} {what}", plural(count, "netlist", "netlists")));
+                }
+            }
+            let verb = if self.networks.len() - self.judged == 1 { "is" } else { "are" };
+            let left = if left.is_empty() { String::new() } else { format!(" {} {verb} left out of both shares.", left.join(" and ")) };
             format!(
                 "Of {} judged netlists, {} reach the optimum by width, a share of {}, and {} by breaks, a share of {}.{left} \
                  The bound is {min}% for each share, so the study {outcome}. Shares are rounded down to a tenth of a percent.",
@@ -591,8 +612,8 @@ impl Ordering {
             writeln!(out).unwrap();
         }
 
-        writeln!(out, "This page is made by ``make ordering`` from the library cells and the networks of").unwrap();
-        writeln!(out, "``scripts/gen_networks.py``.").unwrap();
+        writeln!(out, "This page is made by ``make ordering`` from the library cells and the networks that").unwrap();
+        writeln!(out, "``scripts/gen_networks.py`` writes from a fixed seed.").unwrap();
         out
     }
 }

@@ -1,0 +1,26 @@
+#!/usr/bin/env bash
+# scripts/open_figure.sh: a listed study under its bound passes, anything else that fails still fails
+cd "$(dirname "$0")/.."
+passed=0
+failed=0
+expect() {
+    local want=$1
+    shift
+    "$@" > /dev/null 2>&1
+    local got=$?
+    if { [ "$want" = pass ] && [ "$got" -eq 0 ]; } || { [ "$want" = fail ] && [ "$got" -ne 0 ]; }; then
+        passed=$((passed + 1))
+    else
+        failed=$((failed + 1))
+        echo "FAILED: expected $want: $*"
+    fi
+}
+study() { printf '%s\n' "$@"; [ "${@: -1}" = "x: PASS" ]; }
+export -f study
+expect pass scripts/open_figure.sh study:contacts study "x: PASS"
+expect pass scripts/open_figure.sh study:contacts study "x: FAIL share 80.0% under 90%"
+expect fail scripts/open_figure.sh study:nosuchrow study "x: FAIL share 89.9% under 90%"
+expect fail scripts/open_figure.sh study:contacts study "error: a.toml:3: garbled"
+expect fail scripts/open_figure.sh study:contacts false
+echo "$passed passed, $failed failed"
+[ "$failed" -eq 0 ]
