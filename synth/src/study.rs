@@ -376,6 +376,7 @@ pub fn ordering(paths: &[PathBuf], template: &Template, workers: usize) -> Resul
     queue.sort_by_key(|&at| std::cmp::Reverse(read[at].1.len()));
     let workers = workers.clamp(1, read.len().max(1));
     let next = AtomicUsize::new(0);
+    let finished = AtomicUsize::new(0);
     let slots: Vec<Mutex<Option<Network>>> = read.iter().map(|_| Mutex::new(None)).collect();
     std::thread::scope(|scope| {
         for _ in 0..workers {
@@ -383,6 +384,10 @@ pub fn ordering(paths: &[PathBuf], template: &Template, workers: usize) -> Resul
                 let Some(&at) = queue.get(next.fetch_add(1, atomic::Ordering::Relaxed)) else { break };
                 let (cell, fingers) = &read[at];
                 *slots[at].lock().unwrap() = Some(judge(&cell.file, &cell.name, fingers));
+                let done = finished.fetch_add(1, atomic::Ordering::Relaxed) + 1;
+                if done % 25 == 0 || done == read.len() {
+                    eprintln!("ordering: {done} of {} netlists searched", read.len());
+                }
             });
         }
     });

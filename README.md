@@ -17,44 +17,61 @@ On a fresh machine with the PDK in `$PDK_ROOT`, Magic, KLayout's Python module i
 | command | does |
 |---|---|
 | `make` | builds the synthesiser, synthesises every cell into `build/mag` and `build/lef`, and has Magic stream `build/gds` |
-| `make check` | the test command: unit and bad-input tests, the tap implant check, and `signoff run signoff/ncl.toml` |
+| `make check` | the test command: unit, bad-input, router and study tests, the tap implant check, both studies and `signoff run signoff/ncl.toml` |
 | `make lef` | renews the committed `lef/*.lef` from a fresh build (the sign-off compares them with the rebuilt copies) |
+| `make contacts` | the contact study over the cells' yield reports, written to `doc/studies/contacts.rst` |
+| `make ordering` | the ordering study over the generated networks and the cells, written to `doc/studies/ordering.rst` |
+| `make narrow CELL=name` | remakes one cell only, the build of a planted fault |
 | `make bench` | times the synthesis of the cells over repeated runs |
 
 `artworksynth --template template --out build cells/NAME.spice` synthesises one or more cells. A netlist that cannot
 be drawn gets an error naming the file, the line and the problem, and nothing is written for that cell.
+`artworksynth site` writes the site LEF, and `artworksynth study contacts|ordering` runs a study.
 
 | output | contents |
 |---|---|
 | `build/mag/NAME.mag` | the layout, with FIXED_BBOX and full-width implant hints |
 | `build/lef/NAME.lef` | the abstract, written through the lef21 crate |
 | `build/reports/NAME.yield.toml` | connections with room for two cuts, those that got one, and rules held at less than the relaxed value |
-| `build/reports/NAME.order.toml` | the P and N row orders, the width in sites and the diffusion breaks |
+| `build/reports/NAME.order.toml` | the P and N row orders, the width in sites and the breaks, beside the Euler heuristic's best and the exhaustive optimum |
+
+The synthesiser reads the schematic, folds devices wider than one finger, orders the P and N rows separately by Euler
+trails, aligns them into gate columns, and routes the cell on li1 and met1 with a negotiated-congestion maze router
+(Lee, or A* on the same grid and costs) whose rip-up and reroute passes are bounded by count. Rows of up to eight
+devices are also searched exhaustively, and the narrowest placement that routes is drawn. The numbers of the cell
+template are given in `doc/template.rst`.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command of this machine. `signoff run signoff/ncl.toml` judges the library
 against `signoff/ncl.limits.toml`, the locked specification. Its last line is the verdict, and only `SIGNOFF PASS`
 means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which also holds
-every cell, study, bench and fault of the design that is not built yet. CI prints that list.
+every cell, study figure, bench and fault of the design that is not built or met yet, and every test case that fails
+and is kept as a listed miss (`miss:` rows). CI prints that list.
 
 ## Cells
 
-| cell | function | sites |
-|---|---|---|
-| ncl_inv_1 | Y = !A | 4 |
-| ncl_th12_1 | Q = A + B | 6 |
-| ncl_tap_1 | ties the nwell to VPWR and the substrate to VGND | 1 |
+| cell | function | sites | area (um2) |
+|---|---|---|---|
+| ncl_inv_1 | Y = !A | 4 | 6.39 |
+| ncl_th12_1 | Q = A + B | 6 | 9.59 |
+| ncl_th22_1 | Q = AB + Q(A + B) | 9 | 14.39 |
+| ncl_th22n_1 | TH22 that RST forces to 0 | 10 | 15.98 |
+| ncl_tap_1 | ties the nwell to VPWR and the substrate to VGND | 1 | 1.60 |
 
-The other cells of the library are listed in `signoff/pending`.
+The areas are those of `signoff run signoff/ncl.toml` (figures CELL.area_um2). Every cell passes drc, abutment, lvs,
+pex, lef, original and rebuilt there. The other cells of the library are rows of `signoff/pending`.
 
 ## Figures
 
 | figure | value | run |
 |---|---|---|
-| synthesis of the three cells, median of 20 runs | 20.3 ms (17.7 to 23.8 ms) | `make bench` on the 8-core development machine, 2026-12-19 |
+| contacts doubled where the template gives room | 16 of 20, 80.0% (bound 90%) | `make contacts` |
+| generated networks and cells reaching the exhaustive optimum by width | 198 of 204, 97.0% (bound 90%) | `make ordering` |
+| the same by diffusion breaks | 204 of 204, 100.0% | `make ordering` |
+| planted faults caught | 2 of 5; the other three are rows of `signoff/pending` | `signoff run signoff/ncl.toml` |
 
 ## Documents
 
 `doc/template.rst` gives every number of the cell template with the rule that sets it. `doc/design_review.rst` lists
-the findings of the design reviews with the test or run that covers each.
+the findings of the design reviews with the test or run that covers each. `doc/studies/` holds the two studies.
