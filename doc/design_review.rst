@@ -39,7 +39,7 @@ passes.
        placement left.
      - the yield reports ``build/reports/*.yield.toml``, the contact study (``doc/studies/contacts.rst``, made by
        ``make contacts``) and the drop-contact fault
-     - built. The share is 80.0% over the five cells against 90%, open as ``study:contacts``
+     - built. The share is 70.0% over the five cells against 90%, open as ``study:contacts``
    * - R4
      - Relaxed poly contact pads in one row on neighbouring gates break poly.2, and the vertical budget of the row
        had not been worked.

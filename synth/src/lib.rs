@@ -125,10 +125,13 @@ fn finish(path: &Path, t: &Template, cell: &netlist::Subckt, drawn: layout::Draw
     // the charge on a lone pin via trades pairs against congestion: each is tried, and the fewest single cuts win
     let mut best: Option<(usize, u64, route::Grid, route::Routed)> = None;
     let mut failure = None;
-    for (lone_via, charge_stacked) in LONE_VIA_CHARGES {
+    let pin_places = [(true, false), (true, true), (false, false)];
+    for ((lone_via, charge_stacked), (own_pins, pins_right)) in LONE_VIA_CHARGES.iter().flat_map(|&c| pin_places.map(|p| (c, p))) {
         let mut grid = route::Grid::new(t, &drawn);
         grid.lone_via = lone_via;
         grid.charge_stacked = charge_stacked;
+        grid.own_pins = own_pins;
+        grid.pins_right = pins_right;
         match grid.route(&nets, options.passes, options.search) {
             Ok(routed) => {
                 let misses = grid.cuts.iter().filter(|c| c.room && c.cuts < 2).count();

@@ -35,6 +35,9 @@ pub struct Grid<'a> {
     /// one-licon contact too, which has no room for a pair but may be worth avoiding
     pub lone_via: u32,
     pub charge_stacked: bool,
+    /// where an input may take its pin on several of its gate columns, the rightmost rather than the leftmost
+    pub pins_right: bool,
+    pub own_pins: bool,
 }
 
 #[derive(Debug, Clone)]
@@ -111,7 +114,7 @@ fn bridge(ra: &Rect, rb: &Rect) -> Rect {
 
 impl<'a> Grid<'a> {
     pub fn new(t: &'a Template, drawn: &Drawn) -> Grid<'a> {
-        Grid { t, sites: drawn.sites, shapes: drawn.shapes.clone(), fixed: drawn.shapes.len(), cuts: Vec::new(), lone_via: 100, charge_stacked: false }
+        Grid { t, sites: drawn.sites, shapes: drawn.shapes.clone(), fixed: drawn.shapes.len(), cuts: Vec::new(), lone_via: 100, charge_stacked: false, pins_right: false, own_pins: true }
     }
 
     fn x(&self, i: i64) -> Nm {
@@ -380,11 +383,30 @@ impl<'a> Grid<'a> {
         let mut tree: BTreeSet<Node> = BTreeSet::new();
         let mut joined = vec![false; groups.len()];
         let mut pin_rect = None;
-        if let Some(first) = groups.first() {
-            tree.extend(first.iter().map(|&(i, k)| (0u8, i, k)));
-            joined[0] = true;
-        }
         let (a, b) = self.t.pin_tracks;
+        // with own_pins, an input's pin goes on one of its own gate columns where that strip is clear, the least
+        // shared first; otherwise the search finds the nearest clear strip
+        if pin && self.own_pins {
+            let strip_ids = |i: i64| -> Option<Vec<usize>> { self.pin_items(i).iter().map(|item| u.index.get(item).copied()).collect() };
+            let own: BTreeSet<i64> = groups.iter().flatten().map(|&(i, _)| i).filter(|i| i % 2 == 1).collect();
+            let choice = own
+                .iter()
+                .filter_map(|&i| strip_ids(i).filter(|ids| ids.iter().all(|&id| allowed[id])).map(|ids| (ids.iter().map(|&id| state.occupied(u, id, net)).sum::<u32>(), i, ids)))
+                .min_by_key(|(shared, i, _)| (*shared, if self.pins_right { -*i } else { *i }));
+            if let Some((_, i, ids)) = choice {
+                items.extend(ids);
+                tree.extend((a..=b).map(|k| (0u8, i, k)));
+                let h = self.t.li_width / 2;
+                pin_rect = Some(Rect::new(self.x(i) - h, self.y(a) - h, self.x(i) + h, self.y(b) + h));
+            }
+        }
+        // the tree grows from the pin where it was placed, else from the first terminal
+        if tree.is_empty() {
+            if let Some(first) = groups.first() {
+                tree.extend(first.iter().map(|&(i, k)| (0u8, i, k)));
+                joined[0] = true;
+            }
+        }
         loop {
             for (g, nodes) in groups.iter().enumerate() {
                 if !joined[g] && nodes.iter().any(|&(i, k)| tree.contains(&(0, i, k))) {

@@ -56,7 +56,7 @@ and is kept as a listed miss (`miss:` rows). CI prints that list.
 | ncl_inv_1 | Y = !A | 4 | 6.39 |
 | ncl_th12_1 | Q = A + B | 6 | 9.59 |
 | ncl_th22_1 | Q = AB + Q(A + B) | 9 | 14.39 |
-| ncl_th22n_1 | TH22 that RST forces to 0 | 10 | 15.98 |
+| ncl_th22n_1 | TH22 that RST forces to 0 | 9 | 14.39 |
 | ncl_tap_1 | ties the nwell to VPWR and the substrate to VGND | 1 | 1.60 |
 
 The areas are those of `signoff run signoff/ncl.toml` (figures CELL.area_um2). Every cell passes drc, abutment, lvs,
@@ -66,7 +66,7 @@ pex, lef, original and rebuilt there. The other cells of the library are rows of
 
 | figure | value | run |
 |---|---|---|
-| contacts doubled where the template gives room | 16 of 20, 80.0% (bound 90%) | `make contacts` |
+| contacts doubled where the template gives room | 14 of 20, 70.0% (bound 90%) | `make contacts` |
 | generated networks and cells reaching the exhaustive optimum by width | 198 of 204, 97.0% (bound 90%) | `make ordering` |
 | the same by diffusion breaks | 204 of 204, 100.0% | `make ordering` |
 | planted faults caught | 2 of 5; the other three are rows of `signoff/pending` | `signoff run signoff/ncl.toml` |
