@@ -50,7 +50,12 @@ contacts: cells
 ordering: $(SYNTH)
 	scripts/open_figure.sh study:ordering $(SYNTH) study ordering --template template --out doc/studies/ordering.rst $(wildcard tests/cases/networks/net_*.spice) $(CELLS:%=cells/%.spice)
 
-check: test taps contacts ordering signoff
+check:
+	@for step in cells test taps contacts ordering signoff; do \
+		start=$$(date +%s); \
+		$(MAKE) --no-print-directory $$step || exit 1; \
+		echo "step $$step took $$(( $$(date +%s) - start )) s"; \
+	done
 
 bench: $(SYNTH)
 	scripts/bench.sh $(BENCH_RUNS) $(CELLS:%=cells/%.spice)

@@ -166,7 +166,9 @@ alone.
      - blocks a requirement
      - ``ncl_tap_1`` cuts a window of its own implant round each tap, with full-width strips at the rails.
      - drc and abutment in signoff, and ``scripts/tap_implants.py`` on the streamed GDS
-     - built
+     - built. The case held for the plan: a copy drawn with the logic cells' full-width hints on ``ncl_tap_1`` gave a
+       P+ tap under 0.138 um2 of nsdm and an N+ tap under 0.123 um2 of psdm by ``scripts/tap_implants.py``, and
+       passed lvs in signoff. Magic's drc of that GDS flagged the N+ tap as a P+ tap (nsd.10b, licon.7, diff/tap.11).
    * - C2
      - Registers gated by their own completion lose data when the receiver stalls.
      - blocks a requirement

@@ -97,10 +97,9 @@ pub fn frame(t: &Template, sites: i64, tap: bool) -> Drawn {
     d.add(Layer::Nwell, Rect::new(-o, t.nwell_bottom, w + o, t.nwell_top), Some("VPB"));
     d.add(Layer::Pwell, Rect::around(t.gate_x(0), 0, t.licon / 2, t.licon / 2), Some("VNB"));
     if tap {
-        // each tap keeps only its own implant: a psdm window round the ptap, an nsdm window round the ntap
+        // each tap keeps only its own implant, in a window round it; the strips left at the rails are a full
+        // implant width, so they meet the neighbours and flipped rows as a logic cell's implants do
         let e = t.rules["nsd.5a"].used;
-        // windows round each tap; the strips left at the rails are a full implant width, so they meet
-        // the neighbours and flipped rows as a logic cell's implants do
         let (p0, p1) = (t.ptap.0 - e, t.ptap.1 + e);
         let (n0, n1) = (t.ntap.0 - e, t.ntap.1 + e);
         debug_assert!(n0 >= p1);

@@ -20,7 +20,7 @@ use template::Template;
 pub const ORDERS_PER_ROW: usize = 64;
 /// Rip-up and reroute passes before a cell is given up
 pub const ROUTE_PASSES: usize = 40;
-/// Charges on a lone pin via, and whether stacked ones pay it too, tried in turn
+/// Charges on a lone pin via, and whether stacked ones pay it too; each is tried and the fewest single cuts win
 pub const LONE_VIA_CHARGES: [(u32, bool); 6] = [(2000, true), (2000, false), (300, true), (300, false), (100, true), (0, false)];
 /// Placements that are tried in turn, narrowest first
 pub const PLACEMENT_TRIES: usize = 48;

@@ -66,8 +66,6 @@ const MOST_PRESENT: u32 = 2_000;
 struct Universe {
     items: Vec<Item>,
     index: std::collections::HashMap<Item, usize>,
-    #[allow(dead_code)]
-    shapes: Vec<Vec<(Layer, Rect)>>,
     conflicts: Vec<Vec<usize>>,
 }
 
@@ -224,8 +222,6 @@ impl<'a> Grid<'a> {
             out.push(((0, i, k), Item::ViaPair(i, k), VIA));
             out.push(((0, i, k), Item::ViaPair(i, k - 1), VIA));
         }
-        // a lone via of a pin's net at u32::MAX is not offered at all
-        out.retain(|(_, _, cost)| *cost != u32::MAX);
         out.retain(|(next, item, _)| {
             self.inside(*next) && match *item {
                 Item::ViaPair(i, k) => self.inside((0, i, k)) && self.inside((1, i, k + 1)) && self.inside((0, i, k + 1)) && self.inside((1, i, k)),
@@ -291,7 +287,7 @@ impl<'a> Grid<'a> {
             }
         }
         let index = items.iter().enumerate().map(|(n, &item)| (item, n)).collect();
-        Universe { items, index, shapes, conflicts }
+        Universe { items, index, conflicts }
     }
 
     /// Routes every net, letting nets share grid items at a rising price and ripping each up in turn (negotiated
@@ -299,6 +295,10 @@ impl<'a> Grid<'a> {
     pub fn route(&mut self, nets: &[(String, Vec<Vec<(i64, i64)>>, bool)], passes: usize, how: Search) -> Result<Routed, Failure> {
         self.shapes.truncate(self.fixed);
         self.cuts.clear();
+        if passes == 0 {
+            let net = nets.first().map(|n| n.0.clone()).unwrap_or_default();
+            return Err(Failure { net, reason: "no routing pass is allowed".into() });
+        }
         let u = self.universe();
         let allowed: Vec<Vec<bool>> = nets
             .iter()
@@ -311,10 +311,6 @@ impl<'a> Grid<'a> {
             pins: vec![None; nets.len()],
             present: 1,
         };
-        if passes == 0 {
-            let net = nets.first().map(|n| n.0.clone()).unwrap_or_default();
-            return Err(Failure { net, reason: "no routing pass is allowed".into() });
-        }
         let mut worst = String::new();
         for pass in 1..=passes {
             for (n, (net, groups, pin)) in nets.iter().enumerate() {
@@ -658,25 +654,5 @@ impl<'a> Grid<'a> {
             };
             self.cuts.push(Cut { layer: "mcon", rule: "ct.2", net: net.to_string(), x: self.x(i), y: self.y(k), room, cuts, reason });
         }
-    }
-}
-
-impl Grid<'_> {
-    /// A text map of the li1 (upper) and met1 (lower) grid as `net` sees it: `.` free, `#` held by another net, `o` its own.
-    pub fn map(&self, net: &str) -> String {
-        let mut out = String::new();
-        for layer in [0u8, 1] {
-            for k in (self.t.first_track..=self.t.last_track).rev() {
-                out.push_str(&format!("{k} "));
-                for i in 0..=2 * self.sites {
-                    let item = Self::node_item((layer, i, k));
-                    let own = self.shapes_of(item).iter().any(|(l, r)| self.shapes.iter().any(|s| s.layer == *l && s.net.as_deref() == Some(net) && s.rect.contains(r)));
-                    out.push(if !self.inside((layer, i, k)) { ' ' } else if own { 'o' } else if self.free(item, net) { '.' } else { '#' });
-                }
-                out.push('\n');
-            }
-            out.push('\n');
-        }
-        out
     }
 }

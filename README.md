@@ -22,7 +22,7 @@ On a fresh machine with the PDK in `$PDK_ROOT`, Magic, KLayout's Python module i
 | `make contacts` | the contact study over the cells' yield reports, written to `doc/studies/contacts.rst` |
 | `make ordering` | the ordering study over the generated networks and the cells, written to `doc/studies/ordering.rst` |
 | `make narrow CELL=name` | remakes one cell only, the build of a planted fault |
-| `make bench` | times the synthesis of the cells over repeated runs |
+| `make bench` | times the synthesis of the cells over repeated runs (`BENCH_RUNS`, 20 by default) |
 
 `artworksynth --template template --out build cells/NAME.spice` synthesises one or more cells. A netlist that cannot
 be drawn gets an error naming the file, the line and the problem, and nothing is written for that cell.
@@ -70,6 +70,7 @@ pex, lef, original and rebuilt there. The other cells of the library are rows of
 | generated networks and cells reaching the exhaustive optimum by width | 198 of 204, 97.0% (bound 90%) | `make ordering` |
 | the same by diffusion breaks | 204 of 204, 100.0% | `make ordering` |
 | planted faults caught | 2 of 5; the other three are rows of `signoff/pending` | `signoff run signoff/ncl.toml` |
+| synthesis of the five cells, median of 5 runs | 24.1 s (24.1 to 28.7 s) | `make bench BENCH_RUNS=5` on the 8-core development machine |
 
 ## Documents
 
