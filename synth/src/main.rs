@@ -13,128 +13,95 @@ fn write(path: &Path, text: &str) -> std::io::Result<()> {
     std::fs::rename(&partial, path)
 }
 
-fn study(args: &[String]) -> ExitCode {
-    if args.first().map(String::as_str) == Some("ordering") {
-        return ordering(&args[1..]);
-    }
-    if args.first().map(String::as_str) != Some("contacts") {
-        eprintln!("unknown study {}\n{USAGE}", args.first().map(String::as_str).unwrap_or(""));
-        return ExitCode::from(2);
-    }
-    let mut min = 90.0;
-    let mut out = None;
-    let mut inputs = Vec::new();
-    let mut args = args[1..].iter();
-    while let Some(arg) = args.next() {
-        match arg.as_str() {
-            "--min" => match args.next().and_then(|v| v.parse::<f64>().ok()) {
-                Some(value) if (0.0..=100.0).contains(&value) => min = value,
-                _ => {
-                    eprintln!("--min needs a percentage from 0 to 100\n{USAGE}");
-                    return ExitCode::from(2);
-                }
-            },
-            "--out" => match args.next() {
-                Some(value) => out = Some(PathBuf::from(value)),
-                None => {
-                    eprintln!("--out needs a file\n{USAGE}");
-                    return ExitCode::from(2);
-                }
-            },
-            _ if arg.starts_with('-') => {
-                eprintln!("unknown option {arg}\n{USAGE}");
-                return ExitCode::from(2);
-            }
-            _ => inputs.push(PathBuf::from(arg)),
-        }
-    }
-    if inputs.is_empty() {
-        eprintln!("error: study contacts needs at least one yield report\n{USAGE}");
-        return ExitCode::from(2);
-    }
-
-    let contacts = match artworksynth::study::contacts(&inputs) {
-        Ok(contacts) => contacts,
-        Err(e) => {
-            eprintln!("error: {e}");
-            return ExitCode::FAILURE;
-        }
-    };
-    if let Some(path) = out {
-        if let Err(e) = write(&path, &contacts.document(min)) {
-            eprintln!("error: {}: {e}", path.display());
-            return ExitCode::FAILURE;
-        }
-    }
-    print!("{}", contacts.summary(min));
-    if contacts.passes(min) { ExitCode::SUCCESS } else { ExitCode::FAILURE }
+struct StudyArgs {
+    template: PathBuf,
+    min: f64,
+    out: Option<PathBuf>,
+    inputs: Vec<PathBuf>,
 }
 
-fn ordering(args: &[String]) -> ExitCode {
-    let mut template = PathBuf::from("template");
-    let mut min = 90.0;
-    let mut out = None;
-    let mut inputs = Vec::new();
+/// The options of a study; Err holds the exit code of a usage error, already reported.
+fn study_args(args: &[String], takes_template: bool, needs: &str) -> Result<StudyArgs, ExitCode> {
+    let mut parsed = StudyArgs { template: PathBuf::from("template"), min: 90.0, out: None, inputs: Vec::new() };
     let mut args = args.iter();
+    let usage = |message: String| {
+        eprintln!("{message}\n{USAGE}");
+        ExitCode::from(2)
+    };
     while let Some(arg) = args.next() {
         match arg.as_str() {
-            "--template" => match args.next() {
-                Some(value) => template = PathBuf::from(value),
-                None => {
-                    eprintln!("--template needs a folder\n{USAGE}");
-                    return ExitCode::from(2);
-                }
-            },
+            "--template" if takes_template => parsed.template = args.next().ok_or_else(|| usage("--template needs a folder".into()))?.into(),
             "--min" => match args.next().and_then(|v| v.parse::<f64>().ok()) {
-                Some(value) if (0.0..=100.0).contains(&value) => min = value,
-                _ => {
-                    eprintln!("--min needs a percentage from 0 to 100\n{USAGE}");
-                    return ExitCode::from(2);
-                }
+                Some(value) if (0.0..=100.0).contains(&value) => parsed.min = value,
+                _ => return Err(usage("--min needs a percentage from 0 to 100".into())),
             },
-            "--out" => match args.next() {
-                Some(value) => out = Some(PathBuf::from(value)),
-                None => {
-                    eprintln!("--out needs a file\n{USAGE}");
-                    return ExitCode::from(2);
-                }
-            },
-            _ if arg.starts_with('-') => {
-                eprintln!("unknown option {arg}\n{USAGE}");
-                return ExitCode::from(2);
-            }
-            _ => inputs.push(PathBuf::from(arg)),
+            "--out" => parsed.out = Some(args.next().ok_or_else(|| usage("--out needs a file".into()))?.into()),
+            _ if arg.starts_with('-') => return Err(usage(format!("unknown option {arg}"))),
+            _ => parsed.inputs.push(PathBuf::from(arg)),
         }
     }
-    if inputs.is_empty() {
-        eprintln!("error: study ordering needs at least one netlist\n{USAGE}");
-        return ExitCode::from(2);
+    if parsed.inputs.is_empty() {
+        return Err(usage(format!("error: {needs}")));
     }
-    let t = match Template::load(&template) {
-        Ok(t) => t,
-        Err(e) => {
-            eprintln!("error: {e}");
-            return ExitCode::FAILURE;
-        }
-    };
+    Ok(parsed)
+}
 
-    let workers = std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1);
-    let ordering = match artworksynth::study::ordering(&inputs, &t, workers) {
-        Ok(ordering) => ordering,
-        Err(e) => {
-            eprintln!("error: {e}");
-            return ExitCode::FAILURE;
-        }
-    };
+/// Writes the study's page when asked, prints its summary, and exits by its verdict.
+fn report(out: &Option<PathBuf>, document: String, summary: String, passes: bool) -> ExitCode {
     if let Some(path) = out {
-        if let Err(e) = write(&path, &ordering.document(min)) {
+        if let Err(e) = write(path, &document) {
             eprintln!("error: {}: {e}", path.display());
             return ExitCode::FAILURE;
         }
     }
-    print!("{}", ordering.summary(min));
-    eprintln!("{}", ordering.timing());
-    if ordering.passes(min) { ExitCode::SUCCESS } else { ExitCode::FAILURE }
+    print!("{summary}");
+    if passes { ExitCode::SUCCESS } else { ExitCode::FAILURE }
+}
+
+fn study(args: &[String]) -> ExitCode {
+    match args.first().map(String::as_str) {
+        Some("contacts") => {
+            let a = match study_args(&args[1..], false, "study contacts needs at least one yield report") {
+                Ok(a) => a,
+                Err(code) => return code,
+            };
+            match artworksynth::study::contacts(&a.inputs) {
+                Ok(c) => report(&a.out, c.document(a.min), c.summary(a.min), c.passes(a.min)),
+                Err(e) => {
+                    eprintln!("error: {e}");
+                    ExitCode::FAILURE
+                }
+            }
+        }
+        Some("ordering") => {
+            let a = match study_args(&args[1..], true, "study ordering needs at least one netlist") {
+                Ok(a) => a,
+                Err(code) => return code,
+            };
+            let t = match Template::load(&a.template) {
+                Ok(t) => t,
+                Err(e) => {
+                    eprintln!("error: {e}");
+                    return ExitCode::FAILURE;
+                }
+            };
+            let workers = std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1);
+            match artworksynth::study::ordering(&a.inputs, &t, workers) {
+                Ok(o) => {
+                    eprintln!("{}", o.timing());
+                    report(&a.out, o.document(a.min), o.summary(a.min), o.passes(a.min))
+                }
+                Err(e) => {
+                    eprintln!("error: {e}");
+                    ExitCode::FAILURE
+                }
+            }
+        }
+        other => {
+            eprintln!("unknown study {}\n{USAGE}", other.unwrap_or(""));
+            ExitCode::from(2)
+        }
+    }
 }
 
 fn main() -> ExitCode {

@@ -409,6 +409,13 @@ pub fn ordering(paths: &[PathBuf], template: &Template, workers: usize) -> Resul
     Ok(Ordering { networks, judged, by_width, by_breaks, workers, time: start.elapsed() })
 }
 
+/// Netlists left out of both shares, and why
+const LEFT_OUT: [(Optimal, &str); 3] = [
+    (Optimal::Beyond, "beyond the exhaustive bound"),
+    (Optimal::StateLimit, "over the search's state limit"),
+    (Optimal::Empty, "without transistors"),
+];
+
 impl Ordering {
     /// Nothing judged is no pass.
     pub fn passes(&self, min: f64) -> bool {
@@ -454,11 +461,7 @@ impl Ordering {
             writeln!(out, "{:<width$}  n {:>2}  p {:>2}  heuristic {heuristic:<18}  {optimum}", network.name, network.n, network.p).unwrap();
         }
         let mut reasons = Vec::new();
-        for (optimal, what) in [
-            (Optimal::Beyond, "beyond the exhaustive bound"),
-            (Optimal::StateLimit, "over the search's state limit"),
-            (Optimal::Empty, "without transistors"),
-        ] {
+        for (optimal, what) in LEFT_OUT {
             let count = self.left_out(optimal).len();
             if count > 0 {
                 reasons.push(format!("{count} {what}"));
@@ -574,11 +577,7 @@ impl Ordering {
         } else {
             let outcome = if self.passes(min) { "passes" } else { "fails" };
             let mut left = Vec::new();
-            for (optimal, what) in [
-                (Optimal::Beyond, "beyond the exhaustive bound"),
-                (Optimal::StateLimit, "over the search's state limit"),
-                (Optimal::Empty, "without transistors"),
-            ] {
+            for (optimal, what) in LEFT_OUT {
                 let count = self.left_out(optimal).len();
                 if count > 0 {
                     left.push(format!("{} {what}", plural(count, "netlist", "netlists")));
