@@ -1,41 +1,21 @@
-use std::path::{Path, PathBuf};
-use std::process::Command;
+use std::path::PathBuf;
 
-const REPO: &str = concat!(env!("CARGO_MANIFEST_DIR"), "/..");
+mod common;
 
-struct Run {
-    code: Option<i32>,
-    stdout: String,
-    stderr: String,
-}
+use common::{last_line, Run, REPO};
 
 fn case(name: &str) -> String {
     format!("{REPO}/tests/cases/contacts/{name}.yield.toml")
 }
 
 fn folder(test: &str) -> PathBuf {
-    let out = Path::new(env!("CARGO_TARGET_TMPDIR")).join("study_contacts").join(test);
-    let _ = std::fs::remove_dir_all(&out);
-    std::fs::create_dir_all(&out).unwrap();
-    out
+    common::folder("study_contacts", test)
 }
 
 fn study(options: &[&str], cases: &[&str]) -> Run {
-    let output = Command::new(env!("CARGO_BIN_EXE_artworksynth"))
-        .args(["study", "contacts"])
-        .args(options)
-        .args(cases.iter().map(|name| case(name)))
-        .output()
-        .unwrap();
-    Run {
-        code: output.status.code(),
-        stdout: String::from_utf8_lossy(&output.stdout).into_owned(),
-        stderr: String::from_utf8_lossy(&output.stderr).into_owned(),
-    }
-}
-
-fn last_line(run: &Run) -> &str {
-    run.stdout.lines().last().unwrap_or("")
+    let mut args: Vec<String> = ["study", "contacts"].iter().chain(options).map(|s| s.to_string()).collect();
+    args.extend(cases.iter().map(|name| case(name)));
+    common::run(args)
 }
 
 fn misses(run: &Run) -> usize {

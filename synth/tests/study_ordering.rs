@@ -6,41 +6,23 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-const REPO: &str = concat!(env!("CARGO_MANIFEST_DIR"), "/..");
+mod common;
 
-struct Run {
-    code: Option<i32>,
-    stdout: String,
-    stderr: String,
-}
+use common::{last_line, Run, REPO};
 
 fn case(name: &str) -> String {
     format!("{REPO}/tests/cases/ordering/{name}.spice")
 }
 
 fn folder(test: &str) -> PathBuf {
-    let out = Path::new(env!("CARGO_TARGET_TMPDIR")).join("study_ordering").join(test);
-    let _ = std::fs::remove_dir_all(&out);
-    std::fs::create_dir_all(&out).unwrap();
-    out
+    common::folder("study_ordering", test)
 }
 
 fn study(options: &[&str], cases: &[&str]) -> Run {
-    let output = Command::new(env!("CARGO_BIN_EXE_artworksynth"))
-        .args(["study", "ordering", "--template", &format!("{REPO}/template")])
-        .args(options)
-        .args(cases.iter().map(|name| case(name)))
-        .output()
-        .unwrap();
-    Run {
-        code: output.status.code(),
-        stdout: String::from_utf8_lossy(&output.stdout).into_owned(),
-        stderr: String::from_utf8_lossy(&output.stderr).into_owned(),
-    }
-}
-
-fn last_line(run: &Run) -> &str {
-    run.stdout.lines().last().unwrap_or("")
+    let mut args: Vec<String> = vec!["study".into(), "ordering".into(), "--template".into(), format!("{REPO}/template")];
+    args.extend(options.iter().map(|s| s.to_string()));
+    args.extend(cases.iter().map(|name| case(name)));
+    common::run(args)
 }
 
 fn misses(run: &Run) -> Vec<&str> {

@@ -72,6 +72,20 @@ pex, lef, original and rebuilt there. The other cells of the library are rows of
 | planted faults caught | 2 of 5; the other three are rows of `signoff/pending` | `signoff run signoff/ncl.toml` |
 | synthesis of the five cells, median of 5 runs | 24.1 s (24.1 to 28.7 s) | `make bench BENCH_RUNS=5` on the 8-core development machine |
 
+## CI time
+
+`.ci/run` on a clean clone with an empty HOME, pinned to two cores (`taskset -c 0,1`) on the development machine,
+took 254 s in all. The steps of `make check` took the following.
+
+| step | time (s) |
+|---|---|
+| cells: build the synthesiser, synthesise and stream the five cells | 84 |
+| test: unit, bad-input, rebuild, router and study tests | 67 |
+| taps: the tap implant check and its tests | 4 |
+| contacts: the contact study | 0 |
+| ordering: the ordering study over 205 netlists | 46 |
+| signoff: `signoff run signoff/ncl.toml` with two planted faults | 53 |
+
 ## Documents
 
 `doc/template.rst` gives every number of the cell template with the rule that sets it. `doc/design_review.rst` lists
