@@ -149,16 +149,22 @@ struct Node {
     width: Nm,
 }
 
+/// The gate column of every slot of one chain.
+fn chain_columns(aligned: &Aligned, kind: Kind, chain: usize) -> Vec<i64> {
+    let order = if kind == Kind::N { &aligned.n } else { &aligned.p };
+    (0..order.chains[chain].len())
+        .map(|p| {
+            let k = aligned.columns.iter().position(|col| if kind == Kind::N { col.n == Some((chain, p)) } else { col.p == Some((chain, p)) });
+            k.expect("every slot has a column") as i64 + 1
+        })
+        .collect()
+}
+
 fn row_nodes(fingers: &[Finger], aligned: &Aligned, kind: Kind) -> Vec<Node> {
     let order = if kind == Kind::N { &aligned.n } else { &aligned.p };
     let mut nodes = Vec::new();
     for (c, chain) in order.chains.iter().enumerate() {
-        let at: Vec<i64> = (0..chain.len())
-            .map(|p| {
-                let k = aligned.columns.iter().position(|col| if kind == Kind::N { col.n == Some((c, p)) } else { col.p == Some((c, p)) });
-                k.expect("every slot has a column") as i64 + 1
-            })
-            .collect();
+        let at = chain_columns(aligned, kind, c);
         let mut current = Node { net: chain[0].left.clone(), contacts: vec![at[0]], width: fingers[chain[0].finger].w };
         for (p, slot) in chain.iter().enumerate() {
             let k = at[p];
@@ -199,12 +205,7 @@ pub fn transistors(t: &Template, cell: &Subckt, fingers: &[Finger], aligned: &Al
     for kind in [Kind::N, Kind::P] {
         let order = if kind == Kind::N { &aligned.n } else { &aligned.p };
         for (ch, chain) in order.chains.iter().enumerate() {
-            let gates: Vec<(i64, Nm)> = (0..chain.len())
-                .map(|p| {
-                    let c = aligned.columns.iter().position(|col| if kind == Kind::N { col.n == Some((ch, p)) } else { col.p == Some((ch, p)) });
-                    (c.expect("every slot has a column") as i64 + 1, fingers[chain[p].finger].w)
-                })
-                .collect();
+            let gates: Vec<(i64, Nm)> = chain_columns(aligned, kind, ch).into_iter().zip(chain).map(|(k, slot)| (k, fingers[slot.finger].w)).collect();
             for &(k, w) in &gates {
                 let (layer, y0, y1) = diffusion_span(t, kind, w);
                 d.add(layer, Rect::new(t.contact_x(k), y0, t.contact_x(k + 1), y1), None);
