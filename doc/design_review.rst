@@ -39,7 +39,7 @@ passes.
        placement left.
      - the yield reports ``build/reports/*.yield.toml``, the contact study (``doc/studies/contacts.rst``, made by
        ``make contacts``) and the drop-contact fault
-     - built. The share is 70.0% over the five cells against 90%, open as ``study:contacts``
+     - built. The share is 100.0% (24 of 24) over the five cells against 90% (``make contacts``)
    * - R4
      - Relaxed poly contact pads in one row on neighbouring gates break poly.2, and the vertical budget of the row
        had not been worked.
@@ -56,7 +56,8 @@ passes.
        devices. TH23 and TH44 are listed as beyond the bound.
      - the ordering study (``doc/studies/ordering.rst``, made by ``make ordering``), whose figures are given on that
        page
-     - search built, study open as ``study:ordering``
+     - built. 198 of 204 netlists reach the optimum by width (97.0%) and all 204 by breaks, against 90%
+       (``make ordering``)
    * - R6
      - An aggressor on Q cannot show a missing hold network, because the output inverter restores Q, and leakage
        depends on the held state.
@@ -127,7 +128,7 @@ remakes the one cell that the patch touches, without characterisation or the blo
      - built
    * - ``tests/faults/drop_second_contact.patch``
      - ``make narrow CELL=ncl_th22_1``
-     - the contact study on ncl_th22_1, whose share is 100% without the patch
+     - the contact study over the five cells, whose share is 100% without the patch
      - built
    * - merge across a required break
      -

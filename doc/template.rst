@@ -405,12 +405,15 @@ nfet finger, and its li1 would touch the li1 of a lower-row pad.
 Routing grid
 ------------
 
-Cells are wired by a maze router on the met1 tracks and the half-site columns. In a cell of S sites, li1 nodes lie
-at x = 0.24 i for i = 1 to 2S - 1 and met1 nodes at i = 2 to 2S - 2, both on tracks 1 to 7. Odd i are the site
-centres and even i the contact columns. Nodes are joined by li1 and met1 wires in both directions, by single mcons,
-and by mcon pairs on two neighbouring tracks of one column, whose li1 and met1 cover both. Every contact's li1
-offers the nodes that lie on it, and a net that reaches a pin also takes a pin strip. The cells are routed by Lee
-wavefront search, and nets are ripped up and rerouted in turn (negotiated congestion) for a bounded count of passes.
+Cells are wired by a maze router on the met1 tracks and the half-site columns. In a cell of S sites, li1 and met1
+nodes lie at x = 0.24 i for i = 1 to 2S - 1, on tracks 1 to 7. Odd i are the site centres and even i the contact
+columns. Nodes are joined by li1 and met1 wires in both directions, by single mcons, and by mcon pairs on two
+neighbouring tracks of one column, whose li1 and met1 cover both. On the two edge columns (i = 1 and 2S - 1) the met1
+pad of an mcon takes its m1.5 enclosure up and down and its m1.4 enclosure across, so that it stays m1.2 from the
+pad of a neighbouring cell's mcon on its own edge column. Every contact's li1 offers the nodes that lie on it, and a
+net that reaches a pin also takes a pin strip. A terminal with only one usable node is certain to hold it, so no
+other net may come near that node. The cells are routed by Lee wavefront search, and nets are ripped up and rerouted
+in turn (negotiated congestion) for a bounded count of passes.
 
 Every item's shapes are kept the relaxed li.3, m1.2 and ct.2 from the shapes of other nets, measured as the
 Euclidean distance at corners. mcons of one net keep ct.2 as well, unless they coincide. An mcon may stack exactly

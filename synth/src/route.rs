@@ -133,16 +133,22 @@ impl<'a> Grid<'a> {
             Item::M1Node(i, k) => vec![(Layer::Met1, Rect::around(self.x(i), self.y(k), hm, hm))],
             Item::M1Right(i, k) => vec![(Layer::Met1, Rect::new(self.x(i) - hm, self.y(k) - hm, self.x(i + 1) + hm, self.y(k) + hm))],
             Item::M1Up(i, k) => vec![(Layer::Met1, Rect::new(self.x(i) - hm, self.y(k) - hm, self.x(i) + hm, self.y(k + 1) + hm))],
-            Item::Via(i, k) => vec![
-                (Layer::Mcon, Rect::around(self.x(i), self.y(k), t.mcon / 2, t.mcon / 2)),
-                (Layer::Met1, Rect::around(self.x(i), self.y(k), t.mcon / 2 + t.m1_along, t.mcon / 2 + t.m1_across)),
-            ],
-            Item::ViaPair(i, k) => vec![
-                (Layer::Mcon, Rect::around(self.x(i), self.y(k), t.mcon / 2, t.mcon / 2)),
-                (Layer::Mcon, Rect::around(self.x(i), self.y(k + 1), t.mcon / 2, t.mcon / 2)),
-                (Layer::Li, Rect::new(self.x(i) - hl, self.y(k) - hl, self.x(i) + hl, self.y(k + 1) + hl)),
-                (Layer::Met1, Rect::new(self.x(i) - t.mcon / 2 - t.m1_along, self.y(k) - t.mcon / 2 - t.m1_across, self.x(i) + t.mcon / 2 + t.m1_along, self.y(k + 1) + t.mcon / 2 + t.m1_across)),
-            ],
+            Item::Via(i, k) => {
+                let (ex, ey) = self.pad(i);
+                vec![
+                    (Layer::Mcon, Rect::around(self.x(i), self.y(k), t.mcon / 2, t.mcon / 2)),
+                    (Layer::Met1, Rect::around(self.x(i), self.y(k), t.mcon / 2 + ex, t.mcon / 2 + ey)),
+                ]
+            }
+            Item::ViaPair(i, k) => {
+                let (ex, ey) = self.pad(i);
+                vec![
+                    (Layer::Mcon, Rect::around(self.x(i), self.y(k), t.mcon / 2, t.mcon / 2)),
+                    (Layer::Mcon, Rect::around(self.x(i), self.y(k + 1), t.mcon / 2, t.mcon / 2)),
+                    (Layer::Li, Rect::new(self.x(i) - hl, self.y(k) - hl, self.x(i) + hl, self.y(k + 1) + hl)),
+                    (Layer::Met1, Rect::new(self.x(i) - t.mcon / 2 - ex, self.y(k) - t.mcon / 2 - ey, self.x(i) + t.mcon / 2 + ex, self.y(k + 1) + t.mcon / 2 + ey)),
+                ]
+            }
         }
     }
 
@@ -188,9 +194,23 @@ impl<'a> Grid<'a> {
     }
 
     fn inside(&self, node: Node) -> bool {
-        let (layer, i, k) = node;
-        let margin = if layer == 0 { 1 } else { 2 };
-        i >= margin && i <= 2 * self.sites - margin && k >= self.t.first_track && k <= self.t.last_track
+        let (_, i, k) = node;
+        i >= 1 && i <= 2 * self.sites - 1 && k >= self.t.first_track && k <= self.t.last_track
+    }
+
+    /// The met1 enclosure of an mcon across and along: on the edge gate columns the longer enclosure (m1.5) runs
+    /// up and down, which keeps the pad clear of the neighbouring cell's.
+    fn pad(&self, i: i64) -> (Nm, Nm) {
+        let t = self.t;
+        if i == 1 || i == 2 * self.sites - 1 {
+            (t.m1_across, t.m1_along)
+        } else {
+            (t.m1_along, t.m1_across)
+        }
+    }
+
+    fn via_column(&self, i: i64) -> bool {
+        i >= 1 && i <= 2 * self.sites - 1
     }
 
     fn node_item(node: Node) -> Item {
@@ -224,7 +244,8 @@ impl<'a> Grid<'a> {
         }
         out.retain(|(next, item, _)| {
             self.inside(*next) && match *item {
-                Item::ViaPair(i, k) => self.inside((0, i, k)) && self.inside((1, i, k + 1)) && self.inside((0, i, k + 1)) && self.inside((1, i, k)),
+                Item::ViaPair(i, k) => self.via_column(i) && self.inside((0, i, k + 1)),
+                Item::Via(i, _) => self.via_column(i),
                 _ => true,
             }
         });
@@ -264,7 +285,8 @@ impl<'a> Grid<'a> {
                     ((1, i, k), (0, i, k), Item::Via(i, k)),
                     ((1, i, k), (0, i, k + 1), Item::ViaPair(i, k)),
                 ] {
-                    if self.inside(from) && self.inside(to) {
+                    let via = matches!(item, Item::Via(..) | Item::ViaPair(..));
+                    if self.inside(from) && self.inside(to) && (!via || self.via_column(i)) {
                         items.push(item);
                     }
                 }
@@ -300,10 +322,29 @@ impl<'a> Grid<'a> {
             return Err(Failure { net, reason: "no routing pass is allowed".into() });
         }
         let u = self.universe();
-        let allowed: Vec<Vec<bool>> = nets
+        let mut allowed: Vec<Vec<bool>> = nets
             .iter()
             .map(|(net, _, _)| u.items.iter().map(|&item| self.free(item, net)).collect())
             .collect();
+        // a terminal with one usable node will hold that node whatever happens, so no other net may come near it
+        let mut held = Vec::new();
+        for (n, (_, groups, _)) in nets.iter().enumerate() {
+            for nodes in groups {
+                let usable: Vec<usize> = nodes.iter().filter_map(|&(i, k)| u.index.get(&Item::LiNode(i, k)).copied()).filter(|&id| allowed[n][id]).collect();
+                if let [only] = usable[..] {
+                    held.push((n, only));
+                }
+            }
+        }
+        for (n, id) in held {
+            for &c in &u.conflicts[id] {
+                for (m, row) in allowed.iter_mut().enumerate() {
+                    if m != n {
+                        row[c] = false;
+                    }
+                }
+            }
+        }
         let mut state = Negotiation {
             users: vec![Vec::new(); u.items.len()],
             history: vec![0; u.items.len()],
@@ -577,7 +618,7 @@ impl<'a> Grid<'a> {
                 continue;
             }
             let low = k.min(kk);
-            let h = t.mcon / 2 + t.m1_along;
+            let h = t.mcon / 2 + self.pad(i).0;
             let mut shapes = Vec::new();
             for item in [Item::Via(i, kk), Item::LiNode(i, kk), Item::LiUp(i, low)] {
                 shapes.extend(self.shapes_of(item));

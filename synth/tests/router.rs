@@ -165,17 +165,18 @@ fn th22n_needs_rip_up() {
 }
 
 #[test]
-fn worst_net_is_blamed_in_either_order() {
+fn one_pass_short_fails_naming_the_worst_net() {
+    // routed in this order the two nets need a second pass; the other way round one is enough
     let t = template();
-    let drawn = layout::frame(&t, 2, false);
-    let h = net("h", &[&[(1, 4)], &[(3, 4)]], false);
-    let v = net("v", &[&[(2, 1)], &[(2, 7)]], false);
-    for nets in [[h.clone(), v.clone()], [v, h]] {
-        let failure = route(&t, &drawn, &nets, 1, Search::Lee).unwrap_err();
-        assert_eq!(failure.net, "h", "{}", failure.reason);
-        assert!(failure.reason.contains("after 1 passes"), "{}", failure.reason);
-        assert_eq!(route(&t, &drawn, &nets, 2, Search::Lee).unwrap().passes, 2);
-    }
+    let drawn = layout::frame(&t, 3, false);
+    let h = net("h", &[&[(1, 4)], &[(5, 4)]], false);
+    let d = net("d", &[&[(4, 2)], &[(3, 5)]], false);
+    let nets = [h.clone(), d.clone()];
+    let failure = route(&t, &drawn, &nets, 1, Search::Lee).unwrap_err();
+    assert_eq!(failure.net, "h", "{}", failure.reason);
+    assert!(failure.reason.contains("after 1 passes"), "{}", failure.reason);
+    assert_eq!(route(&t, &drawn, &nets, 2, Search::Lee).unwrap().passes, 2);
+    assert_eq!(route(&t, &drawn, &[d, h], 1, Search::Lee).unwrap().passes, 1);
 }
 
 #[test]

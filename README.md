@@ -66,7 +66,7 @@ pex, lef, original and rebuilt there. The other cells of the library are rows of
 
 | figure | value | run |
 |---|---|---|
-| contacts doubled where the template gives room | 14 of 20, 70.0% (bound 90%) | `make contacts` |
+| contacts doubled where the template gives room | 24 of 24, 100.0% (bound 90%) | `make contacts` |
 | generated networks and cells reaching the exhaustive optimum by width | 198 of 204, 97.0% (bound 90%) | `make ordering` |
 | the same by diffusion breaks | 204 of 204, 100.0% | `make ordering` |
 | planted faults caught | 2 of 5; the other three are rows of `signoff/pending` | `signoff run signoff/ncl.toml` |
