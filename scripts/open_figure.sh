@@ -3,6 +3,7 @@
 # and any other failure (a missing or garbled input) fails
 key=$1
 shift
+pending=${PENDING:-signoff/pending}
 out=$("$@")
 rc=$?
 printf '%s\n' "$out"
@@ -10,11 +11,11 @@ printf '%s\n' "$out"
 last=$(printf '%s\n' "$out" | tail -n 1)
 case "$last" in
     *": FAIL share"*)
-        if grep -q "^$key " signoff/pending; then
-            echo "open figure: $key is listed in signoff/pending"
+        if grep -q "^$key " "$pending"; then
+            echo "open figure: $key is listed in $pending"
             exit 0
         fi
-        echo "$key is under its bound and not listed in signoff/pending"
+        echo "$key is under its bound and not listed in $pending"
         ;;
 esac
 exit 1

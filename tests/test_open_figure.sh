@@ -17,10 +17,15 @@ expect() {
 }
 study() { printf '%s\n' "$@"; [ "${@: -1}" = "x: PASS" ]; }
 export -f study
+PENDING=$(mktemp)
+trap 'rm -f "$PENDING"' EXIT
+echo "study:contacts       under its bound" > "$PENDING"
+export PENDING
 expect pass scripts/open_figure.sh study:contacts study "x: PASS"
 expect pass scripts/open_figure.sh study:contacts study "x: FAIL share 80.0% under 90%"
 expect fail scripts/open_figure.sh study:nosuchrow study "x: FAIL share 89.9% under 90%"
 expect fail scripts/open_figure.sh study:contacts study "error: a.toml:3: garbled"
 expect fail scripts/open_figure.sh study:contacts false
+expect fail env PENDING=/nonexistent/pending scripts/open_figure.sh study:contacts study "x: FAIL share 80.0% under 90%"
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]

@@ -70,7 +70,7 @@ pex, lef, original and rebuilt there. The other cells of the library are rows of
 | generated networks and cells reaching the exhaustive optimum by width | 198 of 204, 97.0% (bound 90%) | `make ordering` |
 | the same by diffusion breaks | 204 of 204, 100.0% | `make ordering` |
 | planted faults caught | 2 of 5; the other three are rows of `signoff/pending` | `signoff run signoff/ncl.toml` |
-| synthesis of the five cells, median of 5 runs | 24.1 s (24.1 to 28.7 s) | `make bench BENCH_RUNS=5` on the 8-core development machine |
+| synthesis of the five cells, median of 5 runs | 21.9 s (19.5 to 22.5 s) | `make bench BENCH_RUNS=5`, pinned to one core of the development machine |
 
 ## CI time
 
