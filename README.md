@@ -75,16 +75,16 @@ pex, lef, original and rebuilt there. The other cells of the library are rows of
 ## CI time
 
 `.ci/run` on a clean clone with an empty HOME, pinned to two cores (`taskset -c 0,1`) on the development machine,
-took 254 s in all. The steps of `make check` took the following.
+took 218 s in all. The steps of `make check` took the following.
 
 | step | time (s) |
 |---|---|
-| cells: build the synthesiser, synthesise and stream the five cells | 84 |
-| test: unit, bad-input, rebuild, router and study tests | 67 |
+| cells: build the synthesiser, synthesise and stream the five cells | 80 |
+| test: unit, bad-input, rebuild, router and study tests | 50 |
 | taps: the tap implant check and its tests | 4 |
 | contacts: the contact study | 0 |
-| ordering: the ordering study over 205 netlists | 46 |
-| signoff: `signoff run signoff/ncl.toml` with two planted faults | 53 |
+| ordering: the ordering study over 205 netlists | 34 |
+| signoff: `signoff run signoff/ncl.toml` with two planted faults | 49 |
 
 ## Documents
 
