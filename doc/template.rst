@@ -365,9 +365,10 @@ staggered rows. Gates on even columns take the lower row and gates on odd column
 gates are then 0.175 apart in height as well, which is 0.244 corner to corner and meets poly.2. A gate column with no
 gate on either side takes a licon in both rows, and that is the only double poly contact the template allows.
 
-A signal pin is an li1 strip on a site centre that covers met1 tracks 3 and 4. The router places it on a free pin
-column and joins it to its net. On its own gate's column the strip merges with the pad's li1, which gives the pin
-edges of the stack table. The N contact li1 lies far below a lower-row pin.
+A signal pin is an li1 strip on a site centre that covers met1 tracks 3 and 4. The router places an input's pin on
+one of its own gate columns, or on the nearest free site centre, trying both, and joins it to its net. On its own
+gate's column the strip merges with the pad's li1, which gives the pin edges of the stack table. The N contact li1
+lies far below a lower-row pin.
 
 Device widths
 -------------
