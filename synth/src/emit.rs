@@ -47,7 +47,7 @@ pub fn ports(cell: &Subckt, pins: &BTreeMap<String, Rect>) -> Vec<Port> {
         .collect()
 }
 
-pub fn magic(t: &Template, name: &str, width: Nm, shapes: &[Shape], ports: &[Port]) -> String {
+pub fn magic(t: &Template, width: Nm, shapes: &[Shape], ports: &[Port]) -> String {
     let ndiff = region(shapes, Layer::Ndiff);
     let pdiff = region(shapes, Layer::Pdiff);
     let ptap = region(shapes, Layer::Ptap);
@@ -171,7 +171,6 @@ pub fn magic(t: &Template, name: &str, width: Nm, shapes: &[Shape], ports: &[Por
             writeln!(out, "string {key} {}", rects.join(" ")).unwrap();
         }
     }
-    let _ = name;
     out.push_str("<< end >>\n");
     out
 }

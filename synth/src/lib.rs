@@ -152,7 +152,7 @@ fn finish(path: &Path, t: &Template, cell: &netlist::Subckt, drawn: layout::Draw
 
     let width = drawn.width(t);
     let ports = emit::ports(cell, &routed.pins);
-    let magic = emit::magic(t, &cell.name, width, &grid.shapes, &ports);
+    let magic = emit::magic(t, width, &grid.shapes, &ports);
     let lef = emit::lef(t, &cell.name, width, &grid.shapes, &ports, tap).map_err(|e| Error::new(path, 0, format!("LEF: {e}")))?;
     Ok(Cell {
         name: cell.name.clone(),

@@ -385,7 +385,7 @@ impl<'a> Grid<'a> {
                 for (net, _, pin) in nets {
                     self.double_net(net, *pin);
                 }
-                self.close_notches(None).map_err(|reason| Failure { net: String::new(), reason })?;
+                self.close_notches()?;
                 let pins = nets.iter().zip(&state.pins).filter_map(|((net, _, _), pin)| pin.map(|r| (net.clone(), r))).collect();
                 let cost = state.routes.iter().flatten().map(|&item| base_cost(u.items[item])).sum();
                 return Ok(Routed { pins, passes: pass, cost });
@@ -573,14 +573,14 @@ impl<'a> Grid<'a> {
         None
     }
 
-    /// Joins shapes of one net (of every net, with None) that stand closer than the spacing without touching.
-    pub fn close_notches(&mut self, only: Option<&str>) -> Result<(), String> {
+    /// Joins shapes of one net that stand closer than the spacing without touching.
+    fn close_notches(&mut self) -> Result<(), Failure> {
         for _ in 0..64 {
             let mut added = None;
             'scan: for a in 0..self.shapes.len() {
                 for b in a + 1..self.shapes.len() {
                     let (sa, sb) = (&self.shapes[a], &self.shapes[b]);
-                    if sa.layer != sb.layer || sa.net.is_none() || sa.net != sb.net || only.is_some_and(|net| sa.net.as_deref() != Some(net)) {
+                    if sa.layer != sb.layer || sa.net.is_none() || sa.net != sb.net {
                         continue;
                     }
                     let Some(space) = self.space(sa.layer).filter(|_| sa.layer != Layer::Mcon) else { continue };
@@ -595,7 +595,8 @@ impl<'a> Grid<'a> {
                         continue;
                     }
                     if let Some(other) = self.blocker(sa.layer, &bridge, &net) {
-                        return Err(format!("{net} has a notch at ({:.3}, {:.3}) that {other} keeps from being filled", bridge.x0 as f64 / 1000.0, bridge.y0 as f64 / 1000.0));
+                        let reason = format!("{net} has a notch at ({:.3}, {:.3}) that {other} keeps from being filled", bridge.x0 as f64 / 1000.0, bridge.y0 as f64 / 1000.0);
+                        return Err(Failure { net, reason });
                     }
                     added = Some(Shape { layer: sa.layer, rect: bridge, net: Some(net) });
                     break 'scan;
@@ -606,7 +607,8 @@ impl<'a> Grid<'a> {
                 None => return Ok(()),
             }
         }
-        Err("notches still open after 64 fills".into())
+        let net = self.shapes.last().and_then(|s| s.net.clone()).unwrap_or_default();
+        Err(Failure { net, reason: "notches still open after 64 fills".into() })
     }
 
     /// The shapes of a second mcon beside the one at (i, k), on the track above or else below, or why neither fits.
