@@ -6,7 +6,7 @@ SOURCES := Cargo.toml Cargo.lock synth/Cargo.toml $(wildcard synth/src/*.rs)
 TEMPLATE := template/template.toml template/rules.toml
 BENCH_RUNS ?= 20
 
-.PHONY: all cells narrow lef check test taps contacts ordering signoff bench clean
+.PHONY: all cells narrow lef check test taps relaxed deck contacts ordering signoff bench clean
 
 all: cells
 
@@ -39,6 +39,15 @@ taps: cells
 	$(PYTHON) tests/test_tap_implants.py
 	$(PYTHON) scripts/tap_implants.py build/gds/ncl_tap_1.gds
 
+# the relaxed-rule deck: every spot under a value of template/rules.toml must be in the cell's yield report
+relaxed: cells
+	$(PYTHON) tests/test_relaxed_deck.py
+	$(MAKE) --no-print-directory deck
+
+# the deck alone, on what is built (CELLS=name for one cell)
+deck:
+	$(PYTHON) scripts/relaxed_deck.py --rules template/rules.toml --template template/template.toml --gds build/gds --reports build/reports $(CELLS)
+
 signoff: cells
 	signoff run signoff/ncl.toml
 
@@ -51,7 +60,7 @@ ordering: $(SYNTH)
 	scripts/open_figure.sh study:ordering $(SYNTH) study ordering --template template --out doc/studies/ordering.rst $(wildcard tests/cases/networks/net_*.spice) $(CELLS:%=cells/%.spice)
 
 check:
-	@for step in cells test taps contacts ordering signoff; do \
+	@for step in cells test taps relaxed contacts ordering signoff; do \
 		start=$$(date +%s); \
 		$(MAKE) --no-print-directory $$step || exit 1; \
 		echo "step $$step took $$(( $$(date +%s) - start )) s"; \

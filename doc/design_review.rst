@@ -30,7 +30,7 @@ passes.
      - Each ``[[fault]]`` entry has a narrow build that recompiles the synthesiser and remakes one cell, without
        characterisation or the block.
      - the timed signoff run with its faults (see Planted faults)
-     - built for two faults, the other three open
+     - built for three faults (two of the plan's and the relaxed-rule deck's), the other three open
    * - R3
      - Two mcons on neighbouring met1 tracks failed the relaxed ct.2, and with room judged after placement a
        connection that got one cut would leave the denominator, so the contact share could never fail.
@@ -142,8 +142,39 @@ remakes the one cell that the patch touches, without characterisation or the blo
      -
      - the state-holding bench
      - ``fault:remove_hold_network``, waits for the bench (``spec:hold``)
+   * - ``tests/faults/diff_end_at_kit_minimum.patch``
+     - ``make narrow CELL=ncl_inv_1``
+     - the relaxed-rule deck (``make deck CELLS=ncl_inv_1``), which finds four licon.5c spots that no report lists
+     - built
 
 No cell drawn so far has a diffusion break, so the two break faults have nothing to act on yet.
+
+Relaxed margins
+---------------
+
+A seeded random draw of twelve one-line changes to the synthesiser and template, scored at review, caught nine of
+the ten that changed a cell. The survivor is below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 20 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - M1
+     - ``diff_end`` lowered from 0.08 to 0.06 um ends every diffusion at the kit's licon.5c. The kit's deck passes,
+       every other step of ``make check`` passes and the yield reports list nothing, so the cells lose their margin
+       unseen.
+     - degrades
+     - The project's own deck (``scripts/relaxed_deck.py``, ``doc/relaxed_deck.rst``) runs every rule of
+       ``template/rules.toml`` at its relaxed value, and each spot must be a ``[[relaxed]]`` line of the cell's
+       yield report.
+     - ``make relaxed`` in ``make check``, and the ``diff_end_at_kit_minimum`` fault of ``signoff/ncl.toml``
+     - built
 
 Review of the plan
 ------------------

@@ -230,15 +230,25 @@ pub fn transistors(t: &Template, cell: &Subckt, fingers: &[Finger], aligned: &Al
                     let (layer, y0, y1) = diffusion_span(t, kind, w1.max(w2));
                     let rect = if w1 > w2 { Rect::new(x, y0, x + reach_wide, y1) } else { Rect::new(x - reach_wide, y0, x, y1) };
                     d.add(layer, rect, None);
+
+                    // both spots sit on the part of the wide diffusion that stands past the narrow one
+                    let (_, n0, n1) = diffusion_span(t, kind, w1.min(w2));
+                    let step_y = if kind == Kind::N { (n1 + y1) / 2 } else { (y0 + n0) / 2 };
+                    let toward_narrow = if w1 > w2 { 1 } else { -1 };
+                    let widths = format!("gates of {:.3} and {:.3} um share this contact", w1 as f64 / 1000.0, w2 as f64 / 1000.0);
                     d.relaxed.push(Relaxed {
                         layer: "diff",
                         rule: "poly.7",
-                        x,
-                        y: (y0 + y1) / 2,
-                        reason: format!(
-                            "gates of {:.3} and {:.3} um share this contact; the wider one's diffusion ends {:.3} um past its gate (kit poly.7) to keep {:.3} um from the narrower gate's poly (poly.4)",
-                            w1 as f64 / 1000.0, w2 as f64 / 1000.0, overhang as f64 / 1000.0, narrow_space as f64 / 1000.0
-                        ),
+                        x: x + toward_narrow * (reach_wide - gate_edge) / 2,
+                        y: step_y,
+                        reason: format!("{widths}; the wider one's diffusion ends {:.3} um past its gate (kit poly.7)", overhang as f64 / 1000.0),
+                    });
+                    d.relaxed.push(Relaxed {
+                        layer: "poly",
+                        rule: "poly.4",
+                        x: x + toward_narrow * (reach_wide + gate_edge) / 2,
+                        y: step_y,
+                        reason: format!("{widths}; the narrower gate's poly is {:.3} um from the wider one's diffusion end", narrow_space as f64 / 1000.0),
                     });
                 }
             }

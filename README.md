@@ -17,8 +17,9 @@ On a fresh machine with the PDK in `$PDK_ROOT`, Magic, KLayout's Python module i
 | command | does |
 |---|---|
 | `make` | builds the synthesiser, synthesises every cell into `build/mag` and `build/lef`, and has Magic stream `build/gds` |
-| `make check` | the test command: unit, bad-input, router and study tests, the tap implant check, both studies and `signoff run signoff/ncl.toml` |
+| `make check` | the test command: unit, bad-input, router and study tests, the tap implant check, the relaxed-rule deck, both studies and `signoff run signoff/ncl.toml` |
 | `make lef` | renews the committed `lef/*.lef` from a fresh build (the sign-off compares them with the rebuilt copies) |
+| `make relaxed` | the relaxed-rule deck over every cell's GDS, after its own tests (`doc/relaxed_deck.rst`) |
 | `make contacts` | the contact study over the cells' yield reports, written to `doc/studies/contacts.rst` |
 | `make ordering` | the ordering study over the generated networks and the cells, written to `doc/studies/ordering.rst` |
 | `make narrow CELL=name` | remakes one cell only, the build of a planted fault |
@@ -69,7 +70,9 @@ pex, lef, original and rebuilt there. The other cells of the library are rows of
 | contacts doubled where the template gives room | 24 of 24, 100.0% (bound 90%) | `make contacts` |
 | generated networks and cells reaching the exhaustive optimum by width | 198 of 204, 97.0% (bound 90%) | `make ordering` |
 | the same by diffusion breaks | 204 of 204, 100.0% | `make ordering` |
-| planted faults caught | 2 of 5; the other three are rows of `signoff/pending` | `signoff run signoff/ncl.toml` |
+| drawn spots under a relaxed value, five cells | 12 (poly.4 and poly.7 at six width steps, two in each of ncl_th12_1, ncl_th22_1 and ncl_th22n_1), each in the cell's yield report | `make relaxed` |
+| spots not in a yield report | none | `make relaxed` |
+| planted faults caught | 3 of 6 (`th22n_swap_a_rst`, `drop_second_contact`, `diff_end_at_kit_minimum`); the other three are rows of `signoff/pending` | `signoff run signoff/ncl.toml` |
 | synthesis of the five cells, median of 5 runs | 21.9 s (19.5 to 22.5 s) | `make bench BENCH_RUNS=5`, pinned to one core of the development machine |
 
 ## CI time
