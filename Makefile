@@ -6,7 +6,7 @@ SOURCES := Cargo.toml Cargo.lock synth/Cargo.toml $(wildcard synth/src/*.rs)
 TEMPLATE := template/template.toml template/rules.toml
 BENCH_RUNS ?= 20
 
-.PHONY: all cells narrow lef check test taps relaxed deck contacts ordering signoff bench clean
+.PHONY: all cells narrow lef check test taps relaxed deck contacts ordering pins signoff bench clean
 
 all: cells
 
@@ -59,8 +59,13 @@ contacts: cells
 ordering: $(SYNTH)
 	scripts/open_figure.sh study:ordering $(SYNTH) study ordering --template template --out doc/studies/ordering.rst $(wildcard tests/cases/networks/net_*.spice) $(CELLS:%=cells/%.spice)
 
+# OpenROAD pin access of every cell in every orientation, with two access points apart on each signal pin
+pins: cells
+	$(PYTHON) tests/test_pin_access.py
+	$(PYTHON) scripts/pin_access.py --site build/lef/ncl_site.lef --page doc/studies/pins.rst $(CELLS:%=build/lef/%.lef)
+
 check:
-	@for step in cells test taps relaxed contacts ordering signoff; do \
+	@for step in cells test taps relaxed pins contacts ordering signoff; do \
 		start=$$(date +%s); \
 		$(MAKE) --no-print-directory $$step || exit 1; \
 		echo "step $$step took $$(( $$(date +%s) - start )) s"; \

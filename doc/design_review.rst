@@ -149,11 +149,12 @@ remakes the one cell that the patch touches, without characterisation or the blo
 
 No cell drawn so far has a diffusion break, so the two break faults have nothing to act on yet.
 
-Relaxed margins
----------------
+Cases found in use
+------------------
 
-A seeded random draw of twelve one-line changes to the synthesiser and template, scored at review, caught nine of
-the ten that changed a cell. The survivor is below.
+The cases below were found after the reviews, by trying the library as a user would. M1 comes from a seeded random
+draw of twelve one-line changes to the synthesiser and template, scored at review, which caught nine of the ten that
+changed a cell. P1 comes from a probe that placed and routed 56 central cells with OpenROAD on rows of ncl_site.
 
 .. list-table::
    :header-rows: 1
@@ -175,6 +176,16 @@ the ten that changed a cell. The survivor is below.
        yield report.
      - ``make relaxed`` in ``make check``, and the ``diff_end_at_kit_minimum`` fault of ``signoff/ncl.toml``
      - built
+   * - P1
+     - Pin access stopped with DRT-0073. An inner met1 wire of ncl_th22n_1 covered RST on both pin tracks, B's met1
+       ran over A's lower access point in ncl_th22_1 and ncl_th22n_1, and the block router's via pad on a pin stood
+       0.12 um from a cell mcon pad on the next track, under m1.2.
+     - blocks sign-off
+     - The cell router holds the block router's via pad (the kit's L1M1_PR, 0.29 by 0.23) at both access points of
+       every pin and keeps other nets' met1 the relaxed m1.2 from it (``doc/template.rst``, Pin access).
+     - ``make pins`` in ``make check`` (``scripts/pin_access.py``, OpenROAD's ``pin_access`` on every cell in four
+       orientations, page ``doc/studies/pins.rst``)
+     - built. ncl_th22n_1 grew from 9 to 10 sites
 
 Review of the plan
 ------------------

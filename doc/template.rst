@@ -370,6 +370,39 @@ one of its own gate columns, or on the nearest free site centre, trying both, an
 gate's column the strip merges with the pad's li1, which gives the pin edges of the stack table. The N contact li1
 lies far below a lower-row pin.
 
+Pin access
+----------
+
+The block router reaches a pin by an mcon at one of the pin's two access points, where the strip crosses met1 tracks
+3 and 4. It uses the kit's L1M1_PR via, whose met1 is 0.29 along the track and 0.23 across it (``access_pad`` in
+the template). The cell router places that pad at both access points of every pin it draws and keeps the shapes of
+other nets the relaxed m1.2 (0.16) from it, both while nets are negotiated and when mcon pairs are added and notches
+filled afterwards. The pad is not drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 15 40
+
+   * - other net's met1 near an access point
+     - gap
+     - result
+   * - wire on the same track, one column (0.24) away
+     - 0.025
+     - kept out
+   * - mcon pad on the same track, two columns (0.48) away
+     - 0.17
+     - allowed
+   * - wire on the next track
+     - 0.185
+     - allowed
+   * - mcon pad on the next track, on the pin's column or one column away
+     - 0.12
+     - kept out, since the kit's m1.2 is 0.14
+
+An mcon pad of a cell is 0.33 along the track and 0.27 across it (m1.5 and m1.4 of the relaxed table), so on the
+next track it would stand 0.37 - 0.115 - 0.135 = 0.12 from the block router's pad. Other nets' met1 on the pin's own
+tracks, over the strip and one column to either side, would leave no room for the pad at all.
+
 Device widths
 -------------
 

@@ -15,6 +15,8 @@ pub enum Item {
     Via(i64, i64),
     /// two mcons, on tracks k and k + 1
     ViaPair(i64, i64),
+    /// the block router's via pad on a pin's access point: held by the pin's net and never drawn
+    Access(i64, i64),
 }
 
 type Node = (u8, i64, i64);
@@ -38,6 +40,8 @@ pub struct Grid<'a> {
     /// where an input may take its pin on several of its gate columns, the rightmost rather than the leftmost
     pub pins_right: bool,
     pub own_pins: bool,
+    /// the access pads of the pins placed, which other nets' met1 keeps clear of after negotiation too
+    keepouts: Vec<(Rect, String)>,
 }
 
 #[derive(Debug, Clone)]
@@ -90,7 +94,7 @@ impl Negotiation {
 /// The wiring cost of an item, without the price of sharing it.
 fn base_cost(item: Item) -> u64 {
     (match item {
-        Item::LiNode(..) | Item::M1Node(..) => 0,
+        Item::LiNode(..) | Item::M1Node(..) | Item::Access(..) => 0,
         Item::LiRight(..) => LI_STEP,
         Item::LiUp(..) => LI_RISE,
         Item::M1Right(..) => M1_STEP,
@@ -112,7 +116,18 @@ fn bridge(ra: &Rect, rb: &Rect) -> Rect {
 
 impl<'a> Grid<'a> {
     pub fn new(t: &'a Template, drawn: &Drawn) -> Grid<'a> {
-        Grid { t, sites: drawn.sites, shapes: drawn.shapes.clone(), fixed: drawn.shapes.len(), cuts: Vec::new(), lone_via: 100, charge_stacked: false, pins_right: false, own_pins: true }
+        Grid {
+            t,
+            sites: drawn.sites,
+            shapes: drawn.shapes.clone(),
+            fixed: drawn.shapes.len(),
+            cuts: Vec::new(),
+            lone_via: 100,
+            charge_stacked: false,
+            pins_right: false,
+            own_pins: true,
+            keepouts: Vec::new(),
+        }
     }
 
     fn x(&self, i: i64) -> Nm {
@@ -149,6 +164,7 @@ impl<'a> Grid<'a> {
                     (Layer::Met1, Rect::new(self.x(i) - t.mcon / 2 - ex, self.y(k) - t.mcon / 2 - ey, self.x(i) + t.mcon / 2 + ex, self.y(k + 1) + t.mcon / 2 + ey)),
                 ]
             }
+            Item::Access(i, k) => vec![(Layer::Met1, Rect::around(self.x(i), self.y(k), t.access_pad.0 / 2, t.access_pad.1 / 2))],
         }
     }
 
@@ -176,6 +192,11 @@ impl<'a> Grid<'a> {
             let other = s.net.as_deref() != Some(net);
             if (other || layer == Layer::Mcon) && s.rect != *rect && rect.too_close(&s.rect, space) {
                 return Some(s.net.clone().unwrap_or_default());
+            }
+        }
+        if layer == Layer::Met1 {
+            if let Some((_, owner)) = self.keepouts.iter().find(|(pad, owner)| owner != net && rect.too_close(pad, space)) {
+                return Some(owner.clone());
             }
         }
         None
@@ -253,6 +274,9 @@ impl<'a> Grid<'a> {
     }
 
     fn place(&mut self, item: Item, net: &str) {
+        if matches!(item, Item::Access(..)) {
+            return;
+        }
         for (layer, rect) in self.shapes_of(item) {
             if !self.shapes.iter().any(|s| s.layer == layer && s.rect == rect && s.net.as_deref() == Some(net)) {
                 self.shapes.push(Shape { layer, rect, net: Some(net.to_string()) });
@@ -264,6 +288,7 @@ impl<'a> Grid<'a> {
         let (a, b) = self.t.pin_tracks;
         let mut items: Vec<Item> = (a..=b).map(|k| Item::LiNode(i, k)).collect();
         items.extend((a..b).map(|k| Item::LiUp(i, k)));
+        items.extend((a..=b).map(|k| Item::Access(i, k)));
         items
     }
 
@@ -292,6 +317,8 @@ impl<'a> Grid<'a> {
                 }
             }
         }
+        let (a, b) = t.pin_tracks;
+        items.extend((1..2 * self.sites).step_by(2).flat_map(|i| (a..=b).map(move |k| Item::Access(i, k))));
         items.sort();
         let shapes: Vec<Vec<(Layer, Rect)>> = items.iter().map(|&item| self.shapes_of(item)).collect();
         let mut conflicts = vec![Vec::new(); items.len()];
@@ -317,6 +344,7 @@ impl<'a> Grid<'a> {
     pub fn route(&mut self, nets: &[(String, Vec<Vec<(i64, i64)>>, bool)], passes: usize, how: Search) -> Result<Routed, Failure> {
         self.shapes.truncate(self.fixed);
         self.cuts.clear();
+        self.keepouts.clear();
         if passes == 0 {
             let net = nets.first().map(|n| n.0.clone()).unwrap_or_default();
             return Err(Failure { net, reason: "no routing pass is allowed".into() });
@@ -380,6 +408,10 @@ impl<'a> Grid<'a> {
                 for (n, route) in state.routes.iter().enumerate() {
                     for &item in route {
                         self.place(u.items[item], &nets[n].0);
+                        if let Item::Access(..) = u.items[item] {
+                            let (_, pad) = self.shapes_of(u.items[item])[0];
+                            self.keepouts.push((pad, nets[n].0.clone()));
+                        }
                     }
                 }
                 for (net, _, pin) in nets {

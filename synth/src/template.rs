@@ -37,7 +37,7 @@ struct Row { height: f64, site_width: f64, site_name: String, grid: f64 }
 struct Rails { met1_width: f64, li1_width: f64 }
 #[derive(Deserialize)]
 #[serde(deny_unknown_fields)]
-struct Tracks { pitch: f64, offset: f64, first: i64, last: i64, pin_low: i64, pin_high: i64 }
+struct Tracks { pitch: f64, offset: f64, first: i64, last: i64, pin_low: i64, pin_high: i64, access_pad: [f64; 2] }
 #[derive(Deserialize)]
 #[serde(deny_unknown_fields)]
 struct Columns { gate_offset: f64, contact_offset: f64 }
@@ -111,6 +111,8 @@ pub struct Template {
     pub first_track: i64,
     pub last_track: i64,
     pub pin_tracks: (i64, i64),
+    /// met1 of the block router's via on a pin, along and across the track
+    pub access_pad: (Nm, Nm),
     pub gate_offset: Nm,
     pub contact_offset: Nm,
     pub ndiff_bottom: Nm,
@@ -186,6 +188,7 @@ impl Template {
             first_track: f.tracks.first,
             last_track: f.tracks.last,
             pin_tracks: (f.tracks.pin_low, f.tracks.pin_high),
+            access_pad: (nm(f.tracks.access_pad[0]), nm(f.tracks.access_pad[1])),
             gate_offset: nm(f.columns.gate_offset),
             contact_offset: nm(f.columns.contact_offset),
             ndiff_bottom: nm(f.ndiff.bottom),

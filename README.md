@@ -17,9 +17,10 @@ On a fresh machine with the PDK in `$PDK_ROOT`, Magic, KLayout's Python module i
 | command | does |
 |---|---|
 | `make` | builds the synthesiser, synthesises every cell into `build/mag` and `build/lef`, and has Magic stream `build/gds` |
-| `make check` | the test command: unit, bad-input, router and study tests, the tap implant check, the relaxed-rule deck, both studies and `signoff run signoff/ncl.toml` |
+| `make check` | the test command: unit, bad-input, router and study tests, the tap implant check, the relaxed-rule deck, the pin-access test, both studies and `signoff run signoff/ncl.toml` |
 | `make lef` | renews the committed `lef/*.lef` from a fresh build (the sign-off compares them with the rebuilt copies) |
 | `make relaxed` | the relaxed-rule deck over every cell's GDS, after its own tests (`doc/relaxed_deck.rst`) |
+| `make pins` | OpenROAD's pin access on every cell in four orientations, written to `doc/studies/pins.rst` |
 | `make contacts` | the contact study over the cells' yield reports, written to `doc/studies/contacts.rst` |
 | `make ordering` | the ordering study over the generated networks and the cells, written to `doc/studies/ordering.rst` |
 | `make narrow CELL=name` | remakes one cell only, the build of a planted fault |
@@ -57,7 +58,7 @@ and is kept as a listed miss (`miss:` rows). CI prints that list.
 | ncl_inv_1 | Y = !A | 4 | 6.39 |
 | ncl_th12_1 | Q = A + B | 6 | 9.59 |
 | ncl_th22_1 | Q = AB + Q(A + B) | 9 | 14.39 |
-| ncl_th22n_1 | TH22 that RST forces to 0 | 9 | 14.39 |
+| ncl_th22n_1 | TH22 that RST forces to 0 | 10 | 15.98 |
 | ncl_tap_1 | ties the nwell to VPWR and the substrate to VGND | 1 | 1.60 |
 
 The areas are those of `signoff run signoff/ncl.toml` (figures CELL.area_um2). Every cell passes drc, abutment, lvs,
@@ -72,6 +73,8 @@ pex, lef, original and rebuilt there. The other cells of the library are rows of
 | the same by diffusion breaks | 204 of 204, 100.0% | `make ordering` |
 | drawn spots under a relaxed value, five cells | 12 (poly.4 and poly.7 at six width steps, two in each of ncl_th12_1, ncl_th22_1 and ncl_th22n_1), each in the cell's yield report | `make relaxed` |
 | spots not in a yield report | none | `make relaxed` |
+| signal pins with two access points apart, every cell and orientation | 12 of 12 pins in all four orientations (48 of 48) | `make pins` |
+| cell widths in sites, before and after the pin keep-out | unchanged but ncl_th22n_1, 9 before and 10 after: no placement of 9 sites routes once other nets keep clear of the access pads of its four pins | `make cells` |
 | planted faults caught | 3 of 6 (`th22n_swap_a_rst`, `drop_second_contact`, `diff_end_at_kit_minimum`); the other three are rows of `signoff/pending` | `signoff run signoff/ncl.toml` |
 | synthesis of the five cells, median of 5 runs | 21.9 s (19.5 to 22.5 s) | `make bench BENCH_RUNS=5`, pinned to one core of the development machine |
 
