@@ -51,9 +51,16 @@ deck:
 signoff: cells
 	signoff run signoff/ncl.toml
 
-# the contact study over every cell's yield report; its share is an open figure while under 90%
+# the contact study over every cell's yield report, beside the kit's cells counted from the kit's GDS in place;
+# its share and each cell short of its kit cell are open figures while signoff/pending lists them; the hand count of
+# one cell must agree with the study
+contacts: KIT_GDS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
+contacts: KIT_CELLS = sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__or2_1 sky130_fd_sc_hd__maj3_1
+contacts: HAND ?= doc/studies/contacts_hand.toml
 contacts: cells
-	scripts/open_figure.sh study:contacts $(SYNTH) study contacts --out doc/studies/contacts.rst $(CELLS:%=build/reports/%.yield.toml)
+	$(PYTHON) tests/test_contact_groups.py
+	$(PYTHON) scripts/contact_groups.py --out build/reports/contact_groups.toml --gds $(KIT_GDS) $(KIT_CELLS) $(foreach cell,$(CELLS),--gds build/gds/$(cell).gds $(cell))
+	scripts/open_figure.sh study:contacts $(SYNTH) study contacts --groups build/reports/contact_groups.toml $(if $(HAND),--hand $(HAND)) --out doc/studies/contacts.rst $(CELLS:%=build/reports/%.yield.toml)
 
 # the ordering study over the generated networks and the cells
 ordering: $(SYNTH)

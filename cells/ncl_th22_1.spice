@@ -1,4 +1,4 @@
-* ncl_th22_1: Q = AB + Q(A + B); a nset and nhold network with the output inverter
+* ncl_th22_1: Q = AB + Q(A + B); set and hold networks at 0.42 with an output inverter of nfet 0.65 and pfet 1.3 in two fingers (P/N 2)
 .subckt ncl_th22_1 A B Q VGND VNB VPB VPWR
 XNA1 qb A nset VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XNB1 nset B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -10,6 +10,6 @@ XPB1 pset B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XPQ qb Q phold VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XPA2 phold A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XPB2 phold B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XNO Q qb VGND VNB sky130_fd_pr__nfet_01v8 w=0.59 l=0.15
-XPO Q qb VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XNO Q qb VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XPO Q qb VPWR VPB sky130_fd_pr__pfet_01v8 w=1.3 l=0.15
 .ends

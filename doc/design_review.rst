@@ -127,8 +127,10 @@ remakes the one cell that the patch touches, without characterisation or the blo
      - lvs of ncl_th22n_1
      - built
    * - ``tests/faults/drop_second_contact.patch``
-     - ``make narrow CELL=ncl_th22_1``
-     - the contact study over the five cells, whose share is 100% without the patch
+     - ``make cells``, since the patch changes the router and so every cell
+     - the contact study over the five cells, whose share is 96.0% without the patch. Rebuilding ncl_th22_1 alone
+       left the share at 90.9%, above the bound, because its two pin mcons with room weigh little beside the
+       library's diffusion contacts
      - built
    * - merge across a required break
      -
@@ -148,6 +150,60 @@ remakes the one cell that the patch touches, without characterisation or the blo
      - built
 
 No cell drawn so far has a diffusion break, so the two break faults have nothing to act on yet.
+
+Room for two licons
+-------------------
+
+A second review read the change that gives both diffusion rows room for two licons. It worked the vertical stack
+with the relaxed rules and drew two poly pads in Magic once.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 20 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - T1
+     - A two-licon N contact's li1 reaches 1.10, and a pin on met1 track 3 needs li1 down to 1.21 on the site
+       centre beside it, 0.13 apart against li.3. A pin on track 5 fails the same way beside a two-licon P contact,
+       which left ncl_inv_1 with no legal place for A.
+     - blocks sign-off
+     - A pin strip covers tracks 3 and 4 or tracks 4 and 5, and the router takes whichever is clear of the
+       neighbouring contacts' li1. Where no strip is clear, an empty gate column is added (``WIDEN_STEPS`` in
+       ``synth/src/lib.rs``).
+     - drc of every cell in signoff, and ``make pins``
+     - built. ncl_inv_1 grew from 4 to 5 sites, because both its rows have two-licon contacts on every contact
+       column
+   * - T2
+     - With pad li1 covering the pad, li.3 above and below it leaves N and P diffusion together at most 1.155 against
+       1.30.
+     - blocks a requirement
+     - A pad's li1 encloses its licon by li.5 left and right only. N diffusion 0.41 to 1.06, poly licons at 1.29
+       and 1.815, implant boundary 2.115 and P diffusion 2.26 to 2.92 (``doc/template.rst``, Vertical stack).
+     - drc of every cell in signoff, and the relaxed-rule deck (``make relaxed``), which finds no spot but the
+       reported width steps
+     - built
+   * - T3
+     - A 1.0 um output pfet cannot be one finger, and two fingers of 0.5 have no room. Every device between 0.66 and
+       1.29 has none.
+     - degrades
+     - Output devices are 0.65 in one finger, or 1.30 in two fingers of 0.65. Each schematic's title comment gives
+       its P/N choice.
+     - the contact study (``make contacts``)
+     - built
+   * - T4
+     - In ncl_th12_1 every break-free N chain puts the output nfet's VGND contact beside a 0.42 input nfet, where
+       the wide diffusion stops at poly.7. Room judged from the schematic alone would make 90% unreachable, and room
+       judged after ordering would let the placer drop it unseen.
+     - blocks a requirement
+     - Room is judged on the ordered rows. The ordering's cost counts each wide device's contact that loses room,
+       after the width and before the breaks, and the exhaustive optimum uses the same cost.
+     - the ordering study (``make ordering``) and its tests, and the contact study
+     - built
 
 Cases found in use
 ------------------

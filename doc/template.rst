@@ -76,28 +76,28 @@ tracks are exactly the ct.2 value of the rules table apart.
      - fixed use
    * - 1
      - 0.555
-     - N diffusion contacts
+     - lower licon of every N diffusion contact
    * - 2
      - 0.925
-     -
+     - upper licon of a two-licon N contact, 0.01 below the track
    * - 3
      - 1.295
-     - signal pins, lower poly contact row
+     - signal pins, lower poly contact pads
    * - 4
      - 1.665
-     - signal pins
+     - signal pins, where both rows of poly contact pads reach
    * - 5
      - 2.035
-     -
+     - signal pins, upper poly contact pads
    * - 6
      - 2.405
-     - lower licon of a double P contact
+     - lower licon of a two-licon P contact, 0.01 above the track
    * - 7
      - 2.775
-     - P diffusion contacts
+     - upper licon of every P diffusion contact
 
-The li1 pin tracks are vertical, on the site centres. Every signal pin is an li1 shape on a pin track that covers met1
-tracks 3 and 4, so the block router has two access points on every pin.
+The li1 pin tracks are vertical, on the site centres. Every signal pin is an li1 strip on a pin track that covers two
+met1 tracks, 3 and 4 or 4 and 5, so the block router has two access points on every pin.
 
 Relaxed rules
 -------------
@@ -281,62 +281,73 @@ band between them sets the widest device of each row. Every edge is listed below
      - poly.8 below N diffusion, far more than poly.2 from the mirrored gate across a shared VGND
    * - 0.37
      - N contact li1 bottom
-     - li.5 below the N licon, and clear of the li1 rail by li.3
+     - li.5 below the lower N licon, and clear of the li1 rail by li.3
    * - 0.41
      - N diffusion bottom
-     - licon.5a below the N licon
+     - licon.5a below the lower N licon
    * - 0.47 to 0.64
-     - N licon
+     - lower N licon
      - centred on met1 track 1, so an mcon can stack on it
    * - 0.74
-     - N contact li1 top
+     - one-licon N contact li1 top
      - li.5
-   * - 1.00
-     - N diffusion top of the widest nfet
-     - licon.14 below the lower poly licon
-   * - 1.11
-     - lower pad and its li1 bottom, lower-row pin li1 bottom
+   * - 0.83 to 1.00
+     - upper N licon of a two-licon contact
+     - licon.2 above the lower one
+   * - 1.06
+     - N diffusion top of the widest nfet (0.65)
+     - licon.5a above the upper N licon
+   * - 1.10
+     - two-licon N contact li1 top
+     - li.5
+   * - 1.19
+     - lower pad bottom
+     - licon.8a, and poly.4 above the widest nfet
+   * - 1.21
+     - li1 bottom of a pin on tracks 3 and 4
+     - covers met1 track 3. It is 0.11 above a two-licon N contact's li1, so such a pin needs one-licon N contacts
+       on both neighbouring contact columns
+   * - 1.29 to 1.46
+     - lower poly licon and its pad's li1
+     - li.3 above a two-licon N contact's li1, and licon.14 above the widest nfet. The pad's li1 encloses the licon
+       by li.5 left and right only
+   * - 1.56
+     - lower pad top
      - licon.8a
-   * - 1.21 to 1.38
-     - lower poly licon row
-     - centred on met1 track 3, so an mcon can stack on it. An upper-row pin's li1 starts at its bottom, covering
-       the track
-   * - 1.48
-     - lower pad and its li1 top
-     - licon.8a
-   * - 1.655
-     - upper pad and its li1 bottom
-     - licon.8a, and poly.2 corner to corner from the neighbouring lower pad
+   * - 1.58 to 1.75
+     - li1 node on met1 track 4
+     - reached from either pad row through a notch of li1 narrower than li.3
    * - 1.695
      - nwell bottom
-     - between 1.36 (difftap.9 above the widest nfet) and 2.005 (difftap.8 below the widest pfet)
-   * - 1.75
-     - lower-row pin li1 top
-     - covers met1 track 4
-   * - 1.755 to 1.925
-     - upper poly licon row
-     - 0.545 above the lower row, and clear of an mcon on met1 track 4
-   * - 2.025
-     - upper pad and its li1 top, upper-row pin li1 top
+     - between 1.42 (difftap.9 above the widest nfet) and 2.06 (difftap.8 below the widest pfet)
+   * - 1.715
+     - upper pad bottom
+     - poly.2 corner to corner from the neighbouring lower pad (0.155 up, 0.17 across)
+   * - 1.815 to 1.985
+     - upper poly licon and its pad's li1
+     - licon.8a above the pad bottom
+   * - 2.085
+     - upper pad top
      - licon.8a
-   * - 2.06
+   * - 2.115
      - implant boundary
-     - at least licon.9 above the upper poly licon (2.055)
-   * - 2.205
-     - P diffusion bottom of the widest pfet
-     - nsd.5a above the implant boundary
-   * - 2.22
-     - double P contact li1 bottom
-     - li.5 below the lower P licon, and more than li.3 above an upper-row pin
+     - licon.9 above the upper poly licon
+   * - 2.12
+     - li1 top of a pin on tracks 4 and 5
+     - covers met1 track 5. It is 0.11 below a two-licon P contact's li1, so such a pin needs one-licon P contacts
+       on both neighbouring contact columns
+   * - 2.23
+     - two-licon P contact li1 bottom
+     - li.5 below the lower P licon
    * - 2.26
-     - P diffusion bottom at the double contact width
-     - licon.5a below the lower P licon
-   * - 2.32 to 2.49
-     - lower P licon
-     - centred on met1 track 6
+     - P diffusion bottom of the widest pfet (0.66)
+     - nsd.5a above the implant boundary
+   * - 2.33 to 2.50
+     - lower P licon of a two-licon contact
+     - licon.5a above a pfet of 0.65
    * - 2.69 to 2.86
      - upper P licon
-     - centred on met1 track 7, and more than licon.2 above the lower one
+     - centred on met1 track 7, and licon.2 above the lower one
    * - 2.92
      - P diffusion top
      - licon.5a above the upper P licon
@@ -359,16 +370,19 @@ band between them sets the widest device of each row. Every edge is listed below
 Poly contacts
 -------------
 
-A poly contact pad is 0.31 wide (licon.8 on each side) and 0.37 tall (licon.8a above and below), and its li1 covers
-the pad. Pads in one row on neighbouring gate columns would be 0.17 apart, under poly.2, so the pads are placed in two
-staggered rows. Gates on even columns take the lower row and gates on odd columns the upper row. Pads of neighbouring
-gates are then 0.175 apart in height as well, which is 0.244 corner to corner and meets poly.2. A gate column with no
-gate on either side takes a licon in both rows, and that is the only double poly contact the template allows.
+A poly contact pad is 0.31 wide (licon.8 on each side) and 0.37 tall (licon.8a above and below). Its li1 is 0.37
+wide and only as tall as the licon, enclosing it by li.5 left and right, so that it needs li.3 only across and the
+stack closes. Pads in one row on neighbouring gate columns would be 0.17 apart, under poly.2, so the pads are placed
+in two staggered rows. Gates on even columns take the lower row and gates on odd columns the upper row. Pads of
+neighbouring gates are then 0.155 apart in height as well, which is 0.230 corner to corner and meets poly.2. A gate
+column with no gate on either side takes a licon in both rows, and that is the only double poly contact the template
+allows. Neither poly licon is centred on a met1 track, so no mcon stacks on a pad. The router reaches a pad from the
+li1 node on its own track (3 or 5) or on track 4, and the notch between is filled with li1 as wide as a wire.
 
-A signal pin is an li1 strip on a site centre that covers met1 tracks 3 and 4. The router places an input's pin on
-one of its own gate columns, or on the nearest free site centre, trying both, and joins it to its net. On its own
-gate's column the strip merges with the pad's li1, which gives the pin edges of the stack table. The N contact li1
-lies far below a lower-row pin.
+A signal pin is an li1 strip on a site centre that covers met1 tracks 3 and 4, or 4 and 5. The router places an
+input's pin on one of its own gate columns, or on the nearest free site centre, trying both, and joins it to its net.
+A two-licon contact on a neighbouring contact column keeps a pin off the track next to it, as the stack table says, so
+the strip is chosen with the placement.
 
 Pin access
 ----------
@@ -420,11 +434,11 @@ Device widths
      - 0.42
      - 0.42
    * - widest finger
-     - 0.59
-     - 0.715
+     - 0.65
+     - 0.66
    * - two diffusion licons
-     - never
-     - from 0.66
+     - from 0.65
+     - from 0.65
 
 The widest finger is the room between the fixed diffusion edge and the poly contact band in the stack table. A wider
 device is folded into the fewest equal fingers that fit, and each finger must lie on the drawing grid and be no
@@ -432,9 +446,16 @@ narrower than the least W. The reader rejects a device below the least W with th
 same for both devices because nfet_01v8 has no model bin below it at this gate length, and Magic extracts a narrower
 scnfet as special_nfet_01v8, which fails LVS on device kind (design review R12).
 
-A P contact takes both P licons when the diffusion reaches the lower one, and only the upper licon on narrower
-diffusion. The N row holds one licon at every width. A second licon on track 2 would need N diffusion above the widest
-nfet finger, and its li1 would touch the li1 of a lower-row pad.
+A diffusion contact takes two licons when every device that meets it is 0.65 or wider, and one otherwise: the lower
+licon in the N row and the upper one in the P row, each centred on a met1 track. Where a wide and a narrow gate share
+a contact, the wide diffusion stops at poly.7 and cannot enclose a second licon, so the contact has no room. The
+ordering counts every contact of a wide device that loses its room this way, after the cell width and before the
+diffusion breaks. The second licon of a contact lies 0.01 off its met1 track, because two licons at licon.2 with
+licon.5a above and below fill 0.65 exactly, and the track pitch leaves 0.20 between track-centred cuts. An mcon
+therefore stacks only on the first licon, and an mcon pair never stacks on a diffusion contact.
+
+Output devices are drawn 0.65 in one finger, or 1.30 or more in fingers of 0.65 or more. A device between 0.65 and
+1.30 that must fold gives fingers under 0.65, which have no room.
 
 Routing grid
 ------------
@@ -469,24 +490,26 @@ reason.
    * - cut
      - room
      - reason
-   * - P diffusion contact
-     - from the two-licon width
-     - two licons on tracks 6 and 7
-   * - N diffusion contact
-     - never
-     - one licon on track 1
+   * - diffusion contact
+     - where every device that meets it on the ordered row is 0.65 or wider
+     - two licons at licon.2 with licon.5a fit in 0.65
    * - tap licon
      - always
      - two licons in each tap
    * - poly contact
      - where neither neighbouring gate column carries poly
      - both contact rows are used. Elsewhere the neighbours take the other row
-   * - mcon
-     - on a net that reaches a pin, except one stacked on a one-licon diffusion contact
-     - the template asks two vias only on pin connections. The li1 of a one-licon contact covers a single met1
-       track
+   * - mcon on a net that reaches a pin
+     - always, except one stacked on a diffusion contact
+     - every pin covers two met1 tracks. The second licon of a contact lies off its track, so a second mcon there
+       would sit partly over it
+   * - mcon on an inner net
+     - never
+     - the template asks two vias only where the cell reaches a pin
 
-An mcon that got its pair is counted as a connection with room on any net.
+The yield report lists every connection with its kind (diffusion, poly, pin or inner), room and cuts. The contact
+study's bound counts the diffusion and pin kinds. Inner mcons are counted and reported beside them, and a pair that
+routing happened to give one does not enter the bound.
 
 Wells and implants
 ------------------

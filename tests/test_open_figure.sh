@@ -27,5 +27,17 @@ expect fail scripts/open_figure.sh study:nosuchrow study "x: FAIL share 89.9% un
 expect fail scripts/open_figure.sh study:contacts study "error: a.toml:3: garbled"
 expect fail scripts/open_figure.sh study:contacts false
 expect fail env PENDING=/nonexistent/pending scripts/open_figure.sh study:contacts study "x: FAIL share 80.0% under 90%"
+
+# open lines: every key they name must be listed, beside the share's own
+echo "study:contacts:kit:ncl_a  short of the kit" >> "$PENDING"
+expect pass scripts/open_figure.sh study:contacts study "open study:contacts:kit:ncl_a a" "x: FAIL open figures"
+expect pass scripts/open_figure.sh study:contacts study "open study:contacts:kit:ncl_a a" "x: FAIL share 80.0% under 90%"
+expect fail scripts/open_figure.sh study:contacts study "open study:contacts:kit:ncl_b b" "x: FAIL open figures"
+expect fail scripts/open_figure.sh study:contacts study "open study:contacts:kit:ncl_a a" "open study:contacts:kit:ncl_b b" "x: FAIL open figures"
+expect fail scripts/open_figure.sh study:contacts study "open study:contacts:kit:ncl_b b" "x: FAIL share 80.0% under 90%"
+expect fail scripts/open_figure.sh study:nosuchrow study "open study:contacts:kit:ncl_a a" "x: FAIL share 80.0% under 90%"
+expect fail scripts/open_figure.sh study:contacts study "x: FAIL open figures"
+expect fail scripts/open_figure.sh study:contacts study "open study:contacts:kit:ncl_a a" "x: FAIL hand count of ncl_a differs"
+expect fail scripts/open_figure.sh study:contacts study "open study:contacts:kit" "x: FAIL open figures"
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]

@@ -102,18 +102,24 @@ mod tests {
         // two fingers of half the widest, which is under the least width
         let error = fold(&cell(Kind::N, t.nfet_max + 10, 1), &t).unwrap_err();
         assert_eq!(error.line, 3);
-        assert!(error.message.contains("under the least width"), "{}", error.message);
-        let error = fold(&cell(Kind::P, t.pfet_max + 5, 1), &t).unwrap_err();
-        assert!(error.message.contains("fingers of 0.36 um"), "{}", error.message);
+        assert!(error.message.contains("fingers of 0.33 um, under the least width"), "{}", error.message);
+        let error = fold(&cell(Kind::P, t.pfet_max + 10, 1), &t).unwrap_err();
+        assert!(error.message.contains("fingers of 0.335 um"), "{}", error.message);
     }
 
     #[test]
     fn two_fingers() {
         assert_eq!(widths(Kind::N, 840, 1), vec![420, 420]);
-        assert_eq!(widths(Kind::N, 1180, 1), vec![590, 590]);
-        assert_eq!(widths(Kind::P, 1430, 1), vec![715, 715]);
+        assert_eq!(widths(Kind::N, 1300, 1), vec![650, 650]);
+        assert_eq!(widths(Kind::P, 1300, 1), vec![650, 650]);
+        assert_eq!(widths(Kind::P, 1320, 1), vec![660, 660]);
         let fingers = fold(&cell(Kind::N, 840, 1), &template()).unwrap();
         assert_eq!(fingers.iter().map(|f| f.name.as_str()).collect::<Vec<_>>(), ["XM.1", "XM.2"]);
+    }
+
+    #[test]
+    fn output_nfet_of_the_kit_stays_one_finger() {
+        assert_eq!(widths(Kind::N, 650, 1), vec![650]);
     }
 
     #[test]

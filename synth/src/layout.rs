@@ -39,9 +39,39 @@ pub struct Terminal {
     pub nodes: Vec<(i64, i64)>,
 }
 
-/// A place where the template gives room for two cuts, or a single cut that is reported.
+/// What a cut joins, which decides whether the contact study's bound judges it.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
+pub enum Connection {
+    /// licons on diffusion or tap
+    Diffusion,
+    /// licons on a poly contact pad
+    Poly,
+    /// mcons on a net that reaches a pin
+    Pin,
+    /// mcons on a net inside the cell
+    Inner,
+}
+
+impl Connection {
+    pub fn name(self) -> &'static str {
+        match self {
+            Connection::Diffusion => "diffusion",
+            Connection::Poly => "poly",
+            Connection::Pin => "pin",
+            Connection::Inner => "inner",
+        }
+    }
+
+    /// Whether the 90% bound of the contact study counts this kind.
+    pub fn bound(self) -> bool {
+        matches!(self, Connection::Diffusion | Connection::Pin)
+    }
+}
+
+/// A connection by licons or mcons: whether the template gives it room for two cuts, and how many it got.
 #[derive(Debug, Clone)]
 pub struct Cut {
+    pub kind: Connection,
     pub layer: &'static str,
     pub rule: &'static str,
     pub net: String,
@@ -130,6 +160,7 @@ pub fn tap(t: &Template) -> Drawn {
         let li = Rect::new(x - t.li_width / 2, first - t.li_end, x + t.li_width / 2, second + t.licon + t.li_end);
         d.add(Layer::Li, li.hull(&Rect::new(li.x0, rail, li.x1, rail)), Some(net));
         d.cuts.push(Cut {
+            kind: Connection::Diffusion,
             layer: "licon",
             rule: "licon.2",
             net: net.to_string(),
@@ -281,6 +312,8 @@ pub fn transistors(t: &Template, cell: &Subckt, fingers: &[Finger], aligned: &Al
         let alone = !columns.contains_key(&(k - 1)) && !columns.contains_key(&(k + 1));
         let rows: Vec<Nm> = if alone { vec![t.pc_low, t.pc_high] } else if k % 2 == 0 { vec![t.pc_low] } else { vec![t.pc_high] };
         let pad = Rect::new(x - t.licon / 2 - t.pad_x, rows[0] - t.pad_y, x + t.licon / 2 + t.pad_x, rows[rows.len() - 1] + t.licon + t.pad_y);
+        // the pad's li1 encloses its licons left and right only, so that it keeps li.3 from two-licon contacts
+        let pad_li = Rect::new(x - t.licon / 2 - t.li_end, rows[0], x + t.licon / 2 + t.li_end, rows[rows.len() - 1] + t.licon);
         let mut bottom = pad.y0;
         let mut top = pad.y1;
         if aligned.columns[c].n.is_some() {
@@ -294,17 +327,20 @@ pub fn transistors(t: &Template, cell: &Subckt, fingers: &[Finger], aligned: &Al
         for &y in &rows {
             d.add(Layer::PolyCut, Rect::new(x - t.licon / 2, y, x + t.licon / 2, y + t.licon), Some(gate));
         }
-        d.add(Layer::Li, Rect::new(x - t.li_width / 2, pad.y0, x + t.li_width / 2, pad.y1), Some(gate));
+        d.add(Layer::Li, pad_li, Some(gate));
         let i = 2 * k + 1;
+        // a node within li.3 of the pad's li1 joins it through the notch that routing fills
+        let reach = t.rule("li.3");
         let nodes: Vec<(i64, i64)> = (t.first_track..=t.last_track)
             .filter(|&track| {
                 let y = t.track_y(track);
-                y + t.li_width / 2 > pad.y0 && y - t.li_width / 2 < pad.y1
+                y + t.li_width / 2 > pad_li.y0 - reach && y - t.li_width / 2 < pad_li.y1 + reach
             })
             .map(|track| (i, track))
             .collect();
         d.terminals.push(Terminal { net: gate.clone(), what: format!("poly contact at x={:.3}", x as f64 / 1000.0), nodes });
         d.cuts.push(Cut {
+            kind: Connection::Poly,
             layer: "licon",
             rule: "licon.2",
             net: gate.clone(),
@@ -327,16 +363,9 @@ fn diffusion_span(t: &Template, kind: Kind, w: Nm) -> (Layer, Nm, Nm) {
 
 fn contact(d: &mut Drawn, t: &Template, kind: Kind, node: &Node, j: i64) {
     let x = t.contact_x(j);
-    let (bottoms, room): (Vec<Nm>, bool) = match kind {
-        Kind::N => (vec![t.n_licon[0]], false),
-        Kind::P => {
-            if node.width >= t.p_double {
-                (t.p_licon.clone(), true)
-            } else {
-                (vec![t.p_licon[0]], false)
-            }
-        }
-    };
+    let room = t.room(kind, node.width);
+    let licons = if kind == Kind::N { &t.n_licon } else { &t.p_licon };
+    let bottoms: Vec<Nm> = if room { licons.clone() } else { vec![licons[0]] };
     for &y in &bottoms {
         d.add(Layer::DiffCut, Rect::new(x - t.licon / 2, y, x + t.licon / 2, y + t.licon), Some(&node.net));
     }
@@ -363,10 +392,9 @@ fn contact(d: &mut Drawn, t: &Template, kind: Kind, node: &Node, j: i64) {
     d.terminals.push(Terminal { net: node.net.clone(), what: format!("{:?} diffusion contact at x={:.3}", kind, x as f64 / 1000.0), nodes });
     let reason = if room {
         String::new()
-    } else if kind == Kind::N {
-        "the template's N row holds one licon (largest nfet finger is under the two-cut width)".into()
     } else {
-        format!("pfet width {:.3} um is under the two-cut width", node.width as f64 / 1000.0)
+        let double = if kind == Kind::N { t.n_double } else { t.p_double };
+        format!("a {} of {:.3} um meets this contact, under the two-licon width of {:.3} um", if kind == Kind::N { "nfet" } else { "pfet" }, node.width as f64 / 1000.0, double as f64 / 1000.0)
     };
-    d.cuts.push(Cut { layer: "licon", rule: "licon.2", net: node.net.clone(), x, y: (low + high) / 2, room, cuts: bottoms.len(), reason });
+    d.cuts.push(Cut { kind: Connection::Diffusion, layer: "licon", rule: "licon.2", net: node.net.clone(), x, y: (low + high) / 2, room, cuts: bottoms.len(), reason });
 }

@@ -26,6 +26,9 @@ pub const LONE_VIA_CHARGES: [(u32, bool); 6] = [(2000, true), (2000, false), (30
 pub const PLACEMENT_TRIES: usize = 48;
 /// Placements of the least width that route, of which the one with fewest single cuts is kept
 pub const ROUTED_PLACEMENTS: usize = 16;
+/// Empty gate columns that may be added where no placement routes, and the narrowest placements widened
+pub const WIDEN_STEPS: usize = 2;
+pub const WIDEN_PLACEMENTS: usize = 4;
 
 pub struct Cell {
     pub name: String,
@@ -68,12 +71,12 @@ pub fn synthesise_with(path: &Path, t: &Template, options: Options) -> Result<Ce
         return finish(path, t, &cell, layout::tap(t), String::new(), true, options);
     }
     let fingers = fold::fold(&cell, t)?;
-    let mut tries = order::candidates(&fingers, ORDERS_PER_ROW, PLACEMENT_TRIES);
+    let mut tries = order::candidates(t, &fingers, ORDERS_PER_ROW, PLACEMENT_TRIES);
     let heuristic = tries[0].clone();
-    let best = optimum::optimum(&fingers);
+    let best = optimum::optimum(t, &fingers);
     if let Some(best) = &best {
-        // the exhaustive optimum goes first where the heuristic's best is wider
-        if best.sites < heuristic.sites() {
+        // the exhaustive optimum goes first where it costs less than the heuristic's best
+        if best.aligned.cost() < heuristic.cost() {
             tries.insert(0, best.aligned.clone());
         } else {
             tries.push(best.aligned.clone());
@@ -83,20 +86,49 @@ pub fn synthesise_with(path: &Path, t: &Template, options: Options) -> Result<Ce
     let mut last = None;
     let mut found: Option<Cell> = None;
     let mut routed = 0;
+    let draw = |aligned: &order::Aligned| {
+        let drawn = layout::transistors(t, &cell, &fingers, aligned);
+        let order_report = report::order_report(&cell.name, &fingers, aligned, &heuristic, best.as_ref());
+        finish(path, t, &cell, drawn, order_report, false, options)
+    };
+    let keep = |done: Cell, found: &mut Option<Cell>| {
+        if found.as_ref().map_or(true, |f| (done.misses, done.route_cost) < (f.misses, f.route_cost)) {
+            *found = Some(done);
+        }
+    };
     for aligned in &tries {
         if found.as_ref().is_some_and(|f| aligned.sites() as i64 > f.sites) || routed >= ROUTED_PLACEMENTS {
             break;
         }
-        let drawn = layout::transistors(t, &cell, &fingers, aligned);
-        let order_report = report::order_report(&cell.name, &fingers, aligned, &heuristic, best.as_ref());
-        match finish(path, t, &cell, drawn, order_report, false, options) {
+        match draw(aligned) {
             Ok(done) => {
                 routed += 1;
-                if found.as_ref().map_or(true, |f| (done.misses, done.route_cost) < (f.misses, f.route_cost)) {
-                    found = Some(done);
-                }
+                keep(done, &mut found);
             }
             Err(e) => last = Some(e),
+        }
+    }
+
+    // where nothing routes, empty gate columns are added to the narrowest placements, at the ends first
+    let mut widened: Vec<order::Aligned> = tries.iter().take(WIDEN_PLACEMENTS).cloned().collect();
+    for _ in 0..WIDEN_STEPS {
+        if found.is_some() {
+            break;
+        }
+        widened = widened
+            .iter()
+            .flat_map(|aligned| {
+                let columns = aligned.columns.len();
+                let mut places = vec![columns, 0];
+                places.extend(1..columns);
+                places.into_iter().map(move |at| order::widen(aligned, at))
+            })
+            .collect();
+        for aligned in &widened {
+            match draw(aligned) {
+                Ok(done) => keep(done, &mut found),
+                Err(e) => last = Some(e),
+            }
         }
     }
     found.ok_or_else(|| last.expect("at least one placement"))

@@ -2,7 +2,7 @@ use artworksynth::template::Template;
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-const USAGE: &str = "usage: artworksynth [--template DIR] [--out DIR] CELL.spice ...\n       artworksynth site [--template DIR] [--out DIR]\n       artworksynth study contacts [--min PERCENT] [--out FILE.rst] REPORT.yield.toml ...\n       artworksynth study ordering [--template DIR] [--min PERCENT] [--out FILE.rst] CELL.spice ...";
+const USAGE: &str = "usage: artworksynth [--template DIR] [--out DIR] CELL.spice ...\n       artworksynth site [--template DIR] [--out DIR]\n       artworksynth study contacts [--groups FILE.toml [--hand FILE.toml]] [--min PERCENT] [--out FILE.rst] REPORT.yield.toml ...\n       artworksynth study ordering [--template DIR] [--min PERCENT] [--out FILE.rst] CELL.spice ...";
 
 fn write(path: &Path, text: &str) -> std::io::Result<()> {
     if let Some(folder) = path.parent() {
@@ -61,11 +61,29 @@ fn report(out: &Option<PathBuf>, document: String, summary: String, passes: bool
 fn study(args: &[String]) -> ExitCode {
     match args.first().map(String::as_str) {
         Some("contacts") => {
-            let a = match study_args(&args[1..], false, "study contacts needs at least one yield report") {
+            let mut rest = Vec::new();
+            let (mut groups, mut hand) = (None, None);
+            let mut given = args[1..].iter();
+            while let Some(arg) = given.next() {
+                let slot = match arg.as_str() {
+                    "--groups" => &mut groups,
+                    "--hand" => &mut hand,
+                    _ => {
+                        rest.push(arg.clone());
+                        continue;
+                    }
+                };
+                let (Some(value), None) = (given.next(), slot.as_ref()) else {
+                    eprintln!("{arg} needs one file, given once\n{USAGE}");
+                    return ExitCode::from(2);
+                };
+                *slot = Some(PathBuf::from(value));
+            }
+            let a = match study_args(&rest, false, "study contacts needs at least one yield report") {
                 Ok(a) => a,
                 Err(code) => return code,
             };
-            match artworksynth::study::contacts(&a.inputs) {
+            match artworksynth::study::contacts(&a.inputs, groups.as_deref(), hand.as_deref()) {
                 Ok(c) => report(&a.out, c.document(a.min), c.summary(a.min), c.passes(a.min)),
                 Err(e) => {
                     eprintln!("error: {e}");

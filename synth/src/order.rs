@@ -1,12 +1,15 @@
 use crate::fold::Finger;
+use crate::template::Template;
 use std::collections::{BTreeMap, BTreeSet, HashMap};
 
-/// A transistor in a row, drawn with `left` and `right` as its diffusion nets.
+/// A transistor in a row, drawn with `left` and `right` as its diffusion nets; `wide` when it is wide enough for
+/// a contact of two licons.
 #[derive(Debug, Clone, PartialEq, Eq)]
 pub struct Slot {
     pub finger: usize,
     pub left: String,
     pub right: String,
+    pub wide: bool,
 }
 
 pub type Chain = Vec<Slot>;
@@ -21,6 +24,11 @@ impl RowOrder {
         self.chains.len().saturating_sub(1)
     }
 
+    /// Contacts shared by a wide and a narrow device, where the wide diffusion stops at poly.7 and keeps one licon.
+    pub fn lost_room(&self) -> usize {
+        self.chains.iter().flat_map(|chain| chain.windows(2)).filter(|pair| pair[0].wide != pair[1].wide).count()
+    }
+
     fn signature(&self, fingers: &[Finger]) -> String {
         let parts: Vec<String> = self
             .chains
@@ -33,6 +41,7 @@ impl RowOrder {
 
 struct Search<'a> {
     fingers: &'a [Finger],
+    wide: Vec<bool>,
     edges: Vec<usize>,
     used: Vec<bool>,
     chains: Vec<Chain>,
@@ -61,12 +70,12 @@ impl Search<'_> {
             let fb = &self.fingers[self.edges[b]];
             (&fa.gate, &fa.name).cmp(&(&fb.gate, &fb.name))
         });
-        // parallel fingers with the same gate and ends are interchangeable
+        // parallel fingers with the same gate, ends and room are interchangeable
         let mut seen = BTreeSet::new();
         out.retain(|&e| {
             let f = &self.fingers[self.edges[e]];
             let (a, b) = if f.source <= f.drain { (&f.source, &f.drain) } else { (&f.drain, &f.source) };
-            seen.insert((f.gate.clone(), a.clone(), b.clone()))
+            seen.insert((f.gate.clone(), a.clone(), b.clone(), self.wide[self.edges[e]]))
         });
         out
     }
@@ -99,7 +108,8 @@ impl Search<'_> {
                     let (a, b) = self.ends(e);
                     let other = if a == node { b.to_string() } else { a.to_string() };
                     self.used[e] = true;
-                    self.chains.last_mut().unwrap().push(Slot { finger: self.edges[e], left: node.clone(), right: other.clone() });
+                    let finger = self.edges[e];
+                    self.chains.last_mut().unwrap().push(Slot { finger, left: node.clone(), right: other.clone(), wide: self.wide[finger] });
                     self.run(Some(other));
                     self.chains.last_mut().unwrap().pop();
                     self.used[e] = false;
@@ -119,12 +129,13 @@ impl Search<'_> {
 }
 
 /// Euler-trail orders of one row, fewest breaks first, bounded by count.
-pub fn row_orders(fingers: &[Finger], members: &[usize], limit: usize) -> Vec<RowOrder> {
+pub fn row_orders(t: &Template, fingers: &[Finger], members: &[usize], limit: usize) -> Vec<RowOrder> {
     if members.is_empty() {
         return vec![RowOrder { chains: Vec::new() }];
     }
     let mut search = Search {
         fingers,
+        wide: fingers.iter().map(|f| t.room(f.kind, f.w)).collect(),
         edges: members.to_vec(),
         used: vec![false; members.len()],
         chains: Vec::new(),
@@ -177,6 +188,19 @@ pub struct Aligned {
 impl Aligned {
     pub fn sites(&self) -> usize {
         self.columns.len() + 2
+    }
+
+    pub fn lost_room(&self) -> usize {
+        self.n.lost_room() + self.p.lost_room()
+    }
+
+    pub fn breaks(&self) -> usize {
+        self.n.breaks() + self.p.breaks()
+    }
+
+    /// What the ordering minimises, in this order: width in sites, contacts that lose their room, breaks.
+    pub fn cost(&self) -> (usize, usize, usize) {
+        (self.sites(), self.lost_room(), self.breaks())
     }
 }
 
@@ -320,16 +344,18 @@ pub fn spread(fingers: &[Finger], aligned: &Aligned) -> usize {
     across + 3 * within
 }
 
-/// Alignments of the candidate row orders, narrowest first, then by breaks, spread and name; at most `keep`.
-pub fn candidates(fingers: &[Finger], limit: usize, keep: usize) -> Vec<Aligned> {
+/// Alignments of the candidate row orders, narrowest first, then by lost room, breaks, spread and name; at most
+/// `keep`.
+pub fn candidates(t: &Template, fingers: &[Finger], limit: usize, keep: usize) -> Vec<Aligned> {
     let members = |kind| -> Vec<usize> { (0..fingers.len()).filter(|&f| fingers[f].kind == kind).collect() };
-    let n_orders = row_orders(fingers, &members(crate::netlist::Kind::N), limit);
-    let p_orders = row_orders(fingers, &members(crate::netlist::Kind::P), limit);
-    let mut all: Vec<((usize, usize, usize, String), Aligned)> = Vec::new();
+    let n_orders = row_orders(t, fingers, &members(crate::netlist::Kind::N), limit);
+    let p_orders = row_orders(t, fingers, &members(crate::netlist::Kind::P), limit);
+    let mut all: Vec<((usize, usize, usize, usize, String), Aligned)> = Vec::new();
     for n in &n_orders {
         for p in &p_orders {
             let aligned = align(fingers, n, p);
-            let key = (aligned.sites(), n.breaks() + p.breaks(), spread(fingers, &aligned), format!("{} / {}", n.signature(fingers), p.signature(fingers)));
+            let (sites, lost, breaks) = aligned.cost();
+            let key = (sites, lost, breaks, spread(fingers, &aligned), format!("{} / {}", n.signature(fingers), p.signature(fingers)));
             all.push((key, aligned));
         }
     }
@@ -344,15 +370,22 @@ pub fn widen(aligned: &Aligned, at: usize) -> Aligned {
     wider
 }
 
-/// The narrowest alignment over the candidate orders of both rows; ties go to fewer breaks, less spread, then by name.
-pub fn place(fingers: &[Finger], limit: usize) -> Aligned {
-    candidates(fingers, limit, 1).remove(0)
+/// The narrowest alignment over the candidate orders of both rows; ties go to less lost room, fewer breaks, less
+/// spread, then by name.
+pub fn place(t: &Template, fingers: &[Finger], limit: usize) -> Aligned {
+    candidates(t, fingers, limit, 1).remove(0)
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
     use crate::netlist::Kind;
+    use crate::template::Nm;
+    use std::path::Path;
+
+    fn template() -> Template {
+        Template::load(Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/../template"))).unwrap()
+    }
 
     fn finger(name: &str, kind: Kind, drain: &str, gate: &str, source: &str) -> Finger {
         Finger {
@@ -366,6 +399,10 @@ mod tests {
         }
     }
 
+    fn sized(w: Nm, finger: Finger) -> Finger {
+        Finger { w, ..finger }
+    }
+
     fn gates(fingers: &[Finger], aligned: &Aligned) -> Vec<(Option<String>, Option<String>)> {
         let gate = |order: &RowOrder, slot: Option<(usize, usize)>| slot.map(|(c, p)| fingers[order.chains[c][p].finger].gate.clone());
         aligned.columns.iter().map(|col| (gate(&aligned.n, col.n), gate(&aligned.p, col.p))).collect()
@@ -373,9 +410,10 @@ mod tests {
 
     #[test]
     fn series_pair_is_one_chain() {
+        let t = template();
         let fingers = [finger("XA", Kind::N, "mid", "A", "VGND"), finger("XB", Kind::N, "Y", "B", "mid")];
         for members in [[0, 1], [1, 0]] {
-            let orders = row_orders(&fingers, &members, 64);
+            let orders = row_orders(&t, &fingers, &members, 64);
             assert_eq!(orders[0].chains.len(), 1);
             assert_eq!(orders[0].breaks(), 0);
             assert_eq!(orders[0].chains[0].len(), 2);
@@ -384,9 +422,10 @@ mod tests {
 
     #[test]
     fn unshared_pair_needs_a_break() {
+        let t = template();
         let fingers = [finger("XA", Kind::N, "Y", "A", "VGND"), finger("XB", Kind::N, "Z", "B", "W")];
         for members in [[0, 1], [1, 0]] {
-            let orders = row_orders(&fingers, &members, 64);
+            let orders = row_orders(&t, &fingers, &members, 64);
             assert!(!orders.is_empty());
             assert!(orders.iter().all(|order| order.breaks() == 1));
         }
@@ -399,9 +438,10 @@ mod tests {
             finger("XPA", Kind::P, "Y", "A", "VPWR"),
             finger("XPB", Kind::P, "Y", "B", "VPWR"),
         ];
-        let n = &row_orders(&fingers, &[0], 64)[0];
-        let pa = &row_orders(&fingers, &[1], 64)[0];
-        let pb = &row_orders(&fingers, &[2], 64)[0];
+        let t = template();
+        let n = &row_orders(&t, &fingers, &[0], 64)[0];
+        let pa = &row_orders(&t, &fingers, &[1], 64)[0];
+        let pb = &row_orders(&t, &fingers, &[2], 64)[0];
 
         let same = align(&fingers, n, pa);
         assert_eq!(gates(&fingers, &same), vec![(Some("A".into()), Some("A".into()))]);
@@ -429,11 +469,12 @@ mod tests {
 
     #[test]
     fn place_picks_the_narrower() {
+        let t = template();
         for reverse in [false, true] {
             let fingers = nor(reverse);
             let members = |kind| -> Vec<usize> { (0..fingers.len()).filter(|&f| fingers[f].kind == kind).collect() };
-            let n_orders = row_orders(&fingers, &members(Kind::N), 64);
-            let p_orders = row_orders(&fingers, &members(Kind::P), 64);
+            let n_orders = row_orders(&t, &fingers, &members(Kind::N), 64);
+            let p_orders = row_orders(&t, &fingers, &members(Kind::P), 64);
             let mut widths: Vec<usize> = Vec::new();
             for n in &n_orders {
                 for p in &p_orders {
@@ -443,10 +484,82 @@ mod tests {
             let (least, most) = (*widths.iter().min().unwrap(), *widths.iter().max().unwrap());
             assert!(least < most, "no narrower alternative: {widths:?}");
 
-            let placed = place(&fingers, 64);
+            let placed = place(&t, &fingers, 64);
             assert_eq!(placed.sites(), least);
             assert_eq!(placed.sites(), 4);
             assert!(gates(&fingers, &placed).iter().all(|(n, p)| n == p));
         }
+    }
+
+    // written for this test: the lost room of a two-device chain at the widths that the template judges
+    fn pair(t: &Template, first: Nm, second: Nm) -> (Vec<Finger>, Aligned) {
+        let fingers = vec![sized(first, finger("XA", Kind::N, "mid", "A", "VGND")), sized(second, finger("XB", Kind::N, "Y", "B", "mid"))];
+        let placed = place(t, &fingers, 64);
+        assert_eq!(placed.n.chains.len(), 1);
+        assert_eq!(placed.n.chains[0].len(), 2);
+        (fingers, placed)
+    }
+
+    #[test]
+    fn wide_beside_narrow_loses_room() {
+        let t = template();
+        let (fingers, placed) = pair(&t, 650, 420);
+        assert!(t.room(Kind::N, 650));
+        assert!(!t.room(Kind::N, fingers.iter().map(|f| f.w).min().unwrap()));
+        assert_eq!(placed.lost_room(), 1);
+        assert_eq!(placed.cost(), (4, 1, 0));
+    }
+
+    #[test]
+    fn equal_widths_lose_nothing() {
+        let t = template();
+        let (_, placed) = pair(&t, 645, 645);
+        assert!(!t.room(Kind::N, 645));
+        assert_eq!(placed.lost_room(), 0);
+
+        let (_, placed) = pair(&t, 650, 650);
+        assert!(t.room(Kind::N, 650));
+        assert_eq!(placed.lost_room(), 0);
+
+        for kind in [Kind::N, Kind::P] {
+            assert!(!t.room(kind, 645));
+            assert!(t.room(kind, 650));
+        }
+    }
+
+    // written for this test: four N devices meet on VGND in two chains, named so that the first Euler trail and
+    // the least signature both pair each wide device with a narrow one
+    fn star(reverse: bool) -> Vec<Finger> {
+        let mut fingers = vec![
+            sized(650, finger("XA", Kind::N, "Y1", "A", "VGND")),
+            sized(420, finger("XB", Kind::N, "Y2", "B", "VGND")),
+            sized(650, finger("XC", Kind::N, "Y3", "C", "VGND")),
+            sized(420, finger("XD", Kind::N, "Y4", "D", "VGND")),
+        ];
+        if reverse {
+            fingers.reverse();
+        }
+        fingers
+    }
+
+    #[test]
+    fn room_decides_between_equal_widths() {
+        let t = template();
+        let mut picked = Vec::new();
+        for reverse in [false, true] {
+            let fingers = star(reverse);
+            let all = candidates(&t, &fingers, 64, usize::MAX);
+            let best = &all[0];
+            assert_eq!(best.cost(), (8, 0, 1));
+            assert!(all.iter().any(|a| a.sites() == best.sites() && a.breaks() == best.breaks() && a.lost_room() == 2), "no lossy alternative");
+            let mut chains: Vec<Vec<&str>> =
+                best.n.chains.iter().map(|chain| chain.iter().map(|s| fingers[s.finger].name.as_str()).collect()).collect();
+            for chain in &mut chains {
+                chain.sort();
+            }
+            chains.sort();
+            picked.push(chains.iter().map(|chain| chain.join(" ")).collect::<Vec<_>>().join(" | "));
+        }
+        assert_eq!(picked, ["XA XC | XB XD", "XA XC | XB XD"]);
     }
 }

@@ -1,5 +1,5 @@
 use crate::geom::Rect;
-use crate::layout::{Cut, Drawn, Layer, Shape};
+use crate::layout::{Connection, Cut, Drawn, Layer, Shape};
 use crate::template::{Nm, Template};
 use std::cmp::Reverse;
 use std::collections::{BTreeMap, BTreeSet, BinaryHeap};
@@ -284,12 +284,14 @@ impl<'a> Grid<'a> {
         }
     }
 
-    fn pin_items(&self, i: i64) -> Vec<Item> {
-        let (a, b) = self.t.pin_tracks;
-        let mut items: Vec<Item> = (a..=b).map(|k| Item::LiNode(i, k)).collect();
-        items.extend((a..b).map(|k| Item::LiUp(i, k)));
-        items.extend((a..=b).map(|k| Item::Access(i, k)));
-        items
+    /// The items of a pin strip on column i that covers tracks low and low + 1.
+    fn pin_items(&self, i: i64, low: i64) -> Vec<Item> {
+        vec![Item::LiNode(i, low), Item::LiNode(i, low + 1), Item::LiUp(i, low), Item::Access(i, low), Item::Access(i, low + 1)]
+    }
+
+    fn pin_strip(&self, i: i64, low: i64) -> Rect {
+        let h = self.t.li_width / 2;
+        Rect::new(self.x(i) - h, self.y(low) - h, self.x(i) + h, self.y(low + 1) + h)
     }
 
     fn universe(&self) -> Universe {
@@ -317,8 +319,8 @@ impl<'a> Grid<'a> {
                 }
             }
         }
-        let (a, b) = t.pin_tracks;
-        items.extend((1..2 * self.sites).step_by(2).flat_map(|i| (a..=b).map(move |k| Item::Access(i, k))));
+        let access: BTreeSet<i64> = t.pin_low.iter().flat_map(|&low| [low, low + 1]).collect();
+        items.extend((1..2 * self.sites).step_by(2).flat_map(|i| access.iter().map(move |&k| Item::Access(i, k))));
         items.sort();
         let shapes: Vec<Vec<(Layer, Rect)>> = items.iter().map(|&item| self.shapes_of(item)).collect();
         let mut conflicts = vec![Vec::new(); items.len()];
@@ -452,21 +454,23 @@ impl<'a> Grid<'a> {
         let mut tree: BTreeSet<Node> = BTreeSet::new();
         let mut joined = vec![false; groups.len()];
         let mut pin_rect = None;
-        let (a, b) = self.t.pin_tracks;
-        // with own_pins, an input's pin goes on one of its own gate columns where that strip is clear, the least
+        let strip_ids = |i: i64, low: i64| -> Option<Vec<usize>> { self.pin_items(i, low).iter().map(|item| u.index.get(item).copied()).collect() };
+        // with own_pins, an input's pin goes on one of its own gate columns where a strip is clear, the least
         // shared first; otherwise the search finds the nearest clear strip
         if pin && self.own_pins {
-            let strip_ids = |i: i64| -> Option<Vec<usize>> { self.pin_items(i).iter().map(|item| u.index.get(item).copied()).collect() };
             let own: BTreeSet<i64> = groups.iter().flatten().map(|&(i, _)| i).filter(|i| i % 2 == 1).collect();
             let choice = own
                 .iter()
-                .filter_map(|&i| strip_ids(i).filter(|ids| ids.iter().all(|&id| allowed[id])).map(|ids| (ids.iter().map(|&id| state.occupied(u, id, net)).sum::<u32>(), i, ids)))
-                .min_by_key(|(shared, i, _)| (*shared, if self.pins_right { -*i } else { *i }));
-            if let Some((_, i, ids)) = choice {
+                .flat_map(|&i| self.t.pin_low.iter().map(move |&low| (i, low)))
+                .filter_map(|(i, low)| {
+                    let ids = strip_ids(i, low).filter(|ids| ids.iter().all(|&id| allowed[id]))?;
+                    Some((ids.iter().map(|&id| state.occupied(u, id, net)).sum::<u32>(), i, low, ids))
+                })
+                .min_by_key(|(shared, i, low, _)| (*shared, if self.pins_right { -*i } else { *i }, *low));
+            if let Some((_, i, low, ids)) = choice {
                 items.extend(ids);
-                tree.extend((a..=b).map(|k| (0u8, i, k)));
-                let h = self.t.li_width / 2;
-                pin_rect = Some(Rect::new(self.x(i) - h, self.y(a) - h, self.x(i) + h, self.y(b) + h));
+                tree.extend([(0u8, i, low), (0u8, i, low + 1)]);
+                pin_rect = Some(self.pin_strip(i, low));
             }
         }
         // the tree grows from the pin where it was placed, else from the first terminal
@@ -492,6 +496,7 @@ impl<'a> Grid<'a> {
                 return Ok((items, pin_rect));
             }
             let mut targets: BTreeMap<Node, usize> = BTreeMap::new();
+            let mut strips: BTreeMap<Node, (i64, i64)> = BTreeMap::new();
             for (g, nodes) in groups.iter().enumerate() {
                 if !joined[g] {
                     for &(i, k) in nodes {
@@ -503,10 +508,13 @@ impl<'a> Grid<'a> {
                 // a free strip if there is one, else one that another net holds for now
                 for shared in [false, true] {
                     for i in (1..2 * self.sites).step_by(2) {
-                        let strip: Vec<usize> = self.pin_items(i).iter().filter_map(|item| u.index.get(item).copied()).collect();
-                        if strip.len() == self.pin_items(i).len() && strip.iter().all(|&id| allowed[id] && (shared || state.occupied(u, id, net) == 0)) {
-                            for k in a..=b {
-                                targets.entry((0, i, k)).or_insert(usize::MAX);
+                        for &low in &self.t.pin_low {
+                            let Some(strip) = strip_ids(i, low) else { continue };
+                            if strip.iter().all(|&id| allowed[id] && (shared || state.occupied(u, id, net) == 0)) {
+                                for k in [low, low + 1] {
+                                    targets.entry((0, i, k)).or_insert(usize::MAX);
+                                    strips.entry((0, i, k)).or_insert((i, low));
+                                }
                             }
                         }
                     }
@@ -526,11 +534,10 @@ impl<'a> Grid<'a> {
             items.extend(path);
             tree.extend(nodes.iter().copied());
             if group == usize::MAX {
-                let (_, i, _) = nodes[0];
-                items.extend(self.pin_items(i).iter().filter_map(|item| u.index.get(item).copied()));
-                tree.extend((a..=b).map(|k| (0u8, i, k)));
-                let h = self.t.li_width / 2;
-                pin_rect = Some(Rect::new(self.x(i) - h, self.y(a) - h, self.x(i) + h, self.y(b) + h));
+                let (i, low) = strips[&nodes[0]];
+                items.extend(self.pin_items(i, low).iter().filter_map(|item| u.index.get(item).copied()));
+                tree.extend([(0u8, i, low), (0u8, i, low + 1)]);
+                pin_rect = Some(self.pin_strip(i, low));
             }
         }
     }
@@ -671,15 +678,13 @@ impl<'a> Grid<'a> {
         Err(reasons.join(", "))
     }
 
-    /// True where an mcon at (i, k) would stack on a one-licon diffusion contact, which has no room for a pair.
+    /// True where an mcon at (i, k) would stack on a diffusion licon whose contact has no licon centred on a
+    /// neighbouring track, so that a second mcon could only sit partly over a licon.
     fn stacked_single(&self, i: i64, k: i64) -> bool {
         let cut = self.shapes_of(Item::Via(i, k))[0].1;
-        self.shapes[..self.fixed].iter().any(|s| s.layer == Layer::DiffCut && s.rect == cut && !self.double_licon(&s.rect))
-    }
-
-    /// True where the diffusion licon has a partner in the same contact column.
-    fn double_licon(&self, cut: &Rect) -> bool {
-        self.shapes[..self.fixed].iter().any(|s| s.layer == Layer::DiffCut && s.rect != *cut && s.rect.x0 == cut.x0 && s.rect.gap_y(cut) < self.t.track_pitch)
+        let on_track = |kk: i64| self.shapes_of(Item::Via(i, kk))[0].1;
+        self.shapes[..self.fixed].iter().any(|s| s.layer == Layer::DiffCut && s.rect == cut)
+            && ![k - 1, k + 1].iter().any(|&kk| self.shapes[..self.fixed].iter().any(|s| s.layer == Layer::DiffCut && s.rect == on_track(kk)))
     }
 
     fn via_at(&self, net: &str, i: i64, k: i64) -> bool {
@@ -717,17 +722,18 @@ impl<'a> Grid<'a> {
                 }
             };
             paired.insert((i, k));
-            // an mcon stacked on a one-licon contact has no room: that contact's li1 covers a single met1 track
+            // room is the template's: a pin net's mcon, unless it stacks on a contact with no licon on the next track
             let stacked = self.stacked_single(i, k);
-            let room = cuts == 2 || pin && !stacked;
-            let reason = if room {
+            let room = pin && !stacked;
+            let reason = if room || cuts == 2 {
                 reason
             } else if !pin {
                 "on an inner net; two vias are asked only where the cell reaches a pin".to_string()
             } else {
-                "stacked on a one-licon diffusion contact, whose li1 covers one met1 track".to_string()
+                "stacked on a diffusion contact with no licon on the next met1 track, where a second mcon would sit partly over a licon".to_string()
             };
-            self.cuts.push(Cut { layer: "mcon", rule: "ct.2", net: net.to_string(), x: self.x(i), y: self.y(k), room, cuts, reason });
+            let kind = if pin { Connection::Pin } else { Connection::Inner };
+            self.cuts.push(Cut { kind, layer: "mcon", rule: "ct.2", net: net.to_string(), x: self.x(i), y: self.y(k), room, cuts, reason });
         }
     }
 }

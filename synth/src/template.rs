@@ -37,13 +37,13 @@ struct Row { height: f64, site_width: f64, site_name: String, grid: f64 }
 struct Rails { met1_width: f64, li1_width: f64 }
 #[derive(Deserialize)]
 #[serde(deny_unknown_fields)]
-struct Tracks { pitch: f64, offset: f64, first: i64, last: i64, pin_low: i64, pin_high: i64, access_pad: [f64; 2] }
+struct Tracks { pitch: f64, offset: f64, first: i64, last: i64, pin_low: Vec<i64>, access_pad: [f64; 2] }
 #[derive(Deserialize)]
 #[serde(deny_unknown_fields)]
 struct Columns { gate_offset: f64, contact_offset: f64 }
 #[derive(Deserialize)]
 #[serde(deny_unknown_fields)]
-struct NDiff { bottom: f64, max_width: f64, licon_bottom: Vec<f64> }
+struct NDiff { bottom: f64, max_width: f64, licon_bottom: Vec<f64>, double_width: f64 }
 #[derive(Deserialize)]
 #[serde(deny_unknown_fields)]
 struct PDiff { top: f64, max_width: f64, licon_bottom: Vec<f64>, double_width: f64 }
@@ -110,7 +110,8 @@ pub struct Template {
     pub track_offset: Nm,
     pub first_track: i64,
     pub last_track: i64,
-    pub pin_tracks: (i64, i64),
+    /// the lower track of each strip that a pin may take; a strip covers that track and the next
+    pub pin_low: Vec<i64>,
     /// met1 of the block router's via on a pin, along and across the track
     pub access_pad: (Nm, Nm),
     pub gate_offset: Nm,
@@ -118,6 +119,7 @@ pub struct Template {
     pub ndiff_bottom: Nm,
     pub nfet_max: Nm,
     pub n_licon: Vec<Nm>,
+    pub n_double: Nm,
     pub pdiff_top: Nm,
     pub pfet_max: Nm,
     pub p_licon: Vec<Nm>,
@@ -187,13 +189,14 @@ impl Template {
             track_offset: nm(f.tracks.offset),
             first_track: f.tracks.first,
             last_track: f.tracks.last,
-            pin_tracks: (f.tracks.pin_low, f.tracks.pin_high),
+            pin_low: f.tracks.pin_low,
             access_pad: (nm(f.tracks.access_pad[0]), nm(f.tracks.access_pad[1])),
             gate_offset: nm(f.columns.gate_offset),
             contact_offset: nm(f.columns.contact_offset),
             ndiff_bottom: nm(f.ndiff.bottom),
             nfet_max: nm(f.ndiff.max_width),
             n_licon: f.ndiff.licon_bottom.iter().map(|&v| nm(v)).collect(),
+            n_double: nm(f.ndiff.double_width),
             pdiff_top: nm(f.pdiff.top),
             pfet_max: nm(f.pdiff.max_width),
             p_licon: f.pdiff.licon_bottom.iter().map(|&v| nm(v)).collect(),
@@ -235,6 +238,14 @@ impl Template {
 
     pub fn rule(&self, name: &str) -> Nm {
         self.rules[name].used
+    }
+
+    /// Whether a diffusion contact that only devices of this width or wider meet has room for two licons.
+    pub fn room(&self, kind: crate::netlist::Kind, w: Nm) -> bool {
+        w >= match kind {
+            crate::netlist::Kind::N => self.n_double,
+            crate::netlist::Kind::P => self.p_double,
+        }
     }
 
     pub fn track_y(&self, k: i64) -> Nm {

@@ -87,8 +87,13 @@ fn three_terminals() {
 }
 
 #[test]
-fn crossing_nets_cannot_route() {
-    rejected("crossing_nets.spice", 3, "cannot route");
+fn crossing_nets_route_only_when_widened() {
+    let (_, result, out) = synthesise("crossing_nets.spice");
+    assert!(result.status.success(), "{}", String::from_utf8_lossy(&result.stderr));
+    let report = std::fs::read_to_string(out.join("reports/ncl_cross_1.order.toml")).unwrap();
+    for line in ["sites = 7", "optimum_sites = 5"] {
+        assert!(report.lines().any(|l| l == line), "no '{line}' in\n{report}");
+    }
 }
 
 #[test]

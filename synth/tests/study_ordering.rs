@@ -1,6 +1,6 @@
 use artworksynth::fold::Finger;
 use artworksynth::netlist::Kind;
-use artworksynth::order::{align, RowOrder, Slot};
+use artworksynth::order::{align, place, RowOrder, Slot};
 use artworksynth::template::Template;
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
@@ -64,17 +64,21 @@ fn at_limit_passes() {
     let cases = set(18);
     let run = study(&[], &names(&cases));
     assert_eq!(run.code, Some(0), "{}{}", run.stdout, run.stderr);
-    assert!(run.stdout.contains("judged 20 of 21, leaving out of both shares 1 beyond the exhaustive bound\n"), "{}", run.stdout);
-    assert!(run.stdout.contains("width     18 of   20 reach the optimum, share 90.0%"), "{}", run.stdout);
-    assert!(run.stdout.contains("breaks    19 of   20 reach the optimum, share 95.0%"), "{}", run.stdout);
+    assert!(run.stdout.contains("judged 20 of 21, leaving out of the shares 1 beyond the exhaustive bound\n"), "{}", run.stdout);
+    assert!(run.stdout.contains("width       18 of   20 reach the optimum, share 90.0%"), "{}", run.stdout);
+    assert!(run.stdout.contains("lost room   20 of   20 reach the optimum, share 100.0%"), "{}", run.stdout);
+    assert!(run.stdout.contains("breaks      19 of   20 reach the optimum, share 95.0%"), "{}", run.stdout);
     assert_eq!(
         misses(&run),
         [
-            "miss miss_breaks width and breaks: heuristic 9 sites 0 breaks, optimum 8 sites 1 break",
-            "miss miss_width width: heuristic 9 sites 0 breaks, optimum 8 sites 0 breaks"
+            "miss miss_breaks width and breaks: heuristic 9 sites 0 lost room 0 breaks, optimum 8 sites 0 lost room 1 break",
+            "miss miss_width width: heuristic 9 sites 0 lost room 0 breaks, optimum 8 sites 0 lost room 0 breaks"
         ]
     );
-    assert_eq!(result(&run, "beyond_th23"), "n 10  p 10  heuristic 12 sites 0 breaks   beyond the exhaustive bound of 8 devices a row");
+    assert_eq!(
+        result(&run, "beyond_th23"),
+        "n 10  p 10  heuristic 12 sites 0 lost room 0 breaks   beyond the exhaustive bound of 8 devices a row"
+    );
     assert_eq!(last_line(&run), "ordering: PASS");
 }
 
@@ -83,8 +87,8 @@ fn past_limit_fails() {
     let cases = set(17);
     let run = study(&[], &names(&cases));
     assert_eq!(run.code, Some(1), "{}{}", run.stdout, run.stderr);
-    assert!(run.stdout.contains("width     17 of   19 reach the optimum, share 89.4%"), "{}", run.stdout);
-    assert!(run.stdout.contains("breaks    18 of   19 reach the optimum, share 94.7%"), "{}", run.stdout);
+    assert!(run.stdout.contains("width       17 of   19 reach the optimum, share 89.4%"), "{}", run.stdout);
+    assert!(run.stdout.contains("breaks      18 of   19 reach the optimum, share 94.7%"), "{}", run.stdout);
     assert_eq!(misses(&run).len(), 2);
     assert_eq!(last_line(&run), "ordering: FAIL width share 89.4% under 90%");
 }
@@ -138,9 +142,9 @@ fn device_lines_in_two_orders() {
     // whichever way round the devices are listed
     let run = study(&[], &["miss_width", "miss_width_reversed", "miss_breaks", "miss_breaks_reversed"]);
     assert_eq!(run.code, Some(1), "{}{}", run.stdout, run.stderr);
-    assert_eq!(result(&run, "miss_width"), "n  6  p  6  heuristic 9 sites 0 breaks    optimum 8 sites 0 breaks");
+    assert_eq!(result(&run, "miss_width"), "n  6  p  6  heuristic 9 sites 0 lost room 0 breaks    optimum 8 sites 0 lost room 0 breaks");
     assert_eq!(result(&run, "miss_width_reversed"), result(&run, "miss_width"));
-    assert_eq!(result(&run, "miss_breaks"), "n  3  p  6  heuristic 9 sites 0 breaks    optimum 8 sites 1 break");
+    assert_eq!(result(&run, "miss_breaks"), "n  3  p  6  heuristic 9 sites 0 lost room 0 breaks    optimum 8 sites 0 lost room 1 break");
     assert_eq!(result(&run, "miss_breaks_reversed"), result(&run, "miss_breaks"));
     assert_eq!(last_line(&run), "ordering: FAIL width share 0.0% under 90%, breaks share 50.0% under 90%");
 }
@@ -150,8 +154,11 @@ fn bound_counts_fingers() {
     // eight devices are searched; eight devices of which one folds in two are not
     let run = study(&[], &["at_bound", "wide_bound"]);
     assert_eq!(run.code, Some(0), "{}{}", run.stdout, run.stderr);
-    assert_eq!(result(&run, "at_bound"), "n  8  p  2  heuristic 10 sites 0 breaks   optimum 10 sites 0 breaks");
-    assert_eq!(result(&run, "wide_bound"), "n  9  p  2  heuristic 11 sites 0 breaks   beyond the exhaustive bound of 8 devices a row");
+    assert_eq!(result(&run, "at_bound"), "n  8  p  2  heuristic 10 sites 0 lost room 0 breaks   optimum 10 sites 0 lost room 0 breaks");
+    assert_eq!(
+        result(&run, "wide_bound"),
+        "n  9  p  2  heuristic 11 sites 0 lost room 0 breaks   beyond the exhaustive bound of 8 devices a row"
+    );
     assert!(run.stdout.contains("judged 1 of 2"), "{}", run.stdout);
     assert_eq!(last_line(&run), "ordering: PASS");
 }
@@ -160,7 +167,7 @@ fn bound_counts_fingers() {
 fn only_beyond_the_bound_fails() {
     let run = study(&[], &["beyond_th23", "beyond_n9", "wide_bound"]);
     assert_eq!(run.code, Some(1), "{}{}", run.stdout, run.stderr);
-    assert!(run.stdout.contains("judged 0 of 3, leaving out of both shares 3 beyond the exhaustive bound\n"), "{}", run.stdout);
+    assert!(run.stdout.contains("judged 0 of 3, leaving out of the shares 3 beyond the exhaustive bound\n"), "{}", run.stdout);
     assert!(misses(&run).is_empty());
     assert_eq!(last_line(&run), "ordering: FAIL every netlist is beyond the exhaustive bound");
 }
@@ -169,7 +176,7 @@ fn only_beyond_the_bound_fails() {
 fn nothing_judged_fails() {
     let run = study(&[], &["no_devices", "beyond_n9"]);
     assert_eq!(run.code, Some(1), "{}{}", run.stdout, run.stderr);
-    assert_eq!(result(&run, "no_devices"), "n  0  p  0  heuristic -                   no transistors");
+    assert_eq!(result(&run, "no_devices"), "n  0  p  0  heuristic -                               no transistors");
     assert_eq!(last_line(&run), "ordering: FAIL no netlist was judged");
 }
 
@@ -220,9 +227,14 @@ fn document() {
     let flowing = text.replace('\n', " ");
     assert!(flowing.contains("17 reach the optimum by width, a share of 89.4%"), "{text}");
     assert!(flowing.contains("so the study fails"), "{text}");
-    assert!(flowing.contains(" 1 netlist beyond the exhaustive bound is left out of both shares."), "{text}");
+    assert!(flowing.contains("By lost room, 19 reach it, a share of 100.0%, and 0 of the judged netlists have a row"), "{text}");
+    assert!(flowing.contains("The share by lost room is reported without a bound."), "{text}");
+    assert!(flowing.contains(" 1 netlist beyond the exhaustive bound is left out of the shares."), "{text}");
     assert!(flowing.contains("within a limit of 12,000,000 search states"), "{text}");
-    assert!(text.contains("   * - miss_breaks\n     - 3\n     - 6\n     - 9\n     - 0\n     - 8\n     - 1\n     - misses width and breaks\n"), "{text}");
+    assert!(flowing.contains("(0.650 um in the N row, 0.650 um in the P row)"), "{text}");
+    let miss_breaks = ["miss_breaks", "3", "6", "9", "0", "0", "8", "0", "1", "misses width and breaks"];
+    let cells: Vec<String> = miss_breaks.iter().enumerate().map(|(n, v)| format!("   {} {v}\n", if n == 0 { "* -" } else { "  -" })).collect();
+    assert!(text.contains(&cells.concat()), "{text}");
     assert!(text.contains("   * - miss_width\n"), "{text}");
     assert!(text.contains("* beyond_th23, 10 N and 10 P devices, beyond the exhaustive bound of 8 devices a row\n"), "{text}");
     assert!(text.contains("``make ordering``"), "{text}");
@@ -242,9 +254,10 @@ fn library_cells_in_the_document() {
     let text = std::fs::read_to_string(&path).unwrap();
     let library = &text[text.find("\nLibrary cells\n").unwrap()..text.find("\nNetworks\n").unwrap()];
     assert!(library.contains("   * - ncl_th12_1\n"), "{library}");
-    assert!(library.contains("   * - ncl_tap_1\n     - 0\n     - 0\n     - -\n     - -\n     - -\n     - -\n     - no transistors\n"), "{library}");
+    let empty = format!("   * - ncl_tap_1\n     - 0\n     - 0\n{}     - no transistors\n", "     - -\n".repeat(6));
+    assert!(library.contains(&empty), "{library}");
     assert!(!library.contains("reach_01"), "{library}");
-    assert!(text.replace('\n', " ").contains(" 1 netlist without transistors is left out of both shares."), "{text}");
+    assert!(text.replace('\n', " ").contains(" 1 netlist without transistors is left out of the shares."), "{text}");
 }
 
 #[test]
@@ -305,10 +318,14 @@ fn finger(name: &str, kind: Kind, drain: &str, gate: &str, source: &str) -> Fing
     Finger { name: name.into(), device: 0, kind, drain: drain.into(), gate: gate.into(), source: source.into(), w: 420 }
 }
 
+fn template() -> Template {
+    Template::load(Path::new(&format!("{REPO}/template"))).unwrap()
+}
+
 /// Every order of one row: each permutation and orientation of its devices, with a break wherever the diffusion
 /// nets differ and, where they agree, both with and without one. Orders that differ only in the nets are dropped,
-/// since the alignment sees gates and breaks alone.
-fn every_order(fingers: &[Finger], members: &[usize]) -> Vec<RowOrder> {
+/// since the alignment and the lost room see gates, room and breaks alone.
+fn every_order(t: &Template, fingers: &[Finger], members: &[usize]) -> Vec<RowOrder> {
     fn permute(rest: &mut Vec<usize>, taken: &mut Vec<usize>, out: &mut Vec<Vec<usize>>) {
         if rest.is_empty() {
             out.push(taken.clone());
@@ -324,7 +341,7 @@ fn every_order(fingers: &[Finger], members: &[usize]) -> Vec<RowOrder> {
     let mut orders = Vec::new();
     permute(&mut members.to_vec(), &mut Vec::new(), &mut orders);
 
-    let mut found: BTreeMap<(Vec<String>, Vec<usize>), RowOrder> = BTreeMap::new();
+    let mut found: BTreeMap<(Vec<(String, bool)>, Vec<usize>), RowOrder> = BTreeMap::new();
     let count = members.len();
     for order in &orders {
         for flips in 0..1u32 << count {
@@ -334,7 +351,7 @@ fn every_order(fingers: &[Finger], members: &[usize]) -> Vec<RowOrder> {
                 .map(|(at, &f)| {
                     let (s, d) = (fingers[f].source.clone(), fingers[f].drain.clone());
                     let (left, right) = if flips & 1 << at != 0 { (d, s) } else { (s, d) };
-                    Slot { finger: f, left, right }
+                    Slot { finger: f, left, right, wide: t.room(fingers[f].kind, fingers[f].w) }
                 })
                 .collect();
             for cuts in 0..1u32 << count.saturating_sub(1) {
@@ -350,7 +367,7 @@ fn every_order(fingers: &[Finger], members: &[usize]) -> Vec<RowOrder> {
                     }
                     chains.last_mut().unwrap().push(slot.clone());
                 }
-                let gates = slots.iter().map(|s| fingers[s.finger].gate.clone()).collect();
+                let gates = slots.iter().map(|s| (fingers[s.finger].gate.clone(), s.wide)).collect();
                 found.entry((gates, breaks)).or_insert(RowOrder { chains });
             }
         }
@@ -358,28 +375,28 @@ fn every_order(fingers: &[Finger], members: &[usize]) -> Vec<RowOrder> {
     found.into_values().collect()
 }
 
-fn brute_force(fingers: &[Finger]) -> (usize, usize) {
+/// The least width, lost room and breaks, in that order, over every order of both rows.
+fn brute_force(t: &Template, fingers: &[Finger]) -> (usize, usize, usize) {
     let members = |kind| -> Vec<usize> { (0..fingers.len()).filter(|&f| fingers[f].kind == kind).collect() };
-    let n_orders = every_order(fingers, &members(Kind::N));
-    let p_orders = every_order(fingers, &members(Kind::P));
-    let mut best = (usize::MAX, usize::MAX);
+    let n_orders = every_order(t, fingers, &members(Kind::N));
+    let p_orders = every_order(t, fingers, &members(Kind::P));
+    let mut best = (usize::MAX, usize::MAX, usize::MAX);
     for n in &n_orders {
         for p in &p_orders {
-            best = best.min((align(fingers, n, p).sites(), n.breaks() + p.breaks()));
+            best = best.min(align(fingers, n, p).cost());
         }
     }
     best
 }
 
-fn check_optimum(label: &str, fingers: &[Finger]) {
-    let expected = brute_force(fingers);
-    let found = artworksynth::optimum::optimum(fingers).unwrap_or_else(|| panic!("{label}: no optimum"));
-    assert_eq!((found.sites, found.breaks), expected, "{label}");
+fn check_optimum(t: &Template, label: &str, fingers: &[Finger]) {
+    let expected = brute_force(t, fingers);
+    let found = artworksynth::optimum::optimum(t, fingers).unwrap_or_else(|| panic!("{label}: no optimum"));
+    assert_eq!((found.sites, found.lost_room, found.breaks), expected, "{label}");
 
     // the optimum's own placement holds every finger once, in chains whose diffusion nets meet
     let aligned = &found.aligned;
-    assert_eq!(aligned.sites(), found.sites, "{label}");
-    assert_eq!(aligned.n.breaks() + aligned.p.breaks(), found.breaks, "{label}");
+    assert_eq!(aligned.cost(), expected, "{label}");
     let mut placed: Vec<usize> = [&aligned.n, &aligned.p].iter().flat_map(|row| row.chains.iter().flatten().map(|s| s.finger)).collect();
     placed.sort();
     assert_eq!(placed, (0..fingers.len()).collect::<Vec<_>>(), "{label}");
@@ -387,6 +404,7 @@ fn check_optimum(label: &str, fingers: &[Finger]) {
         for chain in &row.chains {
             for slot in chain {
                 let f = &fingers[slot.finger];
+                assert_eq!(slot.wide, t.room(f.kind, f.w), "{label}");
                 let ends = [slot.left.as_str(), slot.right.as_str()];
                 assert!(ends == [f.source.as_str(), f.drain.as_str()] || ends == [f.drain.as_str(), f.source.as_str()], "{label}");
             }
@@ -400,6 +418,7 @@ fn check_optimum(label: &str, fingers: &[Finger]) {
 #[test]
 fn optimum_matches_brute_force() {
     use Kind::{N, P};
+    let t = template();
     let nor = [
         finger("XNA", N, "Y", "A", "VGND"),
         finger("XNB", N, "Y", "B", "VGND"),
@@ -408,7 +427,7 @@ fn optimum_matches_brute_force() {
         finger("XPB", P, "m2", "B", "m1"),
         finger("XPC", P, "Y", "C", "m2"),
     ];
-    check_optimum("nor3", &nor);
+    check_optimum(&t, "nor3", &nor);
 
     let th22_halves = [
         finger("XNA1", N, "qb", "A", "nset"),
@@ -420,7 +439,7 @@ fn optimum_matches_brute_force() {
         finger("XPQ", P, "qb", "Q", "phold"),
         finger("XPB2", P, "phold", "B", "VPWR"),
     ];
-    check_optimum("th22 halves", &th22_halves);
+    check_optimum(&t, "th22 halves", &th22_halves);
 
     // the N chain is one site narrower when broken, 7 sites and a break against 8 sites
     let split = [
@@ -433,10 +452,10 @@ fn optimum_matches_brute_force() {
         finger("XP4", P, "p3", "E", "p4"),
         finger("XP5", P, "p4", "A", "VPWR"),
     ];
-    check_optimum("split chain", &split);
-    assert_eq!(brute_force(&split), (7, 1));
+    check_optimum(&t, "split chain", &split);
+    assert_eq!(brute_force(&t, &split), (7, 0, 1));
     let reversed: Vec<Finger> = split.iter().rev().cloned().collect();
-    check_optimum("split chain reversed", &reversed);
+    check_optimum(&t, "split chain reversed", &reversed);
 
     // rows of three and four devices on random nets, from a fixed seed
     let mut seed: u64 = 0x2545_f491;
@@ -456,6 +475,104 @@ fn optimum_matches_brute_force() {
                 fingers.push(finger(&format!("X{kind:?}{d}"), kind, nets[drain], gate, nets[source]));
             }
         }
-        check_optimum(&format!("random case {case}"), &fingers);
+        check_optimum(&t, &format!("random case {case}"), &fingers);
     }
+}
+
+/// Rows of three and four devices on random nets and widths, from a fixed seed, some wide enough for two licons.
+fn sized_cases(count: usize) -> Vec<Vec<Finger>> {
+    use Kind::{N, P};
+    let mut seed: u64 = 0x6a09_e667;
+    let mut next = |below: usize| -> usize {
+        seed = seed.wrapping_mul(6_364_136_223_846_793_005).wrapping_add(1_442_695_040_888_963_407);
+        ((seed >> 33) % below as u64) as usize
+    };
+    let mut cases = Vec::new();
+    for _ in 0..count {
+        let mut fingers = Vec::new();
+        for (kind, rail, widths) in [(N, "VGND", [420, 645, 650]), (P, "VPWR", [420, 650, 660])] {
+            let nets = [rail, "Y", "x1", "x2"];
+            let devices = 3 + next(2);
+            for d in 0..devices {
+                let source = next(nets.len());
+                let drain = (source + 1 + next(nets.len() - 1)) % nets.len();
+                let gate = ["A", "B", "C"][next(3)];
+                let w = widths[next(widths.len())];
+                fingers.push(Finger { w, ..finger(&format!("X{kind:?}{d}"), kind, nets[drain], gate, nets[source]) });
+            }
+        }
+        cases.push(fingers);
+    }
+    cases
+}
+
+#[test]
+fn optimum_counts_lost_room_as_brute_force() {
+    let t = template();
+    let cases = sized_cases(24);
+    let mut losing = 0;
+    for (number, fingers) in cases.iter().enumerate() {
+        check_optimum(&t, &format!("sized case {number}"), fingers);
+        losing += (brute_force(&t, fingers).1 > 0) as usize;
+    }
+    assert!(losing > 0, "no case loses room");
+}
+
+fn read_fingers(t: &Template, path: &str) -> Vec<Finger> {
+    let cell = artworksynth::netlist::read(Path::new(path), t).unwrap_or_else(|e| panic!("{e}"));
+    artworksynth::fold::fold(&cell, t).unwrap_or_else(|e| panic!("{e}"))
+}
+
+// the heuristic's orders are among those the optimum searches, so at the heuristic's width the optimum loses no
+// more room than the heuristic does
+#[test]
+fn optimum_loses_no_more_room_at_equal_width() {
+    let t = template();
+    let mut cases: Vec<(String, Vec<Finger>)> = Vec::new();
+    for name in ["miss_room", "miss_room_reversed", "keep_room", "keep_room_reversed"] {
+        cases.push((name.to_string(), read_fingers(&t, &case(name))));
+    }
+    for cell in ["ncl_inv_1", "ncl_th12_1", "ncl_th22_1", "ncl_th22n_1"] {
+        cases.push((cell.to_string(), read_fingers(&t, &format!("{REPO}/cells/{cell}.spice"))));
+    }
+    for (number, fingers) in sized_cases(24).into_iter().enumerate() {
+        cases.push((format!("sized case {number}"), fingers));
+    }
+    let mut equal = 0;
+    let mut fewer = 0;
+    for (label, fingers) in &cases {
+        let heuristic = place(&t, fingers, artworksynth::ORDERS_PER_ROW);
+        let best = artworksynth::optimum::optimum(&t, fingers).unwrap_or_else(|| panic!("{label}: no optimum"));
+        assert!(best.aligned.cost() <= heuristic.cost(), "{label}: optimum {:?}, heuristic {:?}", best.aligned.cost(), heuristic.cost());
+        if best.sites == heuristic.sites() {
+            equal += 1;
+            assert!(best.lost_room <= heuristic.lost_room(), "{label}: optimum loses {}, heuristic {}", best.lost_room, heuristic.lost_room());
+            fewer += (best.lost_room < heuristic.lost_room()) as usize;
+        }
+    }
+    assert!(equal >= cases.len() / 2, "{equal} of {} at equal width", cases.len());
+    assert!(fewer > 0, "the optimum never keeps more room than the heuristic");
+}
+
+#[test]
+fn room_in_two_orders() {
+    // written for this test: keep_room reaches the optimum only if the heuristic weighs lost room ahead of its
+    // tie-breakers, and miss_room needs a break that the Euler heuristic never takes
+    let run = study(&[], &["keep_room", "keep_room_reversed", "miss_room", "miss_room_reversed"]);
+    assert_eq!(run.code, Some(1), "{}{}", run.stdout, run.stderr);
+    assert_eq!(result(&run, "keep_room"), "n  4  p  4  heuristic 8 sites 0 lost room 2 breaks    optimum 8 sites 0 lost room 2 breaks");
+    assert_eq!(result(&run, "keep_room_reversed"), result(&run, "keep_room"));
+    assert_eq!(result(&run, "miss_room"), "n  2  p  4  heuristic 6 sites 1 lost room 0 breaks    optimum 6 sites 0 lost room 1 break");
+    assert_eq!(result(&run, "miss_room_reversed"), result(&run, "miss_room"));
+    assert!(run.stdout.contains("width        4 of    4 reach the optimum, share 100.0%"), "{}", run.stdout);
+    assert!(run.stdout.contains("lost room    2 of    4 reach the optimum, share 50.0%"), "{}", run.stdout);
+    assert_eq!(
+        misses(&run),
+        [
+            "miss miss_room lost room and breaks: heuristic 6 sites 1 lost room 0 breaks, optimum 6 sites 0 lost room 1 break",
+            "miss miss_room_reversed lost room and breaks: heuristic 6 sites 1 lost room 0 breaks, optimum 6 sites 0 lost room 1 break"
+        ]
+    );
+    // the lost room share has no bound, so only the breaks share fails
+    assert_eq!(last_line(&run), "ordering: FAIL breaks share 50.0% under 90%");
 }

@@ -2,7 +2,7 @@ use super::{grouped, plural, share, table, wrap};
 use crate::error::{Error, Result};
 use crate::fold::Finger;
 use crate::netlist::Kind;
-use crate::template::Template;
+use crate::template::{Nm, Template};
 use crate::{fold, netlist, optimum, order};
 use std::fmt::Write;
 use std::path::{Path, PathBuf};
@@ -13,7 +13,7 @@ use std::time::{Duration, Instant};
 /// The exhaustive optimum of one netlist, or the reason it has none.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Optimal {
-    Found { sites: usize, breaks: usize },
+    Found { sites: usize, lost_room: usize, breaks: usize },
     Beyond,
     StateLimit,
     Empty,
@@ -25,16 +25,45 @@ pub struct Network {
     pub n: usize,
     pub p: usize,
     pub sites: usize,
+    pub lost_room: usize,
     pub breaks: usize,
     pub optimum: Optimal,
+    /// whether a row holds devices both wider and narrower than the room width, the only rows that can lose room
+    pub mixed: bool,
     pub time: Duration,
 }
 
+/// Whether the heuristic's width, lost room and breaks each equal the optimum's.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub struct Reach {
+    pub width: bool,
+    pub lost_room: bool,
+    pub breaks: bool,
+}
+
+impl Reach {
+    fn all(&self) -> bool {
+        self.width && self.lost_room && self.breaks
+    }
+
+    fn missed(&self) -> String {
+        let aspects = [(self.width, "width"), (self.lost_room, "lost room"), (self.breaks, "breaks")];
+        let missed: Vec<&str> = aspects.iter().filter(|(hit, _)| !hit).map(|(_, what)| *what).collect();
+        match missed.split_last() {
+            Some((last, [])) => last.to_string(),
+            Some((last, rest)) => format!("{} and {last}", rest.join(", ")),
+            None => String::new(),
+        }
+    }
+}
+
 impl Network {
-    /// Whether the heuristic reaches the optimum by width and by breaks; None when it is not judged.
-    pub fn reaches(&self) -> Option<(bool, bool)> {
+    /// How the heuristic compares with the optimum; None when it is not judged.
+    pub fn reaches(&self) -> Option<Reach> {
         match self.optimum {
-            Optimal::Found { sites, breaks } => Some((self.sites == sites, self.breaks == breaks)),
+            Optimal::Found { sites, lost_room, breaks } => {
+                Some(Reach { width: self.sites == sites, lost_room: self.lost_room == lost_room, breaks: self.breaks == breaks })
+            }
             _ => None,
         }
     }
@@ -45,10 +74,8 @@ impl Network {
 
     fn outcome(&self) -> String {
         match (self.optimum, self.reaches()) {
-            (_, Some((true, true))) => "optimum".to_string(),
-            (_, Some((false, true))) => "misses width".to_string(),
-            (_, Some((true, false))) => "misses breaks".to_string(),
-            (_, Some((false, false))) => "misses width and breaks".to_string(),
+            (_, Some(reach)) if reach.all() => "optimum".to_string(),
+            (_, Some(reach)) => format!("misses {}", reach.missed()),
             (Optimal::Beyond, _) => format!("beyond the exhaustive bound of {} devices a row", optimum::EXHAUSTIVE_BOUND),
             (Optimal::StateLimit, _) => format!("search outgrew its {} states", grouped(optimum::STATE_LIMIT)),
             _ => "no transistors".to_string(),
@@ -60,42 +87,40 @@ pub struct Ordering {
     pub networks: Vec<Network>,
     pub judged: usize,
     pub by_width: usize,
+    pub by_lost_room: usize,
     pub by_breaks: usize,
+    /// the template's least N and P widths for a contact of two licons
+    pub room: (Nm, Nm),
     pub workers: usize,
     pub time: Duration,
 }
 
-
-
-fn figures(sites: usize, breaks: usize) -> String {
-    format!("{sites} sites {}", plural(breaks, "break", "breaks"))
+fn figures(sites: usize, lost_room: usize, breaks: usize) -> String {
+    format!("{sites} sites {lost_room} lost room {}", plural(breaks, "break", "breaks"))
 }
 
-fn judge(path: &Path, name: &str, fingers: &[Finger]) -> Network {
+fn judge(template: &Template, path: &Path, name: &str, fingers: &[Finger]) -> Network {
     let start = Instant::now();
     let n = fingers.iter().filter(|f| f.kind == Kind::N).count();
     let p = fingers.len() - n;
-    let heuristic = order::candidates(fingers, crate::ORDERS_PER_ROW, 1).remove(0);
+    let heuristic = order::candidates(template, fingers, crate::ORDERS_PER_ROW, 1).remove(0);
     let optimum = if fingers.is_empty() {
         Optimal::Empty
     } else if n > optimum::EXHAUSTIVE_BOUND || p > optimum::EXHAUSTIVE_BOUND {
         Optimal::Beyond
     } else {
-        match optimum::optimum(fingers) {
-            Some(best) => Optimal::Found { sites: best.sites, breaks: best.breaks },
+        match optimum::optimum(template, fingers) {
+            Some(best) => Optimal::Found { sites: best.sites, lost_room: best.lost_room, breaks: best.breaks },
             None => Optimal::StateLimit,
         }
     };
-    Network {
-        path: path.to_path_buf(),
-        name: name.to_string(),
-        n,
-        p,
-        sites: heuristic.sites(),
-        breaks: heuristic.n.breaks() + heuristic.p.breaks(),
-        optimum,
-        time: start.elapsed(),
-    }
+    let (sites, lost_room, breaks) = heuristic.cost();
+    let mixed = [Kind::N, Kind::P].iter().any(|&kind| {
+        let row: Vec<bool> = fingers.iter().filter(|f| f.kind == kind).map(|f| template.room(kind, f.w)).collect();
+        row.contains(&true) && row.contains(&false)
+    });
+    let path = path.to_path_buf();
+    Network { path, name: name.to_string(), n, p, sites, lost_room, breaks, optimum, mixed, time: start.elapsed() }
 }
 
 /// Reads and folds every netlist before anything is judged, then orders them on `workers` threads; the
@@ -128,7 +153,7 @@ pub fn ordering(paths: &[PathBuf], template: &Template, workers: usize) -> Resul
             scope.spawn(|| loop {
                 let Some(&at) = queue.get(next.fetch_add(1, atomic::Ordering::Relaxed)) else { break };
                 let (cell, fingers) = &read[at];
-                *slots[at].lock().unwrap() = Some(judge(&cell.file, &cell.name, fingers));
+                *slots[at].lock().unwrap() = Some(judge(template, &cell.file, &cell.name, fingers));
                 let done = finished.fetch_add(1, atomic::Ordering::Relaxed) + 1;
                 if done % 25 == 0 || done == read.len() {
                     eprintln!("ordering: {done} of {} netlists searched", read.len());
@@ -140,21 +165,26 @@ pub fn ordering(paths: &[PathBuf], template: &Template, workers: usize) -> Resul
 
     // the heuristic's orders are among those searched, so a heuristic ahead of the optimum is a fault in one of them
     for network in &networks {
-        if let Optimal::Found { sites, breaks } = network.optimum {
-            if (network.sites, network.breaks) < (sites, breaks) {
-                let message =
-                    format!("the heuristic's {} beat the exhaustive optimum's {}", figures(network.sites, network.breaks), figures(sites, breaks));
+        if let Optimal::Found { sites, lost_room, breaks } = network.optimum {
+            if (network.sites, network.lost_room, network.breaks) < (sites, lost_room, breaks) {
+                let message = format!(
+                    "the heuristic's {} beat the exhaustive optimum's {}",
+                    figures(network.sites, network.lost_room, network.breaks),
+                    figures(sites, lost_room, breaks)
+                );
                 return Err(Error::new(&network.path, 0, message));
             }
         }
     }
     let judged = networks.iter().filter(|n| n.reaches().is_some()).count();
-    let by_width = networks.iter().filter(|n| matches!(n.reaches(), Some((true, _)))).count();
-    let by_breaks = networks.iter().filter(|n| matches!(n.reaches(), Some((_, true)))).count();
-    Ok(Ordering { networks, judged, by_width, by_breaks, workers, time: start.elapsed() })
+    let by_width = networks.iter().filter(|n| n.reaches().is_some_and(|r| r.width)).count();
+    let by_lost_room = networks.iter().filter(|n| n.reaches().is_some_and(|r| r.lost_room)).count();
+    let by_breaks = networks.iter().filter(|n| n.reaches().is_some_and(|r| r.breaks)).count();
+    let room = (template.n_double, template.p_double);
+    Ok(Ordering { networks, judged, by_width, by_lost_room, by_breaks, room, workers, time: start.elapsed() })
 }
 
-/// Netlists left out of both shares, and why
+/// Netlists left out of the shares, and why
 const LEFT_OUT: [(Optimal, &str); 3] = [
     (Optimal::Beyond, "beyond the exhaustive bound"),
     (Optimal::StateLimit, "over the search's state limit"),
@@ -191,7 +221,7 @@ impl Ordering {
     }
 
     fn misses(&self) -> Vec<&Network> {
-        self.networks.iter().filter(|n| matches!(n.reaches(), Some((w, b)) if !(w && b))).collect()
+        self.networks.iter().filter(|n| n.reaches().is_some_and(|r| !r.all())).collect()
     }
 
     pub fn summary(&self, min: f64) -> String {
@@ -199,11 +229,12 @@ impl Ordering {
         let mut out = String::new();
         for network in &self.networks {
             let optimum = match network.optimum {
-                Optimal::Found { sites, breaks } => format!("optimum {}", figures(sites, breaks)),
+                Optimal::Found { sites, lost_room, breaks } => format!("optimum {}", figures(sites, lost_room, breaks)),
                 _ => network.outcome(),
             };
-            let heuristic = if network.optimum == Optimal::Empty { "-".to_string() } else { figures(network.sites, network.breaks) };
-            writeln!(out, "{:<width$}  n {:>2}  p {:>2}  heuristic {heuristic:<18}  {optimum}", network.name, network.n, network.p).unwrap();
+            let heuristic =
+                if network.optimum == Optimal::Empty { "-".to_string() } else { figures(network.sites, network.lost_room, network.breaks) };
+            writeln!(out, "{:<width$}  n {:>2}  p {:>2}  heuristic {heuristic:<30}  {optimum}", network.name, network.n, network.p).unwrap();
         }
         let mut reasons = Vec::new();
         for (optimal, what) in LEFT_OUT {
@@ -213,18 +244,19 @@ impl Ordering {
             }
         }
         if !reasons.is_empty() {
-            writeln!(out, "judged {} of {}, leaving out of both shares {}", self.judged, self.networks.len(), reasons.join(", ")).unwrap();
+            writeln!(out, "judged {} of {}, leaving out of the shares {}", self.judged, self.networks.len(), reasons.join(", ")).unwrap();
         } else {
             writeln!(out, "judged {} of {}", self.judged, self.networks.len()).unwrap();
         }
-        for (what, reached) in [("width", self.by_width), ("breaks", self.by_breaks)] {
-            writeln!(out, "{what:<7} {reached:>4} of {:>4} reach the optimum, share {}", self.judged, share(reached as u64, self.judged as u64)).unwrap();
+        for (what, reached) in [("width", self.by_width), ("lost room", self.by_lost_room), ("breaks", self.by_breaks)] {
+            let of = share(reached as u64, self.judged as u64);
+            writeln!(out, "{what:<9} {reached:>4} of {:>4} reach the optimum, share {of}", self.judged).unwrap();
         }
         for network in self.misses() {
-            if let Optimal::Found { sites, breaks } = network.optimum {
-                let what = network.outcome();
-                let what = what.trim_start_matches("misses ");
-                writeln!(out, "miss {} {what}: heuristic {}, optimum {}", network.name, figures(network.sites, network.breaks), figures(sites, breaks)).unwrap();
+            if let (Optimal::Found { sites, lost_room, breaks }, Some(reach)) = (network.optimum, network.reaches()) {
+                let heuristic = figures(network.sites, network.lost_room, network.breaks);
+                let optimum = figures(sites, lost_room, breaks);
+                writeln!(out, "miss {} {}: heuristic {heuristic}, optimum {optimum}", network.name, reach.missed()).unwrap();
             }
         }
         writeln!(out, "{}", self.verdict(min)).unwrap();
@@ -247,23 +279,34 @@ impl Ordering {
 
     pub fn document(&self, min: f64) -> String {
         let bound = optimum::EXHAUSTIVE_BOUND;
+        let microns = |v: Nm| format!("{:.3}", v as f64 / 1000.0);
         let mut out = String::new();
         writeln!(out, ".. generated by artworksynth study ordering\n").unwrap();
         writeln!(out, "Ordering study\n==============\n").unwrap();
         let method = format!(
             "The P and N diffusion rows of every netlist are ordered twice, once by the Euler heuristic of the \
-             synthesiser and once by an exhaustive search. The heuristic finds up to {} Euler-trail orders for each row, \
-             aligns every pair of orders so that gates of the same net share a poly column where the orders allow, and \
-             keeps the narrowest alignment, ties going to fewer diffusion breaks. The exhaustive search covers every \
-             order and orientation of the devices of both rows together and finds the least cell width in sites, then \
-             the fewest breaks over both rows. The width is the number of gate columns plus two, a break costs two \
-             columns in its row, and a column holds a P and an N gate only when both are on the same net. The search is \
-             run on rows of up to {bound} transistors after folding, which is what the N row and P row columns below \
-             count, within a limit of {} search states. A netlist with a larger row is \
-             listed as beyond the exhaustive bound and is left out of both shares. A netlist reaches the optimum by \
-             width when the heuristic's width equals the optimum's, and by breaks when its breaks equal the optimum's. \
-             Because the heuristic's orders are among those searched, a heuristic result ahead of the optimum stops the \
-             study with an error.",
+             synthesiser and once by an exhaustive search. Both minimise the same cost: the cell width in sites first, \
+             then the contacts that lose their room, then the diffusion breaks over both rows. The width is the number \
+             of gate columns plus two, a break costs two columns in its row, and a column holds a P and an N gate only \
+             when both are on the same net. A contact between two neighbouring devices of one chain loses its room when \
+             one device is wide enough for two licons ({} um in the N row, {} um in the P row) and the other is \
+             narrower, because the wide diffusion then stops at poly.7 and holds one licon. A contact at a chain end \
+             meets one device and never loses its room.",
+            microns(self.room.0),
+            microns(self.room.1)
+        );
+        writeln!(out, "{}\n", wrap(&method)).unwrap();
+        let method = format!(
+            "The heuristic finds up to {} Euler-trail orders for each row, aligns every pair of orders so that gates \
+             of the same net share a poly column where the orders allow, and keeps the alignment of least cost, ties \
+             going to the lesser spread of the signal nets and then by name. The exhaustive search covers every order \
+             and orientation of the devices of both rows together. It is run on rows of up to {bound} transistors \
+             after folding, which is what the N row and P row columns below count, within a limit of {} search states. \
+             A netlist with a larger row is listed as beyond the exhaustive bound and is left out of the shares. A \
+             netlist reaches the optimum by width when the heuristic's width equals the optimum's, by lost room when \
+             its lost room equals the optimum's, and by breaks when its breaks equal the optimum's. Because the \
+             heuristic's orders are among those searched, a heuristic result ahead of the optimum stops the study with \
+             an error.",
             crate::ORDERS_PER_ROW,
             grouped(optimum::STATE_LIMIT)
         );
@@ -271,14 +314,30 @@ impl Ordering {
 
         let row = |n: &Network| -> Vec<String> {
             let none = || "-".to_string();
-            let (sites, breaks) = match n.optimum {
-                Optimal::Found { sites, breaks } => (sites.to_string(), breaks.to_string()),
-                _ => (none(), none()),
+            let best = match n.optimum {
+                Optimal::Found { sites, lost_room, breaks } => [sites, lost_room, breaks].map(|v| v.to_string()),
+                _ => [none(), none(), none()],
             };
-            let (h_sites, h_breaks) = if n.optimum == Optimal::Empty { (none(), none()) } else { (n.sites.to_string(), n.breaks.to_string()) };
-            vec![n.name.clone(), n.n.to_string(), n.p.to_string(), h_sites, h_breaks, sites, breaks, n.outcome()]
+            let heuristic =
+                if n.optimum == Optimal::Empty { [none(), none(), none()] } else { [n.sites, n.lost_room, n.breaks].map(|v| v.to_string()) };
+            let mut cells = vec![n.name.clone(), n.n.to_string(), n.p.to_string()];
+            cells.extend(heuristic);
+            cells.extend(best);
+            cells.push(n.outcome());
+            cells
         };
-        let header = ["netlist", "N row", "P row", "heuristic sites", "heuristic breaks", "optimum sites", "optimum breaks", "outcome"];
+        let header = [
+            "netlist",
+            "N row",
+            "P row",
+            "heuristic sites",
+            "heuristic lost room",
+            "heuristic breaks",
+            "optimum sites",
+            "optimum lost room",
+            "optimum breaks",
+            "outcome",
+        ];
 
         writeln!(out, "Library cells\n-------------\n").unwrap();
         let library: Vec<Vec<String>> = self.networks.iter().filter(|n| n.library()).map(row).collect();
@@ -307,13 +366,20 @@ impl Ordering {
                 .iter()
                 .map(|&size| {
                     let group: Vec<&&Network> = others.iter().filter(|n| n.n.max(n.p) == size).collect();
+                    let count = |hit: fn(&Reach) -> bool| group.iter().filter(|n| n.reaches().is_some_and(|r| hit(&r))).count().to_string();
                     let judged = group.iter().filter(|n| n.reaches().is_some()).count();
-                    let width = group.iter().filter(|n| matches!(n.reaches(), Some((true, _)))).count();
-                    let breaks = group.iter().filter(|n| matches!(n.reaches(), Some((_, true)))).count();
-                    vec![size.to_string(), group.len().to_string(), judged.to_string(), width.to_string(), breaks.to_string()]
+                    vec![
+                        size.to_string(),
+                        group.len().to_string(),
+                        judged.to_string(),
+                        count(|r| r.width),
+                        count(|r| r.lost_room),
+                        count(|r| r.breaks),
+                    ]
                 })
                 .collect();
-            table(&mut out, &["larger row", "netlists", "judged", "optimum by width", "optimum by breaks"], rows);
+            let header = ["larger row", "netlists", "judged", "optimum by width", "optimum by lost room", "optimum by breaks"];
+            table(&mut out, &header, rows);
         }
 
         writeln!(out, "Result\n------\n").unwrap();
@@ -329,15 +395,23 @@ impl Ordering {
                 }
             }
             let verb = if self.networks.len() - self.judged == 1 { "is" } else { "are" };
-            let left = if left.is_empty() { String::new() } else { format!(" {} {verb} left out of both shares.", left.join(" and ")) };
+            let left = if left.is_empty() { String::new() } else { format!(" {} {verb} left out of the shares.", left.join(" and ")) };
+            let of = |reached: usize| share(reached as u64, self.judged as u64);
+            let mixed = self.networks.iter().filter(|n| n.reaches().is_some() && n.mixed).count();
             format!(
-                "Of {} judged netlists, {} reach the optimum by width, a share of {}, and {} by breaks, a share of {}.{left} \
-                 The bound is {min}% for each share, so the study {outcome}. Shares are rounded down to a tenth of a percent.",
+                "Of {} judged netlists, {} reach the optimum by width, a share of {}, and {} by breaks, a share of {}. \
+                 By lost room, {} reach it, a share of {}, and {} of the judged netlists have a row with devices on \
+                 both sides of the room width, the only rows that can lose room.{left} The bound is {min}% for the \
+                 shares by width and by breaks, so the study {outcome}. The share by lost room is reported without a \
+                 bound. Shares are rounded down to a tenth of a percent.",
                 self.judged,
                 self.by_width,
-                share(self.by_width as u64, self.judged as u64),
+                of(self.by_width),
                 self.by_breaks,
-                share(self.by_breaks as u64, self.judged as u64)
+                of(self.by_breaks),
+                self.by_lost_room,
+                of(self.by_lost_room),
+                mixed
             )
         };
         writeln!(out, "{}\n", wrap(&result)).unwrap();
@@ -345,7 +419,7 @@ impl Ordering {
         writeln!(out, "Misses\n------\n").unwrap();
         let misses: Vec<Vec<String>> = self.misses().into_iter().map(row).collect();
         if misses.is_empty() {
-            writeln!(out, "Every judged netlist reaches the optimum by width and by breaks.\n").unwrap();
+            writeln!(out, "Every judged netlist reaches the optimum by width, by lost room and by breaks.\n").unwrap();
         } else {
             table(&mut out, &header, misses);
         }

@@ -1,66 +1,269 @@
+# written for the contact study tests: 16 of 19 with room doubled; four doubled poly licons and a routed inner-net mcon pair stay out of the bound
 cell = "ncl_fail_b"
-room = 49
-doubled = 43
-share = 0.878
+room = 19
+doubled = 16
+share = 0.842
 
-[[miss]]
-layer = "mcon"
-rule = "ct.2"
-net = "n0"
+[[connection]]
+kind = "diffusion"
+layer = "licon"
+rule = "licon.2"
+net = "VGND"
 x = 0.480
-y = 0.925
-reason = "track 3 is held by A"
+y = 0.555
+room = true
+cuts = 2
 
-[[miss]]
-layer = "mcon"
-rule = "ct.2"
-net = "n1"
+[[connection]]
+kind = "diffusion"
+layer = "licon"
+rule = "licon.2"
+net = "VGND"
 x = 0.960
-y = 1.295
-reason = "track 4 is held by A"
+y = 0.555
+room = true
+cuts = 2
 
-[[miss]]
-layer = "mcon"
-rule = "ct.2"
-net = "n2"
+[[connection]]
+kind = "diffusion"
+layer = "licon"
+rule = "licon.2"
+net = "VGND"
 x = 1.440
-y = 1.665
-reason = "track 5 is held by A"
+y = 0.555
+room = true
+cuts = 2
 
-[[miss]]
-layer = "mcon"
-rule = "ct.2"
-net = "n3"
+[[connection]]
+kind = "diffusion"
+layer = "licon"
+rule = "licon.2"
+net = "VGND"
 x = 1.920
-y = 2.035
-reason = "track 6 is held by A"
+y = 0.555
+room = true
+cuts = 2
 
-[[miss]]
-layer = "mcon"
-rule = "ct.2"
-net = "n4"
+[[connection]]
+kind = "diffusion"
+layer = "licon"
+rule = "licon.2"
+net = "VGND"
 x = 2.400
-y = 2.405
-reason = "track 5 is held by A"
+y = 0.555
+room = true
+cuts = 2
 
-[[miss]]
+[[connection]]
+kind = "diffusion"
+layer = "licon"
+rule = "licon.2"
+net = "VGND"
+x = 2.880
+y = 0.555
+room = true
+cuts = 2
+
+[[connection]]
+kind = "diffusion"
+layer = "licon"
+rule = "licon.2"
+net = "VGND"
+x = 3.360
+y = 0.555
+room = true
+cuts = 1
+reason = "track 5 is held by A, track 3 is held by Q"
+
+[[connection]]
+kind = "diffusion"
+layer = "licon"
+rule = "licon.2"
+net = "VGND"
+x = 3.840
+y = 0.555
+room = true
+cuts = 1
+reason = "track 5 is held by A, track 3 is held by Q"
+
+[[connection]]
+kind = "diffusion"
+layer = "licon"
+rule = "licon.2"
+net = "VGND"
+x = 4.320
+y = 0.555
+room = true
+cuts = 1
+reason = "track 5 is held by A, track 3 is held by Q"
+
+[[connection]]
+kind = "poly"
+layer = "licon"
+rule = "licon.2"
+net = "A"
+x = 4.800
+y = 1.375
+room = true
+cuts = 2
+
+[[connection]]
+kind = "poly"
+layer = "licon"
+rule = "licon.2"
+net = "A"
+x = 5.280
+y = 1.375
+room = true
+cuts = 2
+
+[[connection]]
+kind = "poly"
+layer = "licon"
+rule = "licon.2"
+net = "A"
+x = 5.760
+y = 1.375
+room = true
+cuts = 2
+
+[[connection]]
+kind = "poly"
+layer = "licon"
+rule = "licon.2"
+net = "A"
+x = 6.240
+y = 1.375
+room = true
+cuts = 2
+
+[[connection]]
+kind = "pin"
 layer = "mcon"
 rule = "ct.2"
-net = "n5"
-x = 2.880
-y = 0.925
-reason = "track 3 is held by A"
+net = "Q"
+x = 6.720
+y = 1.665
+room = true
+cuts = 2
 
-[[relaxed]]
-layer = "diff"
-rule = "poly.7"
-x = 1.440
-y = 0.715
-reason = "diffusion ends 0.250 um past its gate (kit poly.7) to keep poly.4 to the narrower gate"
+[[connection]]
+kind = "pin"
+layer = "mcon"
+rule = "ct.2"
+net = "Q"
+x = 7.200
+y = 1.665
+room = true
+cuts = 2
 
-[[relaxed]]
-layer = "diff"
-rule = "poly.7"
-x = 1.920
-y = 0.715
-reason = "diffusion ends 0.250 um past its gate (kit poly.7) to keep poly.4 to the narrower gate"
+[[connection]]
+kind = "pin"
+layer = "mcon"
+rule = "ct.2"
+net = "Q"
+x = 7.680
+y = 1.665
+room = true
+cuts = 2
+
+[[connection]]
+kind = "pin"
+layer = "mcon"
+rule = "ct.2"
+net = "Q"
+x = 8.160
+y = 1.665
+room = true
+cuts = 2
+
+[[connection]]
+kind = "pin"
+layer = "mcon"
+rule = "ct.2"
+net = "Q"
+x = 8.640
+y = 1.665
+room = true
+cuts = 2
+
+[[connection]]
+kind = "pin"
+layer = "mcon"
+rule = "ct.2"
+net = "Q"
+x = 9.120
+y = 1.665
+room = true
+cuts = 2
+
+[[connection]]
+kind = "pin"
+layer = "mcon"
+rule = "ct.2"
+net = "Q"
+x = 9.600
+y = 1.665
+room = true
+cuts = 2
+
+[[connection]]
+kind = "pin"
+layer = "mcon"
+rule = "ct.2"
+net = "Q"
+x = 10.080
+y = 1.665
+room = true
+cuts = 2
+
+[[connection]]
+kind = "pin"
+layer = "mcon"
+rule = "ct.2"
+net = "Q"
+x = 10.560
+y = 1.665
+room = true
+cuts = 2
+
+[[connection]]
+kind = "pin"
+layer = "mcon"
+rule = "ct.2"
+net = "Q"
+x = 11.040
+y = 1.665
+room = true
+cuts = 2
+
+[[connection]]
+kind = "inner"
+layer = "mcon"
+rule = "ct.2"
+net = "nor"
+x = 11.520
+y = 2.405
+room = false
+cuts = 2
+
+[[connection]]
+kind = "inner"
+layer = "mcon"
+rule = "ct.2"
+net = "nor"
+x = 12.000
+y = 2.405
+room = false
+cuts = 2
+
+[[connection]]
+kind = "inner"
+layer = "mcon"
+rule = "ct.2"
+net = "nor"
+x = 12.480
+y = 2.405
+room = false
+cuts = 1
+reason = "on an inner net"

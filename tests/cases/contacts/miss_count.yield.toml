@@ -1,12 +1,46 @@
+# written for the contact study tests: the totals give two misses, the connections one
 cell = "ncl_miss_count"
 room = 4
 doubled = 2
 share = 0.500
 
-[[miss]]
+[[connection]]
+kind = "pin"
 layer = "mcon"
 rule = "ct.2"
-net = "n0"
+net = "Q"
 x = 0.480
-y = 0.925
+y = 1.665
+room = true
+cuts = 2
+
+[[connection]]
+kind = "pin"
+layer = "mcon"
+rule = "ct.2"
+net = "Q"
+x = 0.960
+y = 1.665
+room = true
+cuts = 2
+
+[[connection]]
+kind = "pin"
+layer = "mcon"
+rule = "ct.2"
+net = "Q"
+x = 1.440
+y = 1.665
+room = true
+cuts = 2
+
+[[connection]]
+kind = "pin"
+layer = "mcon"
+rule = "ct.2"
+net = "Q"
+x = 1.920
+y = 1.665
+room = true
+cuts = 1
 reason = "track 3 is held by A"

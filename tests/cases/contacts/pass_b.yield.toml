@@ -1,59 +1,230 @@
+# written for the contact study tests: 17 of 20 with room doubled
 cell = "ncl_pass_b"
-room = 40
-doubled = 34
+room = 20
+doubled = 17
 share = 0.850
 
-[[miss]]
-layer = "mcon"
-rule = "ct.2"
-net = "n0"
-x = 0.480
-y = 0.925
-reason = "track 3 is held by A"
-
-[[miss]]
-layer = "mcon"
-rule = "ct.2"
-net = "n1"
-x = 0.960
-y = 1.295
-reason = "track 4 is held by A"
-
-[[miss]]
-layer = "mcon"
-rule = "ct.2"
-net = "n2"
-x = 1.440
-y = 1.665
-reason = "track 5 is held by A"
-
-[[miss]]
-layer = "mcon"
-rule = "ct.2"
-net = "n3"
-x = 1.920
-y = 2.035
-reason = "track 6 is held by A"
-
-[[miss]]
-layer = "mcon"
-rule = "ct.2"
-net = "n4"
-x = 2.400
-y = 2.405
-reason = "track 5 is held by A"
-
-[[miss]]
-layer = "mcon"
-rule = "ct.2"
-net = "n5"
-x = 2.880
-y = 0.925
-reason = "track 3 is held by A"
-
-[[single]]
+[[connection]]
+kind = "diffusion"
 layer = "licon"
+rule = "licon.2"
 net = "VGND"
 x = 0.480
 y = 0.555
-reason = "the template's N row holds one licon"
+room = true
+cuts = 2
+
+[[connection]]
+kind = "diffusion"
+layer = "licon"
+rule = "licon.2"
+net = "VGND"
+x = 0.960
+y = 0.555
+room = true
+cuts = 2
+
+[[connection]]
+kind = "diffusion"
+layer = "licon"
+rule = "licon.2"
+net = "VGND"
+x = 1.440
+y = 0.555
+room = true
+cuts = 2
+
+[[connection]]
+kind = "diffusion"
+layer = "licon"
+rule = "licon.2"
+net = "VGND"
+x = 1.920
+y = 0.555
+room = true
+cuts = 2
+
+[[connection]]
+kind = "diffusion"
+layer = "licon"
+rule = "licon.2"
+net = "VGND"
+x = 2.400
+y = 0.555
+room = true
+cuts = 2
+
+[[connection]]
+kind = "diffusion"
+layer = "licon"
+rule = "licon.2"
+net = "VGND"
+x = 2.880
+y = 0.555
+room = true
+cuts = 2
+
+[[connection]]
+kind = "diffusion"
+layer = "licon"
+rule = "licon.2"
+net = "VGND"
+x = 3.360
+y = 0.555
+room = true
+cuts = 2
+
+[[connection]]
+kind = "diffusion"
+layer = "licon"
+rule = "licon.2"
+net = "VGND"
+x = 3.840
+y = 0.555
+room = true
+cuts = 1
+reason = "track 5 is held by A, track 3 is held by Q"
+
+[[connection]]
+kind = "diffusion"
+layer = "licon"
+rule = "licon.2"
+net = "VGND"
+x = 4.320
+y = 0.555
+room = true
+cuts = 1
+reason = "track 5 is held by A, track 3 is held by Q"
+
+[[connection]]
+kind = "diffusion"
+layer = "licon"
+rule = "licon.2"
+net = "VGND"
+x = 4.800
+y = 0.555
+room = true
+cuts = 1
+reason = "track 5 is held by A, track 3 is held by Q"
+
+[[connection]]
+kind = "pin"
+layer = "mcon"
+rule = "ct.2"
+net = "Q"
+x = 5.280
+y = 1.665
+room = true
+cuts = 2
+
+[[connection]]
+kind = "pin"
+layer = "mcon"
+rule = "ct.2"
+net = "Q"
+x = 5.760
+y = 1.665
+room = true
+cuts = 2
+
+[[connection]]
+kind = "pin"
+layer = "mcon"
+rule = "ct.2"
+net = "Q"
+x = 6.240
+y = 1.665
+room = true
+cuts = 2
+
+[[connection]]
+kind = "pin"
+layer = "mcon"
+rule = "ct.2"
+net = "Q"
+x = 6.720
+y = 1.665
+room = true
+cuts = 2
+
+[[connection]]
+kind = "pin"
+layer = "mcon"
+rule = "ct.2"
+net = "Q"
+x = 7.200
+y = 1.665
+room = true
+cuts = 2
+
+[[connection]]
+kind = "pin"
+layer = "mcon"
+rule = "ct.2"
+net = "Q"
+x = 7.680
+y = 1.665
+room = true
+cuts = 2
+
+[[connection]]
+kind = "pin"
+layer = "mcon"
+rule = "ct.2"
+net = "Q"
+x = 8.160
+y = 1.665
+room = true
+cuts = 2
+
+[[connection]]
+kind = "pin"
+layer = "mcon"
+rule = "ct.2"
+net = "Q"
+x = 8.640
+y = 1.665
+room = true
+cuts = 2
+
+[[connection]]
+kind = "pin"
+layer = "mcon"
+rule = "ct.2"
+net = "Q"
+x = 9.120
+y = 1.665
+room = true
+cuts = 2
+
+[[connection]]
+kind = "pin"
+layer = "mcon"
+rule = "ct.2"
+net = "Q"
+x = 9.600
+y = 1.665
+room = true
+cuts = 2
+
+[[connection]]
+kind = "inner"
+layer = "mcon"
+rule = "ct.2"
+net = "nor"
+x = 10.080
+y = 2.405
+room = false
+cuts = 1
+reason = "on an inner net"
+
+[[connection]]
+kind = "inner"
+layer = "mcon"
+rule = "ct.2"
+net = "nor"
+x = 10.560
+y = 2.405
+room = false
+cuts = 1
+reason = "on an inner net"

@@ -1,0 +1,26 @@
+# written for the contact study tests: the count of ncl_pass_a, as the study makes it
+cell = "ncl_pass_a"
+
+[diffusion]
+connections = 24
+room = 20
+doubled = 18
+
+[poly]
+connections = 5
+room = 3
+doubled = 2
+
+[pin]
+connections = 10
+room = 10
+doubled = 10
+
+[inner]
+connections = 0
+room = 0
+doubled = 0
+
+[groups]
+groups = 5
+doubled = 2

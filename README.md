@@ -55,10 +55,10 @@ and is kept as a listed miss (`miss:` rows). CI prints that list.
 
 | cell | function | sites | area (um2) |
 |---|---|---|---|
-| ncl_inv_1 | Y = !A | 4 | 6.39 |
+| ncl_inv_1 | Y = !A | 5 | 7.99 |
 | ncl_th12_1 | Q = A + B | 6 | 9.59 |
 | ncl_th22_1 | Q = AB + Q(A + B) | 9 | 14.39 |
-| ncl_th22n_1 | TH22 that RST forces to 0 | 10 | 15.98 |
+| ncl_th22n_1 | TH22 that RST forces to 0 | 9 | 14.39 |
 | ncl_tap_1 | ties the nwell to VPWR and the substrate to VGND | 1 | 1.60 |
 
 The areas are those of `signoff run signoff/ncl.toml` (figures CELL.area_um2). Every cell passes drc, abutment, lvs,
@@ -68,15 +68,20 @@ pex, lef, original and rebuilt there. The other cells of the library are rows of
 
 | figure | value | run |
 |---|---|---|
-| contacts doubled where the template gives room | 24 of 24, 100.0% (bound 90%) | `make contacts` |
+| diffusion licons and pin mcons doubled where the template gives room | 24 of 25, 96.0% (bound 90%); the miss is a pin mcon of ncl_th22_1 | `make contacts` |
+| the same by kind | diffusion 16 of 16, pin 8 of 9; poly licons 0 with room of 20, inner mcons 17, out of the bound | `make contacts` |
+| diffusion contact groups doubled over all groups, library cell beside kit cell | ncl_inv_1 5 of 5 beside inv_1 4 of 4; ncl_th12_1 3 of 8 beside or2_1 3 of 7; ncl_th22_1 3 of 13 beside maj3_1 3 of 10. The two shortfalls are rows of `signoff/pending` | `make contacts` |
 | generated networks and cells reaching the exhaustive optimum by width | 198 of 204, 97.0% (bound 90%) | `make ordering` |
-| the same by diffusion breaks | 204 of 204, 100.0% | `make ordering` |
+| the same by lost room and by diffusion breaks | 204 of 204 each, 100.0% | `make ordering` |
 | drawn spots under a relaxed value, five cells | 12 (poly.4 and poly.7 at six width steps, two in each of ncl_th12_1, ncl_th22_1 and ncl_th22n_1), each in the cell's yield report | `make relaxed` |
 | spots not in a yield report | none | `make relaxed` |
 | signal pins with two access points apart, every cell and orientation | 12 of 12 pins in all four orientations (48 of 48) | `make pins` |
-| cell widths in sites, before and after the pin keep-out | unchanged but ncl_th22n_1, 9 before and 10 after: no placement of 9 sites routes once other nets keep clear of the access pads of its four pins | `make cells` |
 | planted faults caught | 3 of 6 (`th22n_swap_a_rst`, `drop_second_contact`, `diff_end_at_kit_minimum`); the other three are rows of `signoff/pending` | `signoff run signoff/ncl.toml` |
-| synthesis of the five cells, median of 5 runs | 21.9 s (19.5 to 22.5 s) | `make bench BENCH_RUNS=5`, pinned to one core of the development machine |
+
+Cell widths in sites moved twice. The pin keep-out (the block router's via pad held clear at every access point) took
+ncl_th22n_1 from 9 to 10 sites, since no 9-site placement then routed. The template with two licons in both rows
+took ncl_inv_1 from 4 to 5 sites, because a two-licon contact on every contact column of both rows leaves no pin
+strip clear (design review T1), and brought ncl_th22n_1 back to 9. The other cells kept their widths.
 
 ## CI time
 
@@ -94,5 +99,6 @@ took 218 s in all. The steps of `make check` took the following.
 
 ## Documents
 
-`doc/template.rst` gives every number of the cell template with the rule that sets it. `doc/design_review.rst` lists
-the findings of the design reviews with the test or run that covers each. `doc/studies/` holds the two studies.
+`doc/template.rst` gives every number of the cell template with the rule that sets it. `doc/relaxed_deck.rst` says how
+the relaxed-rule deck writes each rule. `doc/design_review.rst` lists the findings of the design reviews with the test
+or run that covers each. `doc/studies/` holds the contact, ordering and pin-access studies.
