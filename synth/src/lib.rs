@@ -42,6 +42,8 @@ pub struct Cell {
     pub route_passes: usize,
     /// connections with room for two cuts that got one
     pub misses: usize,
+    /// empty gate columns added because no placement routed without them
+    pub widened: usize,
 }
 
 /// How a cell is routed: the search, and the most rip-up and reroute passes.
@@ -111,7 +113,7 @@ pub fn synthesise_with(path: &Path, t: &Template, options: Options) -> Result<Ce
 
     // where nothing routes, empty gate columns are added to the narrowest placements, at the ends first
     let mut widened: Vec<order::Aligned> = tries.iter().take(WIDEN_PLACEMENTS).cloned().collect();
-    for _ in 0..WIDEN_STEPS {
+    for step in 1..=WIDEN_STEPS {
         if found.is_some() {
             break;
         }
@@ -126,7 +128,7 @@ pub fn synthesise_with(path: &Path, t: &Template, options: Options) -> Result<Ce
             .collect();
         for aligned in &widened {
             match draw(aligned) {
-                Ok(done) => keep(done, &mut found),
+                Ok(done) => keep(Cell { widened: step, ..done }, &mut found),
                 Err(e) => last = Some(e),
             }
         }
@@ -196,5 +198,6 @@ fn finish(path: &Path, t: &Template, cell: &netlist::Subckt, drawn: layout::Draw
         route_cost: routed.cost,
         route_passes: routed.passes,
         misses,
+        widened: 0,
     })
 }
