@@ -70,7 +70,7 @@ pub fn synthesise_with(path: &Path, t: &Template, options: Options) -> Result<Ce
         return Err(cell.error(cell.line, format!("{} has no transistors; only a tap cell may have none", cell.name)));
     }
     if tap {
-        return finish(path, t, &cell, layout::tap(t), String::new(), true, options);
+        return finish(path, t, &cell, layout::tap(t), String::new(), true, options, &Universes::default());
     }
     let fingers = fold::fold(&cell, t)?;
     let mut tries = order::candidates(t, &fingers, ORDERS_PER_ROW, PLACEMENT_TRIES);
@@ -88,10 +88,11 @@ pub fn synthesise_with(path: &Path, t: &Template, options: Options) -> Result<Ce
     let mut last = None;
     let mut found: Option<Cell> = None;
     let mut routed = 0;
+    let universes = Universes::default();
     let draw = |aligned: &order::Aligned| {
         let drawn = layout::transistors(t, &cell, &fingers, aligned);
         let order_report = report::order_report(&cell.name, &fingers, aligned, &heuristic, best.as_ref());
-        finish(path, t, &cell, drawn, order_report, false, options)
+        finish(path, t, &cell, drawn, order_report, false, options, &universes)
     };
     let keep = |done: Cell, found: &mut Option<Cell>| {
         if found.as_ref().map_or(true, |f| (done.misses, done.route_cost) < (f.misses, f.route_cost)) {
@@ -136,7 +137,18 @@ pub fn synthesise_with(path: &Path, t: &Template, options: Options) -> Result<Ce
     found.ok_or_else(|| last.expect("at least one placement"))
 }
 
-fn finish(path: &Path, t: &Template, cell: &netlist::Subckt, drawn: layout::Drawn, order_report: String, tap: bool, options: Options) -> Result<Cell> {
+/// The routing grid of each cell width met so far, built once since it depends on the width alone.
+#[derive(Default)]
+struct Universes(std::cell::RefCell<BTreeMap<i64, std::rc::Rc<route::Universe>>>);
+
+impl Universes {
+    fn of(&self, grid: &route::Grid) -> std::rc::Rc<route::Universe> {
+        self.0.borrow_mut().entry(grid.sites()).or_insert_with(|| std::rc::Rc::new(grid.universe())).clone()
+    }
+}
+
+#[allow(clippy::too_many_arguments)]
+fn finish(path: &Path, t: &Template, cell: &netlist::Subckt, drawn: layout::Drawn, order_report: String, tap: bool, options: Options, universes: &Universes) -> Result<Cell> {
     let mut groups: BTreeMap<String, Vec<Vec<(i64, i64)>>> = BTreeMap::new();
     for terminal in &drawn.terminals {
         if terminal.net == "VPWR" || terminal.net == "VGND" {
@@ -152,21 +164,27 @@ fn finish(path: &Path, t: &Template, cell: &netlist::Subckt, drawn: layout::Draw
             return Err(cell.error(cell.line, format!("port {port} has no terminal in the layout")));
         }
     }
-    let mut nets: Vec<(String, Vec<Vec<(i64, i64)>>, bool)> =
+    let mut nets: Vec<route::Net> =
         groups.into_iter().map(|(net, g)| { let pin = cell.ports.contains(&net); (net, g, pin) }).collect();
     nets.sort_by(|a, b| (b.1.len(), &a.0).cmp(&(a.1.len(), &b.0)));
 
     // the charge on a lone pin via trades pairs against congestion: each is tried, and the fewest single cuts win
     let mut best: Option<(usize, u64, route::Grid, route::Routed)> = None;
     let mut failure = None;
+    let mut shared: Option<(std::rc::Rc<route::Universe>, Vec<Vec<bool>>)> = None;
     let pin_places = [(true, false), (true, true), (false, false)];
     for ((lone_via, charge_stacked), (own_pins, pins_right)) in LONE_VIA_CHARGES.iter().flat_map(|&c| pin_places.map(|p| (c, p))) {
         let mut grid = route::Grid::new(t, &drawn);
+        let (universe, allowed) = shared.get_or_insert_with(|| {
+            let universe = universes.of(&grid);
+            let allowed = grid.allowed(&universe, &nets);
+            (universe, allowed)
+        });
         grid.lone_via = lone_via;
         grid.charge_stacked = charge_stacked;
         grid.own_pins = own_pins;
         grid.pins_right = pins_right;
-        match grid.route(&nets, options.passes, options.search) {
+        match grid.route_with(universe, allowed.clone(), &nets, options.passes, options.search) {
             Ok(routed) => {
                 let misses = grid.cuts.iter().filter(|c| c.room && c.cuts < 2).count();
                 if best.as_ref().map_or(true, |b| (misses, routed.cost) < (b.0, b.1)) {

@@ -1,0 +1,128 @@
+use super::*;
+
+impl Grid<'_> {
+    /// Joins shapes of one net that stand closer than the spacing without touching.
+    pub(super) fn close_notches(&mut self) -> Result<(), Failure> {
+        for _ in 0..64 {
+            let mut added = None;
+            'scan: for a in 0..self.shapes.len() {
+                for b in a + 1..self.shapes.len() {
+                    let (sa, sb) = (&self.shapes[a], &self.shapes[b]);
+                    if sa.layer != sb.layer || sa.net.is_none() || sa.net != sb.net {
+                        continue;
+                    }
+                    let Some(space) = self.space(sa.layer).filter(|_| sa.layer != Layer::Mcon) else { continue };
+                    if sa.rect.touches(&sb.rect) || !sa.rect.too_close(&sb.rect, space) {
+                        continue;
+                    }
+                    let bridge = bridge(&sa.rect, &sb.rect);
+                    let net = sa.net.clone().unwrap();
+                    let mut painted: Vec<(u32, Rect)> = vec![(1, bridge)];
+                    painted.extend(self.shapes.iter().filter(|s| s.layer == sa.layer && s.net.as_deref() == Some(net.as_str())).map(|s| (0, s.rect)));
+                    if !crate::geom::tile(&painted).contains_key(&1) {
+                        continue;
+                    }
+                    if let Some(other) = self.blocker(sa.layer, &bridge, &net) {
+                        let reason = format!("{net} has a notch at ({:.3}, {:.3}) that {other} keeps from being filled", bridge.x0 as f64 / 1000.0, bridge.y0 as f64 / 1000.0);
+                        return Err(Failure { net, reason });
+                    }
+                    added = Some(Shape { layer: sa.layer, rect: bridge, net: Some(net) });
+                    break 'scan;
+                }
+            }
+            match added {
+                Some(shape) => self.shapes.push(shape),
+                None => return Ok(()),
+            }
+        }
+        let net = self.shapes.last().and_then(|s| s.net.clone()).unwrap_or_default();
+        Err(Failure { net, reason: "notches still open after 64 fills".into() })
+    }
+
+    /// The shapes of a second mcon beside the one at (i, k), on the track above or else below, or why neither fits.
+    pub(super) fn pair_of(&self, net: &str, i: i64, k: i64) -> Result<Vec<(Layer, Rect)>, String> {
+        let t = self.t;
+        let mut reasons = Vec::new();
+        for kk in [k + 1, k - 1] {
+            if kk < t.first_track || kk > t.last_track || !self.inside((1, i, kk)) {
+                continue;
+            }
+            let low = k.min(kk);
+            let h = t.mcon / 2 + self.pad(i).0;
+            let mut shapes = Vec::new();
+            for item in [Item::Via(i, kk), Item::LiNode(i, kk), Item::LiUp(i, low)] {
+                shapes.extend(self.shapes_of(item));
+            }
+            shapes.push((Layer::Met1, Rect::new(self.x(i) - h, self.y(low), self.x(i) + h, self.y(low + 1))));
+            let unfillable = shapes.iter().any(|(layer, rect)| !self.fillable(*layer, rect, net));
+            match shapes.iter().find_map(|(layer, rect)| self.blocker(*layer, rect, net)) {
+                None if !unfillable => return Ok(shapes),
+                None => reasons.push(format!("track {kk} would leave a gap in {net} that another net holds")),
+                Some(other) => reasons.push(format!("track {kk} is held by {}", if other.is_empty() { "a cut".to_string() } else { other })),
+            }
+        }
+        if reasons.is_empty() {
+            reasons.push(format!("no met1 track beside track {k}"));
+        }
+        Err(reasons.join(", "))
+    }
+
+    /// True where an mcon at (i, k) would stack on a diffusion licon whose contact has no licon centred on a
+    /// neighbouring track, so that a second mcon could only sit partly over a licon.
+    pub(super) fn stacked_single(&self, i: i64, k: i64) -> bool {
+        let cut = self.shapes_of(Item::Via(i, k))[0].1;
+        let on_track = |kk: i64| self.shapes_of(Item::Via(i, kk))[0].1;
+        self.shapes[..self.fixed].iter().any(|s| s.layer == Layer::DiffCut && s.rect == cut)
+            && ![k - 1, k + 1].iter().any(|&kk| self.shapes[..self.fixed].iter().any(|s| s.layer == Layer::DiffCut && s.rect == on_track(kk)))
+    }
+
+    pub(super) fn via_at(&self, net: &str, i: i64, k: i64) -> bool {
+        let cut = self.shapes_of(Item::Via(i, k))[0].1;
+        self.shapes.iter().any(|s| s.layer == Layer::Mcon && s.net.as_deref() == Some(net) && s.rect == cut)
+    }
+
+    /// Gives each mcon of a freshly routed net its pair on a neighbouring track, before the next net is routed.
+    pub(super) fn double_net(&mut self, net: &str, pin: bool) {
+        let t = self.t;
+        let mut vias: Vec<(i64, i64)> = self.shapes[self.fixed..]
+            .iter()
+            .filter(|s| s.layer == Layer::Mcon && s.net.as_deref() == Some(net))
+            .map(|s| ((s.rect.x0 + s.rect.x1) / t.site, ((s.rect.y0 + s.rect.y1) / 2 - t.track_offset) / t.track_pitch))
+            .collect();
+        vias.sort();
+        vias.dedup();
+        let mut paired: BTreeSet<(i64, i64)> = BTreeSet::new();
+        for &(i, k) in &vias {
+            if paired.contains(&(i, k)) {
+                continue;
+            }
+            let (cuts, reason) = if let Some(kk) = [k + 1, k - 1].into_iter().find(|&kk| !paired.contains(&(i, kk)) && self.via_at(net, i, kk)) {
+                paired.insert((i, kk));
+                (2, String::new())
+            } else {
+                match self.pair_of(net, i, k) {
+                    Ok(shapes) => {
+                        for (layer, rect) in shapes {
+                            self.shapes.push(Shape { layer, rect, net: Some(net.to_string()) });
+                        }
+                        (2, String::new())
+                    }
+                    Err(reason) => (1, reason),
+                }
+            };
+            paired.insert((i, k));
+            // room is the template's: a pin net's mcon, unless it stacks on a contact with no licon on the next track
+            let stacked = self.stacked_single(i, k);
+            let room = pin && !stacked;
+            let reason = if room || cuts == 2 {
+                reason
+            } else if !pin {
+                "on an inner net; two vias are asked only where the cell reaches a pin".to_string()
+            } else {
+                "stacked on a diffusion contact with no licon on the next met1 track, where a second mcon would sit partly over a licon".to_string()
+            };
+            let kind = if pin { Connection::Pin } else { Connection::Inner };
+            self.cuts.push(Cut { kind, layer: "mcon", rule: "ct.2", net: net.to_string(), x: self.x(i), y: self.y(k), room, cuts, reason });
+        }
+    }
+}

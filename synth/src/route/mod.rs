@@ -1,0 +1,172 @@
+use crate::geom::Rect;
+use crate::layout::{Connection, Cut, Drawn, Layer, Shape};
+use crate::template::{Nm, Template};
+use std::cmp::Reverse;
+use std::collections::{BTreeMap, BTreeSet, BinaryHeap};
+
+mod cuts;
+mod grid;
+mod negotiate;
+mod search;
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Hash)]
+pub enum Item {
+    LiNode(i64, i64),
+    LiUp(i64, i64),
+    LiRight(i64, i64),
+    M1Node(i64, i64),
+    M1Right(i64, i64),
+    M1Up(i64, i64),
+    Via(i64, i64),
+    /// two mcons, on tracks k and k + 1
+    ViaPair(i64, i64),
+    /// the block router's via pad on a pin's access point: held by the pin's net and never drawn
+    Access(i64, i64),
+}
+
+type Node = (u8, i64, i64);
+
+/// A net to route: its name, the grid nodes of each of its terminals, and whether it reaches a pin.
+pub type Net = (String, Vec<Vec<(i64, i64)>>, bool);
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Search {
+    Lee,
+    AStar,
+}
+
+pub struct Grid<'a> {
+    t: &'a Template,
+    sites: i64,
+    pub shapes: Vec<Shape>,
+    fixed: usize,
+    pub cuts: Vec<Cut>,
+    /// charged on an mcon of a pin's net that is not one of a pair, and whether on one stacked on a
+    /// one-licon contact too, which has no room for a pair but may be worth avoiding
+    pub lone_via: u32,
+    pub charge_stacked: bool,
+    /// where an input may take its pin on several of its gate columns, the rightmost rather than the leftmost
+    pub pins_right: bool,
+    pub own_pins: bool,
+    /// the access pads of the pins placed, which other nets' met1 keeps clear of after negotiation too
+    keepouts: Vec<(Rect, String)>,
+}
+
+#[derive(Debug, Clone)]
+pub struct Routed {
+    pub pins: BTreeMap<String, Rect>,
+    pub passes: usize,
+    pub cost: u64,
+}
+
+#[derive(Debug, Clone)]
+pub struct Failure {
+    pub net: String,
+    pub reason: String,
+}
+
+const LI_STEP: u32 = 24;
+const LI_RISE: u32 = 37;
+const M1_STEP: u32 = 48;
+const M1_RISE: u32 = 74;
+const VIA: u32 = 100;
+/// price of an item's past overlaps, and of each net that would share it now
+const HISTORY: u32 = 40;
+const SHARING: u32 = 60;
+const MOST_PRESENT: u32 = 2_000;
+
+/// Every grid item of a cell of some width, with the items each one clashes with. It depends on the width alone,
+/// so one serves every placement and routing variant of that width.
+pub struct Universe {
+    sites: i64,
+    items: Vec<Item>,
+    /// item number by kind, column and track, or NONE
+    slots: Vec<u32>,
+    columns: i64,
+    tracks: i64,
+    conflicts: Vec<Vec<usize>>,
+}
+
+const NONE: u32 = u32::MAX;
+const KINDS: i64 = 9;
+
+impl Universe {
+    fn slot(&self, item: Item) -> Option<usize> {
+        let (kind, i, k) = match item {
+            Item::LiNode(i, k) => (0, i, k),
+            Item::LiUp(i, k) => (1, i, k),
+            Item::LiRight(i, k) => (2, i, k),
+            Item::M1Node(i, k) => (3, i, k),
+            Item::M1Right(i, k) => (4, i, k),
+            Item::M1Up(i, k) => (5, i, k),
+            Item::Via(i, k) => (6, i, k),
+            Item::ViaPair(i, k) => (7, i, k),
+            Item::Access(i, k) => (8, i, k),
+        };
+        (i >= 0 && i < self.columns && k >= 0 && k < self.tracks).then(|| ((kind * self.columns + i) * self.tracks + k) as usize)
+    }
+
+    /// The number of an item, where the grid has it.
+    fn id(&self, item: Item) -> Option<usize> {
+        self.slot(item).map(|s| self.slots[s]).filter(|&n| n != NONE).map(|n| n as usize)
+    }
+}
+
+struct Negotiation {
+    users: Vec<Vec<usize>>,
+    /// for each item and net, how many of the net's items clash with it
+    near: Vec<Vec<u16>>,
+    history: Vec<u32>,
+    routes: Vec<BTreeSet<usize>>,
+    pins: Vec<Option<Rect>>,
+    present: u32,
+}
+
+impl Negotiation {
+    /// How many other nets hold an item that clashes with this one.
+    fn occupied(&self, id: usize, net: usize) -> u32 {
+        self.near[id].iter().enumerate().filter(|&(m, &count)| m != net && count > 0).count() as u32
+    }
+
+    fn take(&mut self, u: &Universe, net: usize, items: &BTreeSet<usize>) {
+        for &item in items {
+            self.users[item].push(net);
+            for &c in &u.conflicts[item] {
+                self.near[c][net] += 1;
+            }
+        }
+    }
+
+    fn release(&mut self, u: &Universe, net: usize) {
+        let items = std::mem::take(&mut self.routes[net]);
+        for &item in &items {
+            self.users[item].retain(|&m| m != net);
+            for &c in &u.conflicts[item] {
+                self.near[c][net] -= 1;
+            }
+        }
+    }
+}
+
+/// The wiring cost of an item, without the price of sharing it.
+fn base_cost(item: Item) -> u64 {
+    (match item {
+        Item::LiNode(..) | Item::M1Node(..) | Item::Access(..) => 0,
+        Item::LiRight(..) => LI_STEP,
+        Item::LiUp(..) => LI_RISE,
+        Item::M1Right(..) => M1_STEP,
+        Item::M1Up(..) => M1_RISE,
+        Item::Via(..) | Item::ViaPair(..) => VIA,
+    }) as u64
+}
+
+/// The rectangle that fills the gap between two shapes.
+fn bridge(ra: &Rect, rb: &Rect) -> Rect {
+    if ra.gap_x(rb) < 0 {
+        Rect::new(ra.x0.max(rb.x0), ra.y1.min(rb.y1), ra.x1.min(rb.x1), ra.y0.max(rb.y0))
+    } else if ra.gap_y(rb) < 0 {
+        Rect::new(ra.x1.min(rb.x1), ra.y0.max(rb.y0), ra.x0.max(rb.x0), ra.y1.min(rb.y1))
+    } else {
+        ra.hull(rb)
+    }
+}
