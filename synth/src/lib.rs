@@ -6,6 +6,7 @@ pub mod layout;
 pub mod netlist;
 pub mod optimum;
 pub mod order;
+pub mod place;
 pub mod report;
 pub mod route;
 pub mod study;
@@ -16,19 +17,12 @@ use std::collections::BTreeMap;
 use std::path::Path;
 use template::Template;
 
-/// Candidate Euler orders kept for each row
-pub const ORDERS_PER_ROW: usize = 64;
+pub use place::{ORDERS_PER_ROW, PLACEMENT_TRIES, ROUTED_PLACEMENTS, WIDEN_PLACEMENTS, WIDEN_STEPS};
+
 /// Rip-up and reroute passes before a cell is given up
 pub const ROUTE_PASSES: usize = 40;
 /// Charges on a lone pin via, and whether stacked ones pay it too; each is tried and the fewest single cuts win
 pub const LONE_VIA_CHARGES: [(u32, bool); 6] = [(2000, true), (2000, false), (300, true), (300, false), (100, true), (0, false)];
-/// Placements that are tried in turn, narrowest first
-pub const PLACEMENT_TRIES: usize = 48;
-/// Placements of the least width that route, of which the one with fewest single cuts is kept
-pub const ROUTED_PLACEMENTS: usize = 16;
-/// Empty gate columns that may be added where no placement routes, and the narrowest placements widened
-pub const WIDEN_STEPS: usize = 2;
-pub const WIDEN_PLACEMENTS: usize = 4;
 
 pub struct Cell {
     pub name: String,
@@ -73,68 +67,13 @@ pub fn synthesise_with(path: &Path, t: &Template, options: Options) -> Result<Ce
         return finish(path, t, &cell, layout::tap(t), String::new(), true, options, &Universes::default());
     }
     let fingers = fold::fold(&cell, t)?;
-    let mut tries = order::candidates(t, &fingers, ORDERS_PER_ROW, PLACEMENT_TRIES);
-    let heuristic = tries[0].clone();
-    let best = optimum::optimum(t, &fingers);
-    if let Some(best) = &best {
-        // the exhaustive optimum goes first where it costs less than the heuristic's best
-        if best.aligned.cost() < heuristic.cost() {
-            tries.insert(0, best.aligned.clone());
-        } else {
-            tries.push(best.aligned.clone());
-        }
-    }
-    // the narrowest placement that routes, and among those of that width the one with fewest single cuts
-    let mut last = None;
-    let mut found: Option<Cell> = None;
-    let mut routed = 0;
     let universes = Universes::default();
-    let draw = |aligned: &order::Aligned| {
+    let draw = |aligned: &order::Aligned, widened: usize, heuristic: &order::Aligned, best: Option<&optimum::Optimum>| {
         let drawn = layout::transistors(t, &cell, &fingers, aligned);
-        let order_report = report::order_report(&cell.name, &fingers, aligned, &heuristic, best.as_ref());
-        finish(path, t, &cell, drawn, order_report, false, options, &universes)
+        let order_report = report::order_report(&cell.name, &fingers, aligned, widened, heuristic, best);
+        finish(path, t, &cell, drawn, order_report, false, options, &universes).map(|done| Cell { widened, ..done })
     };
-    let keep = |done: Cell, found: &mut Option<Cell>| {
-        if found.as_ref().map_or(true, |f| (done.misses, done.route_cost) < (f.misses, f.route_cost)) {
-            *found = Some(done);
-        }
-    };
-    for aligned in &tries {
-        if found.as_ref().is_some_and(|f| aligned.sites() as i64 > f.sites) || routed >= ROUTED_PLACEMENTS {
-            break;
-        }
-        match draw(aligned) {
-            Ok(done) => {
-                routed += 1;
-                keep(done, &mut found);
-            }
-            Err(e) => last = Some(e),
-        }
-    }
-
-    // where nothing routes, empty gate columns are added to the narrowest placements, at the ends first
-    let mut widened: Vec<order::Aligned> = tries.iter().take(WIDEN_PLACEMENTS).cloned().collect();
-    for step in 1..=WIDEN_STEPS {
-        if found.is_some() {
-            break;
-        }
-        widened = widened
-            .iter()
-            .flat_map(|aligned| {
-                let columns = aligned.columns.len();
-                let mut places = vec![columns, 0];
-                places.extend(1..columns);
-                places.into_iter().map(move |at| order::widen(aligned, at))
-            })
-            .collect();
-        for aligned in &widened {
-            match draw(aligned) {
-                Ok(done) => keep(Cell { widened: step, ..done }, &mut found),
-                Err(e) => last = Some(e),
-            }
-        }
-    }
-    found.ok_or_else(|| last.expect("at least one placement"))
+    place::sweep(t, &fingers, draw)
 }
 
 /// The routing grid of each cell width met so far, built once since it depends on the width alone.

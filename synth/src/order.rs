@@ -204,50 +204,62 @@ impl Aligned {
     }
 }
 
+/// A step of the alignment: a column of both rows, of one row alone or of neither, a break in one row, or the end.
+/// Ties of equal width go to the earlier kind.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
+enum Move {
+    Both,
+    NAlone,
+    PAlone,
+    Empty,
+    BreakN,
+    BreakP,
+    Done,
+}
+
 struct Align<'a> {
     n: Vec<Token>,
     p: Vec<Token>,
     ng: Vec<&'a str>,
     pg: Vec<&'a str>,
-    memo: HashMap<(usize, usize, u8, u8), (usize, u8)>,
+    memo: HashMap<(usize, usize, u8, u8), (usize, Move)>,
 }
 
 impl Align<'_> {
-    // moves: 0 match, 1 N alone, 2 P alone, 3 empty, 4 N break, 5 P break, 6 done
-    fn best(&mut self, i: usize, j: usize, on: u8, op: u8) -> (usize, u8) {
+    fn best(&mut self, i: usize, j: usize, on: u8, op: u8) -> (usize, Move) {
         if let Some(&hit) = self.memo.get(&(i, j, on, op)) {
             return hit;
         }
         let dec = |o: u8| o.saturating_sub(1);
         let result = if i < self.n.len() && self.n[i] == Token::Break {
-            (self.best(i + 1, j, 2, op).0, 4)
+            (self.best(i + 1, j, 2, op).0, Move::BreakN)
         } else if j < self.p.len() && self.p[j] == Token::Break {
-            (self.best(i, j + 1, on, 2).0, 5)
+            (self.best(i, j + 1, on, 2).0, Move::BreakP)
         } else if i == self.n.len() && j == self.p.len() {
-            (0, 6)
+            (0, Move::Done)
         } else {
-            let mut best = (usize::MAX, 7);
+            let mut best = (usize::MAX, Move::Done);
             let n_gate = i < self.n.len();
             let p_gate = j < self.p.len();
             if n_gate && p_gate && on == 0 && op == 0 && self.ng[i] == self.pg[j] {
-                best = best.min((1 + self.best(i + 1, j + 1, 0, 0).0, 0));
+                best = best.min((1 + self.best(i + 1, j + 1, 0, 0).0, Move::Both));
             }
             if n_gate && on == 0 {
                 let c = 1 + self.best(i + 1, j, 0, dec(op)).0;
                 if c < best.0 {
-                    best = (c, 1);
+                    best = (c, Move::NAlone);
                 }
             }
             if p_gate && op == 0 {
                 let c = 1 + self.best(i, j + 1, dec(on), 0).0;
                 if c < best.0 {
-                    best = (c, 2);
+                    best = (c, Move::PAlone);
                 }
             }
             if on > 0 || op > 0 {
                 let c = 1 + self.best(i, j, dec(on), dec(op)).0;
                 if c < best.0 {
-                    best = (c, 3);
+                    best = (c, Move::Empty);
                 }
             }
             best
@@ -285,35 +297,35 @@ pub fn align(fingers: &[Finger], n: &RowOrder, p: &RowOrder) -> Aligned {
             Token::Break => None,
         };
         match mv {
-            0 => {
+            Move::Both => {
                 columns.push(Column { n: slot(nt[i]), p: slot(pt[j]) });
                 i += 1;
                 j += 1;
             }
-            1 => {
+            Move::NAlone => {
                 columns.push(Column { n: slot(nt[i]), p: None });
                 i += 1;
                 op = op.saturating_sub(1);
             }
-            2 => {
+            Move::PAlone => {
                 columns.push(Column { n: None, p: slot(pt[j]) });
                 j += 1;
                 on = on.saturating_sub(1);
             }
-            3 => {
+            Move::Empty => {
                 columns.push(Column::default());
                 on = on.saturating_sub(1);
                 op = op.saturating_sub(1);
             }
-            4 => {
+            Move::BreakN => {
                 i += 1;
                 on = 2;
             }
-            5 => {
+            Move::BreakP => {
                 j += 1;
                 op = 2;
             }
-            _ => break,
+            Move::Done => break,
         }
     }
     Aligned { n: n.clone(), p: p.clone(), columns }

@@ -44,7 +44,7 @@ impl Grid<'_> {
         let t = self.t;
         let mut reasons = Vec::new();
         for kk in [k + 1, k - 1] {
-            if kk < t.first_track || kk > t.last_track || !self.inside((1, i, kk)) {
+            if kk < t.first_track || kk > t.last_track || !self.inside((Plane::Met1, i, kk)) {
                 continue;
             }
             let low = k.min(kk);

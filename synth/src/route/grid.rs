@@ -125,7 +125,7 @@ impl<'a> Grid<'a> {
     }
 
     pub(super) fn node_item(node: Node) -> Item {
-        if node.0 == 0 {
+        if node.0 == Plane::Li {
             Item::LiNode(node.1, node.2)
         } else {
             Item::M1Node(node.1, node.2)
@@ -134,28 +134,28 @@ impl<'a> Grid<'a> {
 
     pub(super) fn moves(&self, node: Node, pin: bool) -> Vec<(Node, Item, u32)> {
         let lone = |i: i64, k: i64| if pin && (self.charge_stacked || !self.stacked_single(i, k)) { VIA.saturating_add(self.lone_via) } else { VIA };
-        let (layer, i, k) = node;
+        let (plane, i, k) = node;
         let mut out = Vec::new();
-        if layer == 0 {
-            out.push(((0, i + 1, k), Item::LiRight(i, k), LI_STEP));
-            out.push(((0, i - 1, k), Item::LiRight(i - 1, k), LI_STEP));
-            out.push(((0, i, k + 1), Item::LiUp(i, k), LI_RISE));
-            out.push(((0, i, k - 1), Item::LiUp(i, k - 1), LI_RISE));
-            out.push(((1, i, k), Item::Via(i, k), lone(i, k)));
-            out.push(((1, i, k), Item::ViaPair(i, k), VIA));
-            out.push(((1, i, k), Item::ViaPair(i, k - 1), VIA));
+        if plane == Plane::Li {
+            out.push(((Plane::Li, i + 1, k), Item::LiRight(i, k), LI_STEP));
+            out.push(((Plane::Li, i - 1, k), Item::LiRight(i - 1, k), LI_STEP));
+            out.push(((Plane::Li, i, k + 1), Item::LiUp(i, k), LI_RISE));
+            out.push(((Plane::Li, i, k - 1), Item::LiUp(i, k - 1), LI_RISE));
+            out.push(((Plane::Met1, i, k), Item::Via(i, k), lone(i, k)));
+            out.push(((Plane::Met1, i, k), Item::ViaPair(i, k), VIA));
+            out.push(((Plane::Met1, i, k), Item::ViaPair(i, k - 1), VIA));
         } else {
-            out.push(((1, i + 1, k), Item::M1Right(i, k), M1_STEP));
-            out.push(((1, i - 1, k), Item::M1Right(i - 1, k), M1_STEP));
-            out.push(((1, i, k + 1), Item::M1Up(i, k), M1_RISE));
-            out.push(((1, i, k - 1), Item::M1Up(i, k - 1), M1_RISE));
-            out.push(((0, i, k), Item::Via(i, k), lone(i, k)));
-            out.push(((0, i, k), Item::ViaPair(i, k), VIA));
-            out.push(((0, i, k), Item::ViaPair(i, k - 1), VIA));
+            out.push(((Plane::Met1, i + 1, k), Item::M1Right(i, k), M1_STEP));
+            out.push(((Plane::Met1, i - 1, k), Item::M1Right(i - 1, k), M1_STEP));
+            out.push(((Plane::Met1, i, k + 1), Item::M1Up(i, k), M1_RISE));
+            out.push(((Plane::Met1, i, k - 1), Item::M1Up(i, k - 1), M1_RISE));
+            out.push(((Plane::Li, i, k), Item::Via(i, k), lone(i, k)));
+            out.push(((Plane::Li, i, k), Item::ViaPair(i, k), VIA));
+            out.push(((Plane::Li, i, k), Item::ViaPair(i, k - 1), VIA));
         }
         out.retain(|(next, item, _)| {
             self.inside(*next) && match *item {
-                Item::ViaPair(i, k) => self.via_column(i) && self.inside((0, i, k + 1)),
+                Item::ViaPair(i, k) => self.via_column(i) && self.inside((Plane::Li, i, k + 1)),
                 Item::Via(i, _) => self.via_column(i),
                 _ => true,
             }
@@ -189,18 +189,18 @@ impl<'a> Grid<'a> {
         let mut items = Vec::new();
         for k in t.first_track..=t.last_track {
             for i in 0..=2 * self.sites {
-                for (layer, item) in [(0u8, Item::LiNode(i, k)), (1, Item::M1Node(i, k))] {
-                    if self.inside((layer, i, k)) {
+                for (plane, item) in [(Plane::Li, Item::LiNode(i, k)), (Plane::Met1, Item::M1Node(i, k))] {
+                    if self.inside((plane, i, k)) {
                         items.push(item);
                     }
                 }
                 for (from, to, item) in [
-                    ((0u8, i, k), (0u8, i + 1, k), Item::LiRight(i, k)),
-                    ((0, i, k), (0, i, k + 1), Item::LiUp(i, k)),
-                    ((1, i, k), (1, i + 1, k), Item::M1Right(i, k)),
-                    ((1, i, k), (1, i, k + 1), Item::M1Up(i, k)),
-                    ((1, i, k), (0, i, k), Item::Via(i, k)),
-                    ((1, i, k), (0, i, k + 1), Item::ViaPair(i, k)),
+                    ((Plane::Li, i, k), (Plane::Li, i + 1, k), Item::LiRight(i, k)),
+                    ((Plane::Li, i, k), (Plane::Li, i, k + 1), Item::LiUp(i, k)),
+                    ((Plane::Met1, i, k), (Plane::Met1, i + 1, k), Item::M1Right(i, k)),
+                    ((Plane::Met1, i, k), (Plane::Met1, i, k + 1), Item::M1Up(i, k)),
+                    ((Plane::Met1, i, k), (Plane::Li, i, k), Item::Via(i, k)),
+                    ((Plane::Met1, i, k), (Plane::Li, i, k + 1), Item::ViaPair(i, k)),
                 ] {
                     let via = matches!(item, Item::Via(..) | Item::ViaPair(..));
                     if self.inside(from) && self.inside(to) && (!via || self.via_column(i)) {

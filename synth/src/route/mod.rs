@@ -24,7 +24,22 @@ pub enum Item {
     Access(i64, i64),
 }
 
-type Node = (u8, i64, i64);
+/// The two routing planes of the grid.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
+enum Plane {
+    Li,
+    Met1,
+}
+
+/// What a search may end on: a terminal of the net, by its number, or a free pin strip.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+enum Target {
+    Terminal(usize),
+    Pin,
+}
+
+/// A grid node: its plane, column and track.
+type Node = (Plane, i64, i64);
 
 /// A net to route: its name, the grid nodes of each of its terminals, and whether it reaches a pin.
 pub type Net = (String, Vec<Vec<(i64, i64)>>, bool);
@@ -128,20 +143,20 @@ impl Negotiation {
         self.near[id].iter().enumerate().filter(|&(m, &count)| m != net && count > 0).count() as u32
     }
 
-    fn take(&mut self, u: &Universe, net: usize, items: &BTreeSet<usize>) {
+    fn take(&mut self, universe: &Universe, net: usize, items: &BTreeSet<usize>) {
         for &item in items {
             self.users[item].push(net);
-            for &c in &u.conflicts[item] {
+            for &c in &universe.conflicts[item] {
                 self.near[c][net] += 1;
             }
         }
     }
 
-    fn release(&mut self, u: &Universe, net: usize) {
+    fn release(&mut self, universe: &Universe, net: usize) {
         let items = std::mem::take(&mut self.routes[net]);
         for &item in &items {
             self.users[item].retain(|&m| m != net);
-            for &c in &u.conflicts[item] {
+            for &c in &universe.conflicts[item] {
                 self.near[c][net] -= 1;
             }
         }

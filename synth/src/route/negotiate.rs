@@ -4,19 +4,19 @@ impl Grid<'_> {
     /// Routes every net, letting nets share grid items at a rising price and ripping each up in turn (negotiated
     /// congestion), for at most `passes` passes; then pairs the mcons and fills notches.
     pub fn route(&mut self, nets: &[Net], passes: usize, how: Search) -> Result<Routed, Failure> {
-        let u = self.universe();
-        let allowed = self.allowed(&u, nets);
-        self.route_with(&u, allowed, nets, passes, how)
+        let universe = self.universe();
+        let allowed = self.allowed(&universe, nets);
+        self.route_with(&universe, allowed, nets, passes, how)
     }
 
     /// The items each net may use among the cell's own shapes, before any net is routed.
-    pub fn allowed(&self, u: &Universe, nets: &[Net]) -> Vec<Vec<bool>> {
-        nets.iter().map(|(net, _, _)| u.items.iter().map(|&item| self.free(item, net)).collect()).collect()
+    pub fn allowed(&self, universe: &Universe, nets: &[Net]) -> Vec<Vec<bool>> {
+        nets.iter().map(|(net, _, _)| universe.items.iter().map(|&item| self.free(item, net)).collect()).collect()
     }
 
     /// Routes on a universe and clearances made once for the placement, which every routing variant shares.
-    pub fn route_with(&mut self, u: &Universe, mut allowed: Vec<Vec<bool>>, nets: &[Net], passes: usize, how: Search) -> Result<Routed, Failure> {
-        assert_eq!(u.sites, self.sites, "a universe of another width");
+    pub fn route_with(&mut self, universe: &Universe, mut allowed: Vec<Vec<bool>>, nets: &[Net], passes: usize, how: Search) -> Result<Routed, Failure> {
+        assert_eq!(universe.sites, self.sites, "a universe of another width");
         self.shapes.truncate(self.fixed);
         self.cuts.clear();
         self.keepouts.clear();
@@ -28,14 +28,14 @@ impl Grid<'_> {
         let mut held = Vec::new();
         for (n, (_, groups, _)) in nets.iter().enumerate() {
             for nodes in groups {
-                let usable: Vec<usize> = nodes.iter().filter_map(|&(i, k)| u.id(Item::LiNode(i, k))).filter(|&id| allowed[n][id]).collect();
+                let usable: Vec<usize> = nodes.iter().filter_map(|&(i, k)| universe.id(Item::LiNode(i, k))).filter(|&id| allowed[n][id]).collect();
                 if let [only] = usable[..] {
                     held.push((n, only));
                 }
             }
         }
         for (n, id) in held {
-            for &c in &u.conflicts[id] {
+            for &c in &universe.conflicts[id] {
                 for (m, row) in allowed.iter_mut().enumerate() {
                     if m != n {
                         row[c] = false;
@@ -44,9 +44,9 @@ impl Grid<'_> {
             }
         }
         let mut state = Negotiation {
-            users: vec![Vec::new(); u.items.len()],
-            near: vec![vec![0; nets.len()]; u.items.len()],
-            history: vec![0; u.items.len()],
+            users: vec![Vec::new(); universe.items.len()],
+            near: vec![vec![0; nets.len()]; universe.items.len()],
+            history: vec![0; universe.items.len()],
             routes: vec![BTreeSet::new(); nets.len()],
             pins: vec![None; nets.len()],
             present: 1,
@@ -54,11 +54,11 @@ impl Grid<'_> {
         let mut worst = String::new();
         for pass in 1..=passes {
             for (n, (net, groups, pin)) in nets.iter().enumerate() {
-                state.release(u, n);
+                state.release(universe, n);
                 let (items, pin_rect) = self
-                    .route_net(u, &state, &allowed[n], n, groups, *pin, how)
+                    .route_net(universe, &state, &allowed[n], n, groups, *pin, how)
                     .map_err(|reason| Failure { net: net.clone(), reason })?;
-                state.take(u, n, &items);
+                state.take(universe, n, &items);
                 state.routes[n] = items;
                 state.pins[n] = pin_rect;
             }
@@ -74,9 +74,9 @@ impl Grid<'_> {
             if clashes.is_empty() {
                 for (n, route) in state.routes.iter().enumerate() {
                     for &item in route {
-                        self.place(u.items[item], &nets[n].0);
-                        if let Item::Access(..) = u.items[item] {
-                            let (_, pad) = self.shapes_of(u.items[item])[0];
+                        self.place(universe.items[item], &nets[n].0);
+                        if let Item::Access(..) = universe.items[item] {
+                            let (_, pad) = self.shapes_of(universe.items[item])[0];
                             self.keepouts.push((pad, nets[n].0.clone()));
                         }
                     }
@@ -86,7 +86,7 @@ impl Grid<'_> {
                 }
                 self.close_notches()?;
                 let pins = nets.iter().zip(&state.pins).filter_map(|((net, _, _), pin)| pin.map(|r| (net.clone(), r))).collect();
-                let cost = state.routes.iter().flatten().map(|&item| base_cost(u.items[item])).sum();
+                let cost = state.routes.iter().flatten().map(|&item| base_cost(universe.items[item])).sum();
                 return Ok(Routed { pins, passes: pass, cost });
             }
             let (&n, _) = clashes.iter().max_by_key(|(&n, &c)| (c, std::cmp::Reverse(n))).unwrap();
@@ -98,7 +98,7 @@ impl Grid<'_> {
 
     pub(super) fn route_net(
         &self,
-        u: &Universe,
+        universe: &Universe,
         state: &Negotiation,
         allowed: &[bool],
         net: usize,
@@ -106,11 +106,11 @@ impl Grid<'_> {
         pin: bool,
         how: Search,
     ) -> Result<(BTreeSet<usize>, Option<Rect>), String> {
-        let node_id = |node: Node| u.id(Self::node_item(node));
+        let node_id = |node: Node| universe.id(Self::node_item(node));
         // a terminal's grid nodes stretch its li1, so only those clear of other nets may be used
         let groups: Vec<Vec<(i64, i64)>> = groups
             .iter()
-            .map(|nodes| nodes.iter().copied().filter(|&(i, k)| node_id((0, i, k)).is_some_and(|id| allowed[id])).collect())
+            .map(|nodes| nodes.iter().copied().filter(|&(i, k)| node_id((Plane::Li, i, k)).is_some_and(|id| allowed[id])).collect())
             .collect();
         if groups.iter().any(|g| g.is_empty()) {
             return Err("a terminal has no routing node clear of other nets".into());
@@ -119,7 +119,7 @@ impl Grid<'_> {
         let mut tree: BTreeSet<Node> = BTreeSet::new();
         let mut joined = vec![false; groups.len()];
         let mut pin_rect = None;
-        let strip_ids = |i: i64, low: i64| -> Option<Vec<usize>> { self.pin_items(i, low).iter().map(|&item| u.id(item)).collect() };
+        let strip_ids = |i: i64, low: i64| -> Option<Vec<usize>> { self.pin_items(i, low).iter().map(|&item| universe.id(item)).collect() };
         // with own_pins, an input's pin goes on one of its own gate columns where a strip is clear, the least
         // shared first; otherwise the search finds the nearest clear strip
         if pin && self.own_pins {
@@ -134,20 +134,20 @@ impl Grid<'_> {
                 .min_by_key(|(shared, i, low, _)| (*shared, if self.pins_right { -*i } else { *i }, *low));
             if let Some((_, i, low, ids)) = choice {
                 items.extend(ids);
-                tree.extend([(0u8, i, low), (0u8, i, low + 1)]);
+                tree.extend([(Plane::Li, i, low), (Plane::Li, i, low + 1)]);
                 pin_rect = Some(self.pin_strip(i, low));
             }
         }
         // the tree grows from the pin where it was placed, else from the first terminal
         if tree.is_empty() {
             if let Some(first) = groups.first() {
-                tree.extend(first.iter().map(|&(i, k)| (0u8, i, k)));
+                tree.extend(first.iter().map(|&(i, k)| (Plane::Li, i, k)));
                 joined[0] = true;
             }
         }
         loop {
             for (g, nodes) in groups.iter().enumerate() {
-                if !joined[g] && nodes.iter().any(|&(i, k)| tree.contains(&(0, i, k))) {
+                if !joined[g] && nodes.iter().any(|&(i, k)| tree.contains(&(Plane::Li, i, k))) {
                     joined[g] = true;
                 }
             }
@@ -160,12 +160,12 @@ impl Grid<'_> {
                 }
                 return Ok((items, pin_rect));
             }
-            let mut targets: BTreeMap<Node, usize> = BTreeMap::new();
+            let mut targets: BTreeMap<Node, Target> = BTreeMap::new();
             let mut strips: BTreeMap<Node, (i64, i64)> = BTreeMap::new();
             for (g, nodes) in groups.iter().enumerate() {
                 if !joined[g] {
                     for &(i, k) in nodes {
-                        targets.insert((0, i, k), g);
+                        targets.insert((Plane::Li, i, k), Target::Terminal(g));
                     }
                 }
             }
@@ -177,13 +177,13 @@ impl Grid<'_> {
                             let Some(strip) = strip_ids(i, low) else { continue };
                             if strip.iter().all(|&id| allowed[id] && (shared || state.occupied(id, net) == 0)) {
                                 for k in [low, low + 1] {
-                                    targets.entry((0, i, k)).or_insert(usize::MAX);
-                                    strips.entry((0, i, k)).or_insert((i, low));
+                                    targets.entry((Plane::Li, i, k)).or_insert(Target::Pin);
+                                    strips.entry((Plane::Li, i, k)).or_insert((i, low));
                                 }
                             }
                         }
                     }
-                    if targets.values().any(|&g| g == usize::MAX) {
+                    if targets.values().any(|&g| g == Target::Pin) {
                         break;
                     }
                 }
@@ -192,16 +192,16 @@ impl Grid<'_> {
                 let Some((&node, _)) = targets.iter().next() else { return Err("no free pin column".into()) };
                 tree.insert(node);
             }
-            let Some((path, nodes, group, _)) = self.search(u, state, allowed, net, &tree, &targets, pin, how) else {
-                let what = if targets.values().all(|&g| g == usize::MAX) { "its pin" } else { "all of its terminals" };
+            let Some((path, nodes, reached, _)) = self.search(universe, state, allowed, net, &tree, &targets, pin, how) else {
+                let what = if targets.values().all(|&g| g == Target::Pin) { "its pin" } else { "all of its terminals" };
                 return Err(format!("no path joins {what}"));
             };
             items.extend(path);
             tree.extend(nodes.iter().copied());
-            if group == usize::MAX {
+            if reached == Target::Pin {
                 let (i, low) = strips[&nodes[0]];
-                items.extend(self.pin_items(i, low).iter().filter_map(|&item| u.id(item)));
-                tree.extend([(0u8, i, low), (0u8, i, low + 1)]);
+                items.extend(self.pin_items(i, low).iter().filter_map(|&item| universe.id(item)));
+                tree.extend([(Plane::Li, i, low), (Plane::Li, i, low + 1)]);
                 pin_rect = Some(self.pin_strip(i, low));
             }
         }

@@ -6,15 +6,15 @@ impl Grid<'_> {
     #[allow(clippy::too_many_arguments)]
     pub(super) fn search(
         &self,
-        u: &Universe,
+        universe: &Universe,
         state: &Negotiation,
         allowed: &[bool],
         net: usize,
         tree: &BTreeSet<Node>,
-        targets: &BTreeMap<Node, usize>,
+        targets: &BTreeMap<Node, Target>,
         pin: bool,
         how: Search,
-    ) -> Option<(Vec<usize>, Vec<Node>, usize, u32)> {
+    ) -> Option<(Vec<usize>, Vec<Node>, Target, u32)> {
         let guess = |node: Node| -> u32 {
             if how == Search::Lee {
                 return 0;
@@ -31,14 +31,14 @@ impl Grid<'_> {
         };
         // distances and the way back are kept by node item number, whose order is that of the nodes, so ties
         // break as they would by node
-        let node_id = |node: Node| u.id(Self::node_item(node));
-        let node_of = |id: usize| match u.items[id] {
-            Item::LiNode(i, k) => (0u8, i, k),
-            Item::M1Node(i, k) => (1u8, i, k),
+        let node_id = |node: Node| universe.id(Self::node_item(node));
+        let node_of = |id: usize| match universe.items[id] {
+            Item::LiNode(i, k) => (Plane::Li, i, k),
+            Item::M1Node(i, k) => (Plane::Met1, i, k),
             other => unreachable!("{other:?} is no node"),
         };
-        let mut dist = vec![u32::MAX; u.items.len()];
-        let mut back = vec![(NONE, NONE); u.items.len()];
+        let mut dist = vec![u32::MAX; universe.items.len()];
+        let mut back = vec![(NONE, NONE); universe.items.len()];
         let mut heap = BinaryHeap::new();
         for &n in tree {
             let Some(id) = node_id(n) else { continue };
@@ -50,7 +50,7 @@ impl Grid<'_> {
                 continue;
             }
             let node = node_of(at);
-            if let Some(&group) = targets.get(&node) {
+            if let Some(&reached) = targets.get(&node) {
                 let mut path = Vec::new();
                 let mut nodes = vec![node];
                 let mut here = at;
@@ -65,10 +65,10 @@ impl Grid<'_> {
                         path.push(id);
                     }
                 }
-                return Some((path, nodes, group, d));
+                return Some((path, nodes, reached, d));
             }
             for (next, step, base) in self.moves(node, pin) {
-                let (Some(step_id), Some(next_id)) = (u.id(step), node_id(next)) else { continue };
+                let (Some(step_id), Some(next_id)) = (universe.id(step), node_id(next)) else { continue };
                 let (Some(step_cost), Some(node_cost)) = (price(step_id, base), price(next_id, 0)) else { continue };
                 let nd = d.saturating_add(step_cost).saturating_add(node_cost);
                 if dist[next_id] <= nd {

@@ -1,0 +1,87 @@
+use crate::error::{Error, Result};
+use crate::fold::Finger;
+use crate::optimum::{self, Optimum};
+use crate::order::{self, Aligned};
+use crate::template::Template;
+use crate::Cell;
+
+/// Candidate Euler orders kept for each row
+pub const ORDERS_PER_ROW: usize = 64;
+/// Placements that are tried in turn, narrowest first
+pub const PLACEMENT_TRIES: usize = 48;
+/// Placements of the least width that route, of which the one with fewest single cuts is kept
+pub const ROUTED_PLACEMENTS: usize = 16;
+/// Empty gate columns that may be added where no placement routes, and the narrowest placements widened
+pub const WIDEN_STEPS: usize = 2;
+pub const WIDEN_PLACEMENTS: usize = 4;
+
+/// Draws and routes placements until the narrowest that routes is found, keeping the one of that width with the
+/// fewest single cuts. `draw` takes a placement, the empty columns added to it, and the heuristic's and the
+/// exhaustive search's best for the order report.
+pub fn sweep<F>(t: &Template, fingers: &[Finger], draw: F) -> Result<Cell>
+where
+    F: Fn(&Aligned, usize, &Aligned, Option<&Optimum>) -> Result<Cell>,
+{
+    let mut tries = order::candidates(t, fingers, ORDERS_PER_ROW, PLACEMENT_TRIES);
+    let heuristic = tries[0].clone();
+    let best = optimum::optimum(t, fingers);
+    if let Some(best) = &best {
+        // the exhaustive optimum goes first where it costs less than the heuristic's best
+        if best.aligned.cost() < heuristic.cost() {
+            tries.insert(0, best.aligned.clone());
+        } else {
+            tries.push(best.aligned.clone());
+        }
+    }
+
+    let mut last: Option<Error> = None;
+    let mut found: Option<Cell> = None;
+    let mut keep = |drawn: Result<Cell>, found: &mut Option<Cell>| match drawn {
+        Ok(done) => {
+            if found.as_ref().map_or(true, |f| (done.misses, done.route_cost) < (f.misses, f.route_cost)) {
+                *found = Some(done);
+            }
+            true
+        }
+        Err(e) => {
+            last = Some(e);
+            false
+        }
+    };
+
+    // the narrowest placement that routes, and among those of that width the one with fewest single cuts
+    let mut routed = 0;
+    for aligned in &tries {
+        if found.as_ref().is_some_and(|f| aligned.sites() as i64 > f.sites) || routed >= ROUTED_PLACEMENTS {
+            break;
+        }
+        if keep(draw(aligned, 0, &heuristic, best.as_ref()), &mut found) {
+            routed += 1;
+        }
+    }
+
+    // where nothing routes, empty gate columns are added to the narrowest placements, at the ends first
+    let mut widened: Vec<Aligned> = tries.iter().take(WIDEN_PLACEMENTS).cloned().collect();
+    for step in 1..=WIDEN_STEPS {
+        if found.is_some() {
+            break;
+        }
+        widened = widened
+            .iter()
+            .flat_map(|aligned| {
+                let columns = aligned.columns.len();
+                let mut places = vec![columns, 0];
+                places.extend(1..columns);
+                places.into_iter().map(move |at| order::widen(aligned, at))
+            })
+            .collect();
+        for aligned in &widened {
+            keep(draw(aligned, step, &heuristic, best.as_ref()), &mut found);
+        }
+    }
+    found.ok_or_else(|| {
+        let last = last.expect("at least one placement");
+        let message = format!("{}; no placement routed with up to {WIDEN_STEPS} empty gate columns added", last.message);
+        Error::new(&last.file, last.line, message)
+    })
+}
