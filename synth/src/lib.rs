@@ -107,7 +107,8 @@ fn finish(path: &Path, t: &Template, cell: &netlist::Subckt, drawn: layout::Draw
         groups.into_iter().map(|(net, g)| { let pin = cell.ports.contains(&net); (net, g, pin) }).collect();
     nets.sort_by(|a, b| (b.1.len(), &a.0).cmp(&(a.1.len(), &b.0)));
 
-    // the charge on a lone pin via trades pairs against congestion: each is tried, and the fewest single cuts win
+    // the charge on a lone pin via trades pairs against congestion: each is tried in turn, the fewest single cuts
+    // win, and the first with none ends the trial
     let mut best: Option<(usize, u64, route::Grid, route::Routed)> = None;
     let mut failure = None;
     let mut shared: Option<(std::rc::Rc<route::Universe>, Vec<Vec<bool>>)> = None;
@@ -128,6 +129,9 @@ fn finish(path: &Path, t: &Template, cell: &netlist::Subckt, drawn: layout::Draw
                 let misses = grid.cuts.iter().filter(|c| c.room && c.cuts < 2).count();
                 if best.as_ref().map_or(true, |b| (misses, routed.cost) < (b.0, b.1)) {
                     best = Some((misses, routed.cost, grid, routed));
+                }
+                if misses == 0 {
+                    break;
                 }
             }
             Err(f) => failure = Some(f),
