@@ -2,7 +2,7 @@ CELLS := ncl_inv_1 ncl_th12_1 ncl_th22_1 ncl_th22n_1 ncl_tap_1
 SYNTH := target/release/artworksynth
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= $(PYTHON_EXE)
-SOURCES := Cargo.toml Cargo.lock synth/Cargo.toml $(wildcard synth/src/*.rs)
+SOURCES := Cargo.toml Cargo.lock synth/Cargo.toml $(wildcard synth/src/*.rs synth/src/*/*.rs)
 TEMPLATE := template/template.toml template/rules.toml
 BENCH_RUNS ?= 20
 
@@ -66,13 +66,33 @@ contacts: cells
 ordering: $(SYNTH)
 	scripts/open_figure.sh study:ordering $(SYNTH) study ordering --template template --out doc/studies/ordering.rst $(wildcard tests/cases/networks/net_*.spice) $(CELLS:%=cells/%.spice)
 
+# the routing study: every generated network synthesised as a cell under build/routing, one run folder a worker;
+# these cells are not library cells
+routing: WORKERS ?= $(shell nproc)
+routing: $(SYNTH)
+	scripts/open_figure.sh study:routing $(SYNTH) study routing --template template --workers $(WORKERS) --build build/routing --out doc/studies/routing.rst $(wildcard tests/cases/networks/net_*.spice)
+
+# the fixed sample of signoff/networks.toml and the tap, built apart from the library and through signoff's layout checks
+NETWORKS = $(shell $(PYTHON) -c 'import tomllib; print(*tomllib.load(open("signoff/networks.toml", "rb"))["library"]["cells"])')
+networks: $(SYNTH)
+	@test -n "$(strip $(NETWORKS))" || { echo "no networks read from signoff/networks.toml"; exit 1; }
+	rm -rf build/networks
+	$(SYNTH) --template template --out build/networks $(NETWORKS:%=tests/cases/networks/%.spice) cells/ncl_tap_1.spice
+	$(SYNTH) site --template template --out build/networks/lef
+	cd build/networks && printf 'addpath mag\nfile mkdir gds\nforeach cell {%s} {load $$cell -dereference; select top cell; gds write gds/$$cell.gds}\nquit -noprompt\n' "$(NETWORKS) ncl_tap_1" \
+		| magic -dnull -noconsole -rcfile $(MAGICRC) > magic_gds.log 2>&1 || (cat magic_gds.log; exit 1)
+	@for cell in $(NETWORKS) ncl_tap_1; do test -s build/networks/gds/$$cell.gds || { echo "Magic wrote no build/networks/gds/$$cell.gds"; exit 1; }; done
+	signoff run signoff/networks.toml --only drc,abutment,lvs,lef
+
+.PHONY: routing networks
+
 # OpenROAD pin access of every cell in every orientation, with two access points apart on each signal pin
 pins: cells
 	$(PYTHON) tests/test_pin_access.py
 	$(PYTHON) scripts/pin_access.py --site build/lef/ncl_site.lef --page doc/studies/pins.rst $(CELLS:%=build/lef/%.lef)
 
 check:
-	@for step in cells test taps relaxed pins contacts ordering signoff; do \
+	@for step in cells test taps relaxed pins contacts ordering networks signoff; do \
 		start=$$(date +%s); \
 		$(MAKE) --no-print-directory $$step || exit 1; \
 		echo "step $$step took $$(( $$(date +%s) - start )) s"; \
@@ -80,6 +100,7 @@ check:
 
 bench: $(SYNTH)
 	scripts/bench.sh $(BENCH_RUNS) $(CELLS:%=cells/%.spice)
+	scripts/bench.sh 1 --each $(wildcard tests/cases/networks/net_*.spice)
 
 clean:
 	rm -rf build target

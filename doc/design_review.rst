@@ -128,9 +128,9 @@ remakes the one cell that the patch touches, without characterisation or the blo
      - built
    * - ``tests/faults/drop_second_contact.patch``
      - ``make cells``, since the patch changes the router and so every cell
-     - the contact study over the five cells, whose share is 96.0% without the patch. Rebuilding ncl_th22_1 alone
-       left the share at 90.9%, above the bound, because its two pin mcons with room weigh little beside the
-       library's diffusion contacts
+     - the contact study over the five cells, whose share is 92.0% without the patch. Rebuilding ncl_th22_1
+       alone left the share at 90.9% (96.0% without the patch at the time), above the bound, because its two pin
+       mcons with room weigh little beside the library's diffusion contacts
      - built
    * - merge across a required break
      -

@@ -108,12 +108,17 @@ fn finish(path: &Path, t: &Template, cell: &netlist::Subckt, drawn: layout::Draw
     nets.sort_by(|a, b| (b.1.len(), &a.0).cmp(&(a.1.len(), &b.0)));
 
     // the charge on a lone pin via trades pairs against congestion: each is tried in turn, the fewest single cuts
-    // win, and the first with none ends the trial
+    // win, and the first with none ends the trial. The two variants without a charge go first, and a placement
+    // that neither routes is given up, which spares the other variants' passes on placements that route under none.
     let mut best: Option<(usize, u64, route::Grid, route::Routed)> = None;
     let mut failure = None;
     let mut shared: Option<(std::rc::Rc<route::Universe>, Vec<Vec<bool>>)> = None;
     let pin_places = [(true, false), (true, true), (false, false)];
-    for ((lone_via, charge_stacked), (own_pins, pins_right)) in LONE_VIA_CHARGES.iter().flat_map(|&c| pin_places.map(|p| (c, p))) {
+    let mut variants: Vec<((u32, bool), (bool, bool))> = LONE_VIA_CHARGES.iter().flat_map(|&c| pin_places.map(|p| (c, p))).collect();
+    let probes = [((0, false), (true, false)), ((0, false), (false, false))];
+    variants.retain(|v| !probes.contains(v));
+    variants.splice(0..0, probes);
+    for (tried, ((lone_via, charge_stacked), (own_pins, pins_right))) in variants.into_iter().enumerate() {
         let mut grid = route::Grid::new(t, &drawn);
         let (universe, allowed) = shared.get_or_insert_with(|| {
             let universe = universes.of(&grid);
@@ -134,7 +139,12 @@ fn finish(path: &Path, t: &Template, cell: &netlist::Subckt, drawn: layout::Draw
                     break;
                 }
             }
-            Err(f) => failure = Some(f),
+            Err(f) => {
+                failure = Some(f);
+                if tried == probes.len() - 1 && best.is_none() {
+                    break;
+                }
+            }
         }
     }
     let Some((_, _, grid, routed)) = best else {

@@ -2,7 +2,7 @@ use artworksynth::template::Template;
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-const USAGE: &str = "usage: artworksynth [--template DIR] [--out DIR] CELL.spice ...\n       artworksynth site [--template DIR] [--out DIR]\n       artworksynth study contacts [--groups FILE.toml [--hand FILE.toml]] [--min PERCENT] [--out FILE.rst] REPORT.yield.toml ...\n       artworksynth study ordering [--template DIR] [--min PERCENT] [--out FILE.rst] CELL.spice ...";
+const USAGE: &str = "usage: artworksynth [--template DIR] [--out DIR] CELL.spice ...\n       artworksynth site [--template DIR] [--out DIR]\n       artworksynth study contacts [--groups FILE.toml [--hand FILE.toml]] [--min PERCENT] [--out FILE.rst] REPORT.yield.toml ...\n       artworksynth study ordering [--template DIR] [--min PERCENT] [--out FILE.rst] CELL.spice ...\n       artworksynth study routing [--template DIR] [--workers N] [--min PERCENT] [--out FILE.rst] [--build DIR] NET.spice ...";
 
 fn write(path: &Path, text: &str) -> std::io::Result<()> {
     if let Some(folder) = path.parent() {
@@ -109,6 +109,53 @@ fn study(args: &[String]) -> ExitCode {
                     eprintln!("{}", o.timing());
                     report(&a.out, o.document(a.min), o.summary(a.min), o.passes(a.min))
                 }
+                Err(e) => {
+                    eprintln!("error: {e}");
+                    ExitCode::FAILURE
+                }
+            }
+        }
+        Some("routing") => {
+            let mut rest = Vec::new();
+            let mut workers = std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1);
+            let mut build = PathBuf::from("build/routing");
+            let mut given = args[1..].iter();
+            while let Some(arg) = given.next() {
+                match arg.as_str() {
+                    "--workers" => match given.next().and_then(|v| v.parse::<usize>().ok()) {
+                        Some(count) if count > 0 => workers = count,
+                        _ => {
+                            eprintln!("--workers needs a count of at least 1\n{USAGE}");
+                            return ExitCode::from(2);
+                        }
+                    },
+                    "--build" => match given.next() {
+                        Some(folder) => build = folder.into(),
+                        None => {
+                            eprintln!("--build needs a folder\n{USAGE}");
+                            return ExitCode::from(2);
+                        }
+                    },
+                    _ => rest.push(arg.clone()),
+                }
+            }
+            let min_given = rest.iter().any(|arg| arg == "--min");
+            let mut a = match study_args(&rest, true, "study routing needs at least one netlist") {
+                Ok(a) => a,
+                Err(code) => return code,
+            };
+            if !min_given {
+                a.min = artworksynth::study::MIN_SHARE;
+            }
+            let t = match Template::load(&a.template) {
+                Ok(t) => t,
+                Err(e) => {
+                    eprintln!("error: {e}");
+                    return ExitCode::FAILURE;
+                }
+            };
+            match artworksynth::study::routing(&a.inputs, &t, workers, &build) {
+                Ok(r) => report(&a.out, r.document(a.min), r.summary(a.min), r.passes(a.min)),
                 Err(e) => {
                     eprintln!("error: {e}");
                     ExitCode::FAILURE

@@ -87,11 +87,11 @@ fn three_terminals() {
 }
 
 #[test]
-fn crossing_nets_route_only_two_sites_wider() {
+fn crossing_nets_route_one_site_wider() {
     let (_, result, out) = synthesise("crossing_nets.spice");
     assert!(result.status.success(), "{}", String::from_utf8_lossy(&result.stderr));
     let report = std::fs::read_to_string(out.join("reports/ncl_cross_1.order.toml")).unwrap();
-    for line in ["sites = 7", "widened = 0", "optimum_sites = 5"] {
+    for line in ["sites = 6", "widened = 1", "optimum_sites = 5"] {
         assert!(report.lines().any(|l| l == line), "no '{line}' in\n{report}");
     }
 }

@@ -89,6 +89,8 @@ const VIA: u32 = 100;
 const HISTORY: u32 = 40;
 const SHARING: u32 = 60;
 const MOST_PRESENT: u32 = 2_000;
+/// passes without fewer overlaps after which a negotiation is given up
+pub const STALL: usize = 20;
 
 /// Every grid item of a cell of some width, with the items each one clashes with. It depends on the width alone,
 /// so one serves every placement and routing variant of that width.

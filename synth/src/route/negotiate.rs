@@ -52,6 +52,7 @@ impl Grid<'_> {
             present: 1,
         };
         let mut worst = String::new();
+        let mut fewest = (usize::MAX, 0);
         for pass in 1..=passes {
             for (n, (net, groups, pin)) in nets.iter().enumerate() {
                 state.release(universe, n);
@@ -92,6 +93,14 @@ impl Grid<'_> {
             let (&n, _) = clashes.iter().max_by_key(|(&n, &c)| (c, std::cmp::Reverse(n))).unwrap();
             worst = nets[n].0.clone();
             state.present = (state.present * 3 / 2 + 1).min(MOST_PRESENT);
+
+            // a negotiation that has not lowered its overlaps for STALL passes is given up
+            let overlaps: usize = clashes.values().sum();
+            if overlaps < fewest.0 {
+                fewest = (overlaps, pass);
+            } else if pass - fewest.1 >= STALL {
+                return Err(Failure { net: worst.clone(), reason: format!("{worst} still overlaps another net after {pass} passes, the last {STALL} without fewer overlaps") });
+            }
         }
         Err(Failure { net: worst.clone(), reason: format!("{worst} still overlaps another net after {passes} passes") })
     }

@@ -1,8 +1,10 @@
 mod contacts;
 mod ordering;
+mod routing;
 
 pub use contacts::{contacts, read, Contacts, Miss, Relaxed, Report};
 pub use ordering::{ordering, Network, Optimal, Ordering};
+pub use routing::{judge, longest, median, routing, Drawn, Outcome, Routing, END_SITES, MIN_SHARE};
 
 use std::fmt::Write;
 

@@ -17,31 +17,35 @@ On a fresh machine with the PDK in `$PDK_ROOT`, Magic, KLayout's Python module i
 | command | does |
 |---|---|
 | `make` | builds the synthesiser, synthesises every cell into `build/mag` and `build/lef`, and has Magic stream `build/gds` |
-| `make check` | the test command: unit, bad-input, router and study tests, the tap implant check, the relaxed-rule deck, the pin-access test, both studies and `signoff run signoff/ncl.toml` |
+| `make check` | the test command: unit, bad-input, router and study tests, the tap implant check, the relaxed-rule deck, the pin-access test, the contact and ordering studies, the sample of generated networks through signoff's layout checks, and `signoff run signoff/ncl.toml` |
 | `make lef` | renews the committed `lef/*.lef` from a fresh build (the sign-off compares them with the rebuilt copies) |
 | `make relaxed` | the relaxed-rule deck over every cell's GDS, after its own tests (`doc/relaxed_deck.rst`) |
 | `make pins` | OpenROAD's pin access on every cell in four orientations, written to `doc/studies/pins.rst` |
 | `make contacts` | the contact study over the cells' yield reports, written to `doc/studies/contacts.rst` |
 | `make ordering` | the ordering study over the generated networks and the cells, written to `doc/studies/ordering.rst` |
+| `make routing` | the routing study: every generated network synthesised as a cell, written to `doc/studies/routing.rst` (not part of `make check`, since a failing network can take minutes) |
+| `make networks` | the 20 networks of `signoff/networks.toml` synthesised apart and run through `signoff run signoff/networks.toml --only drc,abutment,lvs,lef` |
 | `make narrow CELL=name` | remakes one cell only, the build of a planted fault |
-| `make bench` | times the synthesis of the cells over repeated runs (`BENCH_RUNS`, 20 by default) |
+| `make bench` | times the synthesis of the cells over repeated runs (`BENCH_RUNS`, 20 by default), then each generated network once |
 
 `artworksynth --template template --out build cells/NAME.spice` synthesises one or more cells. A netlist that cannot
 be drawn gets an error naming the file, the line and the problem, and nothing is written for that cell.
-`artworksynth site` writes the site LEF, and `artworksynth study contacts|ordering` runs a study.
+`artworksynth site` writes the site LEF, and `artworksynth study contacts|ordering|routing` runs a study.
 
 | output | contents |
 |---|---|
 | `build/mag/NAME.mag` | the layout, with FIXED_BBOX and full-width implant hints |
 | `build/lef/NAME.lef` | the abstract, written through the lef21 crate |
-| `build/reports/NAME.yield.toml` | connections with room for two cuts, those that got one, and rules held at less than the relaxed value |
-| `build/reports/NAME.order.toml` | the P and N row orders, the width in sites and the breaks, beside the Euler heuristic's best and the exhaustive optimum |
+| `build/reports/NAME.yield.toml` | every connection by licons or mcons with its kind, room and cuts, and rules held at less than the relaxed value |
+| `build/reports/NAME.order.toml` | the P and N row orders, the width in sites, the empty columns added, lost room and breaks, beside the Euler heuristic's best and the exhaustive optimum |
 
-The synthesiser reads the schematic, folds devices wider than one finger, orders the P and N rows separately by Euler
-trails, aligns them into gate columns, and routes the cell on li1 and met1 with a negotiated-congestion maze router
-(Lee, or A* on the same grid and costs) whose rip-up and reroute passes are bounded by count. Rows of up to eight
-devices are also searched exhaustively, and the narrowest placement that routes is drawn. The numbers of the cell
-template are given in `doc/template.rst`.
+The synthesiser reads the schematic (`netlist.rs`), folds devices wider than one finger (`fold.rs`), orders the P and
+N rows separately by Euler trails (`order.rs`, with the exhaustive search of `optimum.rs` for rows of up to eight
+devices), and draws each placement (`layout.rs`). The placement sweep (`place.rs`) tries placements narrowest first
+and, where none routes, adds empty gate columns in a bounded count of steps. Each placement is routed on li1 and met1
+by a negotiated-congestion maze router (`route/`: the grid and its items, the Lee or A* search on one grid and cost,
+the negotiation with its bounded passes, and the cuts and notches added afterwards). The numbers of the cell template
+are given in `doc/template.rst`.
 
 ## Sign-off
 
@@ -68,14 +72,20 @@ pex, lef, original and rebuilt there. The other cells of the library are rows of
 
 | figure | value | run |
 |---|---|---|
-| diffusion licons and pin mcons doubled where the template gives room | 24 of 25, 96.0% (bound 90%); the miss is a pin mcon of ncl_th22_1 | `make contacts` |
-| the same by kind | diffusion 16 of 16, pin 8 of 9; poly licons 0 with room of 20, inner mcons 17, out of the bound | `make contacts` |
+| diffusion licons and pin mcons doubled where the template gives room | 23 of 25, 92.0% (bound 90%); the misses are a pin mcon of ncl_th22_1 and one of ncl_th22n_1 | `make contacts` |
+| the same by kind | diffusion 16 of 16, pin 7 of 9; poly licons 0 with room of 20, inner mcons 17, out of the bound | `make contacts` |
 | diffusion contact groups doubled over all groups, library cell beside kit cell | ncl_inv_1 5 of 5 beside inv_1 4 of 4; ncl_th12_1 3 of 8 beside or2_1 3 of 7; ncl_th22_1 3 of 13 beside maj3_1 3 of 10. The two shortfalls are rows of `signoff/pending` | `make contacts` |
 | generated networks and cells reaching the exhaustive optimum by width | 198 of 204, 97.0% (bound 90%) | `make ordering` |
 | the same by lost room and by diffusion breaks | 204 of 204 each, 100.0% | `make ordering` |
 | drawn spots under a relaxed value, five cells | 12 (poly.4 and poly.7 at six width steps, two in each of ncl_th12_1, ncl_th22_1 and ncl_th22n_1), each in the cell's yield report | `make relaxed` |
 | spots not in a yield report | none | `make relaxed` |
 | signal pins with two access points apart, every cell and orientation | 12 of 12 pins in all four orientations (48 of 48) | `make pins` |
+| generated networks that route | 183 of 200, 91.5% (bound 98%, a row of `signoff/pending`); the 17 that do not, and the 70 drawn wider than the ordering's optimum, 48 of them widened, are listed on the page | `make routing` |
+| median sites over the lower bound (longer folded row plus two end sites) | 1 | `make routing` |
+| synthesis time over the generated networks, median and longest | 2.73 s and 96.2 s (net_036), one run each with eight at once on eight cores; the bound on the median is 2 s, a row of `signoff/pending` | `make routing` |
+| the 20 networks of `signoff/networks.toml` (8 of them widened) | drc, abutment, lvs and lef pass | `make networks` |
+| synthesis of the five cells, one core, median of 3 runs | 3.6 s (bound 10 s), against 42.9 s for commit 45501e7 in the same run, the two builds taking turns | both builds timed as whole processes, pinned to one core of the development machine |
+| the same across the template with two licons | 165.6 s for commit 6512ba3 and 53.0 s for commit 45501e7, in one run of three each taking turns | as above |
 | planted faults caught | 3 of 6 (`th22n_swap_a_rst`, `drop_second_contact`, `diff_end_at_kit_minimum`); the other three are rows of `signoff/pending` | `signoff run signoff/ncl.toml` |
 
 Cell widths in sites moved twice. The pin keep-out (the block router's via pad held clear at every access point) took
