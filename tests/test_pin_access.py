@@ -1,8 +1,9 @@
 import os
-import shutil
 import subprocess
 import sys
 import tempfile
+
+import runner
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "scripts", "pin_access.py")
@@ -251,18 +252,4 @@ def test_no_page_on_fault():
 
 
 if __name__ == "__main__":
-    tests = [(name, item) for name, item in list(globals().items()) if name.startswith("test_") and callable(item)]
-    failed = 0
-    try:
-        for name, test in tests:
-            try:
-                test()
-            except AssertionError as error:
-                failed += 1
-                print(f"FAIL {name}: {error}")
-            else:
-                print(f"ok   {name}")
-    finally:
-        shutil.rmtree(work)
-    print(f"{len(tests) - failed} passed, {failed} failed")
-    sys.exit(1 if failed else 0)
+    runner.run(globals(), work)

@@ -1,10 +1,11 @@
 import os
-import shutil
 import subprocess
 import sys
 import tempfile
 
 import klayout.db as db
+
+import runner
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "scripts", "tap_implants.py")
@@ -208,18 +209,4 @@ def test_real_tap_cell():
 
 
 if __name__ == "__main__":
-    tests = [(name, item) for name, item in list(globals().items()) if name.startswith("test_") and callable(item)]
-    failed = 0
-    try:
-        for name, test in tests:
-            try:
-                test()
-            except AssertionError as error:
-                failed += 1
-                print(f"FAIL {name}: {error}")
-            else:
-                print(f"ok   {name}")
-    finally:
-        shutil.rmtree(work)
-    print(f"{len(tests) - failed} passed, {failed} failed")
-    sys.exit(1 if failed else 0)
+    runner.run(globals(), work)
