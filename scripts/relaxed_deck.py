@@ -39,18 +39,18 @@ class Spot:
         return (self.box.bottom + self.box.top) / 2
 
 
-def um(layout, value):
-    return int(round(value / layout.dbu))
-
-
-def read_rules(path):
+def load(path):
     try:
         with open(path, "rb") as handle:
-            table = tomllib.load(handle)
+            return tomllib.load(handle)
     except FileNotFoundError:
         raise DeckError(f"{path}: no such file")
     except tomllib.TOMLDecodeError as error:
         raise DeckError(f"{path}: {error}")
+
+
+def read_rules(path):
+    table = load(path)
     rules = {}
     for entry in table.get("rule", []):
         name, used = entry.get("name"), entry.get("used")
@@ -63,13 +63,7 @@ def read_rules(path):
 
 
 def read_report(path, known):
-    try:
-        with open(path, "rb") as handle:
-            report = tomllib.load(handle)
-    except FileNotFoundError:
-        raise DeckError(f"{path}: no such file")
-    except tomllib.TOMLDecodeError as error:
-        raise DeckError(f"{path}: {error}")
+    report = load(path)
     if "cell" not in report:
         raise DeckError(f"{path}: no cell name")
     claims = []
@@ -245,13 +239,7 @@ def main(argv):
 
 
 def read_grid(path):
-    try:
-        with open(path, "rb") as handle:
-            grid = tomllib.load(handle).get("row", {}).get("grid")
-    except FileNotFoundError:
-        raise DeckError(f"{path}: no such file")
-    except tomllib.TOMLDecodeError as error:
-        raise DeckError(f"{path}: {error}")
+    grid = load(path).get("row", {}).get("grid")
     if not isinstance(grid, (int, float)) or grid <= 0:
         raise DeckError(f"{path}: no [row] grid")
     return float(grid)
