@@ -95,17 +95,20 @@ strip clear (design review T1), and brought ncl_th22n_1 back to 9. The other cel
 
 ## CI time
 
-`.ci/run` on a clean clone with an empty HOME, pinned to two cores (`taskset -c 0,1`) on the development machine,
-took 218 s in all. The steps of `make check` took the following.
+`.ci/run` on a clean clone of commit bc82cbb with an empty HOME, pinned to two cores (`taskset -c 0,1`) on the
+development machine, passed with `make check` taking 771 s. The steps took the following.
 
 | step | time (s) |
 |---|---|
-| cells: build the synthesiser, synthesise and stream the five cells | 80 |
-| test: unit, bad-input, rebuild, router and study tests | 50 |
-| taps: the tap implant check and its tests | 4 |
-| contacts: the contact study | 0 |
-| ordering: the ordering study over 205 netlists | 34 |
-| signoff: `signoff run signoff/ncl.toml` with two planted faults | 49 |
+| cells: fetch the crates, build the synthesiser, synthesise and stream the five cells | 247 |
+| test: unit, bad-input, rebuild, room, widening, router and study tests | 109 |
+| taps: the tap implant check and its tests | 7 |
+| relaxed: the relaxed-rule deck and its tests | 8 |
+| pins: the pin-access test and its tests | 16 |
+| contacts: the contact study beside the kit's cells | 6 |
+| ordering: the ordering study over 205 netlists | 81 |
+| networks: 20 generated networks synthesised and through drc, abutment, lvs and lef | 194 |
+| signoff: `signoff run signoff/ncl.toml` with three planted faults | 103 |
 
 ## Documents
 
