@@ -66,7 +66,10 @@ and is kept as a listed miss (`miss:` rows). CI prints that list.
 | ncl_tap_1 | ties the nwell to VPWR and the substrate to VGND | 1 | 1.60 |
 
 The areas are those of `signoff run signoff/ncl.toml` (figures CELL.area_um2). Every cell passes drc, abutment, lvs,
-pex, lef, original and rebuilt there. The other cells of the library are rows of `signoff/pending`.
+pex, lef, original and rebuilt there, and the four logic cells pass logic at both corners against their Verilog models
+(`cells/NAME.v`, written by hand; TH22 and TH22N are UDPs with state). The models have no specify block yet, since
+its delays come from the Liberty files that the characteriser will write. The other cells of the library are rows of
+`signoff/pending`.
 
 ## Figures
 
