@@ -149,7 +149,7 @@ fn finish(path: &Path, t: &Template, cell: &netlist::Subckt, drawn: layout::Draw
     }
     let Some((_, _, grid, routed)) = best else {
         let f = failure.expect("at least one charge");
-        return Err(cell.error(cell.line, format!("cannot route net {} within the template after {} passes: {}", f.net, options.passes, f.reason)));
+        return Err(cell.error(cell.line, format!("cannot route net {} within the template in at most {} passes: {}", f.net, options.passes, f.reason)));
     };
     let mut cuts = drawn.cuts.clone();
     cuts.extend(grid.cuts.iter().cloned());

@@ -186,7 +186,7 @@ fn zero_passes_fail_cleanly() {
     assert!(route(&t, &drawn, &[net("a", &[&[(1, 2)], &[(11, 2)]], false)], 0, Search::Lee).is_err());
     let path = cell("ncl_inv_1");
     let error = synthesise_with(Path::new(&path), &t, Options { search: Search::Lee, passes: 0 }).err().unwrap().to_string();
-    assert!(error.contains(&format!("{path}:2:")) && error.contains("after 0 passes"), "{error}");
+    assert!(error.contains(&format!("{path}:2:")) && error.contains("in at most 0 passes"), "{error}");
 }
 
 #[test]

@@ -22,7 +22,7 @@ impl Grid<'_> {
         self.keepouts.clear();
         if passes == 0 {
             let net = nets.first().map(|n| n.0.clone()).unwrap_or_default();
-            return Err(Failure { net, reason: "no routing pass is allowed".into() });
+            return Err(Failure { reason: format!("{net} is not routed after 0 passes, since none is allowed"), net });
         }
         // a terminal with one usable node will hold that node whatever happens, so no other net may come near it
         let mut held = Vec::new();

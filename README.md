@@ -85,7 +85,7 @@ its delays come from the Liberty files that the characteriser will write. The ot
 | signal pins with two access points apart, every cell and orientation | 12 of 12 pins in all four orientations (48 of 48) | `make pins` |
 | generated networks that route | 183 of 200, 91.5% (bound 98%, a row of `signoff/pending`); the 17 that do not, and the 70 drawn wider than the ordering's optimum, 48 of them widened, are listed on the page | `make routing` |
 | median sites over the lower bound (longer folded row plus two end sites) | 1 | `make routing` |
-| synthesis time over the generated networks, median and longest | 2.73 s and 96.2 s (net_036), one run each with eight at once on eight cores; the bound on the median is 2 s, a row of `signoff/pending`. With all eighteen routing variants tried on every placement (commit fa441c8, before the probes and the stall rule), two runs of the same study gave 191 of 200 routed, medians of 9.12 and 11.44 s and longest times of 690 and 935 s, both while other jobs shared the machine | `make routing` |
+| synthesis time over the generated networks, median and longest | 2.90 s and 101.8 s (net_036), one run each with six at once on six cores while tests ran on the other two; the bound on the median is 2 s, a row of `signoff/pending`. With all eighteen routing variants tried on every placement (commit fa441c8, before the probes and the stall rule), two runs of the same study gave 191 of 200 routed, medians of 9.12 and 11.44 s and longest times of 690 and 935 s, both while other jobs shared the machine | `make routing` |
 | the 20 networks of `signoff/networks.toml` (8 of them widened) | drc, abutment, lvs and lef pass | `make networks` |
 | synthesis of the five cells, one core, median of 3 runs | 3.6 s (bound 10 s), against 42.9 s for commit 45501e7 in the same run, the two builds taking turns | both builds timed as whole processes, pinned to one core of the development machine |
 | the same across the template with two licons | 165.6 s for commit 6512ba3 and 53.0 s for commit 45501e7, in one run of three each taking turns | as above |
