@@ -1,0 +1,5 @@
+`timescale 1ns / 1ps
+module test_tap (VPWR, VGND);
+    input VPWR;
+    input VGND;
+endmodule
