@@ -5,12 +5,21 @@ PYTHON ?= $(PYTHON_EXE)
 SOURCES := Cargo.toml Cargo.lock synth/Cargo.toml $(wildcard synth/src/*.rs synth/src/*/*.rs)
 TEMPLATE := template/template.toml template/rules.toml
 BENCH_RUNS ?= 20
+CHARACTERISE := target/release/characterise
+CHARACTERISER_SOURCES := characteriser/Cargo.toml $(wildcard characteriser/src/*.rs)
+LIBS := lib/ncl_tt_025C_1v80.lib lib/ncl_ss_100C_1v60.lib
+MODELS := $(filter-out cells/ncl_tap_1.v,$(CELLS:%=cells/%.v))
+WORKERS ?= $(shell nproc)
 
-.PHONY: all cells narrow lef check test taps relaxed deck contacts ordering pins signoff bench clean
+.PHONY: all cells narrow lef check test taps relaxed deck contacts ordering pins signoff bench clean extract characterise liberty specify models
 
 all: cells
 
 $(SYNTH): $(SOURCES)
+	cargo build --release --locked
+	touch $@
+
+$(CHARACTERISE): $(SOURCES) $(CHARACTERISER_SOURCES)
 	cargo build --release --locked
 	touch $@
 
@@ -31,7 +40,7 @@ narrow: $(SYNTH)
 lef: cells
 	cp $(CELLS:%=build/lef/%.lef) build/lef/ncl_site.lef lef/
 
-test: $(SYNTH)
+test: $(SYNTH) $(CHARACTERISE)
 	cargo test --release --locked
 	bash tests/test_open_figure.sh
 
@@ -91,8 +100,28 @@ pins: cells
 	$(PYTHON) tests/test_pin_access.py
 	$(PYTHON) scripts/pin_access.py --site build/lef/ncl_site.lef --page doc/studies/pins.rst $(CELLS:%=build/lef/%.lef)
 
+# the netlists that the characteriser and signoff's arcs both simulate
+extract: cells
+	signoff extract signoff/ncl.toml
+
+# Liberty of every corner of signoff/ncl.limits.toml, one ngspice process for each cell and corner
+characterise: $(CHARACTERISE) extract
+	$(CHARACTERISE) --corners signoff/ncl.limits.toml --cells cells/library.toml --netlists build/extracted --lef build/lef --run build/characterise --out build/lib --workers $(WORKERS)
+
+# renews the committed Liberty files and the specify blocks taken from the typical one
+liberty: characterise
+	cp $(LIBS:lib/%=build/lib/%) lib/
+	$(CHARACTERISE) specify --lib lib/ncl_tt_025C_1v80.lib $(MODELS)
+
+# the committed models' specify blocks must be those that the committed typical Liberty gives
+models: $(CHARACTERISE)
+	rm -rf build/models && mkdir -p build/models
+	cp $(MODELS) build/models/
+	$(CHARACTERISE) specify --lib lib/ncl_tt_025C_1v80.lib $(MODELS:cells/%=build/models/%)
+	@for model in $(MODELS:cells/%=%); do cmp -s cells/$$model build/models/$$model || { echo "cells/$$model: its specify block is not the one that lib/ncl_tt_025C_1v80.lib gives; run make liberty"; exit 1; }; done
+
 check:
-	@for step in cells test taps relaxed pins contacts ordering networks signoff; do \
+	@for step in cells test taps relaxed pins contacts ordering networks characterise models signoff; do \
 		start=$$(date +%s); \
 		$(MAKE) --no-print-directory $$step || exit 1; \
 		echo "step $$step took $$(( $$(date +%s) - start )) s"; \

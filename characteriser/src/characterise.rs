@@ -1,0 +1,193 @@
+use crate::cells::{Arc, Cell, State};
+use crate::corner::Corner;
+use crate::grid::{self, Grid};
+use crate::netlist;
+use crate::sim::{self, Results};
+use std::path::Path;
+
+// the grid point that pin capacitances and the Verilog delays are taken at
+pub const REFERENCE_SLEW: f64 = 0.04;
+pub const REFERENCE_LOAD: f64 = 0.005;
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Tables {
+    // [slew][load]: ns, ns, pJ
+    pub delay: Vec<Vec<f64>>,
+    pub transition: Vec<Vec<f64>>,
+    pub energy: Vec<Vec<f64>>,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub enum Sense {
+    Positive,
+    Negative,
+    Non,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct TimingGroup {
+    pub pin: usize,
+    pub when: Option<String>,
+    pub sense: Sense,
+    pub rise: Option<Tables>,
+    pub fall: Option<Tables>,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Leakage {
+    pub when: String,
+    // nW
+    pub power: f64,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Characterised {
+    pub cell: String,
+    pub slews: Vec<f64>,
+    pub loads: Vec<f64>,
+    pub groups: Vec<TimingGroup>,
+    // pF, rise and fall, by input
+    pub capacitance: Vec<(f64, f64)>,
+    pub leakage: Vec<Leakage>,
+    pub runs: usize,
+}
+
+#[derive(Debug)]
+pub struct Prepared {
+    pub grid: Grid,
+    pub arcs: Vec<Arc>,
+    pub states: Vec<State>,
+    pub deck: sim::Deck,
+}
+
+pub fn prepare(cell: &Cell, corner: &Corner, netlist_path: &Path) -> Result<Prepared, String> {
+    let mut pins = cell.inputs.clone();
+    pins.extend(cell.output.clone());
+    let netlist = netlist::read(netlist_path, &cell.name, &pins, cell.output.as_deref())?;
+    let grid = Grid::candidates(netlist.output_nfet_width);
+    let arcs = cell.arcs()?;
+    let states = cell.stable_states()?;
+    let netlist_path = std::fs::canonicalize(netlist_path).map_err(|error| format!("{}: {error}", netlist_path.display()))?;
+    let deck = sim::deck(cell, corner, &netlist_path, &netlist.ports, &grid, &arcs, &states)?;
+    Ok(Prepared { grid, arcs, states, deck })
+}
+
+// the index of a stable state equal to the one after an arc
+fn after_state(arc: &Arc, states: &[State]) -> Result<usize, String> {
+    let mut inputs = arc.before.inputs.clone();
+    inputs[arc.pin] = !inputs[arc.pin];
+    states.iter().position(|state| state.inputs == inputs && state.output == arc.output_rise).ok_or_else(|| "an arc ends in no stable state".to_string())
+}
+
+// per point, the figures of the slowest arc among those given
+pub fn slowest(members: &[usize], results: &Results, slew: usize, load: usize) -> Result<(usize, sim::ArcFigures), String> {
+    let mut best: Option<(usize, sim::ArcFigures)> = None;
+    for &arc in members {
+        let figures = *results.arcs.get(&(arc, slew, load)).ok_or_else(|| format!("no result for arc {arc} at point {slew},{load}"))?;
+        if best.is_none_or(|(_, kept)| figures.delay > kept.delay) {
+            best = Some((arc, figures));
+        }
+    }
+    best.ok_or_else(|| "a timing group without arcs".to_string())
+}
+
+pub fn assemble(cell: &Cell, corner: &Corner, prepared: &Prepared, results: &Results) -> Result<Characterised, String> {
+    let grid = &prepared.grid;
+    let arcs = &prepared.arcs;
+    let states = &prepared.states;
+    let vdd = corner.vdd;
+
+    // groups by pin and the other inputs
+    let mut keys: Vec<(usize, Vec<(usize, bool)>)> = Vec::new();
+    for arc in arcs {
+        let key = (arc.pin, arc.side());
+        if !keys.contains(&key) {
+            keys.push(key);
+        }
+    }
+    keys.sort();
+
+    let tables = |members: &[usize], output_rise: bool| -> Result<Tables, String> {
+        let mut delay = vec![vec![0.0; grid.loads.len()]; grid.slews.len()];
+        let mut transition = delay.clone();
+        let mut energy = delay.clone();
+        for slew in 0..grid.slews.len() {
+            for load in 0..grid.loads.len() {
+                let (arc, figures) = slowest(members, results, slew, load)?;
+                let leak = results.leakage.get(&after_state(&arcs[arc], states)?).copied().ok_or("no leakage of a state")?;
+                let charged = if output_rise { grid.loads[load] * 1e-12 * vdd * vdd } else { 0.0 };
+                delay[slew][load] = figures.delay * 1e9;
+                transition[slew][load] = figures.transition * 1e9;
+                energy[slew][load] = (figures.supply_energy - charged - leak * figures.window) * 1e12;
+            }
+        }
+        Ok(Tables { delay, transition, energy })
+    };
+
+    let mut groups = Vec::new();
+    for (pin, side) in &keys {
+        let members = |rise: bool| -> Vec<usize> { (0..arcs.len()).filter(|&index| arcs[index].pin == *pin && arcs[index].side() == *side && arcs[index].output_rise == rise).collect() };
+        let rising = members(true);
+        let falling = members(false);
+        let senses: Vec<bool> = rising.iter().chain(&falling).map(|&index| arcs[index].input_rise == arcs[index].output_rise).collect();
+        let sense = if senses.iter().all(|same| *same) {
+            Sense::Positive
+        } else if senses.iter().all(|same| !*same) {
+            Sense::Negative
+        } else {
+            Sense::Non
+        };
+        groups.push(TimingGroup {
+            pin: *pin,
+            when: cell.when(side),
+            sense,
+            rise: if rising.is_empty() { None } else { Some(tables(&rising, true)?) },
+            fall: if falling.is_empty() { None } else { Some(tables(&falling, false)?) },
+        });
+    }
+
+    // bend points of the delay and transition tables
+    let mut bent: Vec<Vec<Vec<f64>>> = Vec::new();
+    for group in &groups {
+        for tables in group.rise.iter().chain(group.fall.iter()) {
+            bent.push(tables.delay.iter().map(|row| row.iter().map(|value| value * 1e-9).collect()).collect());
+            bent.push(tables.transition.iter().map(|row| row.iter().map(|value| value * 1e-9).collect()).collect());
+        }
+    }
+    let (kept_slews, kept_loads) = grid::keep(grid, &bent);
+    let pick = |table: &Vec<Vec<f64>>| -> Vec<Vec<f64>> { kept_slews.iter().map(|&slew| kept_loads.iter().map(|&load| table[slew][load]).collect()).collect() };
+    for group in &mut groups {
+        for tables in group.rise.iter_mut().chain(group.fall.iter_mut()) {
+            *tables = Tables { delay: pick(&tables.delay), transition: pick(&tables.transition), energy: pick(&tables.energy) };
+        }
+    }
+
+    // charge over swing at the reference point, the greatest over the pin's arcs
+    let (slew, load) = grid.nearest(REFERENCE_SLEW, REFERENCE_LOAD);
+    let mut capacitance = Vec::new();
+    for pin in 0..cell.inputs.len() {
+        let mut edges = [0.0f64; 2];
+        for (index, arc) in arcs.iter().enumerate().filter(|(_, arc)| arc.pin == pin) {
+            let figures = results.arcs.get(&(index, slew, load)).ok_or("no result at the reference point")?;
+            let edge = &mut edges[if arc.input_rise { 0 } else { 1 }];
+            *edge = edge.max(figures.input_charge / vdd * 1e12);
+        }
+        capacitance.push((edges[0], edges[1]));
+    }
+
+    let mut leakage = Vec::new();
+    for (index, state) in states.iter().enumerate() {
+        let power = results.leakage.get(&index).copied().ok_or("no leakage of a state")?;
+        leakage.push(Leakage { when: cell.state_when(state), power: power * 1e9 });
+    }
+
+    Ok(Characterised {
+        cell: cell.name.clone(),
+        slews: kept_slews.iter().map(|&index| grid.slews[index]).collect(),
+        loads: kept_loads.iter().map(|&index| grid.loads[index]).collect(),
+        groups,
+        capacitance,
+        leakage,
+        runs: prepared.deck.jobs.len(),
+    })
+}

@@ -1,0 +1,11 @@
+pub mod cells;
+pub mod characterise;
+pub mod corner;
+pub mod expr;
+pub mod grid;
+pub mod liberty;
+pub mod libread;
+pub mod netlist;
+pub mod run;
+pub mod sim;
+pub mod specify;

@@ -1,0 +1,83 @@
+use characteriser::run::{self, Options};
+use std::path::PathBuf;
+use std::process::ExitCode;
+
+const USAGE: &str = "usage:
+  characterise --corners FILE --cells FILE --netlists DIR --lef DIR --run DIR --out DIR [--workers N] [--corner NAME]...
+  characterise specify --lib FILE FILE.v...";
+
+fn value(args: &mut impl Iterator<Item = String>, flag: &str) -> Result<String, String> {
+    args.next().ok_or_else(|| format!("{flag} needs a value\n{USAGE}"))
+}
+
+fn specify(mut args: impl Iterator<Item = String>) -> Result<(), String> {
+    let mut lib: Option<PathBuf> = None;
+    let mut files = Vec::new();
+    while let Some(arg) = args.next() {
+        match arg.as_str() {
+            "--lib" => lib = Some(value(&mut args, "--lib")?.into()),
+            flag if flag.starts_with("--") => return Err(format!("unknown option {flag}\n{USAGE}")),
+            _ => files.push(PathBuf::from(arg)),
+        }
+    }
+    let lib = lib.ok_or_else(|| format!("--lib is needed\n{USAGE}"))?;
+    if files.is_empty() {
+        return Err(format!("no Verilog file given\n{USAGE}"));
+    }
+    characteriser::specify::write_specify(&lib, &files)
+}
+
+fn characterise(mut args: impl Iterator<Item = String>) -> Result<(), String> {
+    let mut options = Options::default();
+    let given = |name: &str, slot: &mut Option<PathBuf>, args: &mut dyn Iterator<Item = String>| -> Result<(), String> {
+        *slot = Some(args.next().ok_or_else(|| format!("{name} needs a value\n{USAGE}"))?.into());
+        Ok(())
+    };
+    let mut corners = None;
+    let mut cells = None;
+    let mut netlists = None;
+    let mut lef = None;
+    let mut run_folder = None;
+    let mut out = None;
+    while let Some(arg) = args.next() {
+        match arg.as_str() {
+            "--corners" => given("--corners", &mut corners, &mut args)?,
+            "--cells" => given("--cells", &mut cells, &mut args)?,
+            "--netlists" => given("--netlists", &mut netlists, &mut args)?,
+            "--lef" => given("--lef", &mut lef, &mut args)?,
+            "--run" => given("--run", &mut run_folder, &mut args)?,
+            "--out" => given("--out", &mut out, &mut args)?,
+            "--workers" => {
+                let text = value(&mut args, "--workers")?;
+                options.workers = text.parse().ok().filter(|count| *count > 0).ok_or_else(|| format!("--workers {text} is not a count of at least 1"))?;
+            }
+            "--corner" => options.corner_names.push(value(&mut args, "--corner")?),
+            other => return Err(format!("unknown argument {other}\n{USAGE}")),
+        }
+    }
+    let need = |slot: Option<PathBuf>, flag: &str| slot.ok_or_else(|| format!("{flag} is needed\n{USAGE}"));
+    options.corners = need(corners, "--corners")?;
+    options.cells = need(cells, "--cells")?;
+    options.netlists = need(netlists, "--netlists")?;
+    options.lef = need(lef, "--lef")?;
+    options.run = need(run_folder, "--run")?;
+    options.out = need(out, "--out")?;
+    run::characterise(&options)
+}
+
+fn main() -> ExitCode {
+    let mut args = std::env::args().skip(1).peekable();
+    let result = if args.peek().map(|arg| arg.as_str()) == Some("specify") {
+        args.next();
+        specify(args)
+    } else {
+        characterise(args)
+    };
+    match result {
+        Ok(()) => ExitCode::SUCCESS,
+        Err(error) => {
+            eprintln!("characterise: {error}");
+            ExitCode::FAILURE
+        }
+    }
+}

@@ -1,0 +1,134 @@
+use crate::cells::{self, Cell, Logic};
+use crate::characterise::{self, Characterised};
+use crate::corner::{self, Corner};
+use crate::liberty::{self, Entry};
+use crate::sim;
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+use std::sync::{Arc, Mutex};
+use std::time::Instant;
+
+#[derive(Debug, Default, Clone)]
+pub struct Options {
+    pub corners: PathBuf,
+    pub corner_names: Vec<String>,
+    pub cells: PathBuf,
+    pub netlists: PathBuf,
+    pub lef: PathBuf,
+    pub run: PathBuf,
+    pub out: PathBuf,
+    pub workers: usize,
+}
+
+struct Task {
+    cell: Cell,
+    corner: Corner,
+    prepared: characterise::Prepared,
+}
+
+pub fn characterise(options: &Options) -> Result<(), String> {
+    let corners = corner::read(&options.corners, &options.corner_names)?;
+    let cells = cells::read(&options.cells)?;
+    let workers = options.workers.max(1);
+
+    // every deck is written before any is run, so a bad input stops the run at once
+    let mut tasks = Vec::new();
+    for corner in &corners {
+        for cell in cells.iter().filter(|cell| !matches!(cell.logic, Logic::None)) {
+            let netlist = options.netlists.join(format!("{}.spice", cell.name));
+            let prepared = characterise::prepare(cell, corner, &netlist)?;
+            tasks.push(Task { cell: cell.clone(), corner: corner.clone(), prepared });
+        }
+    }
+    let mut areas = BTreeMap::new();
+    for cell in &cells {
+        areas.insert(cell.name.clone(), liberty::lef_area(&options.lef.join(format!("{}.lef", cell.name)), &cell.name)?);
+    }
+
+    // longest decks first
+    let mut order: Vec<usize> = (0..tasks.len()).collect();
+    order.sort_by_key(|&index| (std::cmp::Reverse(tasks[index].prepared.deck.jobs.len()), index));
+    let queue = Arc::new(Mutex::new(order));
+    let tasks = Arc::new(tasks);
+    let done: Arc<Mutex<BTreeMap<usize, Result<Characterised, String>>>> = Arc::new(Mutex::new(BTreeMap::new()));
+    let started = Instant::now();
+    let total = tasks.len();
+    eprintln!("characterise: {total} ngspice processes, one for each cell and corner, on {workers} workers");
+
+    let mut handles = Vec::new();
+    for worker in 0..workers.min(total.max(1)) {
+        let queue = Arc::clone(&queue);
+        let tasks = Arc::clone(&tasks);
+        let done = Arc::clone(&done);
+        let folder = options.run.join(format!("worker{worker}"));
+        handles.push(std::thread::spawn(move || loop {
+            let next = {
+                let mut queue = queue.lock().unwrap();
+                if queue.is_empty() {
+                    None
+                } else {
+                    Some(queue.remove(0))
+                }
+            };
+            let Some(index) = next else { break };
+            let task = &tasks[index];
+            let clock = Instant::now();
+            let stem = format!("{}.{}", task.cell.name, task.corner.name);
+            let result = simulate(task, &folder, &stem);
+            let mut done = done.lock().unwrap();
+            let status = match &result {
+                Ok(figures) => format!("{} sweep points in {:.0} s", figures.runs, clock.elapsed().as_secs_f64()),
+                Err(_) => "failed".to_string(),
+            };
+            eprintln!("characterise: [{}/{total}] {} at {}: {status} (worker {worker})", done.len() + 1, task.cell.name, task.corner.name);
+            done.insert(index, result);
+        }));
+    }
+    for handle in handles {
+        handle.join().map_err(|_| "a worker panicked".to_string())?;
+    }
+    let done = Arc::try_unwrap(done).map_err(|_| "workers still hold results")?.into_inner().unwrap();
+
+    let mut errors = Vec::new();
+    let mut figures: BTreeMap<(String, String), Characterised> = BTreeMap::new();
+    for (index, result) in done {
+        match result {
+            Ok(result) => {
+                figures.insert((tasks[index].corner.name.clone(), tasks[index].cell.name.clone()), result);
+            }
+            Err(error) => errors.push(error),
+        }
+    }
+    if figures.len() + errors.len() != total {
+        errors.push(format!("{} of {total} cells and corners have no result", total - figures.len() - errors.len()));
+    }
+    if !errors.is_empty() {
+        return Err(errors.join("\n"));
+    }
+
+    // each file whole or not at all
+    std::fs::create_dir_all(&options.out).map_err(|error| format!("{}: {error}", options.out.display()))?;
+    let source = format!("{}/*.spice", options.netlists.display());
+    let mut written = Vec::new();
+    for corner in &corners {
+        let entries: Vec<Entry> = cells.iter().map(|cell| Entry { cell, area: areas[&cell.name], figures: figures.get(&(corner.name.clone(), cell.name.clone())) }).collect();
+        let text = liberty::write(corner, &source, &entries);
+        let path = options.out.join(format!("ncl_{}.lib", corner.name));
+        let temporary = path.with_extension("lib.partial");
+        std::fs::write(&temporary, text).map_err(|error| format!("{}: {error}", temporary.display()))?;
+        written.push((temporary, path));
+    }
+    for (temporary, path) in written {
+        std::fs::rename(&temporary, &path).map_err(|error| format!("{}: {error}", path.display()))?;
+        eprintln!("characterise: wrote {}", path.display());
+    }
+    eprintln!("characterise: {total} ngspice processes in {:.0} s", started.elapsed().as_secs_f64());
+    Ok(())
+}
+
+fn simulate(task: &Task, folder: &Path, stem: &str) -> Result<Characterised, String> {
+    let prepared = &task.prepared;
+    let (log, log_path) = sim::run(&prepared.deck.text, folder, stem)?;
+    let results = sim::parse(&log, &log_path.display().to_string(), &task.cell, &task.corner, &prepared.grid, &prepared.arcs, &prepared.states, &prepared.deck.jobs)?;
+    characterise::assemble(&task.cell, &task.corner, prepared, &results)
+}

@@ -1,0 +1,4 @@
+[[cell]]
+name = "test_inv"
+inputs = ["A"
+output = "Y"

@@ -1,0 +1,5 @@
+[[cell]]
+name = "test_inv"
+inputs = ["A"]
+output = "Y"
+function = "!A"

@@ -1,0 +1,5 @@
+[[cell]]
+name = "test_and"
+inputs = ["A", "B"]
+output = "Y"
+function = "A & C"
