@@ -1,0 +1,702 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import re
+import shlex
+import sys
+import tempfile
+import tomllib
+
+# input transition (ns) and load (pF) that each shown table entry lies nearest
+POINTS = [(0.01, 0.0005), (0.04, 0.005), (0.2, 0.05)]
+KINDS = ["diffusion", "poly", "pin", "inner"]
+BOUND_KINDS = {"diffusion", "pin"}
+SLEW_VARIABLES = {"input_net_transition", "input_transition_time"}
+LOAD_VARIABLE = "total_output_net_capacitance"
+UNITS = {"time_unit": "1ns", "voltage_unit": "1V", "leakage_power_unit": "1nW"}
+EDGES = ["rise", "fall"]
+
+TOKENS = re.compile(r'(?P<space>(?:\s|\\[ \t]*\r?\n)+)|(?P<comment>/\*.*?\*/)|(?P<string>"(?:[^"\\\n]|\\.)*")'
+                    r'|(?P<mark>[(){}:;,])|(?P<open>/\*|")|(?P<word>[^\s(){}:;,"\\]+)', re.S)
+
+
+class Failure(Exception):
+    pass
+
+
+class Group:
+    def __init__(self, kind, arguments, line):
+        self.kind = kind
+        self.arguments = arguments
+        self.line = line
+        self.simple = {}
+        self.complex = {}
+        self.groups = []
+
+    def find(self, kind, *arguments):
+        return [group for group in self.groups if group.kind == kind and tuple(group.arguments[:len(arguments)]) == arguments]
+
+    def value(self, name):
+        return self.simple[name][0] if name in self.simple else None
+
+
+# liberty reader
+
+def tokens(path, text):
+    found = []
+    position = 0
+    line = 1
+    while position < len(text):
+        match = TOKENS.match(text, position)
+        if not match:
+            raise Failure(f"{path}:{line}: unexpected character {text[position]!r}")
+        kind = match.lastgroup
+        if kind == "open":
+            raise Failure(f"{path}:{line}: unclosed {'comment' if match.group() == '/*' else 'string'}")
+        if kind == "string":
+            found.append(("string", re.sub(r"\\[ \t]*\r?\n", "", match.group()[1:-1]), line))
+        elif kind in ("mark", "word"):
+            found.append((kind, match.group(), line))
+        line += text.count("\n", position, match.end())
+        position = match.end()
+    found.append(("end", "end of file", line))
+    return found
+
+
+def parse_liberty(path):
+    if not os.path.isfile(path):
+        raise Failure(f"{path}: missing")
+    with open(path) as file:
+        text = file.read()
+    items = tokens(path, text)
+    index = 0
+
+    def take(*expected):
+        nonlocal index
+        kind, value, line = items[index]
+        if expected and kind not in expected and not (kind == "mark" and value in expected):
+            raise Failure(f"{path}:{line}: expected {' or '.join(expected)}, found {value!r}")
+        index += 1
+        return kind, value, line
+
+    def statements(group):
+        while True:
+            kind, value, line = items[index]
+            if (kind, value) == ("mark", "}"):
+                if group.kind is None:
+                    raise Failure(f"{path}:{line}: '}}' closes no group")
+                take()
+                return
+            if kind == "end":
+                if group.kind is not None:
+                    raise Failure(f"{path}:{group.line}: group {group.kind} is not closed by the end of the file")
+                return
+            if kind != "word":
+                raise Failure(f"{path}:{line}: expected a name, found {value!r}")
+            take()
+            mark = take(":", "(")[1]
+            if mark == ":":
+                attribute = take("word", "string")[1]
+                take(";")
+                group.simple[value] = (attribute, line)
+                continue
+            arguments = []
+            if items[index][:2] == ("mark", ")"):
+                take()
+            else:
+                arguments.append(take("word", "string")[1])
+                while take(",", ")")[1] == ",":
+                    arguments.append(take("word", "string")[1])
+            if take("{", ";")[1] == "{":
+                child = Group(value, arguments, line)
+                statements(child)
+                group.groups.append(child)
+            else:
+                group.complex.setdefault(value, []).append((arguments, line))
+
+    top = Group(None, [], 1)
+    statements(top)
+    libraries = top.find("library")
+    if len(libraries) != 1 or len(top.groups) != 1:
+        raise Failure(f"{path}: expected one library group, found {len(top.groups)} groups")
+    library = libraries[0]
+    for name, unit in UNITS.items():
+        if library.value(name) != unit:
+            line = library.simple.get(name, (None, library.line))[1]
+            raise Failure(f"{path}:{line}: {name} is {library.value(name)}, the datasheet is written for {unit}")
+    load_unit = library.complex.get("capacitive_load_unit", [([], library.line)])[0]
+    if [word.lower() for word in load_unit[0]] != ["1", "pf"]:
+        raise Failure(f"{path}:{load_unit[1]}: capacitive_load_unit is not (1, pf)")
+    return library
+
+
+def header(path):
+    with open(path) as file:
+        first = file.readline().strip()
+    match = re.match(r"^(?:/\*|#|\*|\.\.)\s*generated by (.*?)(?:;.*|\s*\*/)?$", first)
+    return match.group(1) if match else None
+
+
+def numbers(path, entries, what):
+    values = []
+    for text in entries:
+        text = text.strip()
+        try:
+            float(text)
+        except ValueError:
+            raise Failure(f"{path}: {what} holds {text!r}, not a number")
+        values.append(text)
+    return values
+
+
+def read_table(path, library, group):
+    name = group.arguments[0] if group.arguments else None
+    templates = library.find("lu_table_template", name) + library.find("power_lut_template", name)
+    if len(templates) != 1:
+        raise Failure(f"{path}:{group.line}: {group.kind} names no template of the library")
+    template = templates[0]
+    indices = []
+    for name in ("index_1", "index_2"):
+        entries = group.complex.get(name) or template.complex.get(name)
+        if not entries or len(entries[0][0]) != 1:
+            raise Failure(f"{path}:{group.line}: {group.kind} has no {name}")
+        indices.append(numbers(f"{path}:{entries[0][1]}", entries[0][0][0].split(","), name))
+    if "values" not in group.complex:
+        raise Failure(f"{path}:{group.line}: {group.kind} has no values")
+    arguments, line = group.complex["values"][0]
+    rows = [numbers(f"{path}:{line}", row.split(","), "values") for row in arguments]
+    if len(rows) != len(indices[0]) or any(len(row) != len(indices[1]) for row in rows):
+        shape = f"{len(rows)} rows of {sorted(set(len(row) for row in rows))}"
+        raise Failure(f"{path}:{line}: values of {group.kind} are {shape}, index_1 has {len(indices[0])} and index_2 {len(indices[1])}")
+    variables = [template.value("variable_1"), template.value("variable_2")]
+    if variables[0] in SLEW_VARIABLES and variables[1] == LOAD_VARIABLE:
+        slew_first = True
+    elif variables[1] in SLEW_VARIABLES and variables[0] == LOAD_VARIABLE:
+        slew_first = False
+    else:
+        raise Failure(f"{path}:{template.line}: template {template.arguments[0]} indexes {variables}, not a transition and a load")
+    return {"slew_first": slew_first, "indices": indices, "rows": rows, "line": group.line}
+
+
+def nearest(index, target):
+    best = 0
+    for position, value in enumerate(index):
+        if abs(float(value) - target) < abs(float(index[best]) - target) - 1e-12:
+            best = position
+    return best
+
+
+def entry(table, slew, load):
+    slews, loads = table["indices"] if table["slew_first"] else table["indices"][::-1]
+    row, column = nearest(slews, slew), nearest(loads, load)
+    value = table["rows"][row][column] if table["slew_first"] else table["rows"][column][row]
+    return slews[row], loads[column], value
+
+
+# one cell at one corner
+
+def read_corner(path, library, name):
+    cells = library.find("cell", name)
+    if not cells:
+        raise Failure(f"{path}: no cell {name}")
+    cell = cells[0]
+    corner = library.value("default_operating_conditions") or library.arguments[0]
+    data = {"path": path, "corner": corner, "header": header(path), "line": cell.line}
+    data["area"] = cell.value("area")
+    if data["area"] is None:
+        raise Failure(f"{path}:{cell.line}: cell {name} has no area")
+    data["dont_use"] = cell.value("dont_use") == "true"
+    data["leakage"] = cell.value("cell_leakage_power")
+    data["states"] = []
+    for group in cell.find("leakage_power"):
+        if group.value("value") is None:
+            raise Failure(f"{path}:{group.line}: leakage_power of {name} has no value")
+        data["states"].append((group.value("when") or "any", group.value("value")))
+    data["supplies"] = [(group.arguments[0], group.value("pg_type")) for group in cell.find("pg_pin")]
+    data["pins"] = []
+    data["arcs"] = []
+    data["statetable"] = None
+    for group in cell.find("statetable"):
+        data["statetable"] = statetable(path, group)
+    for pin in cell.find("pin"):
+        direction = pin.value("direction")
+        if direction not in ("input", "output"):
+            raise Failure(f"{path}:{pin.line}: pin {pin.arguments[0]} of {name} has direction {direction}")
+        data["pins"].append({"name": pin.arguments[0], "direction": direction, "capacitance": pin.value("capacitance"),
+                             "max_capacitance": pin.value("max_capacitance"), "function": pin.value("function")})
+        if direction == "output":
+            data["arcs"] += arcs(path, library, pin)
+    return data
+
+
+def arcs(path, library, pin):
+    energy = {}
+    for group in pin.find("internal_power"):
+        energy[(group.value("related_pin"), group.value("when"))] = group
+    found = []
+    for timing in pin.find("timing"):
+        related = timing.value("related_pin")
+        when = timing.value("when")
+        if related is None:
+            raise Failure(f"{path}:{timing.line}: timing group of {pin.arguments[0]} has no related_pin")
+        for edge in EDGES:
+            delay = timing.find(f"cell_{edge}")
+            if not delay:
+                continue
+            transition = timing.find(f"{edge}_transition")
+            power = energy[(related, when)].find(f"{edge}_power") if (related, when) in energy else []
+            arc = f"{pin.arguments[0]} {edge} from {related}" + (f" when {when}" if when else "")
+            if not transition:
+                raise Failure(f"{path}:{timing.line}: {arc} has cell_{edge} but no {edge}_transition")
+            if not power:
+                raise Failure(f"{path}:{timing.line}: {arc} has cell_{edge} but no internal_power with {edge}_power")
+            tables = [read_table(path, library, group[0]) for group in (delay, transition, power)]
+            points = []
+            for slew, load in POINTS:
+                picked = [entry(table, slew, load) for table in tables]
+                if len({value[:2] for value in picked}) != 1:
+                    raise Failure(f"{path}:{timing.line}: the tables of {arc} do not share one grid")
+                points.append((picked[0][0], picked[0][1], [value[2] for value in picked]))
+            found.append({"pin": related, "when": when, "edge": edge, "points": points})
+    return found
+
+
+def statetable(path, group):
+    if len(group.arguments) != 2 or "table" not in group.simple:
+        raise Failure(f"{path}:{group.line}: statetable without its two name lists and table")
+    inputs = group.arguments[0].split()
+    rows = []
+    for text in group.value("table").split(","):
+        parts = [part.split() for part in text.split(":")]
+        if len(parts) != 3 or len(parts[0]) != len(inputs) or len(parts[1]) != 1 or len(parts[2]) != 1:
+            raise Failure(f"{path}:{group.line}: statetable row {text.strip()!r} does not match {group.arguments}")
+        rows.append((parts[0], parts[1][0], parts[2][0]))
+    return {"inputs": inputs, "node": group.arguments[1], "rows": rows}
+
+
+# reports, LEF and schematic
+
+def read_toml(path):
+    if not os.path.isfile(path):
+        raise Failure(f"{path}: missing")
+    try:
+        with open(path, "rb") as file:
+            return tomllib.load(file)
+    except tomllib.TOMLDecodeError as error:
+        raise Failure(f"{path}: {error}")
+
+
+def require(path, report, name, kind):
+    if type(report.get(name)) is not kind:
+        raise Failure(f"{path}: no {name} of type {kind.__name__}")
+    return report[name]
+
+
+def read_yield(path, name):
+    report = read_toml(path)
+    if report.get("cell") != name:
+        raise Failure(f"{path}: the report is of cell {report.get('cell')}, not {name}")
+    counts = {kind: {"connections": 0, "room": 0, "doubled": 0, "two": 0} for kind in KINDS}
+    missed = []
+    for number, connection in enumerate(report.get("connection", []), 1):
+        where = f"{path}: connection {number}"
+        kind = connection.get("kind")
+        if kind not in counts:
+            raise Failure(f"{where} is of kind {kind}, not one of {', '.join(KINDS)}")
+        room = require(where, connection, "room", bool)
+        cuts = require(where, connection, "cuts", int)
+        counts[kind]["connections"] += 1
+        counts[kind]["room"] += room
+        counts[kind]["doubled"] += room and cuts >= 2
+        counts[kind]["two"] += cuts >= 2
+        if room and cuts < 2:
+            missed.append((kind, require(where, connection, "net", str), require(where, connection, "x", float),
+                           require(where, connection, "y", float)))
+    room = sum(counts[kind]["room"] for kind in BOUND_KINDS)
+    doubled = sum(counts[kind]["doubled"] for kind in BOUND_KINDS)
+    if (require(path, report, "room", int), require(path, report, "doubled", int)) != (room, doubled):
+        raise Failure(f"{path}: room = {report['room']} and doubled = {report['doubled']}, the connections give {room} and {doubled}")
+    return {"counts": counts, "room": room, "doubled": doubled, "missed": missed, "header": header(path)}
+
+
+def read_order(path, name):
+    report = read_toml(path)
+    if report.get("cell") != name:
+        raise Failure(f"{path}: the report is of cell {report.get('cell')}, not {name}")
+    fingers = 0
+    for row in ("n_row", "p_row"):
+        fingers += len(re.findall(r"\[[^\]]+\]", require(path, report, row, str)))
+    return {"sites": require(path, report, "sites", int), "widened": require(path, report, "widened", int),
+            "fingers": fingers, "header": header(path)}
+
+
+def lef_blocks(path):
+    if not os.path.isfile(path):
+        raise Failure(f"{path}: missing")
+    blocks = {}
+    block = None
+    with open(path) as file:
+        for number, line in enumerate(file, 1):
+            words = line.replace(";", " ").split()
+            if block is None and words[:1] in (["MACRO"], ["SITE"]) and len(words) == 2:
+                block = blocks[words[1]] = {"size": None, "site": None}
+            elif block is not None and words[:1] == ["SIZE"]:
+                try:
+                    if len(words) != 4 or words[2] != "BY":
+                        raise ValueError
+                    block["size"] = (float(words[1]), float(words[3]), words[1], words[3])
+                except ValueError:
+                    raise Failure(f"{path}:{number}: cannot read {line.strip()!r}")
+            elif block is not None and words[:1] == ["SITE"] and len(words) == 2:
+                block["site"] = words[1]
+            elif block is not None and words[:1] == ["END"] and len(words) == 2 and blocks.get(words[1]) is block:
+                block = None
+    return blocks
+
+
+def read_lef(folder, name):
+    path = os.path.join(folder, f"{name}.lef")
+    macro = lef_blocks(path).get(name)
+    if not macro or not macro["size"] or not macro["site"]:
+        raise Failure(f"{path}: no macro {name} with a SIZE and a SITE")
+    site = macro["site"]
+    site_path = os.path.join(folder, f"{site}.lef")
+    site_block = lef_blocks(site_path).get(site)
+    if not site_block or not site_block["size"]:
+        raise Failure(f"{site_path}: no site {site} with a SIZE")
+    size, site_size = macro["size"], site_block["size"]
+    sites = round(size[0] / site_size[0])
+    if abs(sites * site_size[0] - size[0]) > 1e-6 or abs(size[1] - site_size[1]) > 1e-6:
+        raise Failure(f"{path}: {size[2]} by {size[3]} is not a whole number of {site} sites ({site_path})")
+    return {"path": path, "site_path": site_path, "width": size[2], "height": size[3], "site": site,
+            "site_width": site_size[2], "sites": sites, "header": header(path), "area": size[0] * size[1]}
+
+
+def read_schematic(path, name):
+    if not os.path.isfile(path):
+        raise Failure(f"{path}: missing")
+    lines = []
+    with open(path) as file:
+        for number, text in enumerate(file, 1):
+            if text.startswith("+") and lines:
+                lines[-1][1] += " " + text[1:].strip()
+            else:
+                lines.append([number, text.strip()])
+    inside = False
+    devices = {"nfet": 0, "pfet": 0}
+    description = None
+    found = False
+    for number, text in lines:
+        words = text.split()
+        if text.startswith(f"* {name}: ") and description is None:
+            description = text[len(f"* {name}: "):].strip()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1:
+            inside = words[1] == name
+            found = found or inside
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside:
+            model = words[5] if words[0][0].upper() in "XM" and len(words) > 5 else ""
+            kinds = [kind for kind in devices if kind in model]
+            if len(kinds) != 1:
+                raise Failure(f"{path}:{number}: cannot count {text!r} as a transistor")
+            devices[kinds[0]] += 1
+    if not found:
+        raise Failure(f"{path}: no subcircuit {name}")
+    return {**devices, "description": description}
+
+
+def read_logic(path, name):
+    library = read_toml(path)
+    cells = [cell for cell in library.get("cell", []) if cell.get("name") == name]
+    if len(cells) != 1:
+        raise Failure(f"{path}: {len(cells)} entries for {name}, expected 1")
+    return cells[0]
+
+
+# the page
+
+def table(title, header_row, rows):
+    lines = [f".. list-table:: {title}" if title else ".. list-table::", "   :header-rows: 1", ""]
+    for row in [header_row] + rows:
+        for position, text in enumerate(row):
+            text = str(text)
+            lines.append(("   * -" if position == 0 else "     -") + (f" {text}" if text else ""))
+    return lines + [""]
+
+
+def literal(text):
+    return f"``{text}``"
+
+
+def listed(items):
+    items = list(items)
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
+
+
+def plural(count, noun):
+    return f"{count} {noun}{'' if count == 1 else 's'}"
+
+
+def heading(text, mark):
+    return [text, mark * len(text), ""]
+
+
+def function_section(corners, logic, schematic_path, description):
+    lines = heading("Function", "-")
+    outputs = [pin for pin in corners[0]["pins"] if pin["direction"] == "output"]
+    if not outputs:
+        lines.append("The cell has no signal pins and no logic.")
+        if description:
+            lines.append(f"The comment of its schematic ({literal(schematic_path)}) reads \"{description}\".")
+        if all(corner["dont_use"] for corner in corners):
+            lines.append("The Liberty files mark it ``dont_use``.")
+        return lines + [""]
+    output = logic.get("output", outputs[0]["name"])
+    if "next" not in logic:
+        lines += ["The cell is combinational.", "", ".. code-block:: text", "",
+                  f"   {output} = {logic.get('function', outputs[0]['function'])}", ""]
+        return lines
+    state = corners[0]["statetable"]
+    lines += [f"The cell holds state. {literal(output)} follows the internal node {literal('IQ')}, whose next value is "
+              "given below in the terms of the cell description.", "", ".. code-block:: text", "",
+              f"   {output} = IQ", f"   next IQ = {logic['next']}", ""]
+    if state:
+        held = [" ".join(f"{pin}={1 if value == 'H' else 0}" for pin, value in zip(state["inputs"], row[0]))
+                for row in state["rows"] if row[2] == "N"]
+        names = {"L": "0", "H": "1", "N": "holds", "-": "any"}
+        with_now = any(row[1] != "-" for row in state["rows"])
+        rows = [[names.get(value, value) for value in row[0]] + ([names.get(row[1], row[1])] if with_now else [])
+                + [names.get(row[2], row[2])] for row in state["rows"]]
+        node = state["node"]
+        lines += table(f"Statetable of {literal(corners[0]['path'])}",
+                       state["inputs"] + ([f"{node} now"] if with_now else []) + [f"{node} next"], rows)
+        if held:
+            lines += [f"The cell keeps its previous output for {listed(held)}. Only a change of inputs to a vector with a "
+                      "set value moves the output.", ""]
+    return lines
+
+
+def pins_section(corners):
+    lines = heading("Pins", "-")
+    signal = corners[0]["pins"]
+    header_row = ["pin", "direction"] + [f"capacitance at {corner['corner']} (pF)" for corner in corners]
+    rows = []
+    for pin in signal:
+        row = [pin["name"], pin["direction"]]
+        for corner in corners:
+            match = [other for other in corner["pins"] if other["name"] == pin["name"]]
+            row.append((match[0]["capacitance"] or "") if match else "not given")
+        rows.append(row)
+    for supply, kind in corners[0]["supplies"]:
+        rows.append([supply, literal(kind)] + [""] * len(corners))
+    lines += table("", header_row, rows)
+    for pin in signal:
+        if pin["direction"] != "output":
+            continue
+        limits = [next((other["max_capacitance"] for other in corner["pins"] if other["name"] == pin["name"]), None)
+                  for corner in corners]
+        if all(limits):
+            if len(set(limits)) == 1:
+                lines += [f"The largest load on {pin['name']} is {limits[0]} pF at every corner (``max_capacitance``).", ""]
+            else:
+                each = listed(f"{limit} pF at {corner['corner']}" for limit, corner in zip(limits, corners))
+                lines += [f"The largest load on {pin['name']} is {each} (``max_capacitance``).", ""]
+    return lines
+
+
+def size_section(corners, lef, order, devices, schematic_path, order_path):
+    lines = heading("Size", "-")
+    areas = listed(sorted({corner["area"] for corner in corners}))
+    lines.append(f"The cell is {lef['width']} um by {lef['height']} um, {plural(lef['sites'], 'site')} of "
+                 f"{lef['site_width']} um ({literal(lef['path'])}), and its Liberty area is {areas} um2.")
+    total = devices["nfet"] + devices["pfet"]
+    if total == 0:
+        lines.append(f"The schematic {literal(schematic_path)} contains no transistors.")
+        return lines + [""]
+    lines.append(f"The schematic {literal(schematic_path)} contains {plural(total, 'transistor')} "
+                 f"({plural(devices['nfet'], 'nfet')} and {plural(devices['pfet'], 'pfet')}), counted as the devices are written there, so "
+                 "a device drawn in two fingers counts once.")
+    if order:
+        lines.append(f"The layout draws them as {plural(order['fingers'], 'gate finger')} "
+                     f"({literal(order_path)}).")
+        if order["widened"]:
+            lines.append(f"The synthesiser widened the cell by {plural(order['widened'], 'empty gate column')}.")
+    return lines + [""]
+
+
+def contacts_section(report, yield_path):
+    lines = heading("Contacts", "-")
+    counts = report["counts"]
+    total = sum(count["connections"] for count in counts.values())
+    lines.append(f"The yield report {literal(yield_path)} lists {plural(total, 'connection')} made by licons or mcons. "
+                 f"Of the diffusion licons and pin mcons with room for two cuts, {report['doubled']} of "
+                 f"{report['room']} got two.")
+    lines.append("")
+    rows = [[kind, counts[kind]["connections"], counts[kind]["room"], counts[kind]["doubled"], counts[kind]["two"]] for kind in KINDS]
+    lines += table("", ["kind", "connections", "room for two", "doubled with room", "two cuts in all"], rows)
+    for kind, net, x, y in report["missed"]:
+        lines += [f"The {kind} connection of net {net} at x = {x:.3f} um and y = {y:.3f} um has room for two cuts but "
+                  "got one.", ""]
+    return lines
+
+
+def timing_section(corners):
+    lines = heading("Delay and energy", "-")
+    targets = listed(f"({slew} ns, {load} pF)" for slew, load in POINTS)
+    lines.append("Each figure is one entry of a Liberty table, read without interpolation. The entries are those whose "
+                 f"input transition and load are nearest {targets}, each chosen along its own index, and the table "
+                 "gives the index values of every entry. Delay, output transition and internal energy are as defined "
+                 "in Characterisation, section Sweep points. The edge is that of the output.")
+    negative = [edge for edge in EDGES if any(float(point[2][2]) < 0 for corner in corners for arc in corner["arcs"]
+                                              for point in arc["points"] if arc["edge"] == edge)]
+    if negative:
+        lines.append(f"Some energies of the {' and '.join(negative)} edges are negative, as the Liberty file gives them.")
+    lines.append("")
+    for corner in corners:
+        with_when = any(arc["when"] for arc in corner["arcs"])
+        header_row = ["input"] + (["when"] if with_when else []) + ["edge", "transition in (ns)", "load (pF)",
+                                                                     "delay (ns)", "transition out (ns)", "energy (pJ)"]
+        rows = []
+        for arc in corner["arcs"]:
+            for slew, load, (delay, transition, energy) in arc["points"]:
+                rows.append([arc["pin"]] + ([arc["when"] or "any"] if with_when else []) +
+                            [arc["edge"], slew, load, delay, transition, energy])
+        lines += table(f"{corner['corner']}, from {literal(corner['path'])}", header_row, rows)
+    return lines
+
+
+def leakage_section(corners):
+    lines = heading("Leakage", "-")
+    states = []
+    for corner in corners:
+        for when, _ in corner["states"]:
+            if when not in states:
+                states.append(when)
+    rows = []
+    for when in states:
+        rows.append([when] + [dict(corner["states"]).get(when, "not given") for corner in corners])
+    rows.append(["mean (``cell_leakage_power``)"] + [corner["leakage"] or "not given" for corner in corners])
+    lines.append("Leakage is the power drawn from VPWR and VPB in each stable state, and the mean is taken over those "
+                 "states.")
+    lines.append("")
+    lines += table("", ["state"] + [f"{corner['corner']} (nW)" for corner in corners], rows)
+    return lines
+
+
+def sources_section(command, run, files):
+    lines = heading("Sources", "-")
+    lines += ["This page is generated by the command below, run from the top of the repository.", "",
+              ".. code-block:: sh", "", f"   {command}", ""]
+    if run:
+        lines += [f"The input files were made by {run}.", ""]
+    rows = [[literal(path), what, literal(made) if made else "written by hand"] for path, what, made in files]
+    lines += table("", ["file", "figures", "made by"], rows)
+    return lines
+
+
+def page(name, libraries, arguments, command):
+    corners = [read_corner(path, library, name) for path, library in libraries]
+    logic = read_logic(arguments.library, name)
+    schematic_path = os.path.join(arguments.schematics, f"{name}.spice")
+    devices = read_schematic(schematic_path, name)
+    lef = read_lef(arguments.lef, name)
+    yield_path = os.path.join(arguments.reports, f"{name}.yield.toml")
+    order_path = os.path.join(arguments.reports, f"{name}.order.toml")
+    contacts = read_yield(yield_path, name)
+    logic_cell = any(pin["direction"] == "output" for pin in corners[0]["pins"])
+    order = read_order(order_path, name) if logic_cell else None
+    if order and order["sites"] != lef["sites"]:
+        raise Failure(f"{order_path}: sites = {order['sites']}, but {lef['path']} is {lef['sites']} sites wide")
+    for corner in corners:
+        if abs(float(corner["area"]) - lef["area"]) > 1e-4 * lef["area"]:
+            raise Failure(f"{corner['path']}:{corner['line']}: area {corner['area']} of {name} is not the "
+                          f"{lef['width']} by {lef['height']} of {lef['path']}")
+        if logic_cell and not corner["arcs"]:
+            raise Failure(f"{corner['path']}:{corner['line']}: cell {name} has an output but no timing")
+
+    figures = "pins, delay, energy and leakage" if logic_cell else "pins and area"
+    files = [(corner["path"], f"{figures} at {corner['corner']}", corner["header"]) for corner in corners]
+    files += [(yield_path, "contacts", contacts["header"])]
+    if order:
+        files += [(order_path, "gate fingers and widening", order["header"])]
+    files += [(lef["path"], "sites and size", lef["header"]), (lef["site_path"], "site width", header(lef["site_path"])),
+              (schematic_path, "transistors", header(schematic_path)),
+              (arguments.library, "function", header(arguments.library))]
+
+    lines = [f".. generated by scripts/datasheet.py from {', '.join(path for path, _, _ in files)}", ""]
+    lines += heading(name, "=")
+    lines += function_section(corners, logic, schematic_path, devices["description"])
+    lines += pins_section(corners)
+    lines += size_section(corners, lef, order, devices, schematic_path, order_path)
+    lines += contacts_section(contacts, yield_path)
+    if logic_cell:
+        lines += timing_section(corners)
+        lines += leakage_section(corners)
+    else:
+        lines += ["The Liberty files give the cell no timing and no leakage.", ""]
+    lines += sources_section(command, arguments.run, files)
+    while lines[-1] == "":
+        lines.pop()
+    return "\n".join(lines) + "\n"
+
+
+def write(path, text):
+    folder = os.path.dirname(path) or "."
+    handle, temporary = tempfile.mkstemp(dir=folder, prefix=f".{os.path.basename(path)}.", suffix=".tmp")
+    try:
+        with os.fdopen(handle, "w") as file:
+            file.write(text)
+        # mkstemp makes the file private, and a page is read by everyone
+        os.chmod(temporary, 0o644)
+        os.replace(temporary, path)
+    except BaseException:
+        os.unlink(temporary)
+        raise
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Writes the datasheet page of each cell.")
+    parser.add_argument("--lib", action="append", required=True, help="Liberty file of one corner, once for each corner")
+    parser.add_argument("--reports", default="build/reports", help="folder of NAME.yield.toml and NAME.order.toml")
+    parser.add_argument("--lef", default="lef", help="folder of NAME.lef and the site's LEF")
+    parser.add_argument("--schematics", default="cells", help="folder of NAME.spice")
+    parser.add_argument("--library", default="cells/library.toml", help="cell descriptions")
+    parser.add_argument("--out", default="doc/datasheets", help="folder of the pages")
+    parser.add_argument("--run", help="the run that made the input files, printed on every page")
+    parser.add_argument("cells", nargs="+")
+    arguments = parser.parse_args()
+    command = "$PYTHON_EXE " + shlex.join(["scripts/datasheet.py"] + sys.argv[1:])
+
+    # every page is made before any is written
+    pages = {}
+    failures = []
+    libraries = []
+    for path in arguments.lib:
+        try:
+            libraries.append((path, parse_liberty(path)))
+        except Failure as failure:
+            failures.append(str(failure))
+    if not failures:
+        for name in arguments.cells:
+            try:
+                pages[name] = page(name, libraries, arguments, command)
+            except Failure as failure:
+                failures.append(str(failure))
+    if failures:
+        for failure in failures:
+            print(f"datasheet: {failure}", file=sys.stderr)
+        print("datasheet: no page written", file=sys.stderr)
+        sys.exit(1)
+
+    os.makedirs(arguments.out, exist_ok=True)
+    for name, text in pages.items():
+        path = os.path.join(arguments.out, f"{name}.rst")
+        write(path, text)
+        print(f"datasheet: wrote {path}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,188 @@
+import os
+import shutil
+import subprocess
+import sys
+import tempfile
+
+import runner
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SCRIPT = os.path.join(ROOT, "scripts", "datasheet.py")
+CASES = os.path.join(ROOT, "tests", "cases", "datasheet")
+TYPICAL = os.path.join(CASES, "tt.lib")
+SLOW = os.path.join(CASES, "ss.lib")
+EARLIER = "left by an earlier run\n"
+
+work = tempfile.mkdtemp()
+
+
+def run(*cells, libs=(TYPICAL, SLOW), reports="reports", schematics="cells", extra=()):
+    out = os.path.join(work, "pages")
+    shutil.rmtree(out, ignore_errors=True)
+    os.makedirs(out)
+    for cell in cells:
+        with open(os.path.join(out, f"{cell}.rst"), "w") as page:
+            page.write(EARLIER)
+    command = [sys.executable, SCRIPT, "--reports", os.path.join(CASES, reports), "--lef", os.path.join(CASES, "lef"),
+               "--schematics", os.path.join(CASES, schematics), "--library", os.path.join(CASES, "cells", "library.toml"),
+               "--out", out, *extra]
+    for lib in libs:
+        command += ["--lib", lib]
+    result = subprocess.run(command + list(cells), capture_output=True, text=True)
+    pages = {}
+    for name in os.listdir(out):
+        with open(os.path.join(out, name)) as page:
+            pages[name] = page.read()
+    return result.returncode, result.stdout + result.stderr, pages
+
+
+def expect_failure(cells, pieces, **options):
+    code, out, pages = run(*cells, **options)
+    assert code == 1, f"exit {code}, expected 1: {out}"
+    assert pages == {f"{cell}.rst": EARLIER for cell in cells}, f"pages changed or stray files left: {sorted(pages)}"
+    for piece in pieces:
+        assert piece in out, f"{piece!r} not in {out!r}"
+
+
+def tables(page):
+    """Each list-table of a page as its title and its rows of cells."""
+    found = []
+    for line in page.splitlines():
+        if line.startswith(".. list-table::"):
+            found.append((line[len(".. list-table::"):].strip(), []))
+        elif found and line.startswith("   * -"):
+            found[-1][1].append([line[len("   * -"):].strip()])
+        elif found and line.startswith("     -"):
+            found[-1][1][-1].append(line[len("     -"):].strip())
+    return found
+
+
+def table(page, title_piece, first_header):
+    matches = [rows for title, rows in tables(page) if title_piece in title and rows and rows[0][0] == first_header]
+    assert len(matches) == 1, f"{len(matches)} tables titled {title_piece!r} with {first_header!r} in {page}"
+    return matches[0]
+
+
+def good_page(*extra):
+    code, out, pages = run("test_th22", extra=extra)
+    assert code == 0, out
+    return pages["test_th22.rst"]
+
+
+# each entry is lead.SL, S and L the positions of its slew and load; the shown points lie at (1, 1), (2, 3) and (3, 4)
+
+def test_picked_entries_slew_first():
+    rows = table(good_page(), "tt_test", "input")
+    assert rows[0] == ["input", "when", "edge", "transition in (ns)", "load (pF)", "delay (ns)", "transition out (ns)", "energy (pJ)"], rows[0]
+    assert rows[1:] == [
+        ["A", "B", "rise", "0.01", "0.0005", "1.11", "3.11", "5.11"],
+        ["A", "B", "rise", "0.03", "0.006", "1.23", "3.23", "5.23"],
+        ["A", "B", "rise", "0.12", "0.04", "1.34", "3.34", "5.34"],
+        ["A", "!B", "fall", "0.01", "0.0005", "2.11", "4.11", "-6.11"],
+        ["A", "!B", "fall", "0.03", "0.006", "2.23", "4.23", "-6.23"],
+        ["A", "!B", "fall", "0.12", "0.04", "2.34", "4.34", "-6.34"],
+    ], rows
+
+
+def test_picked_entries_load_first():
+    rows = table(good_page(), "ss_test", "input")
+    assert [row[3:] for row in rows[1:4]] == [
+        ["0.01", "0.0005", "11.11", "13.11", "15.11"],
+        ["0.03", "0.006", "11.23", "13.23", "15.23"],
+        ["0.12", "0.04", "11.34", "13.34", "15.34"],
+    ], rows
+
+
+def test_pins_leakage_and_size():
+    page = good_page()
+    pins = table(page, "", "pin")
+    assert pins[1:4] == [["A", "input", "0.002", "10.002"], ["B", "input", "0.003", "10.003"], ["Q", "output", "", ""]], pins
+    leakage = table(page, "", "state")
+    assert leakage[1:] == [["!A&!B&!Q", "0.1", "10.1"], ["A&B&Q", "0.9", "10.9"], ["mean (``cell_leakage_power``)", "0.5", "10.5"]], leakage
+    assert "1.44 um by 3.33 um, 3 sites of 0.48 um" in page, page
+    assert "5 transistors (3 nfets and 2 pfets), counted as the devices are written there" in page, page
+    assert "6 gate fingers" in page and "widened the cell by 1 empty gate column" in page, page
+
+
+def test_function_and_hold():
+    page = good_page()
+    assert "next IQ = A & B | IQ & (A | B)" in page, page
+    state = table(page, "Statetable", "A")
+    assert state[1:] == [["0", "0", "0"], ["0", "1", "holds"], ["1", "0", "holds"], ["1", "1", "1"]], state
+    assert "keeps its previous output for A=0 B=1 and A=1 B=0" in page, page
+
+
+def test_contacts_by_kind():
+    page = good_page()
+    contacts = table(page, "", "kind")
+    assert contacts[1:] == [["diffusion", "2", "1", "1", "1"], ["poly", "1", "0", "0", "0"], ["pin", "2", "2", "1", "1"],
+                            ["inner", "1", "0", "0", "1"]], contacts
+    assert "2 of 3 got two" in page, page
+    assert "The pin connection of net A at x = 0.960 um and y = 1.665 um has room for two cuts but got one." in page, page
+
+
+def test_page_names_its_sources_and_run():
+    page = good_page("--run", "make liberty at commit 0123abc")
+    first = page.splitlines()[0]
+    assert first.startswith(".. generated by scripts/datasheet.py from "), first
+    for path in (TYPICAL, SLOW, "reports/test_th22.yield.toml", "reports/test_th22.order.toml", "lef/test_th22.lef",
+                 "cells/test_th22.spice", "cells/library.toml"):
+        assert path in first, f"{path} not in {first}"
+    assert "The input files were made by make liberty at commit 0123abc." in page, page
+    assert "scripts/datasheet.py --reports" in page and "test_th22\n" in page, page
+    assert "commit" not in good_page(), "a page without --run names a commit"
+
+
+def test_tap_page_without_timing():
+    code, out, pages = run("test_tap")
+    assert code == 0, out
+    page = pages["test_tap.rst"]
+    assert "no transistors" in page and "``dont_use``" in page and "no timing and no leakage" in page, page
+    assert "Delay and energy" not in page and "Leakage\n" not in page, page
+    assert table(page, "", "kind")[1] == ["diffusion", "2", "2", "2", "2"], page
+
+
+def test_liberty_without_the_cell_fails():
+    expect_failure(["test_th22"], [f"{os.path.join(CASES, 'no_cell.lib')}: no cell test_th22"], libs=(TYPICAL, os.path.join(CASES, "no_cell.lib")))
+
+
+def test_garbled_liberty_fails_with_file_and_line():
+    expect_failure(["test_th22"], [f"{os.path.join(CASES, 'garbled.lib')}:7: expected : or (, found '4.7952'"],
+                   libs=(os.path.join(CASES, "garbled.lib"), SLOW))
+    expect_failure(["test_th22"], [f"{os.path.join(CASES, 'unclosed.lib')}:1: group library is not closed"],
+                   libs=(os.path.join(CASES, "unclosed.lib"),))
+    expect_failure(["test_th22"], [f"{os.path.join(CASES, 'wrong_rows.lib')}:68: values of cell_rise are 3 rows"],
+                   libs=(os.path.join(CASES, "wrong_rows.lib"),))
+
+
+def test_missing_report_fails():
+    for report in ("yield", "order"):
+        reports = os.path.join(work, f"without_{report}")
+        shutil.copytree(os.path.join(CASES, "reports"), reports)
+        os.remove(os.path.join(reports, f"test_th22.{report}.toml"))
+        expect_failure(["test_th22"], [f"{os.path.join(reports, f'test_th22.{report}.toml')}: missing"], reports=reports)
+
+
+def test_garbled_report_fails_with_file_and_line():
+    path = os.path.join(CASES, "garbled_reports", "test_th22.yield.toml")
+    expect_failure(["test_th22"], [f"{path}: ", "line 5"], reports="garbled_reports")
+
+
+def test_report_totals_must_match_its_connections():
+    path = os.path.join(CASES, "miscounted_reports", "test_th22.yield.toml")
+    expect_failure(["test_th22"], [f"{path}: room = 3 and doubled = 3, the connections give 3 and 2"], reports="miscounted_reports")
+
+
+def test_garbled_schematic_fails_with_file_and_line():
+    path = os.path.join(CASES, "garbled_cells", "test_th22.spice")
+    expect_failure(["test_th22"], [f"{path}:4: cannot count"], schematics="garbled_cells")
+
+
+def test_one_failed_cell_leaves_every_page_untouched():
+    reports = os.path.join(work, "without_tap")
+    shutil.copytree(os.path.join(CASES, "reports"), reports)
+    os.remove(os.path.join(reports, "test_tap.yield.toml"))
+    expect_failure(["test_th22", "test_tap"], ["test_tap.yield.toml: missing", "no page written"], reports=reports)
+
+
+runner.run(globals(), work)
