@@ -11,7 +11,7 @@ LIBS := lib/ncl_tt_025C_1v80.lib lib/ncl_ss_100C_1v60.lib
 MODELS := $(filter-out cells/ncl_tap_1.v,$(CELLS:%=cells/%.v))
 WORKERS ?= $(shell nproc)
 
-.PHONY: all cells narrow lef check test taps relaxed deck contacts ordering pins signoff bench clean extract characterise liberty specify models
+.PHONY: all cells narrow lef check test taps relaxed deck contacts ordering pins signoff bench clean extract characterise liberty models hand datasheets
 
 all: cells
 
@@ -42,11 +42,15 @@ lef: cells
 
 test: $(SYNTH) $(CHARACTERISE)
 	cargo test --release --locked
+	$(PYTHON) tests/test_datasheet.py
 	bash tests/test_open_figure.sh
 
+# the tap's implants, and its two well ties as Magic extracts them, which signoff's netlist of the tap does not show
 taps: cells
 	$(PYTHON) tests/test_tap_implants.py
 	$(PYTHON) scripts/tap_implants.py build/gds/ncl_tap_1.gds
+	$(PYTHON) tests/test_tap_ties.py
+	$(PYTHON) scripts/tap_ties.py --gds build/gds/ncl_tap_1.gds --cell ncl_tap_1 --require
 
 # the relaxed-rule deck: every spot under a value of template/rules.toml must be in the cell's yield report
 relaxed: cells
@@ -120,8 +124,18 @@ models: $(CHARACTERISE)
 	$(CHARACTERISE) specify --lib lib/ncl_tt_025C_1v80.lib $(MODELS:cells/%=build/models/%)
 	@for model in $(MODELS:cells/%=%); do cmp -s cells/$$model build/models/$$model || { echo "cells/$$model: its specify block is not the one that lib/ncl_tt_025C_1v80.lib gives; run make liberty"; exit 1; }; done
 
+# the TH22 A to Q delay of the typical Liberty beside a two-stage 0.69 R C estimate
+hand: extract
+	$(PYTHON) tests/test_th22_hand.py
+	$(PYTHON) scripts/th22_hand.py --lib lib/ncl_tt_025C_1v80.lib --netlist build/extracted/ncl_th22_1.spice
+
+# a page for each cell from the committed Liberty files and the synthesiser's reports; RUN names the run that made them
+datasheets: cells
+	$(PYTHON) tests/test_datasheet.py
+	$(PYTHON) scripts/datasheet.py $(LIBS:%=--lib %) $(if $(RUN),--run "$(RUN)") $(CELLS)
+
 check:
-	@for step in cells test taps relaxed pins contacts ordering networks characterise models signoff; do \
+	@for step in cells test taps relaxed pins contacts ordering networks characterise models hand signoff; do \
 		start=$$(date +%s); \
 		$(MAKE) --no-print-directory $$step || exit 1; \
 		echo "step $$step took $$(( $$(date +%s) - start )) s"; \

@@ -1,6 +1,163 @@
 Characterisation
 ================
 
+The characteriser is the workspace's second crate (``characteriser``, command ``characterise``). It reads the
+logic of each cell from ``cells/library.toml`` and its netlist from ``build/extracted/NAME.spice``, which
+``signoff extract signoff/ncl.toml`` writes and signoff's arcs check simulates again. The corners are read from the
+``[[corner]]`` tables of ``signoff/ncl.limits.toml``, and a corner named on the command line that the file lacks is
+an error. One Liberty file is written for each corner, ``lib/ncl_CORNER.lib``, after every cell of every corner has
+been simulated, so a failed run leaves the previous files as they were.
+
+.. code-block:: sh
+
+   make characterise      # build/lib/ncl_*.lib, WORKERS=N sets the pool
+   make liberty           # renews lib/ and the specify blocks of cells/*.v
+
+Each cell and corner is one ngspice process. Its deck includes the kit's models from ``libs.tech/combined`` once, in
+the order that signoff's own decks use, and its ``.control`` block steps through every sweep point with
+``alterparam`` and ``reset``. The processes run in a pool of a given count of workers, each with its own folder
+under ``build/characterise`` and one ngspice thread, longest deck first.
+
+Arcs
+----
+
+The arcs follow from the logic. A combinational cell gives ``function``, a cell that holds state gives ``next`` in
+terms of its inputs and the held value ``IQ``. A stable state is an input vector with an output value that it keeps.
+An arc is one input edge from a stable state that moves the output. The arcs of one input that share the values of
+the other inputs form one Liberty timing group with those values as its ``when``, and each table entry is that of
+the slowest arc of the group at that grid point. The slowest arc's transition and energy go with its delay.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - timing groups
+     - arcs
+   * - ncl_inv_1
+     - A
+     - 2
+   * - ncl_th12_1
+     - A when !B, B when !A
+     - 4
+   * - ncl_th22_1
+     - A when B (rise), A when !B (fall), the same for B
+     - 4
+   * - ncl_th22n_1
+     - A and B as in ncl_th22_1 with !RST, RST when A&B (rise and fall), A&!B and !A&B (fall)
+     - 8
+
+A cell that holds state is written with a ``statetable`` over its inputs and the internal node ``IQ``, and its
+output pin has ``function`` and ``internal_node`` ``IQ``.
+
+Sweep points
+------------
+
+Every sweep point is one transient. At time 0 the inputs take a vector that sets the held value whatever it was,
+the one nearest the arc's starting state, and the operating point starts from a nodeset of the output at that
+value. At 0.2 ns the inputs move in 20 ps to the starting state, and at 0.5 ns the arc's input ramps from rail to
+rail in its slew divided by 0.6, so that the 20 to 80% time is the table's index. The transient ends 1.5 ns plus
+100 ns for each pF of load after the ramp. The output must lie within 10% of vdd of its held rail when the ramp
+starts and of its new rail at the end, or the run fails with the cell, corner, edge, slew and load. A measure that
+finds no crossing fails the run in the same way, as does any ngspice error line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - measured as
+   * - delay
+     - input at 50% to output at 50% of vdd
+   * - transition
+     - output from 20% to 80% (rising) or 80% to 20% (falling)
+   * - internal energy
+     - charge from VPWR and VPB over the transient times vdd, less the load's C vdd squared on a rising output and
+       less the leakage of the end state over the same time
+   * - pin capacitance
+     - charge through the input's source over the transient divided by vdd, at the grid point nearest 0.04 ns and
+       0.005 pF, the greatest over the pin's arcs for each edge
+   * - leakage
+     - power from VPWR and VPB at the operating point of each stable state, with a nodeset of the held output;
+       ``cell_leakage_power`` is their mean
+
+The transient uses Gear integration with ``trtol=1`` and a largest step of one 300th of its length, so steps are
+short on edges and long where nothing moves. A one-off comparison of this setting on 12 points of ncl_th22_1 at
+tt_025C_1v80 with a fixed 0.2 ps step gave delays within 0.3% and transitions within 1.3%. That comparison was run
+by hand and is not part of the build.
+
+Index grids
+-----------
+
+Input transitions run from 0.01 ns to 1.5 ns. Loads run from 0.5 fF to 0.28 pF for each um of nfet width that
+drives the output, 0.182 pF for the 0.65 um output nfet of every cell drawn so far, where the output transition
+nears 1.5 ns. Each index has six base points in a geometric series, and five candidate points between them are
+simulated as well. A candidate is kept where a straight line between its neighbours misses its value by more than
+2% and more than 1 ps in any delay or transition table of the cell, first along the slews at the base loads, then
+along the loads at the kept slews. The tables of one cell share one grid, with the template named after the cell.
+
+Figures
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - ngspice processes started
+     - 8, one for each of the four logic cells and two corners
+   * - sweep points
+     - 2,200 at each corner (ncl_inv_1 244, ncl_th12_1 488, ncl_th22_1 490, ncl_th22n_1 978)
+   * - time, five cells at two corners
+     - 178 s on four workers (10 min 15 s of processor time)
+
+The times are those of ``characterise --workers 4`` at commit 4cefa44 on the development machine, printed by the
+command itself. The tap has no logic, so it is written with its area and supply pins only and is marked
+``dont_use``.
+
+The TH22 A to Q delay is set beside a hand estimate by ``make hand`` (``scripts/th22_hand.py``). Each of the two
+stages is 0.69 R C. R is 3/4 vdd over the saturation current of the pulling device from an ngspice operating point
+of the device alone, with the two devices of a stack added, and C is the node's wiring from the extracted netlist
+plus the gates that it drives, taken from the Liberty capacitance of ncl_inv_1 (the same output inverter). The
+slope of each stage's input enters through the Horowitz form, the square root of the step delay squared plus half
+the input ramp squared, with the first stage's output taken as a ramp whose 10 to 90% time is 2.2 R C. The table
+entry is the one nearest 0.04 ns and 0.005 pF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - edge
+     - first stage
+     - second stage
+     - estimate (ps)
+     - table (ps)
+     - table over estimate
+   * - rise (B high)
+     - two 0.42 um nfets, 14.6 kohm, 4.74 fF
+     - 1.3 um pfet, 5.6 kohm, 8.53 fF
+     - 153
+     - 147
+     - 0.96
+   * - fall (B low)
+     - two 0.42 um pfets, 35.6 kohm, 4.74 fF
+     - 0.65 um nfet, 4.6 kohm, 8.53 fF
+     - 352
+     - 324
+     - 0.92
+
+The figures are those of ``make hand`` run on the Liberty file and extracted netlist of commit 4cefa44, at
+0.02724 ns and 0.005289 pF. The fall is the slower edge because the set network lifts the inner node through two 0.42 um pfets in
+series.
+
+Tests
+-----
+
+``cargo test --release --locked -p characteriser`` runs ``characteriser/tests/characterise.rs`` on the inputs in
+``tests/cases/characterise``. A sweep point whose output never crosses 50%, an unparsed measure line, an ngspice
+error line, a log that stops early, an output 0.19 V off its rail before the arc (0.17 V passes), a missing or
+incomplete extracted netlist, a device model that the kit lacks, an unknown or garbled corner file and an inconsistent
+cell description each fail with the file and the point. The slowest arc is picked with unequal delays given in three
+orders, and a bend candidate 2.1% off its straight line is kept while one 1.9% off is not. ``tests/test_th22_hand.py``
+checks the hand estimate's table lookup, its capacitances and its failures on missing or garbled inputs.
+
 Verilog delays
 --------------
 
