@@ -1,11 +1,12 @@
 kit comparison, a library cell and a kit cell driven through sky130_fd_sc_hd__inv_1
+* models, corner and netlists, which scripts/kit_compare.py writes into the run folder
 .include setup.sp
 
 .param step=2n ramp=100p cl=5f ha=0 hb=0 held=0
 .csparam vdd={vdd}
 .csparam step={step}
 
-* ramps into the drivers, inverted: A rises at 1 and 6 steps, B at 2 and 5
+* the drivers invert, so A rises at steps 1 and 6 and B at steps 2 and 5
 vra ra 0 dc {vdd*(1-ha)} pwl(0 {vdd} {step} {vdd} {step+ramp} 0 {3*step} 0 {3*step+ramp} {vdd}
 + {6*step} {vdd} {6*step+ramp} 0 {8*step} 0 {8*step+ramp} {vdd})
 vrb rb 0 dc {vdd*(1-hb)} pwl(0 {vdd} {2*step} {vdd} {2*step+ramp} 0 {4*step} 0 {4*step+ramp} {vdd}
