@@ -11,7 +11,7 @@ LIBS := lib/ncl_tt_025C_1v80.lib lib/ncl_ss_100C_1v60.lib
 MODELS := $(filter-out cells/ncl_tap_1.v,$(CELLS:%=cells/%.v))
 WORKERS ?= $(shell nproc)
 
-.PHONY: all cells narrow lef check test taps relaxed deck contacts ordering pins signoff bench clean extract characterise liberty models hand datasheets
+.PHONY: all cells narrow lef check test taps relaxed deck contacts ordering pins signoff bench clean extract characterise liberty models hand datasheets kit block block-synth adder4-netlist icarus
 
 all: cells
 
@@ -134,8 +134,44 @@ datasheets: cells
 	$(PYTHON) tests/test_datasheet.py
 	$(PYTHON) scripts/datasheet.py $(LIBS:%=--lib %) $(if $(RUN),--run "$(RUN)") $(CELLS)
 
+# ncl_th22_1 and ncl_th12_1 beside the kit's maj3_1 fed back and or2_1, on one bench of extracted netlists at both
+# corners; bounds not met are open figures while signoff/pending lists them
+kit: KIT_NETLISTS = sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__maj3_1 sky130_fd_sc_hd__or2_1
+kit: extract
+	signoff extract signoff/ncl.toml $(KIT_NETLISTS)
+	$(PYTHON) tests/test_kit_compare.py
+	scripts/open_figure.sh study:kit $(PYTHON) scripts/kit_compare.py --workers 2 --page doc/studies/kit.rst
+
+# the block: Yosys on the structural Verilog, then OpenROAD step by step, then the GDS from the DEF and the cells' GDS
+BLOCK := build/block
+BLOCK_ENV = RESULTS_DIR=$(BLOCK) LIBERTY=lib/ncl_tt_025C_1v80.lib SITE_LEF=lef/ncl_site.lef CELL_LEFS="$(CELLS:%=lef/%.lef)" CORE_SITES=118 CORE_ROWS=17
+OPENROAD = $(BLOCK_ENV) openroad -exit -no_init -threads 1
+
+# the committed structural Verilog must be what its generator writes; a planted fault patches the committed file
+adder4-netlist:
+	mkdir -p $(BLOCK)
+	$(PYTHON) block/gen_adder4.py --out $(BLOCK)/adder4.v
+	@cmp -s block/adder4.v $(BLOCK)/adder4.v || { echo "block/adder4.v is not what block/gen_adder4.py writes; run $(PYTHON) block/gen_adder4.py --out block/adder4.v"; exit 1; }
+
+block-synth:
+	mkdir -p $(BLOCK)
+	$(BLOCK_ENV) NETLIST=block/adder4.v yosys -q -l $(BLOCK)/1_synth.log -c block/flow/synth.tcl
+
+block: block-synth cells
+	for step in floorplan tapcell pdn place route finish timing; do \
+		$(OPENROAD) -log $(BLOCK)/$$step.log block/flow/$$step.tcl > /dev/null || { tail -20 $(BLOCK)/$$step.log; exit 1; }; \
+	done
+	$(PYTHON) block/flow/def2gds.py --def $(BLOCK)/6_final.def --lefs $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef lef/ncl_site.lef $(CELLS:%=lef/%.lef) --gds $(CELLS:%=build/gds/%.gds) --top adder4 --out $(BLOCK)/6_final.gds
+	@grep -E '^[a-z_]+ = ' $(BLOCK)/timing.log
+
+# the Icarus bench of adder4 on the routed netlist, after its own tests
+NETLIST ?= $(BLOCK)/6_final.v
+icarus:
+	$(PYTHON) tests/test_icarus.py
+	$(PYTHON) block/icarus.py --netlist $(NETLIST) --work build/icarus
+
 check:
-	@for step in cells test taps relaxed pins contacts ordering networks characterise models hand signoff; do \
+	@for step in cells test taps relaxed pins contacts ordering networks characterise models hand kit adder4-netlist block icarus signoff; do \
 		start=$$(date +%s); \
 		$(MAKE) --no-print-directory $$step || exit 1; \
 		echo "step $$step took $$(( $$(date +%s) - start )) s"; \

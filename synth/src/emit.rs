@@ -244,6 +244,11 @@ pub fn lef(t: &Template, name: &str, width: Nm, shapes: &[Shape], ports: &[Port]
             obs.push(geometries(lef_layer, &rects));
         }
     }
+    // every mcon, pins' too, so that the block router keeps its own cuts at mcon.2 from them
+    let cuts: Vec<Rect> = shapes.iter().filter(|s| s.layer == Layer::Mcon).map(|s| s.rect).collect();
+    if !cuts.is_empty() {
+        obs.push(geometries("mcon", &cuts));
+    }
     let mac = LefMacro {
         name: name.to_string(),
         pins,

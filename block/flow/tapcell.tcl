@@ -1,0 +1,6 @@
+source [file dirname [info script]]/common.tcl
+load_step 2_floorplan
+
+# ncl_tap_1 until ncl_fill_1 exists, as tap and as filler
+tapcell -distance 14 -tapcell_master ncl_tap_1
+write_db $results/2_tapcell.odb

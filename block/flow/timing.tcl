@@ -1,0 +1,52 @@
+source [file dirname [info script]]/common.tcl
+load_step 6_final
+
+# the request closes a loop through the input register, which would otherwise be broken at some data arc; the
+# request net is taken off the register in memory only, so that the data paths are timed whole
+set register_request [get_lib_pins */ncl_th22n_1/B]
+set request_load 0.0
+foreach pin [get_pins input_register_*/B] {
+    set request_load [expr {$request_load + [get_property $register_request capacitance]}]
+    disconnect_pin input_request $pin
+}
+set_load $request_load [get_nets input_request]
+
+source $::env(FLOW_HOME)/platforms/sky130hd/setRC.tcl
+estimate_parasitics -placement
+set data_inputs [get_ports {a_t* a_f* b_t* b_f* cin_t cin_f}]
+set completion [get_pins request_inverter_0/Y]
+
+report_checks -unconstrained -path_delay max -rise_from $data_inputs -to $completion -format full_clock_expanded -digits 3
+report_checks -unconstrained -path_delay max -fall_from $data_inputs -to $completion -format full_clock_expanded -digits 3
+
+proc longest {edge} {
+    set path [lindex [find_timing_paths -unconstrained -path_delay max -${edge}_from $::data_inputs -to $::completion] 0]
+    set end [lindex [get_property $path points] end]
+    return [format %.3f [get_property $end arrival]]
+}
+set data [longest rise]
+set null [longest fall]
+puts "data_to_completion_ns = $data"
+puts "null_to_completion_ns = $null"
+puts "cycle_ns = [format %.3f [expr {$data + $null}]]"
+
+# area of the logic cells against the core, the taps that fill the rest apart
+set logic_area 0.0
+set logic_cells 0
+set taps 0
+foreach cell [get_cells *] {
+    set master [get_lib_cells -of_objects $cell]
+    if {[get_name $master] eq "ncl_tap_1"} {
+        incr taps
+    } else {
+        incr logic_cells
+        set logic_area [expr {$logic_area + [get_property $master area]}]
+    }
+}
+set core [ord::get_core_area]
+set core_area [expr {([lindex $core 2] - [lindex $core 0]) * ([lindex $core 3] - [lindex $core 1])}]
+puts "logic_cells = $logic_cells"
+puts "taps = $taps"
+puts "logic_area_um2 = [format %.1f $logic_area]"
+puts "core_area_um2 = [format %.1f $core_area]"
+puts "utilisation_pct = [format %.1f [expr {100.0 * $logic_area / $core_area}]]"
