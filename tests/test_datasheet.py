@@ -185,4 +185,74 @@ def test_one_failed_cell_leaves_every_page_untouched():
     expect_failure(["test_th22", "test_tap"], ["test_tap.yield.toml: missing", "no page written"], reports=reports)
 
 
+STUDY = os.path.join(CASES, "study")
+
+
+def study_page(cell="test_th22", study="good.toml"):
+    code, out, pages = run(cell, extra=("--study", os.path.join(STUDY, study)))
+    assert code == 0, out
+    return pages[f"{cell}.rst"]
+
+
+def test_a_cell_in_the_study_is_beside_its_kit_cell():
+    page = study_page()
+    assert "Beside the kit\n" in page, page
+    made = "study at commit 0123abcd4567"
+    ratios = table(page, f"Ratios to test_maj3, {made}", "figure")
+    assert ratios == [["figure", "tt_test, 5 fF", "tt_test, 20 fF", "ss_test, 5 fF", "ss_test, 20 fF"],
+                      ["delay rise", "0.11", "0.12", "0.21", "0.22"],
+                      ["delay fall", "0.11", "0.12", "0.21", "0.22"],
+                      ["energy per cycle", "0.11", "0.12", "0.21", "0.22"]], ratios
+    leakage = table(page, f"Leakage ratios to test_maj3, {made}", "held state")
+    assert leakage == [["held state", "tt_test", "ss_test"], ["A=0 B=0 Q=0", "100.00", "300.00"],
+                       ["A=1 B=1 Q=1", "0.50", "10.00"]], leakage
+    bounds = table(page, f"Bounds against test_maj3, {made}", "bound")
+    assert bounds[1:] == [["delay", "0.8", "0.222", "delay fall, ss_test, 20 fF", "yes"],
+                          ["energy", "0.2", "0.224", "energy cycle, ss_test, 20 fF", "no"]], bounds
+    assert "4.795 um2 against 3.500 um2, a ratio of 1.37" in page, page
+    assert "test_maj3 with X fed back to C" in page, page
+    assert "``scripts/kit_compare.py --page kit.rst`` at commit 0123abcd4567" in page, page
+    assert os.path.join(STUDY, "good.toml") in page.splitlines()[0], page.splitlines()[0]
+
+
+def test_ratios_are_taken_from_their_own_corner_and_load():
+    # the third decimal of each case ratio names its row, which the page rounds away; the first two name the place
+    page = study_page()
+    rows = table(page, "Ratios to test_maj3", "figure")
+    for row in rows[1:]:
+        for heading_text, ratio in zip(rows[0][1:], row[1:]):
+            corner = "1" if heading_text.startswith("tt") else "2"
+            load = "1" if heading_text.endswith(" 5 fF") else "2"
+            assert ratio == f"0.{corner}{load}", (row, heading_text, ratio)
+
+
+def test_a_cell_not_in_the_study_has_no_section():
+    page = study_page("test_tap")
+    assert "Beside the kit" not in page and "ratios to the kit cell" not in page, page
+    assert "good.toml" not in page.splitlines()[0], page.splitlines()[0]
+    assert "Beside the kit" not in good_page(), "a page without --study has the section"
+
+
+def test_garbled_study_fails_with_file_and_line():
+    expect_failure(["test_th22", "test_tap"], [f"{os.path.join(STUDY, 'garbled.toml')}:17: Unclosed array", "no page written"],
+                   extra=("--study", os.path.join(STUDY, "garbled.toml")))
+
+
+def test_incomplete_study_fails_with_file_and_line():
+    for study, pieces in [
+        ("missing_row.toml", [":14: figures of test_th22 have no delay fall at ss_test, 20 fF"]),
+        ("no_met.toml", [":33: bound 2 of test_th22 lacks its figure, limit, ratio, where or met"]),
+        ("no_header.toml", [":1: the first line does not name the command and commit that made the study"]),
+        ("other_area.toml", [":13: area 5.2 of test_th22 is not the 1.44 by 3.33 of"]),
+    ]:
+        path = os.path.join(STUDY, study)
+        expect_failure(["test_th22", "test_tap"], [path + piece for piece in pieces] + ["no page written"],
+                       extra=("--study", path))
+
+
+def test_missing_study_fails():
+    path = os.path.join(STUDY, "absent.toml")
+    expect_failure(["test_th22"], [f"{path}: missing"], extra=("--study", path))
+
+
 runner.run(globals(), work)
