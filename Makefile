@@ -129,10 +129,11 @@ hand: extract
 	$(PYTHON) tests/test_th22_hand.py
 	$(PYTHON) scripts/th22_hand.py --lib lib/ncl_tt_025C_1v80.lib --netlist build/extracted/ncl_th22_1.spice
 
-# a page for each cell from the committed Liberty files and the synthesiser's reports; RUN names the run that made them
-datasheets: cells
+# a page for each cell from the committed Liberty files, the synthesiser's reports and the kit study's summary; RUN
+# names the run that made them
+datasheets: cells doc/studies/kit.toml
 	$(PYTHON) tests/test_datasheet.py
-	$(PYTHON) scripts/datasheet.py $(LIBS:%=--lib %) $(if $(RUN),--run "$(RUN)") $(CELLS)
+	$(PYTHON) scripts/datasheet.py $(LIBS:%=--lib %) --study doc/studies/kit.toml $(if $(RUN),--run "$(RUN)") $(CELLS)
 
 # ncl_th22_1 and ncl_th12_1 beside the kit's maj3_1 fed back and or2_1, on one bench of extracted netlists at both
 # corners; bounds not met are open figures while signoff/pending lists them
