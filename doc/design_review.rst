@@ -23,14 +23,16 @@ passes.
      - One ngspice process for each cell and corner sweeps every case inside its ``.control`` block with alterparam
        and reset.
      - a timed characterisation run, quoted in the README
-     - not built, ``characterise``
+     - built. ``characterise`` starts 8 ngspice processes for the four logic cells at two corners
+       (``doc/characterisation.rst``)
    * - R2
      - A planted fault that rebuilds the whole library costs about half an hour.
      - blocks CI
      - Each ``[[fault]]`` entry has a narrow build that recompiles the synthesiser and remakes one cell, without
        characterisation or the block.
      - the timed signoff run with its faults (see Planted faults)
-     - built for three faults (two of the plan's and the relaxed-rule deck's), the other three open
+     - built for the faults of the cells, the benches and the block; the two break faults wait for a cell with a
+       break
    * - R3
      - Two mcons on neighbouring met1 tracks failed the relaxed ct.2, and with room judged after placement a
        connection that got one cut would leave the denominator, so the contact share could never fail.
@@ -39,7 +41,7 @@ passes.
        placement left.
      - the yield reports ``build/reports/*.yield.toml``, the contact study (``doc/studies/contacts.rst``, made by
        ``make contacts``) and the drop-contact fault
-     - built. The share is 100.0% (24 of 24) over the five cells against 90% (``make contacts``)
+     - built. The share is 92.0% (23 of 25) over the five cells against 90% (``make contacts``)
    * - R4
      - Relaxed poly contact pads in one row on neighbouring gates break poly.2, and the vertical budget of the row
        had not been worked.
@@ -64,8 +66,9 @@ passes.
      - blocks sign-off
      - In every hold state the bench measures the input disturbance that upsets the state and the retention over
        20 us at ss_100C_1v60, at both corners.
-     - the remove-hold-network fault, caught by its spec row
-     - not built, ``spec:hold`` and ``fault:remove_hold_network``
+     - the remove-hold-network fault, caught by its spec rows
+     - built (``benches/hold_th22.sp``, ``benches/hold_th22n.sp``, ``doc/benches.rst``). Both entries of the fault
+       are caught by ``signoff run signoff/ncl.toml``
    * - R7
      - Diffusion merged across a required break is legal geometry, so drc cannot catch it.
      - blocks sign-off
@@ -78,20 +81,21 @@ passes.
      - The adder keeps the article's four TH12 and two TH22 with the rails exchanged, and the bench compares every
        DATA output with a + b + cin.
      - the Icarus bench
-     - not built, ``bench:icarus``
+     - built (``block/icarus.py``), with the fault ``adder4_xnor`` that plants the article's XOR in bit 0 and fails on
+       the sum
    * - R9
      - The central block has no filler, and a gap of one site splits the nwell against nwell.2a.
      - blocks the central milestone
      - ``ncl_tap_1`` is the filler until ``ncl_fill_1`` exists.
      - routed drc
-     - not built, ``block:adder4``
+     - built. The routed adder4 passes Magic's and KLayout's drc in signoff
    * - R10
      - Flipped rows keep their nwells apart across VGND, so met1 rails alone leave VPWR in several pieces and lvs of
        the routed block fails.
      - blocks sign-off
      - met4 straps with via stacks to every rail, with the block's supply pins on the straps.
      - routed lvs
-     - not built, ``block:adder4``
+     - built. The routed adder4 passes lvs in signoff
    * - R11
      - Magic has no nsdm or psdm paint type and regrows nsdm too narrowly across a shared VGND, and it generates
        areaid.standardc only for a cell with FIXED_BBOX.
@@ -140,10 +144,14 @@ remakes the one cell that the patch touches, without characterisation or the blo
      -
      - drc
      - ``fault:narrow_break``, waits for a cell with a diffusion break
-   * - hold network removed
-     -
-     - the state-holding bench
-     - ``fault:remove_hold_network``, waits for the bench (``spec:hold``)
+   * - ``tests/faults/remove_hold_network.patch``, two entries
+     - ``make narrow CELL=ncl_th22_1``
+     - the rows ``th22_disturbance`` and ``th22_retention`` of the state-holding bench
+     - built
+   * - ``tests/faults/adder4_cin_t_open.patch``, ``adder4_xnor.patch``, ``adder4_self_gated.patch``
+     - ``make block-synth``, Yosys on the patched ``block/adder4.v``
+     - the Icarus bench (``block/icarus.py``) on the synthesised netlist
+     - built
    * - ``tests/faults/diff_end_at_kit_minimum.patch``
      - ``make narrow CELL=ncl_inv_1``
      - the relaxed-rule deck (``make deck CELLS=ncl_inv_1``), which finds four licon.5c spots that no report lists
@@ -275,14 +283,15 @@ alone.
        ko is the input register's inverted completion. The Icarus bench stalls ki in both the DATA and the NULL
        phase.
      - the Icarus bench with stalls
-     - not built, ``adder4:bench:stall``
+     - built. The fault ``adder4_self_gated`` gates the input register by its own completion and is caught when an
+       operand is lost under a stall
    * - C3
      - A bench that never varies cin leaves a cin_t that is unconnected in bit 0 unseen.
      - blocks a requirement
      - The bench runs all 512 combinations of a, b and cin, each followed by NULL.
      - the Icarus bench
-     - not built, ``adder4:bench:cin``
+     - built. The fault ``adder4_cin_t_open`` leaves cin_t open in bit 0 and is caught
 
 A lesser point was raised as well. With a = b = 1, the TH12 gate of a_t and b_t in the XOR switches but no output
-depends on it, so completion detection does not see its return to NULL. The block document states this as a timing
-assumption. The block is not built yet.
+depends on it, so completion detection does not see its return to NULL. ``doc/block.rst`` states this as a timing
+assumption.

@@ -17,7 +17,7 @@ On a fresh machine with the PDK in `$PDK_ROOT`, Magic, KLayout's Python module i
 | command | does |
 |---|---|
 | `make` | builds the synthesiser, synthesises every cell into `build/mag` and `build/lef`, and has Magic stream `build/gds` |
-| `make check` | the test command: unit, bad-input, router and study tests, the tap implant check, the relaxed-rule deck, the pin-access test, the contact and ordering studies, the sample of generated networks through signoff's layout checks, and `signoff run signoff/ncl.toml` |
+| `make check` | the test command: unit, bad-input, router, study, characteriser and generator tests, the tap implant and tie checks, the relaxed-rule deck, the pin-access test, the contact and ordering studies, the sample of generated networks through signoff's layout checks, characterisation, the hand estimate, the kit comparison, the block and its Icarus bench, and `signoff run signoff/ncl.toml` |
 | `make lef` | renews the committed `lef/*.lef` from a fresh build (the sign-off compares them with the rebuilt copies) |
 | `make relaxed` | the relaxed-rule deck over every cell's GDS, after its own tests (`doc/relaxed_deck.rst`) |
 | `make pins` | OpenROAD's pin access on every cell in four orientations, written to `doc/studies/pins.rst` |
@@ -25,6 +25,14 @@ On a fresh machine with the PDK in `$PDK_ROOT`, Magic, KLayout's Python module i
 | `make ordering` | the ordering study over the generated networks and the cells, written to `doc/studies/ordering.rst` |
 | `make routing` | the routing study: every generated network synthesised as a cell, written to `doc/studies/routing.rst` (not part of `make check`, since a failing network can take minutes) |
 | `make networks` | the 20 networks of `signoff/networks.toml` synthesised apart and run through `signoff run signoff/networks.toml --only drc,abutment,lvs,lef` |
+| `make characterise` | Liberty of both corners into `build/lib`, one ngspice process for each cell and corner (`WORKERS=N`, `doc/characterisation.rst`) |
+| `make liberty` | renews the committed `lib/*.lib` and the specify blocks of `cells/*.v` from a fresh characterisation |
+| `make models` | fails when a model's specify block is not the one that the committed typical Liberty gives |
+| `make hand` | the TH22 A to Q delay of the typical Liberty beside a two-stage hand estimate |
+| `make kit` | ncl_th22_1 and ncl_th12_1 beside the kit's maj3_1 fed back and or2_1, written to `doc/studies/kit.rst` |
+| `make datasheets RUN="..."` | the pages of `doc/datasheets/` from the Liberty files, the reports and the kit study |
+| `make block` | adder4 through Yosys and OpenROAD into `build/block`, its GDS and its timing (`doc/block.rst`) |
+| `make icarus` | the Icarus bench of the routed adder4, after its own tests |
 | `make narrow CELL=name` | remakes one cell only, the build of a planted fault |
 | `make bench` | times the synthesis of the cells over repeated runs (`BENCH_RUNS`, 20 by default), then each generated network once |
 
@@ -66,9 +74,11 @@ and is kept as a listed miss (`miss:` rows). CI prints that list.
 | ncl_tap_1 | ties the nwell to VPWR and the substrate to VGND | 1 | 1.60 |
 
 The areas are those of `signoff run signoff/ncl.toml` (figures CELL.area_um2). Every cell passes drc, abutment, lvs,
-pex, lef, original and rebuilt there, and the four logic cells pass logic at both corners against their Verilog models
-(`cells/NAME.v`, written by hand; TH22 and TH22N are UDPs with state). The models have no specify block yet, since
-its delays come from the Liberty files that the characteriser will write. The other cells of the library are rows of
+pex, lef, original and rebuilt there. The four logic cells pass logic, liberty and arcs at both corners against their
+Verilog models (`cells/NAME.v`, written by hand; TH22 and TH22N are UDPs with state, and each specify block is
+generated from the typical Liberty) and the Liberty files `lib/ncl_tt_025C_1v80.lib` and `lib/ncl_ss_100C_1v60.lib`
+that the characteriser writes (`doc/characterisation.rst`). ncl_th22_1 and ncl_th22n_1 pass the state-holding bench
+(`doc/benches.rst`), and each cell has a datasheet in `doc/datasheets/`. The other cells of the library are rows of
 `signoff/pending`.
 
 ## Figures
@@ -89,7 +99,20 @@ its delays come from the Liberty files that the characteriser will write. The ot
 | the 20 networks of `signoff/networks.toml` (8 of them widened) | drc, abutment, lvs and lef pass | `make networks` |
 | synthesis of the five cells, one core, median of 3 runs | 3.6 s (bound 10 s), against 42.9 s for commit 45501e7 in the same run, the two builds taking turns | both builds timed as whole processes, pinned to one core of the development machine |
 | the same across the template with two licons | 165.6 s for commit 6512ba3 and 53.0 s for commit 45501e7, in one run of three each taking turns | as above |
-| planted faults caught | 3 of 6 (`th22n_swap_a_rst`, `drop_second_contact`, `diff_end_at_kit_minimum`); the other three are rows of `signoff/pending` | `signoff run signoff/ncl.toml` |
+| planted faults caught | 8 of 8 written (`th22n_swap_a_rst`, `drop_second_contact`, `diff_end_at_kit_minimum`, `remove_hold_network` against the disturbance and the retention rows, `adder4_cin_t_open`, `adder4_xnor`, `adder4_self_gated`); the two break faults are rows of `signoff/pending` | `signoff run signoff/ncl.toml` in `make check` at commit e84ab80 |
+| logic, liberty and arcs, four logic cells at both corners | pass (17, 58 and 125 items) | `signoff run signoff/ncl.toml` in `make check` at commit e84ab80 |
+| ngspice processes started by the characteriser | 8, one for each logic cell and corner, with 2,200 sweep points a corner | `make characterise` at commit e84ab80 |
+| characterisation of the five cells at two corners | 178 s on four workers (10 min 15 s of processor time) at commit 4cefa44; the two-core time is in the CI table below. The plan's budget is 10 min for all 13 cells | `characterise --workers 4`, timed by the command |
+| TH22 A to Q delay at 0.027 ns and 5.3 fF, tt | rise 147 ps beside a hand estimate of 153 ps, fall 324 ps beside 352 ps (`doc/characterisation.rst`) | `make hand` on the Liberty of commit 4cefa44 |
+| least input disturbance that upsets a hold state (bound at least 0.75 V) | ncl_th22_1 0.826 V at tt and 0.797 V at ss; ncl_th22n_1 0.826 V and 0.800 V; without the hold network 0.63 to 0.71 V (`doc/benches.rst`) | `signoff run signoff/ncl.toml` at commit 195264a |
+| drift of the inner node over 20 us in a hold state (bound at most 10 mV) | at most 0.002 mV at both corners, both cells | as above |
+| ncl_th22_1 against maj3_1 fed back, worst ratio over loads and corners | delay 0.889 (bound 0.8), energy per cycle 1.050 (bound 0.75), both rows of `signoff/pending` with their causes | `make kit`, `doc/studies/kit.rst` at commit 79f3140 |
+| ncl_th12_1 against or2_1 | delay 1.005 and energy per cycle 1.268 (bound 1.0 each), rows of `signoff/pending` | as above |
+| routed adder4, drc and lvs | pass, Magic and KLayout drc clean, lvs 1,224 devices matched | `signoff run signoff/ncl.toml` in `make check` at commit e84ab80 |
+| Icarus bench of the routed adder4 | 512 of 512 combinations right, ki stalled 17 times in DATA and 13 times in NULL, no 11, no early completion, no operand lost | `make icarus` at commit e84ab80 |
+| the cin_t patch | caught: the bench times out waiting for the outputs of the first operand with cin = 1 | the `adder4_cin_t_open` fault of `signoff run` |
+| adder4 area and cells | 128 logic cells of 1550.5 um2 and 1,036 taps on a core of 3206.4 um2, 48.4% used by logic | `make block` at commit e84ab80 |
+| DATA and NULL paths to the request at tt, OpenSTA | 3.122 ns and 5.319 ns, 8.441 ns together (placement parasitics) | `make block` at commit e84ab80 |
 
 Cell widths in sites moved twice. The pin keep-out (the block router's via pad held clear at every access point) took
 ncl_th22n_1 from 9 to 10 sites, since no 9-site placement then routed. The template with two licons in both rows
@@ -116,5 +139,8 @@ development machine, passed with `make check` taking 771 s. The steps took the f
 ## Documents
 
 `doc/template.rst` gives every number of the cell template with the rule that sets it. `doc/relaxed_deck.rst` says how
-the relaxed-rule deck writes each rule. `doc/design_review.rst` lists the findings of the design reviews with the test
-or run that covers each. `doc/studies/` holds the contact, ordering and pin-access studies.
+the relaxed-rule deck writes each rule. `doc/characterisation.rst` describes the characteriser and the specify
+blocks, `doc/benches.rst` the state-holding and tap benches, and `doc/block.rst` the adder4 block and its bench.
+`doc/design_review.rst` lists the findings of the design reviews with the test or run that covers each.
+`doc/studies/` holds the contact, ordering, pin-access, routing and kit studies, and `doc/datasheets/` a page for
+each cell.
