@@ -110,7 +110,7 @@ that the characteriser writes (`doc/characterisation.rst`). ncl_th22_1 and ncl_t
 | ncl_th12_1 against or2_1 | delay 1.005 and energy per cycle 1.268 (bound 1.0 each), rows of `signoff/pending` | as above |
 | routed adder4, drc and lvs | pass, Magic and KLayout drc clean, lvs 1,224 devices matched | `signoff run signoff/ncl.toml` in `make check` at commit e84ab80 |
 | Icarus bench of the routed adder4 | 512 of 512 combinations right, ki stalled 17 times in DATA and 13 times in NULL, no 11, no early completion, no operand lost | `make icarus` at commit e84ab80 |
-| the cin_t patch | caught: the bench times out waiting for the outputs of the first operand with cin = 1 | the `adder4_cin_t_open` fault of `signoff run` |
+| the cin_t patch | caught: the outputs of operand 2 (a 11, b 2, cin 1) never complete DATA, and the bench stops at its 2,000 ns wait | the `adder4_cin_t_open` fault of `signoff run` |
 | adder4 area and cells | 128 logic cells of 1550.5 um2 and 1,036 taps on a core of 3206.4 um2, 48.4% used by logic | `make block` at commit e84ab80 |
 | DATA and NULL paths to the request at tt, OpenSTA | 3.122 ns and 5.319 ns, 8.441 ns together (placement parasitics) | `make block` at commit e84ab80 |
 
