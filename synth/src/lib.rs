@@ -70,7 +70,7 @@ pub fn synthesise_with(path: &Path, t: &Template, options: Options) -> Result<Ce
     let universes = Universes::default();
     let draw = |aligned: &order::Aligned, widened: usize, heuristic: &order::Aligned, best: Option<&optimum::Optimum>| {
         let drawn = layout::transistors(t, &cell, &fingers, aligned);
-        let order_report = report::order_report(&cell.name, &fingers, aligned, widened, heuristic, best);
+        let order_report = report::order_report(&cell.name, path, &fingers, aligned, widened, heuristic, best);
         finish(path, t, &cell, drawn, order_report, false, options, &universes).map(|done| Cell { widened, ..done })
     };
     place::sweep(t, &fingers, draw)
@@ -158,12 +158,12 @@ fn finish(path: &Path, t: &Template, cell: &netlist::Subckt, drawn: layout::Draw
     let width = drawn.width(t);
     let ports = emit::ports(cell, &routed.pins);
     let magic = emit::magic(t, width, &grid.shapes, &ports);
-    let lef = emit::lef(t, &cell.name, width, &grid.shapes, &ports, tap).map_err(|e| Error::new(path, 0, format!("LEF: {e}")))?;
+    let lef = emit::lef(t, &cell.name, path, width, &grid.shapes, &ports, tap).map_err(|e| Error::new(path, 0, format!("LEF: {e}")))?;
     Ok(Cell {
         name: cell.name.clone(),
         magic,
         lef,
-        yield_report: report::yield_report(&cell.name, &cuts, &drawn.relaxed),
+        yield_report: report::yield_report(&cell.name, path, &cuts, &drawn.relaxed),
         order_report,
         sites: drawn.sites,
         route_cost: routed.cost,

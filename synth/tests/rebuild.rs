@@ -7,12 +7,14 @@ const CELLS: [&str; 3] = ["ncl_inv_1", "ncl_th12_1", "ncl_tap_1"];
 fn build(name: &str) -> PathBuf {
     let out = Path::new(env!("CARGO_TARGET_TMPDIR")).join("rebuild").join(name);
     let _ = std::fs::remove_dir_all(&out);
+    // the cells are named as make names them, since the LEF header gives the path read
     let result = Command::new(env!("CARGO_BIN_EXE_artworksynth"))
+        .current_dir(REPO)
         .arg("--template")
-        .arg(format!("{REPO}/template"))
+        .arg("template")
         .arg("--out")
         .arg(&out)
-        .args(CELLS.iter().map(|cell| format!("{REPO}/cells/{cell}.spice")))
+        .args(CELLS.iter().map(|cell| format!("cells/{cell}.spice")))
         .output()
         .unwrap();
     assert!(result.status.success(), "{}", String::from_utf8_lossy(&result.stderr));
