@@ -21,7 +21,9 @@ pub fn fold(cell: &Subckt, template: &Template) -> Result<Vec<Finger>> {
             Kind::N => (template.nfet_max, template.nfet_min),
             Kind::P => (template.pfet_max, template.pfet_min),
         };
-        let count = (device.w + widest - 1) / widest;
+        // each of the schematic's nf fingers is folded again where it is wider than the template's widest
+        let nf = device.nf as Nm;
+        let count = nf * (((device.w + nf - 1) / nf + widest - 1) / widest);
         let w = device.w / count;
         if device.w % count != 0 || w % template.grid != 0 {
             return Err(cell.error(
@@ -74,7 +76,9 @@ mod tests {
             w,
             l: 150,
             m,
+            nf: 1,
             line: 3,
+            written: [drain, "A", source, body].map(String::from),
         };
         Subckt {
             name: "ncl_fold_1".into(),
@@ -87,6 +91,12 @@ mod tests {
 
     fn widths(kind: Kind, w: Nm, m: usize) -> Vec<Nm> {
         fold(&cell(kind, w, m), &template()).unwrap().iter().map(|f| f.w).collect()
+    }
+
+    fn fingers(kind: Kind, w: Nm, nf: usize) -> Result<Vec<Nm>> {
+        let mut cell = cell(kind, w, 1);
+        cell.devices[0].nf = nf;
+        Ok(fold(&cell, &template())?.iter().map(|f| f.w).collect())
     }
 
     #[test]
@@ -137,5 +147,26 @@ mod tests {
         let fingers = fold(&cell(Kind::N, 420, 2), &template()).unwrap();
         assert_eq!(fingers.iter().map(|f| f.name.as_str()).collect::<Vec<_>>(), ["XM.1", "XM.2"]);
         assert!(fingers.iter().all(|f| f.device == 0 && f.gate == "A"));
+    }
+
+    #[test]
+    fn fingers_of_the_schematic() {
+        assert_eq!(fingers(Kind::P, 1260, 3).unwrap(), vec![420, 420, 420]);
+        assert_eq!(fingers(Kind::P, 1300, 2).unwrap(), vec![650, 650]);
+        assert_eq!(fingers(Kind::N, 840, 2).unwrap(), vec![420, 420]);
+    }
+
+    #[test]
+    fn fingers_of_the_schematic_fold_again() {
+        // two fingers of 1.3 are each wider than the widest nfet finger
+        assert_eq!(fingers(Kind::N, 2600, 2).unwrap(), vec![650, 650, 650, 650]);
+    }
+
+    #[test]
+    fn fingers_of_the_schematic_within_the_template() {
+        let error = fingers(Kind::N, 650, 2).unwrap_err();
+        assert!(error.message.contains("fingers of 0.325 um, under the least width"), "{}", error.message);
+        let error = fingers(Kind::P, 1300, 3).unwrap_err();
+        assert!(error.message.contains("does not fold into 3 equal fingers"), "{}", error.message);
     }
 }

@@ -60,7 +60,7 @@ pub fn synthesise(path: &Path, t: &Template) -> Result<Cell> {
 pub fn synthesise_with(path: &Path, t: &Template, options: Options) -> Result<Cell> {
     let cell = netlist::read(path, t)?;
     let tap = cell.devices.is_empty();
-    if tap && !cell.name.contains("_tap_") {
+    if tap && !cell.name.to_ascii_lowercase().contains("_tap_") {
         return Err(cell.error(cell.line, format!("{} has no transistors; only a tap cell may have none", cell.name)));
     }
     if tap {
