@@ -1,0 +1,10 @@
+* ncl_continue_1: ncl_inv_1 with device lines continued over several lines
+.subckt ncl_continue_1 A VGND VNB
++ VPB VPWR Y
+XMN Y A VGND VNB sky130_fd_pr__nfet_01v8
+* a comment between a line and its continuation
++ w=0.65
++ l=0.15
+XMP Y A VPWR VPB
++ sky130_fd_pr__pfet_01v8 w=1.3 l=0.15
+.ends

@@ -1,0 +1,6 @@
+* ncl_lib_1: a netlist that loads the kit's models
+.lib "/opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice" tt
+.subckt ncl_lib_1 A VGND VNB VPB VPWR Y
+XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.3 l=0.15
+.ends

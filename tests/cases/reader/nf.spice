@@ -1,0 +1,5 @@
+* ncl_nf_1: ncl_inv_1 with the pfet given as two fingers
+.subckt ncl_nf_1 A VGND VNB VPB VPWR Y
+XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1
+XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=2
+.ends

@@ -1,0 +1,5 @@
+* ncl_parameter_1: a parameter on the .subckt line
+.subckt ncl_parameter_1 A VGND VNB VPB VPWR Y wp=1.3
+XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.3 l=0.15
+.ends
