@@ -442,7 +442,9 @@ Device widths
 
 The widest finger is the room between the fixed diffusion edge and the poly contact band in the stack table. A wider
 device is folded into the fewest equal fingers that fit, and each finger must lie on the drawing grid and be no
-narrower than the least W. The reader rejects a device below the least W with the file and line. The least W is the
+narrower than the least W. A device given ``nf`` fingers in its netlist is split into that many first, and each is
+folded again where it is wider than the widest finger. The reader rejects a device below the least W with the file and
+line (``doc/netlist.rst`` gives every form that it reads). The least W is the
 same for both devices because nfet_01v8 has no model bin below it at this gate length, and Magic extracts a narrower
 scnfet as special_nfet_01v8, which fails LVS on device kind (design review R12).
 

@@ -28,8 +28,11 @@ On a fresh machine with the PDK in `$PDK_ROOT`, Magic, KLayout's Python module i
 | `make narrow CELL=name` | remakes one cell only, the build of a planted fault |
 | `make bench` | times the synthesis of the cells over repeated runs (`BENCH_RUNS`, 20 by default), then each generated network once |
 
-`artworksynth --template template --out build cells/NAME.spice` synthesises one or more cells. A netlist that cannot
-be drawn gets an error naming the file, the line and the problem, and nothing is written for that cell.
+`artworksynth --template template --out build cells/NAME.spice` synthesises one or more cells. A netlist holds one
+`.subckt` of sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8 devices, in SPICE as ngspice and xschem write it:
+scale suffixes, `.option scale`, names in any case, comments, continuation lines, `.end` and `nf` fingers are read
+(`doc/netlist.rst`). A netlist that cannot be read or drawn gets an error naming the file, the line and the problem,
+and nothing is written for that cell. The reports and the LEF name the netlist as given on the command line.
 `artworksynth site` writes the site LEF, and `artworksynth study contacts|ordering|routing` runs a study.
 
 | output | contents |
@@ -89,6 +92,8 @@ its delays come from the Liberty files that the characteriser will write. The ot
 | the 20 networks of `signoff/networks.toml` (8 of them widened) | drc, abutment, lvs and lef pass | `make networks` |
 | synthesis of the five cells, one core, median of 3 runs | 3.6 s (bound 10 s), against 42.9 s for commit 45501e7 in the same run, the two builds taking turns | both builds timed as whole processes, pinned to one core of the development machine |
 | the same across the template with two licons | 165.6 s for commit 6512ba3 and 53.0 s for commit 45501e7, in one run of three each taking turns | as above |
+| the reader's forms, `tests/cases/reader`: each read, or refused with file, line and reason | 41 of 41: 14 read, 11 of them drawn byte for byte as the library cell that they copy, and 27 refused with file, line and reason | `cargo test --release --locked --test reader` |
+| mixed-case and upper-case twins (`case_mixed.spice`, `case_upper.spice`) | byte-identical layout, LEF and both reports | `cargo test --release --locked --test reader` |
 | planted faults caught | 3 of 6 (`th22n_swap_a_rst`, `drop_second_contact`, `diff_end_at_kit_minimum`); the other three are rows of `signoff/pending` | `signoff run signoff/ncl.toml` |
 
 Cell widths in sites moved twice. The pin keep-out (the block router's via pad held clear at every access point) took
@@ -115,6 +120,7 @@ development machine, passed with `make check` taking 771 s. The steps took the f
 
 ## Documents
 
-`doc/template.rst` gives every number of the cell template with the rule that sets it. `doc/relaxed_deck.rst` says how
+`doc/template.rst` gives every number of the cell template with the rule that sets it. `doc/netlist.rst` gives the
+forms of SPICE that the reader takes and how it converts widths and names. `doc/relaxed_deck.rst` says how
 the relaxed-rule deck writes each rule. `doc/design_review.rst` lists the findings of the design reviews with the test
 or run that covers each. `doc/studies/` holds the contact, ordering and pin-access studies.
