@@ -188,7 +188,7 @@ fn length(path: &Path, line: usize, device: &str, key: &str, text: &str, scale: 
         return Err(Error::new(path, line, format!("{device}: {key} has no value")));
     }
     let Some((value, suffixed)) = number(text) else {
-        return Err(Error::new(path, line, format!("{device}: {key}={text} is not a number")));
+        return Err(Error::new(path, line, format!("{device}: {key}={text} is not a number in um or a number with a scale suffix")));
     };
     let microns = match scale {
         Some(scale) => value * scale * 1e6,
