@@ -187,7 +187,7 @@ fn missing_file() {
 
 #[test]
 fn garbled_netlist() {
-    rejected(&["reach_01", "garbled"], "garbled", 4, "XN2: w=0.42u is not a number in um");
+    rejected(&["reach_01", "garbled"], "garbled", 4, "XN2: w=0.42uu is not a number in um");
 }
 
 #[test]

@@ -1,7 +1,7 @@
-* garbled: a width with a unit glued on
+* garbled: a width with a doubled suffix
 .subckt garbled A B Y VGND VNB VPB VPWR
 XN1 Y A n1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XN2 n1 B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42u l=0.15
+XN2 n1 B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42uu l=0.15
 XP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XP2 Y B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 .ends
