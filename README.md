@@ -36,8 +36,11 @@ On a fresh machine with the PDK in `$PDK_ROOT`, Magic, KLayout's Python module i
 | `make narrow CELL=name` | remakes one cell only, the build of a planted fault |
 | `make bench` | times the synthesis of the cells over repeated runs (`BENCH_RUNS`, 20 by default), then each generated network once |
 
-`artworksynth --template template --out build cells/NAME.spice` synthesises one or more cells. A netlist that cannot
-be drawn gets an error naming the file, the line and the problem, and nothing is written for that cell.
+`artworksynth --template template --out build cells/NAME.spice` synthesises one or more cells. A netlist holds one
+`.subckt` of sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8 devices, in SPICE as ngspice and xschem write it:
+scale suffixes, `.option scale`, names in any case, comments, continuation lines, `.end` and `nf` fingers are read
+(`doc/netlist.rst`). A netlist that cannot be read or drawn gets an error naming the file, the line and the problem,
+and nothing is written for that cell. The reports and the LEF name the netlist as given on the command line.
 `artworksynth site` writes the site LEF, and `artworksynth study contacts|ordering|routing` runs a study.
 
 | output | contents |
@@ -113,6 +116,8 @@ that the characteriser writes (`doc/characterisation.rst`). ncl_th22_1 and ncl_t
 | the cin_t patch | caught: the outputs of operand 2 (a 11, b 2, cin 1) never complete DATA, and the bench stops at its 2,000 ns wait | the `adder4_cin_t_open` fault of `signoff run` |
 | adder4 area and cells | 128 logic cells of 1550.5 um2 and 1,036 taps on a core of 3206.4 um2, 48.4% used by logic | `make block` at commit e84ab80 |
 | DATA and NULL paths to the request at tt, OpenSTA | 3.122 ns and 5.319 ns, 8.441 ns together (placement parasitics) | `make block` at commit e84ab80 |
+| the reader's forms, `tests/cases/reader`: each read, or refused with file, line and reason | 41 of 41: 14 read, 11 of them drawn byte for byte as the library cell that they copy, and 27 refused with file, line and reason | `cargo test --release --locked --test reader` |
+| mixed-case and upper-case twins (`case_mixed.spice`, `case_upper.spice`) | byte-identical layout, LEF and both reports | `cargo test --release --locked --test reader` |
 
 Cell widths in sites moved twice. The pin keep-out (the block router's via pad held clear at every access point) took
 ncl_th22n_1 from 9 to 10 sites, since no 9-site placement then routed. The template with two licons in both rows
@@ -138,9 +143,10 @@ development machine, passed with `make check` taking 771 s. The steps took the f
 
 ## Documents
 
-`doc/template.rst` gives every number of the cell template with the rule that sets it. `doc/relaxed_deck.rst` says how
-the relaxed-rule deck writes each rule. `doc/characterisation.rst` describes the characteriser and the specify
-blocks, `doc/benches.rst` the state-holding and tap benches, and `doc/block.rst` the adder4 block and its bench.
+`doc/template.rst` gives every number of the cell template with the rule that sets it. `doc/netlist.rst` gives the
+forms of SPICE that the reader takes and how it converts widths and names. `doc/relaxed_deck.rst` says how the
+relaxed-rule deck writes each rule. `doc/characterisation.rst` describes the characteriser and the specify blocks,
+`doc/benches.rst` the state-holding and tap benches, and `doc/block.rst` the adder4 block and its bench.
 `doc/design_review.rst` lists the findings of the design reviews with the test or run that covers each.
 `doc/studies/` holds the contact, ordering, pin-access, routing and kit studies, and `doc/datasheets/` a page for
 each cell.
