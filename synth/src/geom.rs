@@ -52,6 +52,9 @@ impl Rect {
 
     /// True where two shapes of different nets, or two unjoined shapes of one net, stand closer than `space`.
     pub fn too_close(&self, o: &Rect, space: Nm) -> bool {
+        if self.gap_x(o) >= space || self.gap_y(o) >= space {
+            return false;
+        }
         self.distance(o) < space as f64 - 1e-6
     }
 

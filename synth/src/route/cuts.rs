@@ -3,22 +3,34 @@ use super::*;
 impl Grid<'_> {
     /// Joins shapes of one net that stand closer than the spacing without touching.
     pub(super) fn close_notches(&mut self) -> Result<(), Failure> {
+        // a pair that needs no fill never needs one after fills are added, so each scan of a shape's pairs goes on
+        // where the last one stopped
+        let mut scanned: Vec<usize> = Vec::new();
         for _ in 0..64 {
             let mut added = None;
+            scanned.resize(self.shapes.len(), 0);
             'scan: for a in 0..self.shapes.len() {
-                for b in a + 1..self.shapes.len() {
+                for b in scanned[a].max(a + 1)..self.shapes.len() {
+                    scanned[a] = b;
                     let (sa, sb) = (&self.shapes[a], &self.shapes[b]);
-                    if sa.layer != sb.layer || sa.net.is_none() || sa.net != sb.net {
+                    if sa.layer != sb.layer || sa.net.is_none() {
                         continue;
                     }
                     let Some(space) = self.space(sa.layer).filter(|_| sa.layer != Layer::Mcon) else { continue };
-                    if sa.rect.touches(&sb.rect) || !sa.rect.too_close(&sb.rect, space) {
+                    if sa.rect.touches(&sb.rect) || !sa.rect.too_close(&sb.rect, space) || sa.net != sb.net {
                         continue;
                     }
                     let bridge = bridge(&sa.rect, &sb.rect);
                     let net = sa.net.clone().unwrap();
+
+                    // only shapes over the bridge can cover it
                     let mut painted: Vec<(u32, Rect)> = vec![(1, bridge)];
-                    painted.extend(self.shapes.iter().filter(|s| s.layer == sa.layer && s.net.as_deref() == Some(net.as_str())).map(|s| (0, s.rect)));
+                    painted.extend(
+                        self.shapes
+                            .iter()
+                            .filter(|s| s.layer == sa.layer && s.rect.overlaps(&bridge) && s.net.as_deref() == Some(net.as_str()))
+                            .map(|s| (0, s.rect)),
+                    );
                     if !crate::geom::tile(&painted).contains_key(&1) {
                         continue;
                     }
@@ -70,10 +82,27 @@ impl Grid<'_> {
     /// True where an mcon at (i, k) would stack on a diffusion licon whose contact has no licon centred on a
     /// neighbouring track, so that a second mcon could only sit partly over a licon.
     pub(super) fn stacked_single(&self, i: i64, k: i64) -> bool {
-        let cut = self.shapes_of(Item::Via(i, k))[0].1;
-        let on_track = |kk: i64| self.shapes_of(Item::Via(i, kk))[0].1;
-        self.shapes[..self.fixed].iter().any(|s| s.layer == Layer::DiffCut && s.rect == cut)
-            && ![k - 1, k + 1].iter().any(|&kk| self.shapes[..self.fixed].iter().any(|s| s.layer == Layer::DiffCut && s.rect == on_track(kk)))
+        let t = self.t;
+        (i >= 0 && i <= 2 * self.sites && k >= t.first_track && k <= t.last_track) && self.stacked[self.track_slot(i, k)]
+    }
+
+    pub(super) fn track_slot(&self, i: i64, k: i64) -> usize {
+        let t = self.t;
+        (i * (t.last_track - t.first_track + 1) + k - t.first_track) as usize
+    }
+
+    /// Marks every node whose mcon would stack on a diffusion licon with no licon on either neighbouring track.
+    pub(super) fn find_stacked(&mut self) {
+        let t = self.t;
+        let cut = |i: i64, k: i64| Rect::around(self.x(i), self.y(k), t.mcon / 2, t.mcon / 2);
+        let licons: BTreeSet<Rect> = self.shapes[..self.fixed].iter().filter(|s| s.layer == Layer::DiffCut).map(|s| s.rect).collect();
+        let mut stacked = Vec::new();
+        for i in 0..=2 * self.sites {
+            for k in t.first_track..=t.last_track {
+                stacked.push(licons.contains(&cut(i, k)) && !licons.contains(&cut(i, k - 1)) && !licons.contains(&cut(i, k + 1)));
+            }
+        }
+        self.stacked = stacked;
     }
 
     pub(super) fn via_at(&self, net: &str, i: i64, k: i64) -> bool {

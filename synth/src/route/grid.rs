@@ -2,7 +2,7 @@ use super::*;
 
 impl<'a> Grid<'a> {
     pub fn new(t: &'a Template, drawn: &Drawn) -> Grid<'a> {
-        Grid {
+        let mut grid = Grid {
             t,
             sites: drawn.sites,
             shapes: drawn.shapes.clone(),
@@ -13,7 +13,10 @@ impl<'a> Grid<'a> {
             pins_right: false,
             own_pins: true,
             keepouts: Vec::new(),
-        }
+            stacked: Vec::new(),
+        };
+        grid.find_stacked();
+        grid
     }
 
     pub fn sites(&self) -> i64 {
@@ -79,8 +82,7 @@ impl<'a> Grid<'a> {
             if s.layer != layer {
                 continue;
             }
-            let other = s.net.as_deref() != Some(net);
-            if (other || layer == Layer::Mcon) && s.rect != *rect && rect.too_close(&s.rect, space) {
+            if s.rect != *rect && rect.too_close(&s.rect, space) && (layer == Layer::Mcon || s.net.as_deref() != Some(net)) {
                 return Some(s.net.clone().unwrap_or_default());
             }
         }
@@ -132,35 +134,37 @@ impl<'a> Grid<'a> {
         }
     }
 
-    pub(super) fn moves(&self, node: Node, pin: bool) -> Vec<(Node, Item, u32)> {
+    pub(super) fn moves(&self, node: Node, pin: bool) -> impl Iterator<Item = (Node, Item, u32)> + '_ {
         let lone = |i: i64, k: i64| if pin && (self.charge_stacked || !self.stacked_single(i, k)) { VIA.saturating_add(self.lone_via) } else { VIA };
         let (plane, i, k) = node;
-        let mut out = Vec::new();
-        if plane == Plane::Li {
-            out.push(((Plane::Li, i + 1, k), Item::LiRight(i, k), LI_STEP));
-            out.push(((Plane::Li, i - 1, k), Item::LiRight(i - 1, k), LI_STEP));
-            out.push(((Plane::Li, i, k + 1), Item::LiUp(i, k), LI_RISE));
-            out.push(((Plane::Li, i, k - 1), Item::LiUp(i, k - 1), LI_RISE));
-            out.push(((Plane::Met1, i, k), Item::Via(i, k), lone(i, k)));
-            out.push(((Plane::Met1, i, k), Item::ViaPair(i, k), VIA));
-            out.push(((Plane::Met1, i, k), Item::ViaPair(i, k - 1), VIA));
+        let out = if plane == Plane::Li {
+            [
+                ((Plane::Li, i + 1, k), Item::LiRight(i, k), LI_STEP),
+                ((Plane::Li, i - 1, k), Item::LiRight(i - 1, k), LI_STEP),
+                ((Plane::Li, i, k + 1), Item::LiUp(i, k), LI_RISE),
+                ((Plane::Li, i, k - 1), Item::LiUp(i, k - 1), LI_RISE),
+                ((Plane::Met1, i, k), Item::Via(i, k), lone(i, k)),
+                ((Plane::Met1, i, k), Item::ViaPair(i, k), VIA),
+                ((Plane::Met1, i, k), Item::ViaPair(i, k - 1), VIA),
+            ]
         } else {
-            out.push(((Plane::Met1, i + 1, k), Item::M1Right(i, k), M1_STEP));
-            out.push(((Plane::Met1, i - 1, k), Item::M1Right(i - 1, k), M1_STEP));
-            out.push(((Plane::Met1, i, k + 1), Item::M1Up(i, k), M1_RISE));
-            out.push(((Plane::Met1, i, k - 1), Item::M1Up(i, k - 1), M1_RISE));
-            out.push(((Plane::Li, i, k), Item::Via(i, k), lone(i, k)));
-            out.push(((Plane::Li, i, k), Item::ViaPair(i, k), VIA));
-            out.push(((Plane::Li, i, k), Item::ViaPair(i, k - 1), VIA));
-        }
-        out.retain(|(next, item, _)| {
+            [
+                ((Plane::Met1, i + 1, k), Item::M1Right(i, k), M1_STEP),
+                ((Plane::Met1, i - 1, k), Item::M1Right(i - 1, k), M1_STEP),
+                ((Plane::Met1, i, k + 1), Item::M1Up(i, k), M1_RISE),
+                ((Plane::Met1, i, k - 1), Item::M1Up(i, k - 1), M1_RISE),
+                ((Plane::Li, i, k), Item::Via(i, k), lone(i, k)),
+                ((Plane::Li, i, k), Item::ViaPair(i, k), VIA),
+                ((Plane::Li, i, k), Item::ViaPair(i, k - 1), VIA),
+            ]
+        };
+        out.into_iter().filter(|(next, item, _)| {
             self.inside(*next) && match *item {
                 Item::ViaPair(i, k) => self.via_column(i) && self.inside((Plane::Li, i, k + 1)),
                 Item::Via(i, _) => self.via_column(i),
                 _ => true,
             }
-        });
-        out
+        })
     }
 
     pub(super) fn place(&mut self, item: Item, net: &str) {

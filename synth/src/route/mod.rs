@@ -65,6 +65,8 @@ pub struct Grid<'a> {
     pub own_pins: bool,
     /// the access pads of the pins placed, which other nets' met1 keeps clear of after negotiation too
     keepouts: Vec<(Rect, String)>,
+    /// by column and track, whether an mcon there would stack on a one-licon diffusion contact
+    stacked: Vec<bool>,
 }
 
 #[derive(Debug, Clone)]
@@ -130,9 +132,9 @@ impl Universe {
 }
 
 struct Negotiation {
-    users: Vec<Vec<usize>>,
-    /// for each item and net, how many of the net's items clash with it
+    /// for each item and net, how many of the net's items clash with it, and how many nets have any
     near: Vec<Vec<u16>>,
+    holders: Vec<u32>,
     history: Vec<u32>,
     routes: Vec<BTreeSet<usize>>,
     pins: Vec<Option<Rect>>,
@@ -142,14 +144,16 @@ struct Negotiation {
 impl Negotiation {
     /// How many other nets hold an item that clashes with this one.
     fn occupied(&self, id: usize, net: usize) -> u32 {
-        self.near[id].iter().enumerate().filter(|&(m, &count)| m != net && count > 0).count() as u32
+        self.holders[id] - u32::from(self.near[id][net] > 0)
     }
 
     fn take(&mut self, universe: &Universe, net: usize, items: &BTreeSet<usize>) {
         for &item in items {
-            self.users[item].push(net);
             for &c in &universe.conflicts[item] {
                 self.near[c][net] += 1;
+                if self.near[c][net] == 1 {
+                    self.holders[c] += 1;
+                }
             }
         }
     }
@@ -157,9 +161,11 @@ impl Negotiation {
     fn release(&mut self, universe: &Universe, net: usize) {
         let items = std::mem::take(&mut self.routes[net]);
         for &item in &items {
-            self.users[item].retain(|&m| m != net);
             for &c in &universe.conflicts[item] {
                 self.near[c][net] -= 1;
+                if self.near[c][net] == 0 {
+                    self.holders[c] -= 1;
+                }
             }
         }
     }

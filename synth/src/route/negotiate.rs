@@ -44,8 +44,8 @@ impl Grid<'_> {
             }
         }
         let mut state = Negotiation {
-            users: vec![Vec::new(); universe.items.len()],
             near: vec![vec![0; nets.len()]; universe.items.len()],
+            holders: vec![0; universe.items.len()],
             history: vec![0; universe.items.len()],
             routes: vec![BTreeSet::new(); nets.len()],
             pins: vec![None; nets.len()],
