@@ -40,6 +40,20 @@ pub struct Cell {
     pub widened: usize,
 }
 
+/// A placement that did not route: the error, and the fewest overlapping items that its routing reached, which
+/// ranks it for widening.
+#[derive(Debug)]
+pub struct Unrouted {
+    pub error: Error,
+    pub overlaps: Option<usize>,
+}
+
+impl From<Error> for Unrouted {
+    fn from(error: Error) -> Self {
+        Unrouted { error, overlaps: None }
+    }
+}
+
 /// How a cell is routed: the search, and the most rip-up and reroute passes.
 #[derive(Debug, Clone, Copy)]
 pub struct Options {
@@ -64,7 +78,7 @@ pub fn synthesise_with(path: &Path, t: &Template, options: Options) -> Result<Ce
         return Err(cell.error(cell.line, format!("{} has no transistors; only a tap cell may have none", cell.name)));
     }
     if tap {
-        return finish(path, t, &cell, layout::tap(t), String::new(), true, options, &Universes::default());
+        return finish(path, t, &cell, layout::tap(t), String::new(), true, options, &Universes::default()).map_err(|u| u.error);
     }
     let fingers = fold::fold(&cell, t)?;
     let universes = Universes::default();
@@ -87,20 +101,29 @@ impl Universes {
 }
 
 #[allow(clippy::too_many_arguments)]
-fn finish(path: &Path, t: &Template, cell: &netlist::Subckt, drawn: layout::Drawn, order_report: String, tap: bool, options: Options, universes: &Universes) -> Result<Cell> {
+fn finish(
+    path: &Path,
+    t: &Template,
+    cell: &netlist::Subckt,
+    drawn: layout::Drawn,
+    order_report: String,
+    tap: bool,
+    options: Options,
+    universes: &Universes,
+) -> std::result::Result<Cell, Unrouted> {
     let mut groups: BTreeMap<String, Vec<Vec<(i64, i64)>>> = BTreeMap::new();
     for terminal in &drawn.terminals {
         if terminal.net == "VPWR" || terminal.net == "VGND" {
             continue;
         }
         if terminal.nodes.is_empty() {
-            return Err(cell.error(cell.line, format!("the {} of net {} reaches no routing track", terminal.what, terminal.net)));
+            return Err(cell.error(cell.line, format!("the {} of net {} reaches no routing track", terminal.what, terminal.net)).into());
         }
         groups.entry(terminal.net.clone()).or_default().push(terminal.nodes.clone());
     }
     for port in &cell.ports {
         if !netlist::Subckt::is_supply(port) && !groups.contains_key(port) {
-            return Err(cell.error(cell.line, format!("port {port} has no terminal in the layout")));
+            return Err(cell.error(cell.line, format!("port {port} has no terminal in the layout")).into());
         }
     }
     let mut nets: Vec<route::Net> =
@@ -112,6 +135,7 @@ fn finish(path: &Path, t: &Template, cell: &netlist::Subckt, drawn: layout::Draw
     // that neither routes is given up, which spares the other variants' passes on placements that route under none.
     let mut best: Option<(usize, u64, route::Grid, route::Routed)> = None;
     let mut failure = None;
+    let mut overlaps: Option<usize> = None;
     let mut shared: Option<(std::rc::Rc<route::Universe>, Vec<Vec<bool>>)> = None;
     let pin_places = [(true, false), (true, true), (false, false)];
     let mut variants: Vec<((u32, bool), (bool, bool))> = LONE_VIA_CHARGES.iter().flat_map(|&c| pin_places.map(|p| (c, p))).collect();
@@ -140,6 +164,10 @@ fn finish(path: &Path, t: &Template, cell: &netlist::Subckt, drawn: layout::Draw
                 }
             }
             Err(f) => {
+                overlaps = match (overlaps, f.overlaps) {
+                    (Some(a), Some(b)) => Some(a.min(b)),
+                    (a, b) => a.or(b),
+                };
                 failure = Some(f);
                 if tried == probes.len() - 1 && best.is_none() {
                     break;
@@ -149,7 +177,8 @@ fn finish(path: &Path, t: &Template, cell: &netlist::Subckt, drawn: layout::Draw
     }
     let Some((_, _, grid, routed)) = best else {
         let f = failure.expect("at least one charge");
-        return Err(cell.error(cell.line, format!("cannot route net {} within the template in at most {} passes: {}", f.net, options.passes, f.reason)));
+        let error = cell.error(cell.line, format!("cannot route net {} within the template in at most {} passes: {}", f.net, options.passes, f.reason));
+        return Err(Unrouted { error, overlaps });
     };
     let mut cuts = drawn.cuts.clone();
     cuts.extend(grid.cuts.iter().cloned());
@@ -158,7 +187,7 @@ fn finish(path: &Path, t: &Template, cell: &netlist::Subckt, drawn: layout::Draw
     let width = drawn.width(t);
     let ports = emit::ports(cell, &routed.pins);
     let magic = emit::magic(t, width, &grid.shapes, &ports);
-    let lef = emit::lef(t, &cell.name, width, &grid.shapes, &ports, tap).map_err(|e| Error::new(path, 0, format!("LEF: {e}")))?;
+    let lef = emit::lef(t, &cell.name, width, &grid.shapes, &ports, tap).map_err(|e| Unrouted::from(Error::new(path, 0, format!("LEF: {e}"))))?;
     Ok(Cell {
         name: cell.name.clone(),
         magic,

@@ -178,7 +178,7 @@ pub struct Column {
     pub p: Option<(usize, usize)>,
 }
 
-#[derive(Debug, Clone)]
+#[derive(Debug, Clone, PartialEq, Eq)]
 pub struct Aligned {
     pub n: RowOrder,
     pub p: RowOrder,

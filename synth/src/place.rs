@@ -3,7 +3,7 @@ use crate::fold::Finger;
 use crate::optimum::{self, Optimum};
 use crate::order::{self, Aligned};
 use crate::template::Template;
-use crate::Cell;
+use crate::{Cell, Unrouted};
 
 /// Candidate Euler orders kept for each row
 pub const ORDERS_PER_ROW: usize = 64;
@@ -11,8 +11,9 @@ pub const ORDERS_PER_ROW: usize = 64;
 pub const PLACEMENT_TRIES: usize = 48;
 /// Placements of the least width that route, of which the one with fewest single cuts is kept
 pub const ROUTED_PLACEMENTS: usize = 16;
-/// Empty gate columns that may be added where no placement routes, and the narrowest placements widened
-pub const WIDEN_STEPS: usize = 2;
+/// Empty gate columns that may be added where no placement routes, one a step, and the placements widened at each
+/// step
+pub const WIDEN_STEPS: usize = 3;
 pub const WIDEN_PLACEMENTS: usize = 4;
 
 /// Draws and routes placements until the narrowest that routes is found, keeping the one of that width with the
@@ -20,7 +21,7 @@ pub const WIDEN_PLACEMENTS: usize = 4;
 /// exhaustive search's best for the order report.
 pub fn sweep<F>(t: &Template, fingers: &[Finger], draw: F) -> Result<Cell>
 where
-    F: Fn(&Aligned, usize, &Aligned, Option<&Optimum>) -> Result<Cell>,
+    F: Fn(&Aligned, usize, &Aligned, Option<&Optimum>) -> std::result::Result<Cell, Unrouted>,
 {
     let mut tries = order::candidates(t, fingers, ORDERS_PER_ROW, PLACEMENT_TRIES);
     let heuristic = tries[0].clone();
@@ -36,16 +37,16 @@ where
 
     let mut last: Option<Error> = None;
     let mut found: Option<Cell> = None;
-    let mut keep = |drawn: Result<Cell>, found: &mut Option<Cell>| match drawn {
+    let mut keep = |drawn: std::result::Result<Cell, Unrouted>, found: &mut Option<Cell>| match drawn {
         Ok(done) => {
-            if found.as_ref().map_or(true, |f| (done.misses, done.route_cost) < (f.misses, f.route_cost)) {
+            if found.as_ref().map_or(true, |f| (done.sites, done.misses, done.route_cost) < (f.sites, f.misses, f.route_cost)) {
                 *found = Some(done);
             }
-            true
+            None
         }
-        Err(e) => {
-            last = Some(e);
-            false
+        Err(unrouted) => {
+            last = Some(unrouted.error);
+            Some(unrouted.overlaps.unwrap_or(usize::MAX))
         }
     };
 
@@ -55,29 +56,38 @@ where
         if found.as_ref().is_some_and(|f| aligned.sites() as i64 > f.sites) || routed >= ROUTED_PLACEMENTS {
             break;
         }
-        if keep(draw(aligned, 0, &heuristic, best.as_ref()), &mut found) {
+        if keep(draw(aligned, 0, &heuristic, best.as_ref()), &mut found).is_none() {
             routed += 1;
         }
     }
 
-    // where nothing routes, empty gate columns are added to the narrowest placements, at the ends first
-    let mut widened: Vec<Aligned> = tries.iter().take(WIDEN_PLACEMENTS).cloned().collect();
+    // where nothing routes, an empty gate column is added at every place, at the ends first, to the narrowest
+    // placements and then to those widened ones whose routing came nearest, by the fewest overlapping items
+    let mut nearest: Vec<Aligned> = tries.iter().take(WIDEN_PLACEMENTS).cloned().collect();
     for step in 1..=WIDEN_STEPS {
         if found.is_some() {
             break;
         }
-        widened = widened
-            .iter()
-            .flat_map(|aligned| {
-                let columns = aligned.columns.len();
-                let mut places = vec![columns, 0];
-                places.extend(1..columns);
-                places.into_iter().map(move |at| order::widen(aligned, at))
-            })
-            .collect();
-        for aligned in &widened {
-            keep(draw(aligned, step, &heuristic, best.as_ref()), &mut found);
+        let mut widened: Vec<Aligned> = Vec::new();
+        for aligned in &nearest {
+            let columns = aligned.columns.len();
+            let mut places = vec![columns, 0];
+            places.extend(1..columns);
+            for at in places {
+                let wider = order::widen(aligned, at);
+                if !widened.contains(&wider) {
+                    widened.push(wider);
+                }
+            }
         }
+        let mut ranked: Vec<(usize, Aligned)> = Vec::new();
+        for aligned in widened {
+            if let Some(overlaps) = keep(draw(&aligned, step, &heuristic, best.as_ref()), &mut found) {
+                ranked.push((overlaps, aligned));
+            }
+        }
+        ranked.sort_by_key(|(overlaps, _)| *overlaps);
+        nearest = ranked.into_iter().take(WIDEN_PLACEMENTS).map(|(_, aligned)| aligned).collect();
     }
     found.ok_or_else(|| {
         let last = last.expect("at least one placement");

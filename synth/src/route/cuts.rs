@@ -36,7 +36,7 @@ impl Grid<'_> {
                     }
                     if let Some(other) = self.blocker(sa.layer, &bridge, &net) {
                         let reason = format!("{net} has a notch at ({:.3}, {:.3}) that {other} keeps from being filled", bridge.x0 as f64 / 1000.0, bridge.y0 as f64 / 1000.0);
-                        return Err(Failure { net, reason });
+                        return Err(Failure { net, reason, overlaps: Some(0) });
                     }
                     added = Some(Shape { layer: sa.layer, rect: bridge, net: Some(net) });
                     break 'scan;
@@ -48,7 +48,7 @@ impl Grid<'_> {
             }
         }
         let net = self.shapes.last().and_then(|s| s.net.clone()).unwrap_or_default();
-        Err(Failure { net, reason: "notches still open after 64 fills".into() })
+        Err(Failure { net, reason: "notches still open after 64 fills".into(), overlaps: Some(0) })
     }
 
     /// The shapes of a second mcon beside the one at (i, k), on the track above or else below, or why neither fits.

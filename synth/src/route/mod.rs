@@ -80,6 +80,8 @@ pub struct Routed {
 pub struct Failure {
     pub net: String,
     pub reason: String,
+    /// the fewest overlapping items of any pass, where the negotiation ran out; none where a net found no path
+    pub overlaps: Option<usize>,
 }
 
 const LI_STEP: u32 = 24;

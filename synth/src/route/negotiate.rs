@@ -22,7 +22,7 @@ impl Grid<'_> {
         self.keepouts.clear();
         if passes == 0 {
             let net = nets.first().map(|n| n.0.clone()).unwrap_or_default();
-            return Err(Failure { reason: format!("{net} is not routed after 0 passes, since none is allowed"), net });
+            return Err(Failure { reason: format!("{net} is not routed after 0 passes, since none is allowed"), net, overlaps: None });
         }
         // a terminal with one usable node will hold that node whatever happens, so no other net may come near it
         let mut held = Vec::new();
@@ -58,7 +58,7 @@ impl Grid<'_> {
                 state.release(universe, n);
                 let (items, pin_rect) = self
                     .route_net(universe, &state, &allowed[n], n, groups, *pin, how)
-                    .map_err(|reason| Failure { net: net.clone(), reason })?;
+                    .map_err(|reason| Failure { net: net.clone(), reason, overlaps: None })?;
                 state.take(universe, n, &items);
                 state.routes[n] = items;
                 state.pins[n] = pin_rect;
@@ -99,10 +99,10 @@ impl Grid<'_> {
             if overlaps < fewest.0 {
                 fewest = (overlaps, pass);
             } else if pass - fewest.1 >= STALL {
-                return Err(Failure { net: worst.clone(), reason: format!("{worst} still overlaps another net after {pass} passes, the last {STALL} without fewer overlaps") });
+                return Err(Failure { net: worst.clone(), reason: format!("{worst} still overlaps another net after {pass} passes, the last {STALL} without fewer overlaps"), overlaps: Some(fewest.0) });
             }
         }
-        Err(Failure { net: worst.clone(), reason: format!("{worst} still overlaps another net after {passes} passes") })
+        Err(Failure { net: worst.clone(), reason: format!("{worst} still overlaps another net after {passes} passes"), overlaps: Some(fewest.0) })
     }
 
     pub(super) fn route_net(

@@ -26,8 +26,9 @@ impl Grid<'_> {
                 .unwrap_or(0)
         };
         let price = |id: usize, base: u32| -> Option<u32> {
-            let shared = state.present.saturating_mul(state.occupied(id, net)).saturating_mul(SHARING);
-            allowed[id].then(|| base.saturating_add(state.history[id].saturating_mul(HISTORY)).saturating_add(shared))
+            let past = state.history[id].saturating_mul(HISTORY);
+            let shared = state.present.saturating_mul(state.occupied(id, net)).saturating_mul(SHARING.saturating_add(past));
+            allowed[id].then(|| base.saturating_add(past).saturating_add(shared))
         };
         // distances and the way back are kept by node item number, whose order is that of the nodes, so ties
         // break as they would by node
