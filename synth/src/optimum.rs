@@ -76,6 +76,26 @@ impl Hasher for Packed {
     }
 }
 
+/// The devices that may go next in one row, each as (device, flipped, end left open); a row has at most
+/// EXHAUSTIVE_BOUND devices and each may go either way round.
+#[derive(Clone, Copy)]
+struct Options {
+    list: [(u8, bool, u8); 2 * EXHAUSTIVE_BOUND],
+    count: usize,
+}
+
+impl Default for Options {
+    fn default() -> Self {
+        Options { list: [(0, false, 0); 2 * EXHAUSTIVE_BOUND], count: 0 }
+    }
+}
+
+impl Options {
+    fn as_slice(&self) -> &[(u8, bool, u8)] {
+        &self.list[..self.count]
+    }
+}
+
 fn key(n: Row, p: Row) -> u64 {
     // owe is at most 2, so it and the wide bit share the low byte
     let row = |r: Row| (r.used as u64) << 16 | (r.end as u64) << 8 | (r.owe as u64) << 1 | r.wide as u64;
@@ -107,9 +127,9 @@ impl Search {
     }
 
     /// Devices of a row that may go in the next column, with the end they leave open (as device, flipped).
-    fn options(&self, kind: Kind, row: Row) -> Vec<(u8, bool, u8)> {
+    fn options(&self, kind: Kind, row: Row) -> Options {
         let members = self.row(kind);
-        let mut out = Vec::with_capacity(2 * members.len());
+        let mut out = Options::default();
         if row.owe > 0 {
             return out;
         }
@@ -125,7 +145,8 @@ impl Search {
             for flipped in [false, true] {
                 let (left, right) = if flipped { (drain, source) } else { (source, drain) };
                 if row.end == OPEN || row.end == left {
-                    out.push((d as u8, flipped, right));
+                    out.list[out.count] = (d as u8, flipped, right);
+                    out.count += 1;
                 }
             }
         }
@@ -162,42 +183,68 @@ impl Search {
             }
         };
         let dec = |o: u8| o.saturating_sub(1);
-        let n_options = if n_done { Vec::new() } else { self.options(Kind::N, n) };
-        let p_options = if p_done { Vec::new() } else { self.options(Kind::P, p) };
+        let n_options = if n_done { Options::default() } else { self.options(Kind::N, n) };
+        let p_options = if p_done { Options::default() } else { self.options(Kind::P, p) };
+        let (n_options, p_options) = (n_options.as_slice(), p_options.as_slice());
         let gate = |s: &Search, kind: Kind, d: u8| s.gates[s.row(kind)[d as usize]];
-        for &(dn, fn_, rn) in &n_options {
-            for &(dp, fp, rp) in &p_options {
-                if gate(self, Kind::N, dn) == gate(self, Kind::P, dp) {
-                    let (next_n, lost_n) = self.place(Kind::N, n, dn, rn);
-                    let (next_p, lost_p) = self.place(Kind::P, p, dp, rp);
-                    let cost = self.best(next_n, next_p).plus(1, lost_n + lost_p, 0);
-                    consider(cost, Step::Column(Some((dn, fn_)), Some((dp, fp))), &mut choice);
+
+        // no order of the rest needs fewer columns than either row's devices and owed columns, so a step that
+        // reaches that with no lost room and no break is taken without trying the others, as the first of equals
+        let owed = |row: Row, full: u32| match full.count_ones() - (row.used as u32).count_ones() {
+            0 => 0,
+            left => left + row.owe as u32,
+        };
+        let bound = Cost { columns: owed(n, n_full).max(owed(p, p_full)) as u8, lost: 0, breaks: 0 };
+        'steps: {
+            for &(dn, fn_, rn) in n_options {
+                for &(dp, fp, rp) in p_options {
+                    if gate(self, Kind::N, dn) == gate(self, Kind::P, dp) {
+                        let (next_n, lost_n) = self.place(Kind::N, n, dn, rn);
+                        let (next_p, lost_p) = self.place(Kind::P, p, dp, rp);
+                        let cost = self.best(next_n, next_p).plus(1, lost_n + lost_p, 0);
+                        consider(cost, Step::Column(Some((dn, fn_)), Some((dp, fp))), &mut choice);
+                        if choice.0 == bound {
+                            break 'steps;
+                        }
+                    }
                 }
             }
-        }
-        for &(dn, fn_, rn) in &n_options {
-            let (next_n, lost) = self.place(Kind::N, n, dn, rn);
-            let next_p = Row { owe: dec(p.owe), ..p };
-            let cost = self.best(next_n, next_p).plus(1, lost, 0);
-            consider(cost, Step::Column(Some((dn, fn_)), None), &mut choice);
-        }
-        for &(dp, fp, rp) in &p_options {
-            let next_n = Row { owe: dec(n.owe), ..n };
-            let (next_p, lost) = self.place(Kind::P, p, dp, rp);
-            let cost = self.best(next_n, next_p).plus(1, lost, 0);
-            consider(cost, Step::Column(None, Some((dp, fp))), &mut choice);
-        }
-        if n.owe > 0 || p.owe > 0 {
-            let cost = self.best(Row { owe: dec(n.owe), ..n }, Row { owe: dec(p.owe), ..p }).plus(1, 0, 0);
-            consider(cost, Step::Column(None, None), &mut choice);
-        }
-        if n.end != OPEN && !n_done {
-            let cost = self.best(broken(n), p).plus(0, 0, 1);
-            consider(cost, Step::BreakN, &mut choice);
-        }
-        if p.end != OPEN && !p_done {
-            let cost = self.best(n, broken(p)).plus(0, 0, 1);
-            consider(cost, Step::BreakP, &mut choice);
+            for &(dn, fn_, rn) in n_options {
+                let (next_n, lost) = self.place(Kind::N, n, dn, rn);
+                let next_p = Row { owe: dec(p.owe), ..p };
+                let cost = self.best(next_n, next_p).plus(1, lost, 0);
+                consider(cost, Step::Column(Some((dn, fn_)), None), &mut choice);
+                if choice.0 == bound {
+                    break 'steps;
+                }
+            }
+            for &(dp, fp, rp) in p_options {
+                let next_n = Row { owe: dec(n.owe), ..n };
+                let (next_p, lost) = self.place(Kind::P, p, dp, rp);
+                let cost = self.best(next_n, next_p).plus(1, lost, 0);
+                consider(cost, Step::Column(None, Some((dp, fp))), &mut choice);
+                if choice.0 == bound {
+                    break 'steps;
+                }
+            }
+            if n.owe > 0 || p.owe > 0 {
+                let cost = self.best(Row { owe: dec(n.owe), ..n }, Row { owe: dec(p.owe), ..p }).plus(1, 0, 0);
+                consider(cost, Step::Column(None, None), &mut choice);
+                if choice.0 == bound {
+                    break 'steps;
+                }
+            }
+            if n.end != OPEN && !n_done {
+                let cost = self.best(broken(n), p).plus(0, 0, 1);
+                consider(cost, Step::BreakN, &mut choice);
+                if choice.0 == bound {
+                    break 'steps;
+                }
+            }
+            if p.end != OPEN && !p_done {
+                let cost = self.best(n, broken(p)).plus(0, 0, 1);
+                consider(cost, Step::BreakP, &mut choice);
+            }
         }
         self.memo.insert(key(n, p), choice);
         choice.0

@@ -9,7 +9,8 @@ use crate::{Cell, Unrouted};
 pub const ORDERS_PER_ROW: usize = 64;
 /// Placements that are tried in turn, narrowest first
 pub const PLACEMENT_TRIES: usize = 48;
-/// Placements of the least width that route, of which the one with fewest single cuts is kept
+/// Placements of the least width that route, of which the one with fewest single cuts is kept; the first with none
+/// ends the sweep
 pub const ROUTED_PLACEMENTS: usize = 16;
 /// Empty gate columns that may be added where no placement routes, one a step, and the placements widened at each
 /// step
@@ -17,7 +18,7 @@ pub const WIDEN_STEPS: usize = 3;
 pub const WIDEN_PLACEMENTS: usize = 4;
 
 /// Draws and routes placements until the narrowest that routes is found, keeping the one of that width with the
-/// fewest single cuts. `draw` takes a placement, the empty columns added to it, and the heuristic's and the
+/// fewest single cuts, or the first with none. `draw` takes a placement, the empty columns added to it, and the heuristic's and the
 /// exhaustive search's best for the order report.
 pub fn sweep<F>(t: &Template, fingers: &[Finger], draw: F) -> Result<Cell>
 where
@@ -53,7 +54,7 @@ where
     // the narrowest placement that routes, and among those of that width the one with fewest single cuts
     let mut routed = 0;
     for aligned in &tries {
-        if found.as_ref().is_some_and(|f| aligned.sites() as i64 > f.sites) || routed >= ROUTED_PLACEMENTS {
+        if found.as_ref().is_some_and(|f| aligned.sites() as i64 > f.sites || f.misses == 0) || routed >= ROUTED_PLACEMENTS {
             break;
         }
         if keep(draw(aligned, 0, &heuristic, best.as_ref()), &mut found).is_none() {
@@ -80,8 +81,12 @@ where
                 }
             }
         }
+        widened.sort_by_key(|aligned| aligned.sites());
         let mut ranked: Vec<(usize, Aligned)> = Vec::new();
         for aligned in widened {
+            if found.as_ref().is_some_and(|f| aligned.sites() as i64 > f.sites || f.misses == 0) {
+                break;
+            }
             if let Some(overlaps) = keep(draw(&aligned, step, &heuristic, best.as_ref()), &mut found) {
                 ranked.push((overlaps, aligned));
             }

@@ -72,8 +72,12 @@ impl<'a> Grid<'a> {
 
     /// The net whose shape keeps this one out, if any.
     pub fn blocker(&self, layer: Layer, rect: &Rect, net: &str) -> Option<String> {
+        self.blocker_among(&self.shapes, layer, rect, net)
+    }
+
+    fn blocker_among<'s>(&self, shapes: impl IntoIterator<Item = &'s Shape>, layer: Layer, rect: &Rect, net: &str) -> Option<String> {
         let space = self.space(layer)?;
-        for s in &self.shapes {
+        for s in shapes {
             let cut = matches!(s.layer, Layer::DiffCut | Layer::PolyCut | Layer::TapCut);
             // an mcon may stack exactly on a licon, never partly over one
             if layer == Layer::Mcon && cut && s.rect.overlaps(rect) && s.rect != *rect {
@@ -94,14 +98,37 @@ impl<'a> Grid<'a> {
         None
     }
 
-    pub(super) fn free(&self, item: Item, net: &str) -> bool {
-        self.shapes_of(item).iter().all(|(layer, rect)| self.blocker(*layer, rect, net).is_none() && self.fillable(*layer, rect, net))
+    /// True where a drawn shape could keep this one out or stand too near it: a cut under an mcon, or a shape of
+    /// the same layer within spacing.
+    fn near(&self, s: &Shape, layer: Layer, rect: &Rect) -> bool {
+        let cut = matches!(s.layer, Layer::DiffCut | Layer::PolyCut | Layer::TapCut);
+        (layer == Layer::Mcon && cut && s.rect.overlaps(rect)) || (s.layer == layer && self.space(layer).is_some_and(|space| rect.too_close(&s.rect, space)))
+    }
+
+    /// Whether each net may use each item among the cell's own shapes.
+    pub(super) fn free_items(&self, universe: &Universe, nets: &[Net]) -> Vec<Vec<bool>> {
+        let mut rows = vec![Vec::with_capacity(universe.items.len()); nets.len()];
+        for &item in &universe.items {
+            let shapes = self.shapes_of(item);
+            let near: Vec<&Shape> = self.shapes.iter().filter(|s| shapes.iter().any(|(layer, rect)| self.near(s, *layer, rect))).collect();
+            for (row, (net, _, _)) in rows.iter_mut().zip(nets) {
+                let free = shapes.iter().all(|(layer, rect)| {
+                    self.blocker_among(near.iter().copied(), *layer, rect, net).is_none() && self.fillable_among(near.iter().copied(), *layer, rect, net)
+                });
+                row.push(free);
+            }
+        }
+        rows
     }
 
     /// False where the shape would stand too near a piece of its own net and another net holds the gap between.
     pub(super) fn fillable(&self, layer: Layer, rect: &Rect, net: &str) -> bool {
+        self.fillable_among(&self.shapes, layer, rect, net)
+    }
+
+    fn fillable_among<'s>(&self, shapes: impl IntoIterator<Item = &'s Shape>, layer: Layer, rect: &Rect, net: &str) -> bool {
         let Some(space) = self.space(layer).filter(|_| layer != Layer::Mcon) else { return true };
-        self.shapes.iter().filter(|s| s.layer == layer && s.net.as_deref() == Some(net)).all(|s| {
+        shapes.into_iter().filter(|s| s.layer == layer && s.net.as_deref() == Some(net)).all(|s| {
             s.rect.touches(rect) || !s.rect.too_close(rect, space) || self.blocker(layer, &bridge(&s.rect, rect), net).is_none()
         })
     }

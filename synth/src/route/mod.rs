@@ -134,8 +134,10 @@ impl Universe {
 }
 
 struct Negotiation {
-    /// for each item and net, how many of the net's items clash with it, and how many nets have any
-    near: Vec<Vec<u16>>,
+    /// for each item and net (item by item, `nets` to an item), how many of the net's items clash with it, and
+    /// how many nets have any
+    near: Vec<u16>,
+    nets: usize,
     holders: Vec<u32>,
     history: Vec<u32>,
     routes: Vec<BTreeSet<usize>>,
@@ -146,14 +148,15 @@ struct Negotiation {
 impl Negotiation {
     /// How many other nets hold an item that clashes with this one.
     fn occupied(&self, id: usize, net: usize) -> u32 {
-        self.holders[id] - u32::from(self.near[id][net] > 0)
+        self.holders[id] - u32::from(self.near[id * self.nets + net] > 0)
     }
 
     fn take(&mut self, universe: &Universe, net: usize, items: &BTreeSet<usize>) {
         for &item in items {
             for &c in &universe.conflicts[item] {
-                self.near[c][net] += 1;
-                if self.near[c][net] == 1 {
+                let count = &mut self.near[c * self.nets + net];
+                *count += 1;
+                if *count == 1 {
                     self.holders[c] += 1;
                 }
             }
@@ -164,8 +167,9 @@ impl Negotiation {
         let items = std::mem::take(&mut self.routes[net]);
         for &item in &items {
             for &c in &universe.conflicts[item] {
-                self.near[c][net] -= 1;
-                if self.near[c][net] == 0 {
+                let count = &mut self.near[c * self.nets + net];
+                *count -= 1;
+                if *count == 0 {
                     self.holders[c] -= 1;
                 }
             }

@@ -11,7 +11,7 @@ impl Grid<'_> {
 
     /// The items each net may use among the cell's own shapes, before any net is routed.
     pub fn allowed(&self, universe: &Universe, nets: &[Net]) -> Vec<Vec<bool>> {
-        nets.iter().map(|(net, _, _)| universe.items.iter().map(|&item| self.free(item, net)).collect()).collect()
+        self.free_items(universe, nets)
     }
 
     /// Routes on a universe and clearances made once for the placement, which every routing variant shares.
@@ -44,7 +44,8 @@ impl Grid<'_> {
             }
         }
         let mut state = Negotiation {
-            near: vec![vec![0; nets.len()]; universe.items.len()],
+            near: vec![0; universe.items.len() * nets.len()],
+            nets: nets.len(),
             holders: vec![0; universe.items.len()],
             history: vec![0; universe.items.len()],
             routes: vec![BTreeSet::new(); nets.len()],
@@ -53,8 +54,13 @@ impl Grid<'_> {
         };
         let mut worst = String::new();
         let mut fewest = (usize::MAX, 0);
+        // after the first pass only the nets that overlap another are ripped up
+        let mut reroute = vec![true; nets.len()];
         for pass in 1..=passes {
             for (n, (net, groups, pin)) in nets.iter().enumerate() {
+                if !reroute[n] {
+                    continue;
+                }
                 state.release(universe, n);
                 let (items, pin_rect) = self
                     .route_net(universe, &state, &allowed[n], n, groups, *pin, how)
@@ -90,6 +96,7 @@ impl Grid<'_> {
                 let cost = state.routes.iter().flatten().map(|&item| base_cost(universe.items[item])).sum();
                 return Ok(Routed { pins, passes: pass, cost });
             }
+            reroute = (0..nets.len()).map(|n| clashes.contains_key(&n)).collect();
             let (&n, _) = clashes.iter().max_by_key(|(&n, &c)| (c, std::cmp::Reverse(n))).unwrap();
             worst = nets[n].0.clone();
             state.present = (state.present * 3 / 2 + 1).min(MOST_PRESENT);
