@@ -131,18 +131,25 @@ fn finish(
     nets.sort_by(|a, b| (b.1.len(), &a.0).cmp(&(a.1.len(), &b.0)));
 
     // the charge on a lone pin via trades pairs against congestion: each is tried in turn, the fewest single cuts
-    // win, and the first with none ends the trial. The two variants without a charge go first, and a placement
-    // that neither routes is given up, which spares the other variants' passes on placements that route under none.
+    // win, and the first with none ends the trial. The variants without a charge go first, ripping up only the
+    // nets that overlap and then every net on each pass, and a placement that none of them routes is given up, which
+    // spares the other variants' passes on placements that route under none.
     let mut best: Option<(usize, u64, route::Grid, route::Routed)> = None;
     let mut failure = None;
     let mut overlaps: Option<usize> = None;
     let mut shared: Option<(std::rc::Rc<route::Universe>, Vec<Vec<bool>>)> = None;
     let pin_places = [(true, false), (true, true), (false, false)];
-    let mut variants: Vec<((u32, bool), (bool, bool))> = LONE_VIA_CHARGES.iter().flat_map(|&c| pin_places.map(|p| (c, p))).collect();
-    let probes = [((0, false), (true, false)), ((0, false), (false, false))];
+    let mut variants: Vec<((u32, bool), (bool, bool), bool)> =
+        LONE_VIA_CHARGES.iter().flat_map(|&c| pin_places.map(|p| (c, p, false))).collect();
+    let probes = [
+        ((0, false), (true, false), false),
+        ((0, false), (false, false), false),
+        ((0, false), (true, false), true),
+        ((0, false), (false, false), true),
+    ];
     variants.retain(|v| !probes.contains(v));
     variants.splice(0..0, probes);
-    for (tried, ((lone_via, charge_stacked), (own_pins, pins_right))) in variants.into_iter().enumerate() {
+    for (tried, ((lone_via, charge_stacked), (own_pins, pins_right), rip_all)) in variants.into_iter().enumerate() {
         let mut grid = route::Grid::new(t, &drawn);
         let (universe, allowed) = shared.get_or_insert_with(|| {
             let universe = universes.of(&grid);
@@ -153,6 +160,7 @@ fn finish(
         grid.charge_stacked = charge_stacked;
         grid.own_pins = own_pins;
         grid.pins_right = pins_right;
+        grid.rip_all = rip_all;
         match grid.route_with(universe, allowed.clone(), &nets, options.passes, options.search) {
             Ok(routed) => {
                 let misses = grid.cuts.iter().filter(|c| c.room && c.cuts < 2).count();

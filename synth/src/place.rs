@@ -14,7 +14,7 @@ pub const PLACEMENT_TRIES: usize = 48;
 pub const ROUTED_PLACEMENTS: usize = 16;
 /// Empty gate columns that may be added where no placement routes, one a step, and the placements widened at each
 /// step
-pub const WIDEN_STEPS: usize = 3;
+pub const WIDEN_STEPS: usize = 4;
 pub const WIDEN_PLACEMENTS: usize = 4;
 
 /// Draws and routes placements until the narrowest that routes is found, keeping the one of that width with the

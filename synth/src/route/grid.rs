@@ -12,6 +12,7 @@ impl<'a> Grid<'a> {
             charge_stacked: false,
             pins_right: false,
             own_pins: true,
+            rip_all: false,
             keepouts: Vec::new(),
             stacked: Vec::new(),
         };

@@ -63,6 +63,8 @@ pub struct Grid<'a> {
     /// where an input may take its pin on several of its gate columns, the rightmost rather than the leftmost
     pub pins_right: bool,
     pub own_pins: bool,
+    /// every net ripped up on every pass, rather than only those that overlap another
+    pub rip_all: bool,
     /// the access pads of the pins placed, which other nets' met1 keeps clear of after negotiation too
     keepouts: Vec<(Rect, String)>,
     /// by column and track, whether an mcon there would stack on a one-licon diffusion contact
@@ -149,6 +151,14 @@ impl Negotiation {
     /// How many other nets hold an item that clashes with this one.
     fn occupied(&self, id: usize, net: usize) -> u32 {
         self.holders[id] - u32::from(self.near[id * self.nets + net] > 0)
+    }
+
+    /// The price of an item's past overlaps and of the nets that would share it now; a shared item's price rises
+    /// with its past too, so that a net stuck on one keeps finding it dearer than a longer way round.
+    fn congestion(&self, id: usize, net: usize) -> u32 {
+        let past = self.history[id].saturating_mul(HISTORY);
+        let shared = self.present.saturating_mul(self.occupied(id, net)).saturating_mul(SHARING.saturating_add(past));
+        past.saturating_add(shared)
     }
 
     fn take(&mut self, universe: &Universe, net: usize, items: &BTreeSet<usize>) {

@@ -54,7 +54,7 @@ impl Grid<'_> {
         };
         let mut worst = String::new();
         let mut fewest = (usize::MAX, 0);
-        // after the first pass only the nets that overlap another are ripped up
+        // after the first pass only the nets that overlap another are ripped up, unless rip_all
         let mut reroute = vec![true; nets.len()];
         for pass in 1..=passes {
             for (n, (net, groups, pin)) in nets.iter().enumerate() {
@@ -96,7 +96,7 @@ impl Grid<'_> {
                 let cost = state.routes.iter().flatten().map(|&item| base_cost(universe.items[item])).sum();
                 return Ok(Routed { pins, passes: pass, cost });
             }
-            reroute = (0..nets.len()).map(|n| clashes.contains_key(&n)).collect();
+            reroute = (0..nets.len()).map(|n| self.rip_all || clashes.contains_key(&n)).collect();
             let (&n, _) = clashes.iter().max_by_key(|(&n, &c)| (c, std::cmp::Reverse(n))).unwrap();
             worst = nets[n].0.clone();
             state.present = (state.present * 3 / 2 + 1).min(MOST_PRESENT);
@@ -137,7 +137,7 @@ impl Grid<'_> {
         let mut pin_rect = None;
         let strip_ids = |i: i64, low: i64| -> Option<Vec<usize>> { self.pin_items(i, low).iter().map(|&item| universe.id(item)).collect() };
         // with own_pins, an input's pin goes on one of its own gate columns where a strip is clear, the least
-        // shared first; otherwise the search finds the nearest clear strip
+        // congested first; otherwise the search finds the nearest clear strip
         if pin && self.own_pins {
             let own: BTreeSet<i64> = groups.iter().flatten().map(|&(i, _)| i).filter(|i| i % 2 == 1).collect();
             let choice = own
@@ -145,7 +145,7 @@ impl Grid<'_> {
                 .flat_map(|&i| self.t.pin_low.iter().map(move |&low| (i, low)))
                 .filter_map(|(i, low)| {
                     let ids = strip_ids(i, low).filter(|ids| ids.iter().all(|&id| allowed[id]))?;
-                    Some((ids.iter().map(|&id| state.occupied(id, net)).sum::<u32>(), i, low, ids))
+                    Some((ids.iter().map(|&id| state.congestion(id, net) as u64).sum::<u64>(), i, low, ids))
                 })
                 .min_by_key(|(shared, i, low, _)| (*shared, if self.pins_right { -*i } else { *i }, *low));
             if let Some((_, i, low, ids)) = choice {

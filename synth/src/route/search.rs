@@ -25,11 +25,7 @@ impl Grid<'_> {
                 .min()
                 .unwrap_or(0)
         };
-        let price = |id: usize, base: u32| -> Option<u32> {
-            let past = state.history[id].saturating_mul(HISTORY);
-            let shared = state.present.saturating_mul(state.occupied(id, net)).saturating_mul(SHARING.saturating_add(past));
-            allowed[id].then(|| base.saturating_add(past).saturating_add(shared))
-        };
+        let price = |id: usize, base: u32| -> Option<u32> { allowed[id].then(|| base.saturating_add(state.congestion(id, net))) };
         // distances and the way back are kept by node item number, whose order is that of the nodes, so ties
         // break as they would by node
         let node_id = |node: Node| universe.id(Self::node_item(node));
