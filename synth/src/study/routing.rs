@@ -2,7 +2,7 @@ use super::{plural, share, table, wrap};
 use crate::error::{Error, Result};
 use crate::netlist::Kind;
 use crate::template::Template;
-use crate::{fold, netlist, Cell, Options};
+use crate::{fold, netlist, Cell, Options, WIDEN_PLACEMENTS, WIDEN_STEPS};
 use std::fmt::Write;
 use std::panic::{self, AssertUnwindSafe};
 use std::path::{Path, PathBuf};
@@ -356,9 +356,11 @@ impl Routing {
         let method = format!(
             "Every network is synthesised as a cell by the same flow as the library cells. Placements are tried \
              narrowest first, and each is routed with at most {} passes of rip-up and reroute. The passes of a cell \
-             are those of the routing that was kept, counting the first. Where no placement routes, empty gate columns \
-             are added to the narrowest placements. The cells are written to the study's own build folder, one run \
-             folder for each worker, and are never library cells.",
+             are those of the routing that was kept, counting the first. Where no placement routes, an empty gate column \
+             is added at every place in the {WIDEN_PLACEMENTS} narrowest placements, and then again in the \
+             {WIDEN_PLACEMENTS} widened placements whose routing came nearest, by the fewest overlapping items, up to \
+             {WIDEN_STEPS} columns. The cells are written to the study's own build folder, one run folder for each \
+             worker, and are never library cells.",
             self.passes
         );
         writeln!(out, "{}\n", wrap(&method)).unwrap();
