@@ -76,8 +76,8 @@ impl Hasher for Packed {
     }
 }
 
-/// The devices that may go next in one row, each as (device, flipped, end left open); a row has at most
-/// EXHAUSTIVE_BOUND devices and each may go either way round.
+/// The devices that may go next in one row, each as (device, flipped, end left open). A row has at most
+/// EXHAUSTIVE_BOUND devices, and each may go either way round.
 #[derive(Clone, Copy)]
 struct Options {
     list: [(u8, bool, u8); 2 * EXHAUSTIVE_BOUND],

@@ -9,8 +9,8 @@ use crate::{Cell, Unrouted};
 pub const ORDERS_PER_ROW: usize = 64;
 /// Placements that are tried in turn, narrowest first
 pub const PLACEMENT_TRIES: usize = 48;
-/// Placements of the least width that route, of which the one with fewest single cuts is kept; the first with none
-/// ends the sweep
+/// Placements of the least width that route, of which the one with fewest single cuts is kept, unless one with none
+/// ends the sweep first
 pub const ROUTED_PLACEMENTS: usize = 16;
 /// Empty gate columns that may be added where no placement routes, one a step, and the placements widened at each
 /// step
@@ -18,8 +18,8 @@ pub const WIDEN_STEPS: usize = 4;
 pub const WIDEN_PLACEMENTS: usize = 4;
 
 /// Draws and routes placements until the narrowest that routes is found, keeping the one of that width with the
-/// fewest single cuts, or the first with none. `draw` takes a placement, the empty columns added to it, and the heuristic's and the
-/// exhaustive search's best for the order report.
+/// fewest single cuts, or the first with none. `draw` takes a placement, the empty columns added to it, and the
+/// heuristic's and the exhaustive search's best for the order report.
 pub fn sweep<F>(t: &Template, fingers: &[Finger], draw: F) -> Result<Cell>
 where
     F: Fn(&Aligned, usize, &Aligned, Option<&Optimum>) -> std::result::Result<Cell, Unrouted>,
@@ -51,7 +51,8 @@ where
         }
     };
 
-    // the narrowest placement that routes, and among those of that width the one with fewest single cuts
+    // the narrowest placement that routes, and among those of that width the first with no single cut or else
+    // the one with fewest
     let mut routed = 0;
     for aligned in &tries {
         if found.as_ref().is_some_and(|f| aligned.sites() as i64 > f.sites || f.misses == 0) || routed >= ROUTED_PLACEMENTS {

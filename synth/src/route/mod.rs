@@ -82,7 +82,7 @@ pub struct Routed {
 pub struct Failure {
     pub net: String,
     pub reason: String,
-    /// the fewest overlapping items of any pass, where the negotiation ran out; none where a net found no path
+    /// the fewest overlapping items of any pass where the negotiation ran out, or None where a net found no path
     pub overlaps: Option<usize>,
 }
 
@@ -153,8 +153,8 @@ impl Negotiation {
         self.holders[id] - u32::from(self.near[id * self.nets + net] > 0)
     }
 
-    /// The price of an item's past overlaps and of the nets that would share it now; a shared item's price rises
-    /// with its past too, so that a net stuck on one keeps finding it dearer than a longer way round.
+    /// The price of an item's past overlaps and of the nets that would share it now. A shared item's price rises
+    /// with its past too, so that a net stuck on one finds it dearer than a longer way round.
     fn congestion(&self, id: usize, net: usize) -> u32 {
         let past = self.history[id].saturating_mul(HISTORY);
         let shared = self.present.saturating_mul(self.occupied(id, net)).saturating_mul(SHARING.saturating_add(past));

@@ -54,7 +54,7 @@ impl Grid<'_> {
         };
         let mut worst = String::new();
         let mut fewest = (usize::MAX, 0);
-        // after the first pass only the nets that overlap another are ripped up, unless rip_all
+        // after the first pass only the nets that overlap another are ripped up, unless the variant asks for all
         let mut reroute = vec![true; nets.len()];
         for pass in 1..=passes {
             for (n, (net, groups, pin)) in nets.iter().enumerate() {

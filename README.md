@@ -42,10 +42,14 @@ be drawn gets an error naming the file, the line and the problem, and nothing is
 The synthesiser reads the schematic (`netlist.rs`), folds devices wider than one finger (`fold.rs`), orders the P and
 N rows separately by Euler trails (`order.rs`, with the exhaustive search of `optimum.rs` for rows of up to eight
 devices), and draws each placement (`layout.rs`). The placement sweep (`place.rs`) tries placements narrowest first
-and, where none routes, adds empty gate columns in a bounded count of steps. Each placement is routed on li1 and met1
-by a negotiated-congestion maze router (`route/`: the grid and its items, the Lee or A* search on one grid and cost,
-the negotiation with its bounded passes, and the cuts and notches added afterwards). The numbers of the cell template
-are given in `doc/template.rst`.
+and stops at the first of the least width that routes with every cut doubled where there is room, or else keeps the
+one with fewest single cuts. Where none routes, an empty gate column is added at every place of the four narrowest
+placements, and then of the four widened ones whose routing came nearest, up to four columns. Each placement is routed
+on li1 and met1 by a negotiated-congestion maze router (`route/`: the grid and its items, the Lee or A* search on one
+grid and cost, the negotiation with its bounded passes, and the cuts and notches added afterwards). A shared item is
+priced by the nets on it and by its past overlaps, and after the first pass only the nets that overlap are ripped up,
+or every net in the routing variants that ask for it. The numbers of the cell template are given in
+`doc/template.rst`.
 
 ## Sign-off
 
@@ -75,19 +79,20 @@ its delays come from the Liberty files that the characteriser will write. The ot
 
 | figure | value | run |
 |---|---|---|
-| diffusion licons and pin mcons doubled where the template gives room | 23 of 25, 92.0% (bound 90%); the misses are a pin mcon of ncl_th22_1 and one of ncl_th22n_1 | `make contacts` |
-| the same by kind | diffusion 16 of 16, pin 7 of 9; poly licons 0 with room of 20, inner mcons 17, out of the bound | `make contacts` |
+| diffusion licons and pin mcons doubled where the template gives room | 23 of 23, 100.0% (bound 90%) | `make contacts`, commit 6a28b8d |
+| the same by kind | diffusion 16 of 16, pin 7 of 7; poly licons 0 with room of 20, inner mcons 17, out of the bound | `make contacts`, commit 6a28b8d |
 | diffusion contact groups doubled over all groups, library cell beside kit cell | ncl_inv_1 5 of 5 beside inv_1 4 of 4; ncl_th12_1 3 of 8 beside or2_1 3 of 7; ncl_th22_1 3 of 13 beside maj3_1 3 of 10. The two shortfalls are rows of `signoff/pending` | `make contacts` |
 | generated networks and cells reaching the exhaustive optimum by width | 198 of 204, 97.0% (bound 90%) | `make ordering` |
 | the same by lost room and by diffusion breaks | 204 of 204 each, 100.0% | `make ordering` |
 | drawn spots under a relaxed value, five cells | 12 (poly.4 and poly.7 at six width steps, two in each of ncl_th12_1, ncl_th22_1 and ncl_th22n_1), each in the cell's yield report | `make relaxed` |
 | spots not in a yield report | none | `make relaxed` |
 | signal pins with two access points apart, every cell and orientation | 12 of 12 pins in all four orientations (48 of 48) | `make pins` |
-| generated networks that route | 183 of 200, 91.5% (bound 98%, a row of `signoff/pending`); the 17 that do not, and the 70 drawn wider than the ordering's optimum, 48 of them widened, are listed on the page | `make routing` |
-| median sites over the lower bound (longer folded row plus two end sites) | 1 | `make routing` |
-| synthesis time over the generated networks, median and longest | 2.90 s and 101.8 s (net_036), one run each with six at once on six cores while tests ran on the other two; the bound on the median is 2 s, a row of `signoff/pending`. With all eighteen routing variants tried on every placement (commit fa441c8, before the probes and the stall rule), two runs of the same study gave 191 of 200 routed, medians of 9.12 and 11.44 s and longest times of 690 and 935 s, both while other jobs shared the machine | `make routing` |
-| the 20 networks of `signoff/networks.toml` (8 of them widened) | drc, abutment, lvs and lef pass | `make networks` |
-| synthesis of the five cells, one core, median of 3 runs | 3.6 s (bound 10 s), against 42.9 s for commit 45501e7 in the same run, the two builds taking turns | both builds timed as whole processes, pinned to one core of the development machine |
+| generated networks that route | 198 of 200, 99.0% (bound 98%); net_176 and net_189 do not, and they and the 65 drawn wider than the ordering's optimum, 35 of them widened, are listed on the page. Before the rework (commit d341b06) the same study gave 183 of 200 | `make routing WORKERS=4`, commit 6a28b8d |
+| median sites over the lower bound (longer folded row plus two end sites) | 1 | `make routing WORKERS=4`, commit 6a28b8d |
+| synthesis time over the generated networks, median and longest, one core each | 0.76 s and 35.2 s (net_147), bound 2 s on the median, with four at once while other jobs held about five of the eight cores. The same study with commit d341b06 on the same machine, four at once, gave 2.87 s and 80.9 s (net_183) | `make routing WORKERS=4`, commit 6a28b8d |
+| the same, one network at a time | 0.81 s and 27.9 s | `make bench`, commit 6a28b8d |
+| the 20 networks of `signoff/networks.toml` (4 of them widened) | drc, abutment, lvs and lef pass | `make networks`, commit 6a28b8d |
+| synthesis of the five cells, one core, median of 3 runs | 3.2 s (bound 10 s), against 4.1 s for commit d341b06 in the same run, the two builds taking turns; `make bench` gave a median of 3.1 s over 20 runs | both builds timed as whole processes, pinned to one core (`taskset -c 6`) of the development machine, commit 6a28b8d |
 | the same across the template with two licons | 165.6 s for commit 6512ba3 and 53.0 s for commit 45501e7, in one run of three each taking turns | as above |
 | planted faults caught | 3 of 6 (`th22n_swap_a_rst`, `drop_second_contact`, `diff_end_at_kit_minimum`); the other three are rows of `signoff/pending` | `signoff run signoff/ncl.toml` |
 
