@@ -40,6 +40,20 @@ pub struct Cell {
     pub widened: usize,
 }
 
+/// A placement that did not route: the error, and the fewest overlapping items that its routing reached, which
+/// ranks it for widening.
+#[derive(Debug)]
+pub struct Unrouted {
+    pub error: Error,
+    pub overlaps: Option<usize>,
+}
+
+impl From<Error> for Unrouted {
+    fn from(error: Error) -> Self {
+        Unrouted { error, overlaps: None }
+    }
+}
+
 /// How a cell is routed: the search, and the most rip-up and reroute passes.
 #[derive(Debug, Clone, Copy)]
 pub struct Options {
@@ -64,7 +78,7 @@ pub fn synthesise_with(path: &Path, t: &Template, options: Options) -> Result<Ce
         return Err(cell.error(cell.line, format!("{} has no transistors; only a tap cell may have none", cell.name)));
     }
     if tap {
-        return finish(path, t, &cell, layout::tap(t), String::new(), true, options, &Universes::default());
+        return finish(path, t, &cell, layout::tap(t), String::new(), true, options, &Universes::default()).map_err(|u| u.error);
     }
     let fingers = fold::fold(&cell, t)?;
     let universes = Universes::default();
@@ -87,20 +101,29 @@ impl Universes {
 }
 
 #[allow(clippy::too_many_arguments)]
-fn finish(path: &Path, t: &Template, cell: &netlist::Subckt, drawn: layout::Drawn, order_report: String, tap: bool, options: Options, universes: &Universes) -> Result<Cell> {
+fn finish(
+    path: &Path,
+    t: &Template,
+    cell: &netlist::Subckt,
+    drawn: layout::Drawn,
+    order_report: String,
+    tap: bool,
+    options: Options,
+    universes: &Universes,
+) -> std::result::Result<Cell, Unrouted> {
     let mut groups: BTreeMap<String, Vec<Vec<(i64, i64)>>> = BTreeMap::new();
     for terminal in &drawn.terminals {
         if terminal.net == "VPWR" || terminal.net == "VGND" {
             continue;
         }
         if terminal.nodes.is_empty() {
-            return Err(cell.error(cell.line, format!("the {} of net {} reaches no routing track", terminal.what, terminal.net)));
+            return Err(cell.error(cell.line, format!("the {} of net {} reaches no routing track", terminal.what, terminal.net)).into());
         }
         groups.entry(terminal.net.clone()).or_default().push(terminal.nodes.clone());
     }
     for port in &cell.ports {
         if !netlist::Subckt::is_supply(port) && !groups.contains_key(port) {
-            return Err(cell.error(cell.line, format!("port {port} has no terminal in the layout")));
+            return Err(cell.error(cell.line, format!("port {port} has no terminal in the layout")).into());
         }
     }
     let mut nets: Vec<route::Net> =
@@ -108,17 +131,25 @@ fn finish(path: &Path, t: &Template, cell: &netlist::Subckt, drawn: layout::Draw
     nets.sort_by(|a, b| (b.1.len(), &a.0).cmp(&(a.1.len(), &b.0)));
 
     // the charge on a lone pin via trades pairs against congestion: each is tried in turn, the fewest single cuts
-    // win, and the first with none ends the trial. The two variants without a charge go first, and a placement
-    // that neither routes is given up, which spares the other variants' passes on placements that route under none.
+    // win, and the first with none ends the trial. The variants without a charge go first, ripping up only the
+    // nets that overlap and then every net on each pass, and a placement that none of them routes is given up, which
+    // spares the other variants' passes on placements that route under none.
     let mut best: Option<(usize, u64, route::Grid, route::Routed)> = None;
     let mut failure = None;
+    let mut overlaps: Option<usize> = None;
     let mut shared: Option<(std::rc::Rc<route::Universe>, Vec<Vec<bool>>)> = None;
     let pin_places = [(true, false), (true, true), (false, false)];
-    let mut variants: Vec<((u32, bool), (bool, bool))> = LONE_VIA_CHARGES.iter().flat_map(|&c| pin_places.map(|p| (c, p))).collect();
-    let probes = [((0, false), (true, false)), ((0, false), (false, false))];
+    let mut variants: Vec<((u32, bool), (bool, bool), bool)> =
+        LONE_VIA_CHARGES.iter().flat_map(|&c| pin_places.map(|p| (c, p, false))).collect();
+    let probes = [
+        ((0, false), (true, false), false),
+        ((0, false), (false, false), false),
+        ((0, false), (true, false), true),
+        ((0, false), (false, false), true),
+    ];
     variants.retain(|v| !probes.contains(v));
     variants.splice(0..0, probes);
-    for (tried, ((lone_via, charge_stacked), (own_pins, pins_right))) in variants.into_iter().enumerate() {
+    for (tried, ((lone_via, charge_stacked), (own_pins, pins_right), rip_all)) in variants.into_iter().enumerate() {
         let mut grid = route::Grid::new(t, &drawn);
         let (universe, allowed) = shared.get_or_insert_with(|| {
             let universe = universes.of(&grid);
@@ -129,6 +160,7 @@ fn finish(path: &Path, t: &Template, cell: &netlist::Subckt, drawn: layout::Draw
         grid.charge_stacked = charge_stacked;
         grid.own_pins = own_pins;
         grid.pins_right = pins_right;
+        grid.rip_all = rip_all;
         match grid.route_with(universe, allowed.clone(), &nets, options.passes, options.search) {
             Ok(routed) => {
                 let misses = grid.cuts.iter().filter(|c| c.room && c.cuts < 2).count();
@@ -140,6 +172,10 @@ fn finish(path: &Path, t: &Template, cell: &netlist::Subckt, drawn: layout::Draw
                 }
             }
             Err(f) => {
+                overlaps = match (overlaps, f.overlaps) {
+                    (Some(a), Some(b)) => Some(a.min(b)),
+                    (a, b) => a.or(b),
+                };
                 failure = Some(f);
                 if tried == probes.len() - 1 && best.is_none() {
                     break;
@@ -149,7 +185,8 @@ fn finish(path: &Path, t: &Template, cell: &netlist::Subckt, drawn: layout::Draw
     }
     let Some((_, _, grid, routed)) = best else {
         let f = failure.expect("at least one charge");
-        return Err(cell.error(cell.line, format!("cannot route net {} within the template in at most {} passes: {}", f.net, options.passes, f.reason)));
+        let error = cell.error(cell.line, format!("cannot route net {} within the template in at most {} passes: {}", f.net, options.passes, f.reason));
+        return Err(Unrouted { error, overlaps });
     };
     let mut cuts = drawn.cuts.clone();
     cuts.extend(grid.cuts.iter().cloned());
@@ -158,7 +195,7 @@ fn finish(path: &Path, t: &Template, cell: &netlist::Subckt, drawn: layout::Draw
     let width = drawn.width(t);
     let ports = emit::ports(cell, &routed.pins);
     let magic = emit::magic(t, width, &grid.shapes, &ports);
-    let lef = emit::lef(t, &cell.name, path, width, &grid.shapes, &ports, tap).map_err(|e| Error::new(path, 0, format!("LEF: {e}")))?;
+    let lef = emit::lef(t, &cell.name, path, width, &grid.shapes, &ports, tap).map_err(|e| Unrouted::from(Error::new(path, 0, format!("LEF: {e}"))))?;
     Ok(Cell {
         name: cell.name.clone(),
         magic,

@@ -2,7 +2,7 @@ use super::*;
 
 impl<'a> Grid<'a> {
     pub fn new(t: &'a Template, drawn: &Drawn) -> Grid<'a> {
-        Grid {
+        let mut grid = Grid {
             t,
             sites: drawn.sites,
             shapes: drawn.shapes.clone(),
@@ -12,8 +12,12 @@ impl<'a> Grid<'a> {
             charge_stacked: false,
             pins_right: false,
             own_pins: true,
+            rip_all: false,
             keepouts: Vec::new(),
-        }
+            stacked: Vec::new(),
+        };
+        grid.find_stacked();
+        grid
     }
 
     pub fn sites(&self) -> i64 {
@@ -69,8 +73,12 @@ impl<'a> Grid<'a> {
 
     /// The net whose shape keeps this one out, if any.
     pub fn blocker(&self, layer: Layer, rect: &Rect, net: &str) -> Option<String> {
+        self.blocker_among(&self.shapes, layer, rect, net)
+    }
+
+    fn blocker_among<'s>(&self, shapes: impl IntoIterator<Item = &'s Shape>, layer: Layer, rect: &Rect, net: &str) -> Option<String> {
         let space = self.space(layer)?;
-        for s in &self.shapes {
+        for s in shapes {
             let cut = matches!(s.layer, Layer::DiffCut | Layer::PolyCut | Layer::TapCut);
             // an mcon may stack exactly on a licon, never partly over one
             if layer == Layer::Mcon && cut && s.rect.overlaps(rect) && s.rect != *rect {
@@ -79,8 +87,7 @@ impl<'a> Grid<'a> {
             if s.layer != layer {
                 continue;
             }
-            let other = s.net.as_deref() != Some(net);
-            if (other || layer == Layer::Mcon) && s.rect != *rect && rect.too_close(&s.rect, space) {
+            if s.rect != *rect && rect.too_close(&s.rect, space) && (layer == Layer::Mcon || s.net.as_deref() != Some(net)) {
                 return Some(s.net.clone().unwrap_or_default());
             }
         }
@@ -92,14 +99,37 @@ impl<'a> Grid<'a> {
         None
     }
 
-    pub(super) fn free(&self, item: Item, net: &str) -> bool {
-        self.shapes_of(item).iter().all(|(layer, rect)| self.blocker(*layer, rect, net).is_none() && self.fillable(*layer, rect, net))
+    /// True where a drawn shape could keep this one out or stand too near it: a cut under an mcon, or a shape of
+    /// the same layer within spacing.
+    fn near(&self, s: &Shape, layer: Layer, rect: &Rect) -> bool {
+        let cut = matches!(s.layer, Layer::DiffCut | Layer::PolyCut | Layer::TapCut);
+        (layer == Layer::Mcon && cut && s.rect.overlaps(rect)) || (s.layer == layer && self.space(layer).is_some_and(|space| rect.too_close(&s.rect, space)))
+    }
+
+    /// Whether each net may use each item among the cell's own shapes.
+    pub(super) fn free_items(&self, universe: &Universe, nets: &[Net]) -> Vec<Vec<bool>> {
+        let mut rows = vec![Vec::with_capacity(universe.items.len()); nets.len()];
+        for &item in &universe.items {
+            let shapes = self.shapes_of(item);
+            let near: Vec<&Shape> = self.shapes.iter().filter(|s| shapes.iter().any(|(layer, rect)| self.near(s, *layer, rect))).collect();
+            for (row, (net, _, _)) in rows.iter_mut().zip(nets) {
+                let free = shapes.iter().all(|(layer, rect)| {
+                    self.blocker_among(near.iter().copied(), *layer, rect, net).is_none() && self.fillable_among(near.iter().copied(), *layer, rect, net)
+                });
+                row.push(free);
+            }
+        }
+        rows
     }
 
     /// False where the shape would stand too near a piece of its own net and another net holds the gap between.
     pub(super) fn fillable(&self, layer: Layer, rect: &Rect, net: &str) -> bool {
+        self.fillable_among(&self.shapes, layer, rect, net)
+    }
+
+    fn fillable_among<'s>(&self, shapes: impl IntoIterator<Item = &'s Shape>, layer: Layer, rect: &Rect, net: &str) -> bool {
         let Some(space) = self.space(layer).filter(|_| layer != Layer::Mcon) else { return true };
-        self.shapes.iter().filter(|s| s.layer == layer && s.net.as_deref() == Some(net)).all(|s| {
+        shapes.into_iter().filter(|s| s.layer == layer && s.net.as_deref() == Some(net)).all(|s| {
             s.rect.touches(rect) || !s.rect.too_close(rect, space) || self.blocker(layer, &bridge(&s.rect, rect), net).is_none()
         })
     }
@@ -132,35 +162,37 @@ impl<'a> Grid<'a> {
         }
     }
 
-    pub(super) fn moves(&self, node: Node, pin: bool) -> Vec<(Node, Item, u32)> {
+    pub(super) fn moves(&self, node: Node, pin: bool) -> impl Iterator<Item = (Node, Item, u32)> + '_ {
         let lone = |i: i64, k: i64| if pin && (self.charge_stacked || !self.stacked_single(i, k)) { VIA.saturating_add(self.lone_via) } else { VIA };
         let (plane, i, k) = node;
-        let mut out = Vec::new();
-        if plane == Plane::Li {
-            out.push(((Plane::Li, i + 1, k), Item::LiRight(i, k), LI_STEP));
-            out.push(((Plane::Li, i - 1, k), Item::LiRight(i - 1, k), LI_STEP));
-            out.push(((Plane::Li, i, k + 1), Item::LiUp(i, k), LI_RISE));
-            out.push(((Plane::Li, i, k - 1), Item::LiUp(i, k - 1), LI_RISE));
-            out.push(((Plane::Met1, i, k), Item::Via(i, k), lone(i, k)));
-            out.push(((Plane::Met1, i, k), Item::ViaPair(i, k), VIA));
-            out.push(((Plane::Met1, i, k), Item::ViaPair(i, k - 1), VIA));
+        let out = if plane == Plane::Li {
+            [
+                ((Plane::Li, i + 1, k), Item::LiRight(i, k), LI_STEP),
+                ((Plane::Li, i - 1, k), Item::LiRight(i - 1, k), LI_STEP),
+                ((Plane::Li, i, k + 1), Item::LiUp(i, k), LI_RISE),
+                ((Plane::Li, i, k - 1), Item::LiUp(i, k - 1), LI_RISE),
+                ((Plane::Met1, i, k), Item::Via(i, k), lone(i, k)),
+                ((Plane::Met1, i, k), Item::ViaPair(i, k), VIA),
+                ((Plane::Met1, i, k), Item::ViaPair(i, k - 1), VIA),
+            ]
         } else {
-            out.push(((Plane::Met1, i + 1, k), Item::M1Right(i, k), M1_STEP));
-            out.push(((Plane::Met1, i - 1, k), Item::M1Right(i - 1, k), M1_STEP));
-            out.push(((Plane::Met1, i, k + 1), Item::M1Up(i, k), M1_RISE));
-            out.push(((Plane::Met1, i, k - 1), Item::M1Up(i, k - 1), M1_RISE));
-            out.push(((Plane::Li, i, k), Item::Via(i, k), lone(i, k)));
-            out.push(((Plane::Li, i, k), Item::ViaPair(i, k), VIA));
-            out.push(((Plane::Li, i, k), Item::ViaPair(i, k - 1), VIA));
-        }
-        out.retain(|(next, item, _)| {
+            [
+                ((Plane::Met1, i + 1, k), Item::M1Right(i, k), M1_STEP),
+                ((Plane::Met1, i - 1, k), Item::M1Right(i - 1, k), M1_STEP),
+                ((Plane::Met1, i, k + 1), Item::M1Up(i, k), M1_RISE),
+                ((Plane::Met1, i, k - 1), Item::M1Up(i, k - 1), M1_RISE),
+                ((Plane::Li, i, k), Item::Via(i, k), lone(i, k)),
+                ((Plane::Li, i, k), Item::ViaPair(i, k), VIA),
+                ((Plane::Li, i, k), Item::ViaPair(i, k - 1), VIA),
+            ]
+        };
+        out.into_iter().filter(|(next, item, _)| {
             self.inside(*next) && match *item {
                 Item::ViaPair(i, k) => self.via_column(i) && self.inside((Plane::Li, i, k + 1)),
                 Item::Via(i, _) => self.via_column(i),
                 _ => true,
             }
-        });
-        out
+        })
     }
 
     pub(super) fn place(&mut self, item: Item, net: &str) {

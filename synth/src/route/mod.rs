@@ -63,8 +63,12 @@ pub struct Grid<'a> {
     /// where an input may take its pin on several of its gate columns, the rightmost rather than the leftmost
     pub pins_right: bool,
     pub own_pins: bool,
+    /// every net ripped up on every pass, rather than only those that overlap another
+    pub rip_all: bool,
     /// the access pads of the pins placed, which other nets' met1 keeps clear of after negotiation too
     keepouts: Vec<(Rect, String)>,
+    /// by column and track, whether an mcon there would stack on a one-licon diffusion contact
+    stacked: Vec<bool>,
 }
 
 #[derive(Debug, Clone)]
@@ -78,6 +82,8 @@ pub struct Routed {
 pub struct Failure {
     pub net: String,
     pub reason: String,
+    /// the fewest overlapping items of any pass where the negotiation ran out, or None where a net found no path
+    pub overlaps: Option<usize>,
 }
 
 const LI_STEP: u32 = 24;
@@ -130,9 +136,11 @@ impl Universe {
 }
 
 struct Negotiation {
-    users: Vec<Vec<usize>>,
-    /// for each item and net, how many of the net's items clash with it
-    near: Vec<Vec<u16>>,
+    /// for each item and net (item by item, `nets` to an item), how many of the net's items clash with it, and
+    /// how many nets have any
+    near: Vec<u16>,
+    nets: usize,
+    holders: Vec<u32>,
     history: Vec<u32>,
     routes: Vec<BTreeSet<usize>>,
     pins: Vec<Option<Rect>>,
@@ -142,14 +150,25 @@ struct Negotiation {
 impl Negotiation {
     /// How many other nets hold an item that clashes with this one.
     fn occupied(&self, id: usize, net: usize) -> u32 {
-        self.near[id].iter().enumerate().filter(|&(m, &count)| m != net && count > 0).count() as u32
+        self.holders[id] - u32::from(self.near[id * self.nets + net] > 0)
+    }
+
+    /// The price of an item's past overlaps and of the nets that would share it now. A shared item's price rises
+    /// with its past too, so that a net stuck on one finds it dearer than a longer way round.
+    fn congestion(&self, id: usize, net: usize) -> u32 {
+        let past = self.history[id].saturating_mul(HISTORY);
+        let shared = self.present.saturating_mul(self.occupied(id, net)).saturating_mul(SHARING.saturating_add(past));
+        past.saturating_add(shared)
     }
 
     fn take(&mut self, universe: &Universe, net: usize, items: &BTreeSet<usize>) {
         for &item in items {
-            self.users[item].push(net);
             for &c in &universe.conflicts[item] {
-                self.near[c][net] += 1;
+                let count = &mut self.near[c * self.nets + net];
+                *count += 1;
+                if *count == 1 {
+                    self.holders[c] += 1;
+                }
             }
         }
     }
@@ -157,9 +176,12 @@ impl Negotiation {
     fn release(&mut self, universe: &Universe, net: usize) {
         let items = std::mem::take(&mut self.routes[net]);
         for &item in &items {
-            self.users[item].retain(|&m| m != net);
             for &c in &universe.conflicts[item] {
-                self.near[c][net] -= 1;
+                let count = &mut self.near[c * self.nets + net];
+                *count -= 1;
+                if *count == 0 {
+                    self.holders[c] -= 1;
+                }
             }
         }
     }

@@ -11,7 +11,7 @@ impl Grid<'_> {
 
     /// The items each net may use among the cell's own shapes, before any net is routed.
     pub fn allowed(&self, universe: &Universe, nets: &[Net]) -> Vec<Vec<bool>> {
-        nets.iter().map(|(net, _, _)| universe.items.iter().map(|&item| self.free(item, net)).collect()).collect()
+        self.free_items(universe, nets)
     }
 
     /// Routes on a universe and clearances made once for the placement, which every routing variant shares.
@@ -22,7 +22,7 @@ impl Grid<'_> {
         self.keepouts.clear();
         if passes == 0 {
             let net = nets.first().map(|n| n.0.clone()).unwrap_or_default();
-            return Err(Failure { reason: format!("{net} is not routed after 0 passes, since none is allowed"), net });
+            return Err(Failure { reason: format!("{net} is not routed after 0 passes, since none is allowed"), net, overlaps: None });
         }
         // a terminal with one usable node will hold that node whatever happens, so no other net may come near it
         let mut held = Vec::new();
@@ -44,8 +44,9 @@ impl Grid<'_> {
             }
         }
         let mut state = Negotiation {
-            users: vec![Vec::new(); universe.items.len()],
-            near: vec![vec![0; nets.len()]; universe.items.len()],
+            near: vec![0; universe.items.len() * nets.len()],
+            nets: nets.len(),
+            holders: vec![0; universe.items.len()],
             history: vec![0; universe.items.len()],
             routes: vec![BTreeSet::new(); nets.len()],
             pins: vec![None; nets.len()],
@@ -53,12 +54,17 @@ impl Grid<'_> {
         };
         let mut worst = String::new();
         let mut fewest = (usize::MAX, 0);
+        // after the first pass only the nets that overlap another are ripped up, unless the variant asks for all
+        let mut reroute = vec![true; nets.len()];
         for pass in 1..=passes {
             for (n, (net, groups, pin)) in nets.iter().enumerate() {
+                if !reroute[n] {
+                    continue;
+                }
                 state.release(universe, n);
                 let (items, pin_rect) = self
                     .route_net(universe, &state, &allowed[n], n, groups, *pin, how)
-                    .map_err(|reason| Failure { net: net.clone(), reason })?;
+                    .map_err(|reason| Failure { net: net.clone(), reason, overlaps: None })?;
                 state.take(universe, n, &items);
                 state.routes[n] = items;
                 state.pins[n] = pin_rect;
@@ -90,6 +96,7 @@ impl Grid<'_> {
                 let cost = state.routes.iter().flatten().map(|&item| base_cost(universe.items[item])).sum();
                 return Ok(Routed { pins, passes: pass, cost });
             }
+            reroute = (0..nets.len()).map(|n| self.rip_all || clashes.contains_key(&n)).collect();
             let (&n, _) = clashes.iter().max_by_key(|(&n, &c)| (c, std::cmp::Reverse(n))).unwrap();
             worst = nets[n].0.clone();
             state.present = (state.present * 3 / 2 + 1).min(MOST_PRESENT);
@@ -99,10 +106,10 @@ impl Grid<'_> {
             if overlaps < fewest.0 {
                 fewest = (overlaps, pass);
             } else if pass - fewest.1 >= STALL {
-                return Err(Failure { net: worst.clone(), reason: format!("{worst} still overlaps another net after {pass} passes, the last {STALL} without fewer overlaps") });
+                return Err(Failure { net: worst.clone(), reason: format!("{worst} still overlaps another net after {pass} passes, the last {STALL} without fewer overlaps"), overlaps: Some(fewest.0) });
             }
         }
-        Err(Failure { net: worst.clone(), reason: format!("{worst} still overlaps another net after {passes} passes") })
+        Err(Failure { net: worst.clone(), reason: format!("{worst} still overlaps another net after {passes} passes"), overlaps: Some(fewest.0) })
     }
 
     pub(super) fn route_net(
@@ -130,7 +137,7 @@ impl Grid<'_> {
         let mut pin_rect = None;
         let strip_ids = |i: i64, low: i64| -> Option<Vec<usize>> { self.pin_items(i, low).iter().map(|&item| universe.id(item)).collect() };
         // with own_pins, an input's pin goes on one of its own gate columns where a strip is clear, the least
-        // shared first; otherwise the search finds the nearest clear strip
+        // congested first; otherwise the search finds the nearest clear strip
         if pin && self.own_pins {
             let own: BTreeSet<i64> = groups.iter().flatten().map(|&(i, _)| i).filter(|i| i % 2 == 1).collect();
             let choice = own
@@ -138,7 +145,7 @@ impl Grid<'_> {
                 .flat_map(|&i| self.t.pin_low.iter().map(move |&low| (i, low)))
                 .filter_map(|(i, low)| {
                     let ids = strip_ids(i, low).filter(|ids| ids.iter().all(|&id| allowed[id]))?;
-                    Some((ids.iter().map(|&id| state.occupied(id, net)).sum::<u32>(), i, low, ids))
+                    Some((ids.iter().map(|&id| state.congestion(id, net) as u64).sum::<u64>(), i, low, ids))
                 })
                 .min_by_key(|(shared, i, low, _)| (*shared, if self.pins_right { -*i } else { *i }, *low));
             if let Some((_, i, low, ids)) = choice {
