@@ -45,6 +45,9 @@ the slowest arc of the group at that grid point. The slowest arc's transition an
    * - ncl_th22n_1
      - A and B as in ncl_th22_1 with !RST, RST when A&B (rise and fall), A&!B and !A&B (fall)
      - 8
+   * - ncl_th22d_1
+     - A and B as in ncl_th22_1 with !RST, RST when !A&!B (rise and fall), A&!B and !A&B (rise)
+     - 8
 
 A cell that holds state is written with a ``statetable`` over its inputs and the internal node ``IQ``, and its
 output pin has ``function`` and ``internal_node`` ``IQ``.
@@ -103,15 +106,15 @@ Figures
    * - figure
      - value
    * - ngspice processes started
-     - 8, one for each of the four logic cells and two corners
+     - 10, one for each of the five logic cells and two corners
    * - sweep points
-     - 2,200 at each corner (ncl_inv_1 244, ncl_th12_1 488, ncl_th22_1 490, ncl_th22n_1 978)
-   * - time, five cells at two corners
-     - 178 s on four workers (10 min 15 s of processor time)
+     - 3,178 at each corner (ncl_inv_1 244, ncl_th12_1 488, ncl_th22_1 490, ncl_th22n_1 978, ncl_th22d_1 978)
+   * - time, six cells at two corners
+     - 149 s on six workers, the processes taking 811 s together
 
-The times are those of ``characterise --workers 4`` at commit 4cefa44 on the development machine, printed by the
-command itself. The tap has no logic, so it is written with its area and supply pins only and is marked
-``dont_use``.
+The times are those of ``make liberty WORKERS=6`` at commit 574728c on the development machine, printed by the
+command itself for each process. The two-core time is the characterise step of the CI run in the README. The tap
+has no logic, so it is written with its area and supply pins only and is marked ``dont_use``.
 
 The TH22 A to Q delay is set beside a hand estimate by ``make hand`` (``scripts/th22_hand.py``). Each of the two
 stages is 0.69 R C. R is 3/4 vdd over the saturation current of the pulling device from an ngspice operating point

@@ -31,8 +31,7 @@ passes.
      - Each ``[[fault]]`` entry has a narrow build that recompiles the synthesiser and remakes one cell, without
        characterisation or the block.
      - the timed signoff run with its faults (see Planted faults)
-     - built for the faults of the cells, the benches and the block; the two break faults wait for a cell with a
-       break
+     - built for every fault of the plan
    * - R3
      - Two mcons on neighbouring met1 tracks failed the relaxed ct.2, and with room judged after placement a
        connection that got one cut would leave the denominator, so the contact share could never fail.
@@ -74,7 +73,7 @@ passes.
      - blocks sign-off
      - The merge patch is caught by lvs. A second patch draws the break narrower than difftap.3 and is caught by drc.
      - the two fault entries
-     - not built, ``fault:merge_across_break`` and ``fault:narrow_break``
+     - built on ncl_th22d_1, whose N row has one break; both faults are caught by ``signoff run``
    * - R8
      - The article's XOR gives XNOR, and a bench that checks only for 11 and early completion passes the wrong sum.
      - blocks a requirement
@@ -136,14 +135,14 @@ remakes the one cell that the patch touches, without characterisation or the blo
        alone left the share at 90.9% (96.0% without the patch at the time), above the bound, because its two pin
        mcons with room weigh little beside the library's diffusion contacts
      - built
-   * - merge across a required break
-     -
-     - lvs
-     - ``fault:merge_across_break``, waits for a cell with a diffusion break
-   * - break narrower than difftap.3
-     -
-     - drc
-     - ``fault:narrow_break``, waits for a cell with a diffusion break
+   * - ``tests/faults/merge_across_break.patch``
+     - ``make narrow CELL=ncl_th22d_1``
+     - lvs of ncl_th22d_1
+     - built
+   * - ``tests/faults/narrow_break.patch``
+     - ``make narrow CELL=ncl_th22d_1``
+     - drc of ncl_th22d_1
+     - built
    * - ``tests/faults/remove_hold_network.patch``, two entries
      - ``make narrow CELL=ncl_th22_1``
      - the rows ``th22_disturbance`` and ``th22_retention`` of the state-holding bench
@@ -157,7 +156,7 @@ remakes the one cell that the patch touches, without characterisation or the blo
      - the relaxed-rule deck (``make deck CELLS=ncl_inv_1``), which finds four licon.5c spots that no report lists
      - built
 
-No cell drawn so far has a diffusion break, so the two break faults have nothing to act on yet.
+ncl_th22d_1 is the first cell with a diffusion break (one in its N row), so the two break faults act on it.
 
 Room for two licons
 -------------------

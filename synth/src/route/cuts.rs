@@ -1,7 +1,8 @@
 use super::*;
 
 impl Grid<'_> {
-    /// Joins shapes of one net that stand closer than the spacing without touching.
+    /// Joins shapes of one net that stand closer than the spacing without touching, or that meet over less than the
+    /// layer's width.
     pub(super) fn close_notches(&mut self) -> Result<(), Failure> {
         // a pair that needs no fill never needs one after fills are added, so each scan of a shape's pairs goes on
         // where the last one stopped
@@ -13,15 +14,21 @@ impl Grid<'_> {
                 for b in scanned[a].max(a + 1)..self.shapes.len() {
                     scanned[a] = b;
                     let (sa, sb) = (&self.shapes[a], &self.shapes[b]);
-                    if sa.layer != sb.layer || sa.net.is_none() {
+                    if sa.layer != sb.layer || sa.net.is_none() || sa.net != sb.net {
                         continue;
                     }
                     let Some(space) = self.space(sa.layer).filter(|_| sa.layer != Layer::Mcon) else { continue };
-                    if sa.rect.touches(&sb.rect) || !sa.rect.too_close(&sb.rect, space) || sa.net != sb.net {
-                        continue;
-                    }
-                    let bridge = bridge(&sa.rect, &sb.rect);
                     let net = sa.net.clone().unwrap();
+                    let bridge = if sa.rect.touches(&sb.rect) {
+                        match self.neck(sa.layer, &sa.rect, &sb.rect, &net) {
+                            Some(fill) => fill,
+                            None => continue,
+                        }
+                    } else if sa.rect.too_close(&sb.rect, space) {
+                        bridge(&sa.rect, &sb.rect)
+                    } else {
+                        continue;
+                    };
 
                     // only shapes over the bridge can cover it
                     let mut painted: Vec<(u32, Rect)> = vec![(1, bridge)];
@@ -49,6 +56,65 @@ impl Grid<'_> {
         }
         let net = self.shapes.last().and_then(|s| s.net.clone()).unwrap_or_default();
         Err(Failure { net, reason: "notches still open after 64 fills".into(), overlaps: Some(0) })
+    }
+
+    /// Where two shapes of one net meet edge to edge and the net's shapes cross that edge over less than the layer's
+    /// width, the fill that joins them at full width: it reaches the width past the junction along both shapes.
+    fn neck(&self, layer: Layer, ra: &Rect, rb: &Rect, net: &str) -> Option<Rect> {
+        let width = match layer {
+            Layer::Li => self.t.li_width,
+            Layer::Met1 => self.t.m1_width,
+            _ => return None,
+        };
+        let (x0, x1) = (ra.x0.max(rb.x0), ra.x1.min(rb.x1));
+        let (y0, y1) = (ra.y0.max(rb.y0), ra.y1.min(rb.y1));
+        let across = if y0 == y1 && x1 - x0 < width {
+            self.crossing(layer, net, false, y0, x0)
+        } else if x0 == x1 && y1 - y0 < width {
+            self.crossing(layer, net, true, x0, y0)
+        } else {
+            return None;
+        };
+        if across >= width {
+            return None;
+        }
+        Some(Rect::new(
+            ra.x0.min(rb.x0).max(x1 - width),
+            ra.y0.min(rb.y0).max(y1 - width),
+            ra.x1.max(rb.x1).min(x0 + width),
+            ra.y1.max(rb.y1).min(y0 + width),
+        ))
+    }
+
+    /// How far the net's shapes on the layer stand on both sides of the line at `at` (a vertical line where
+    /// `vertical`), along the run that holds `along`.
+    fn crossing(&self, layer: Layer, net: &str, vertical: bool, at: Nm, along: Nm) -> Nm {
+        let side = |below: bool| -> Vec<(Nm, Nm)> {
+            let mut runs: Vec<(Nm, Nm)> = self
+                .shapes
+                .iter()
+                .filter(|s| s.layer == layer && s.net.as_deref() == Some(net))
+                .filter_map(|s| {
+                    let (low, high, start, end) = if vertical { (s.rect.x0, s.rect.x1, s.rect.y0, s.rect.y1) } else { (s.rect.y0, s.rect.y1, s.rect.x0, s.rect.x1) };
+                    let covers = if below { low < at && high >= at } else { low <= at && high > at };
+                    covers.then_some((start, end))
+                })
+                .collect();
+            runs.sort();
+            let mut merged: Vec<(Nm, Nm)> = Vec::new();
+            for (start, end) in runs {
+                match merged.last_mut() {
+                    Some(last) if start <= last.1 => last.1 = last.1.max(end),
+                    _ => merged.push((start, end)),
+                }
+            }
+            merged
+        };
+        let run = |runs: &[(Nm, Nm)]| runs.iter().find(|(start, end)| *start <= along && along <= *end).copied();
+        match (run(&side(true)), run(&side(false))) {
+            (Some(low), Some(high)) => low.1.min(high.1) - low.0.max(high.0),
+            _ => 0,
+        }
     }
 
     /// The shapes of a second mcon beside the one at (i, k), on the track above or else below, or why neither fits.
@@ -153,5 +219,62 @@ impl Grid<'_> {
             let kind = if pin { Connection::Pin } else { Connection::Inner };
             self.cuts.push(Cut { kind, layer: "mcon", rule: "ct.2", net: net.to_string(), x: self.x(i), y: self.y(k), room, cuts, reason });
         }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::layout;
+
+    fn template() -> Template {
+        Template::load(&std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("../template")).unwrap()
+    }
+
+    fn li(net: &str, x0: Nm, y0: Nm, x1: Nm, y1: Nm) -> Shape {
+        Shape { layer: Layer::Li, rect: Rect::new(x0, y0, x1, y1), net: Some(net.to_string()) }
+    }
+
+    fn closed(extra: Vec<Shape>) -> Vec<Shape> {
+        let t = template();
+        let drawn = layout::frame(&t, 12, false);
+        let mut grid = Grid::new(&t, &drawn);
+        let fixed = grid.shapes.len();
+        grid.shapes.extend(extra);
+        grid.close_notches().unwrap();
+        grid.shapes[fixed..].to_vec()
+    }
+
+    // the shapes of ncl_th22d_1 that met over 30 nm at y = 1.58 before the neck was filled
+    #[test]
+    fn an_edge_met_over_less_than_the_width_is_filled() {
+        let shapes = closed(vec![li("n", 4955, 1460, 5225, 1580), li("n", 5195, 1580, 5605, 1815)]);
+        let fill = shapes.iter().find(|s| s.rect == Rect::new(5055, 1460, 5365, 1750));
+        assert!(fill.is_some(), "{shapes:?}");
+    }
+
+    #[test]
+    fn an_edge_met_one_nm_under_the_width_is_filled() {
+        let shapes = closed(vec![li("n", 4955, 1460, 5364, 1580), li("n", 5195, 1580, 5605, 1815)]);
+        assert_eq!(shapes.len(), 3, "{shapes:?}");
+    }
+
+    #[test]
+    fn an_edge_met_at_the_width_needs_no_fill() {
+        let shapes = closed(vec![li("n", 4955, 1460, 5365, 1580), li("n", 5195, 1580, 5605, 1815)]);
+        assert_eq!(shapes.len(), 2, "{shapes:?}");
+    }
+
+    // a third shape of the net crosses the same edge wide enough, as in ncl_inv_1
+    #[test]
+    fn a_wide_crossing_beside_the_junction_needs_no_fill() {
+        let shapes = closed(vec![li("n", 5350, 1815, 5720, 1985), li("n", 5690, 1750, 5720, 1815), li("n", 5450, 1750, 5720, 1815)]);
+        assert_eq!(shapes.len(), 3, "{shapes:?}");
+    }
+
+    #[test]
+    fn shapes_of_two_nets_are_never_joined() {
+        let shapes = closed(vec![li("n", 4955, 1460, 5225, 1580), li("m", 5195, 1580, 5605, 1815)]);
+        assert_eq!(shapes.len(), 2, "{shapes:?}");
     }
 }

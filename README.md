@@ -78,14 +78,17 @@ and is kept as a listed miss (`miss:` rows). CI prints that list.
 | ncl_th12_1 | Q = A + B | 6 | 9.59 |
 | ncl_th22_1 | Q = AB + Q(A + B) | 9 | 14.39 |
 | ncl_th22n_1 | TH22 that RST forces to 0 | 9 | 14.39 |
+| ncl_th22d_1 | TH22 that RST forces to 1 | 13 | 20.78 |
 | ncl_tap_1 | ties the nwell to VPWR and the substrate to VGND | 1 | 1.60 |
 
 The areas are those of `signoff run signoff/ncl.toml` (figures CELL.area_um2). Every cell passes drc, abutment, lvs,
-pex, lef, original and rebuilt there. The four logic cells pass logic, liberty and arcs at both corners against their
+pex, lef, original and rebuilt there. The five logic cells pass logic, liberty and arcs at both corners against their
 Verilog models (`cells/NAME.v`, written by hand; TH22 and TH22N are UDPs with state, and each specify block is
 generated from the typical Liberty) and the Liberty files `lib/ncl_tt_025C_1v80.lib` and `lib/ncl_ss_100C_1v60.lib`
-that the characteriser writes (`doc/characterisation.rst`). ncl_th22_1 and ncl_th22n_1 pass the state-holding bench
-(`doc/benches.rst`), and each cell has a datasheet in `doc/datasheets/`. The other cells of the library are rows of
+that the characteriser writes (`doc/characterisation.rst`). ncl_th22_1, ncl_th22n_1 and ncl_th22d_1 pass the
+state-holding bench (`doc/benches.rst`), and each cell has a datasheet in `doc/datasheets/`. ncl_th22d_1 is not
+used in adder4 yet, which resets every register to NULL, so the routed check's use of it is a row of
+`signoff/pending`. The other cells of the library are rows of
 `signoff/pending`.
 
 ## Figures
