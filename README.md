@@ -103,9 +103,9 @@ used in adder4 yet, which resets every register to NULL, so the routed check's u
 | drawn spots under a relaxed value, five cells | 12 (poly.4 and poly.7 at six width steps, two in each of ncl_th12_1, ncl_th22_1 and ncl_th22n_1), each in the cell's yield report | `make relaxed` |
 | spots not in a yield report | none | `make relaxed` |
 | signal pins with two access points apart, every cell and orientation | 12 of 12 pins in all four orientations (48 of 48) | `make pins` |
-| generated networks that route | 198 of 200, 99.0% (bound 98%). The page lists net_176 and net_189, which do not route, and the 65 networks drawn wider than the ordering's optimum, 35 of them widened. Before the rework (commit d341b06) the same study gave 183 of 200 | `make routing WORKERS=4`, commit 6a28b8d |
-| median sites over the lower bound (longer folded row plus two end sites) | 1 | `make routing WORKERS=4`, commit 6a28b8d |
-| synthesis time over the generated networks, median and longest, one core each | 0.76 s and 35.2 s (net_147), bound 2 s on the median, with four at once while other jobs held about five of the eight cores. The same study with commit d341b06 on the same machine, four at once, gave 2.87 s and 80.9 s (net_183) | `make routing WORKERS=4`, commit 6a28b8d |
+| generated networks that route | 198 of 200, 99.0% (bound 98%). The page lists net_176 and net_189, which do not route, and the 65 networks drawn wider than the ordering's optimum, 36 of them widened. Before the router's rework (commit d341b06) the same study gave 183 of 200, and before the neck fill of commit d8e156b it gave the same 198 with 35 widened (commit 6a28b8d) | `make routing WORKERS=6`, commit d8e156b |
+| median sites over the lower bound (longer folded row plus two end sites) | 1 | `make routing WORKERS=6`, commit d8e156b |
+| synthesis time over the generated networks, median and longest, one core each | 0.85 s and 32.2 s (net_147), bound 2 s on the median, with six at once. Commit 6a28b8d gave 0.76 s and 35.2 s with four at once while other jobs held about five of the eight cores, and commit d341b06 on the same machine, four at once, 2.87 s and 80.9 s (net_183) | `make routing WORKERS=6`, commit d8e156b |
 | the same, one network at a time | 0.81 s and 27.9 s | `make bench`, commit 6a28b8d |
 | the 20 networks of `signoff/networks.toml` (4 of them widened) | drc, abutment, lvs and lef pass | `make networks`, commit 6a28b8d |
 | synthesis of the five cells, one core, median of 3 runs | 3.2 s (bound 10 s), against 4.1 s for commit d341b06 in the same run, the two builds taking turns; `make bench` gave a median of 3.1 s over 20 runs | both builds timed as whole processes, pinned to one core (`taskset -c 6`) of the development machine, commit 6a28b8d |
