@@ -8,7 +8,7 @@ of ``signoff/ncl.toml``.
 State holding
 -------------
 
-ncl_th22_1 and ncl_th22n_1 (with RST low) hold Q while A and B differ. The hold network keeps the inner node qb
+ncl_th22_1, and ncl_th22n_1 and ncl_th22d_1 with RST low, hold Q while A and B differ. The hold network keeps the inner node qb
 driven in each of the four hold states, so the state must survive both a disturbance on an input and a long wait.
 An aggressor on Q cannot judge this, because the output inverter restores Q whether or not qb is driven (design
 review R6).
@@ -49,20 +49,25 @@ bound is 10 mV. Both figures are printed for every state, and each printed value
      - limit
      - ncl_th22_1
      - ncl_th22n_1
+     - ncl_th22d_1
    * - disturbance, least over the states, tt_025C_1v80
      - at least 0.75 V
      - 0.826 V
      - 0.826 V
+     - 0.809 V
    * - disturbance, least over the states, ss_100C_1v60
      - at least 0.75 V
      - 0.797 V
      - 0.800 V
+     - 0.788 V
    * - retention drift, greatest over the states and corners
      - at most 10 mV
      - 0.002 mV
      - 0.002 mV
+     - 0.003 mV
 
-The figures are those of ``signoff run signoff/ncl.toml`` at commit 195264a. The fault ``remove_hold_network``
+The figures are those of ``signoff run signoff/ncl.toml`` at commit 0ac8566 (ncl_th22_1 and ncl_th22n_1 gave the same at
+commit 195264a, before the router's rework). The fault ``remove_hold_network``
 (``tests/faults/remove_hold_network.patch``) takes the six hold devices out of ``cells/ncl_th22_1.spice``, which is
 also the synthesiser's source, and its two entries in ``signoff/ncl.toml`` expect the disturbance row and the
 retention row to fail. Both are caught in that run. Before the limits were set, the benches were run by hand on the

@@ -137,19 +137,21 @@ stages around the block.
    * - core
      - 56.64 by 56.61 um, 3206.4 um2, 48.4% used by logic cells
    * - longest DATA path to the request, tt_025C_1v80
-     - 3.122 ns, from b_t[0] through the carry chain to s3 and the output completion
+     - 3.171 ns, from an input through the carry chain to s3 and the output completion
    * - longest NULL path to the request, tt_025C_1v80
-     - 5.319 ns
+     - 5.347 ns
    * - DATA and NULL paths together
-     - 8.441 ns
+     - 8.518 ns
 
-The figures are those of ``make block`` at commit e84ab80, from ``build/block/timing.log``.
+The figures are those of ``make block`` at commit 0ac8566, from ``build/block/timing.log``.
 
 Sign-off and the bench
 ----------------------
 
 ``[routed]`` in ``signoff/ncl.toml`` names the block's database and GDS, and ``signoff run signoff/ncl.toml`` runs
-drc (Magic and KLayout) and lvs on it. At commit e84ab80 both passed, lvs with 1,224 devices matched.
+drc (Magic and KLayout) and lvs on it. At commit 0ac8566 both passed, lvs with 1,224 devices matched. The
+check also asks that the block use every row cell, and ncl_th22d_1, which resets to DATA, has no use in adder4
+yet, so that item is a row of ``signoff/pending``.
 
 ``block/icarus.py`` runs the Icarus bench ``block/tb/adder4_tb.v`` on the routed netlist with the cells' Verilog
 models and their specify delays. The bench drives all 512 combinations of a, b and cin, each DATA wavefront followed
@@ -168,11 +170,11 @@ a + b + cin, a ko that does not follow the input register, and an operand lost o
    * - stalls
      - ki held low 17 times while DATA waited and high 13 times while NULL waited
    * - slowest completion
-     - 3.504 ns, against 20 ns before each last input
+     - 3.519 ns, against 20 ns before each last input
    * - errors
      - none
 
-The figures are those of ``make icarus`` on ``build/block/6_final.v`` at commit e84ab80. Three planted faults patch
+The figures are those of ``make icarus`` on ``build/block/6_final.v`` at commit 0ac8566. Three planted faults patch
 ``block/adder4.v`` in a copy, and the bench runs on Yosys's netlist of it: cin_t left open in bit 0 (second review,
 case 3), the article's XOR in bit 0 (R8), and the input register gated by its own completion (second review, case
 2). Each must make the bench fail, and each is a ``[[fault]]`` entry of ``signoff/ncl.toml``.

@@ -110,11 +110,12 @@ Figures
    * - sweep points
      - 3,178 at each corner (ncl_inv_1 244, ncl_th12_1 488, ncl_th22_1 490, ncl_th22n_1 978, ncl_th22d_1 978)
    * - time, six cells at two corners
-     - 149 s on six workers, the processes taking 811 s together
+     - 187 s on seven workers, the processes taking 1,019 s together
 
-The times are those of ``make liberty WORKERS=6`` at commit 574728c on the development machine, printed by the
-command itself for each process. The two-core time is the characterise step of the CI run in the README. The tap
-has no logic, so it is written with its area and supply pins only and is marked ``dont_use``.
+The times are those of ``make liberty WORKERS=7`` at commit d8e156b on the development machine while other jobs
+shared it, printed by the command itself for each process. The two-core time is the characterise step of the CI
+run in the README. The tap has no logic, so it is written with its area and supply pins only and is marked
+``dont_use``.
 
 The TH22 A to Q delay is set beside a hand estimate by ``make hand`` (``scripts/th22_hand.py``). Each of the two
 stages is 0.69 R C. R is 3/4 vdd over the saturation current of the pulling device from an ngspice operating point
@@ -134,21 +135,21 @@ entry is the one nearest 0.04 ns and 0.005 pF.
      - table (ps)
      - table over estimate
    * - rise (B high)
-     - two 0.42 um nfets, 14.6 kohm, 4.74 fF
-     - 1.3 um pfet, 5.6 kohm, 8.53 fF
-     - 153
-     - 147
-     - 0.96
+     - two 0.42 um nfets, 14.6 kohm, 5.07 fF
+     - 1.3 um pfet, 5.6 kohm, 8.37 fF
+     - 163
+     - 151
+     - 0.93
    * - fall (B low)
-     - two 0.42 um pfets, 35.6 kohm, 4.74 fF
-     - 0.65 um nfet, 4.6 kohm, 8.53 fF
-     - 352
-     - 324
-     - 0.92
+     - two 0.42 um pfets, 35.6 kohm, 5.07 fF
+     - 0.65 um nfet, 4.6 kohm, 8.37 fF
+     - 376
+     - 329
+     - 0.88
 
-The figures are those of ``make hand`` run on the Liberty file and extracted netlist of commit 4cefa44, at
-0.02724 ns and 0.005289 pF. The fall is the slower edge because the set network lifts the inner node through two 0.42 um pfets in
-series.
+The figures are those of ``make hand`` run on the Liberty file and extracted netlist of commit 0ac8566, at
+0.02724 ns and 0.005289 pF. The fall is the slower edge because the set network lifts the inner node through two
+0.42 um pfets in series.
 
 Tests
 -----
@@ -209,7 +210,7 @@ Liberty file, a Liberty pin that is not a port of the module, and a table whose 
 errors that name the file and line. Every file is checked before any is written, and each is written whole to a
 temporary file that is then renamed, so a run that fails on its inputs leaves every model as it was.
 
-The rule is tested by ``cargo test --release --offline -p characteriser`` (``characteriser/tests/specify.rs``)
+The rule is tested by ``cargo test --release --locked -p characteriser`` (``characteriser/tests/specify.rs``)
 against Liberty files and models hand-written for the test in ``tests/cases/specify``. Their values encode the row
 and column of each entry, and their grids place a wrong pick, an interpolated value or a swapped index on a
 different number. The same tests compile a generated model with ``iverilog -gspecify`` and check in ``vvp`` that

@@ -40,7 +40,7 @@ passes.
        placement left.
      - the yield reports ``build/reports/*.yield.toml``, the contact study (``doc/studies/contacts.rst``, made by
        ``make contacts``) and the drop-contact fault
-     - built. The share is 92.0% (23 of 25) over the five cells against 90% (``make contacts``)
+     - built. The share is 93.5% (29 of 31) over the six cells against 90% (``make contacts``)
    * - R4
      - Relaxed poly contact pads in one row on neighbouring gates break poly.2, and the vertical budget of the row
        had not been worked.

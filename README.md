@@ -95,14 +95,14 @@ used in adder4 yet, which resets every register to NULL, so the routed check's u
 
 | figure | value | run |
 |---|---|---|
-| diffusion licons and pin mcons doubled where the template gives room | 23 of 23, 100.0% (bound 90%) | `make contacts`, commit 6a28b8d |
-| the same by kind | diffusion 16 of 16, pin 7 of 7; poly licons 0 with room of 20, inner mcons 17, out of the bound | `make contacts`, commit 6a28b8d |
+| diffusion licons and pin mcons doubled where the template gives room | 29 of 31 over six cells, 93.5% (bound 90%); the misses are the pin mcons of B and Q in ncl_th22d_1 | `make contacts` in `make check` at commit 0ac8566 |
+| the same by kind | diffusion 19 of 19, pin 10 of 12; poly licons 1 of 1 with room, inner mcons 27, out of the bound | `make contacts` in `make check` at commit 0ac8566 |
 | diffusion contact groups doubled over all groups, library cell beside kit cell | ncl_inv_1 5 of 5 beside inv_1 4 of 4; ncl_th12_1 3 of 8 beside or2_1 3 of 7; ncl_th22_1 3 of 13 beside maj3_1 3 of 10. The two shortfalls are rows of `signoff/pending` | `make contacts` |
-| generated networks and cells reaching the exhaustive optimum by width | 198 of 204, 97.0% (bound 90%) | `make ordering` |
-| the same by lost room and by diffusion breaks | 204 of 204 each, 100.0% | `make ordering` |
-| drawn spots under a relaxed value, five cells | 12 (poly.4 and poly.7 at six width steps, two in each of ncl_th12_1, ncl_th22_1 and ncl_th22n_1), each in the cell's yield report | `make relaxed` |
+| generated networks and cells reaching the exhaustive optimum by width | 198 of 205, 96.5% (bound 90%) | `make ordering` in `make check` at commit 0ac8566 |
+| the same by lost room and by diffusion breaks | 204 of 205 (99.5%) and 205 of 205 (100.0%) | as above |
+| drawn spots under a relaxed value, six cells | 14 (poly.4 and poly.7 at width steps: four in each of ncl_th12_1, ncl_th22_1 and ncl_th22n_1, two in ncl_th22d_1), each in the cell's yield report | `make relaxed` in `make check` at commit 0ac8566 |
 | spots not in a yield report | none | `make relaxed` |
-| signal pins with two access points apart, every cell and orientation | 12 of 12 pins in all four orientations (48 of 48) | `make pins` |
+| signal pins with two access points apart, every cell and orientation | 16 of 16 pins of six cells in all four orientations (64 of 64) | `make pins` in `make check` at commit 0ac8566 |
 | generated networks that route | 198 of 200, 99.0% (bound 98%). The page lists net_176 and net_189, which do not route, and the 65 networks drawn wider than the ordering's optimum, 36 of them widened. Before the router's rework (commit d341b06) the same study gave 183 of 200, and before the neck fill of commit d8e156b it gave the same 198 with 35 widened (commit 6a28b8d) | `make routing WORKERS=6`, commit d8e156b |
 | median sites over the lower bound (longer folded row plus two end sites) | 1 | `make routing WORKERS=6`, commit d8e156b |
 | synthesis time over the generated networks, median and longest, one core each | 0.85 s and 32.2 s (net_147), bound 2 s on the median, with six at once. Commit 6a28b8d gave 0.76 s and 35.2 s with four at once while other jobs held about five of the eight cores, and commit d341b06 on the same machine, four at once, 2.87 s and 80.9 s (net_183) | `make routing WORKERS=6`, commit d8e156b |
@@ -110,20 +110,20 @@ used in adder4 yet, which resets every register to NULL, so the routed check's u
 | the 20 networks of `signoff/networks.toml` (4 of them widened) | drc, abutment, lvs and lef pass | `make networks`, commit 6a28b8d |
 | synthesis of the five cells, one core, median of 3 runs | 3.2 s (bound 10 s), against 4.1 s for commit d341b06 in the same run, the two builds taking turns; `make bench` gave a median of 3.1 s over 20 runs | both builds timed as whole processes, pinned to one core (`taskset -c 6`) of the development machine, commit 6a28b8d |
 | the same across the template with two licons | 165.6 s for commit 6512ba3 and 53.0 s for commit 45501e7, in one run of three each taking turns | as above |
-| planted faults caught | 8 of 8 written (`th22n_swap_a_rst`, `drop_second_contact`, `diff_end_at_kit_minimum`, `remove_hold_network` against the disturbance and the retention rows, `adder4_cin_t_open`, `adder4_xnor`, `adder4_self_gated`); the two break faults are rows of `signoff/pending` | `signoff run signoff/ncl.toml` in `make check` at commit e84ab80 |
-| logic, liberty and arcs, four logic cells at both corners | pass (17, 58 and 125 items) | `signoff run signoff/ncl.toml` in `make check` at commit e84ab80 |
-| ngspice processes started by the characteriser | 8, one for each logic cell and corner, with 2,200 sweep points a corner | `make characterise` at commit e84ab80 |
-| characterisation of the five cells at two corners | 178 s on four workers (10 min 15 s of processor time) at commit 4cefa44; the two-core time is in the CI table below. The plan's budget is 10 min for all 13 cells | `characterise --workers 4`, timed by the command |
-| TH22 A to Q delay at 0.027 ns and 5.3 fF, tt | rise 147 ps beside a hand estimate of 153 ps, fall 324 ps beside 352 ps (`doc/characterisation.rst`) | `make hand` on the Liberty of commit 4cefa44 |
-| least input disturbance that upsets a hold state (bound at least 0.75 V) | ncl_th22_1 0.826 V at tt and 0.797 V at ss; ncl_th22n_1 0.826 V and 0.800 V; without the hold network 0.63 to 0.71 V (`doc/benches.rst`) | `signoff run signoff/ncl.toml` at commit 195264a |
-| drift of the inner node over 20 us in a hold state (bound at most 10 mV) | at most 0.002 mV at both corners, both cells | as above |
-| ncl_th22_1 against maj3_1 fed back, worst ratio over loads and corners | delay 0.889 (bound 0.8), energy per cycle 1.050 (bound 0.75), both rows of `signoff/pending` with their causes | `make kit`, `doc/studies/kit.rst` at commit 79f3140 |
-| ncl_th12_1 against or2_1 | delay 1.005 and energy per cycle 1.268 (bound 1.0 each), rows of `signoff/pending` | as above |
-| routed adder4, drc and lvs | pass, Magic and KLayout drc clean, lvs 1,224 devices matched | `signoff run signoff/ncl.toml` in `make check` at commit e84ab80 |
-| Icarus bench of the routed adder4 | 512 of 512 combinations right, ki stalled 17 times in DATA and 13 times in NULL, no 11, no early completion, no operand lost | `make icarus` at commit e84ab80 |
+| planted faults caught | 10 of 10 written (`th22n_swap_a_rst`, `drop_second_contact`, `diff_end_at_kit_minimum`, `merge_across_break` and `narrow_break` on ncl_th22d_1, `remove_hold_network` against the disturbance and the retention rows, `adder4_cin_t_open`, `adder4_xnor`, `adder4_self_gated`) | `signoff run signoff/ncl.toml` in `make check` at commit 0ac8566 |
+| logic, liberty and arcs, five logic cells at both corners | pass (21, 69 and 173 items; the tap's stated bench is open as a `tool:` row) | `signoff run signoff/ncl.toml` in `make check` at commit 0ac8566 |
+| ngspice processes started by the characteriser | 10, one for each logic cell and corner, with 3,178 sweep points a corner | `make liberty WORKERS=7` at commit d8e156b |
+| characterisation of the six cells at two corners | 187 s on seven workers (1,019 s of processor time) while other jobs shared the machine; the two-core time is in the CI table below. The plan's budget is 10 min for all 13 cells | `make liberty WORKERS=7` at commit d8e156b, timed by the command |
+| TH22 A to Q delay at 0.027 ns and 5.3 fF, tt | rise 151 ps beside a hand estimate of 163 ps, fall 329 ps beside 376 ps (`doc/characterisation.rst`) | `make hand` on the Liberty of commit 0ac8566 |
+| least input disturbance that upsets a hold state (bound at least 0.75 V) | ncl_th22_1 0.826 V at tt and 0.797 V at ss; ncl_th22n_1 0.826 V and 0.800 V; ncl_th22d_1 0.809 V and 0.788 V; without the hold network 0.63 to 0.71 V (`doc/benches.rst`) | `signoff run signoff/ncl.toml` at commit 0ac8566 |
+| drift of the inner node over 20 us in a hold state (bound at most 10 mV) | at most 0.003 mV at both corners, all three cells | as above |
+| ncl_th22_1 against maj3_1 fed back, worst ratio over loads and corners | delay 0.885 (bound 0.8), energy per cycle 1.032 (bound 0.75), both rows of `signoff/pending` with their causes | `make kit`, `doc/studies/kit.rst` at commit 0ac8566 |
+| ncl_th12_1 against or2_1 | delay 1.013 and energy per cycle 1.275 (bound 1.0 each), rows of `signoff/pending` | as above |
+| routed adder4, drc and lvs | pass, Magic and KLayout drc clean, lvs 1,224 devices matched; the block does not use ncl_th22d_1 yet, a row of `signoff/pending` | `signoff run signoff/ncl.toml` in `make check` at commit 0ac8566 |
+| Icarus bench of the routed adder4 | 512 of 512 combinations right, ki stalled 17 times in DATA and 13 times in NULL, no 11, no early completion, no operand lost | `make icarus` at commit 0ac8566 |
 | the cin_t patch | caught: the outputs of operand 2 (a 11, b 2, cin 1) never complete DATA, and the bench stops at its 2,000 ns wait | the `adder4_cin_t_open` fault of `signoff run` |
-| adder4 area and cells | 128 logic cells of 1550.5 um2 and 1,036 taps on a core of 3206.4 um2, 48.4% used by logic | `make block` at commit e84ab80 |
-| DATA and NULL paths to the request at tt, OpenSTA | 3.122 ns and 5.319 ns, 8.441 ns together (placement parasitics) | `make block` at commit e84ab80 |
+| adder4 area and cells | 128 logic cells of 1550.5 um2 and 1,036 taps on a core of 3206.4 um2, 48.4% used by logic | `make block` at commit 0ac8566 |
+| DATA and NULL paths to the request at tt, OpenSTA | 3.171 ns and 5.347 ns, 8.518 ns together (placement parasitics) | `make block` at commit 0ac8566 |
 | the reader's forms, `tests/cases/reader`: each read, or refused with file, line and reason | 41 of 41: 14 read, 11 of them drawn byte for byte as the library cell that they copy, and 27 refused with file, line and reason | `cargo test --release --locked --test reader` |
 | mixed-case and upper-case twins (`case_mixed.spice`, `case_upper.spice`) | byte-identical layout, LEF and both reports | `cargo test --release --locked --test reader` |
 
