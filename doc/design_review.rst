@@ -181,7 +181,7 @@ with the relaxed rules and drew two poly pads in Magic once.
      - blocks sign-off
      - A pin strip covers tracks 3 and 4 or tracks 4 and 5, and the router takes whichever is clear of the
        neighbouring contacts' li1. Where no strip is clear, an empty gate column is added (``WIDEN_STEPS`` in
-       ``synth/src/lib.rs``).
+       ``synth/src/place.rs``).
      - drc of every cell in signoff, and ``make pins``
      - built. ncl_inv_1 grew from 4 to 5 sites, because both its rows have two-licon contacts on every contact
        column

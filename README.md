@@ -134,20 +134,28 @@ strip clear (design review T1), and brought ncl_th22n_1 back to 9. The other cel
 
 ## CI time
 
-`.ci/run` on a clean clone of commit bc82cbb with an empty HOME, pinned to two cores (`taskset -c 0,1`) on the
-development machine, passed with `make check` taking 771 s. The steps took the following.
+`.ci/run` on a clean clone of commit 1598395 with an empty HOME, pinned to two cores (`taskset -c 6,7`) on the
+development machine, passed with `make check` taking 1330 s, against a limit of 60 min. The steps took the
+following.
 
 | step | time (s) |
 |---|---|
-| cells: fetch the crates, build the synthesiser, synthesise and stream the five cells | 247 |
-| test: unit, bad-input, rebuild, room, widening, router and study tests | 109 |
-| taps: the tap implant check and its tests | 7 |
-| relaxed: the relaxed-rule deck and its tests | 8 |
-| pins: the pin-access test and its tests | 16 |
-| contacts: the contact study beside the kit's cells | 6 |
-| ordering: the ordering study over 205 netlists | 81 |
-| networks: 20 generated networks synthesised and through drc, abutment, lvs and lef | 194 |
-| signoff: `signoff run signoff/ncl.toml` with three planted faults | 103 |
+| cells: fetch the crates, build the synthesiser and the characteriser, synthesise and stream the six cells | 142 |
+| test: unit, reader, bad-input, rebuild, room, widening, router, study, characteriser and specify tests, and the datasheet tests | 60 |
+| taps: the tap implant and tie checks and their tests | 13 |
+| relaxed: the relaxed-rule deck and its tests | 7 |
+| pins: the pin-access test and its tests | 35 |
+| contacts: the contact study beside the kit's cells | 5 |
+| ordering: the ordering study over 206 netlists (205 judged, the tap left out) | 44 |
+| networks: 20 generated networks synthesised and through drc, abutment, lvs and lef | 67 |
+| characterise: `signoff extract` and 10 ngspice processes on two workers | 452 |
+| models: the specify blocks against the committed Liberty | 0 |
+| hand: the TH22 hand estimate and its tests | 6 |
+| kit: the kit comparison and its tests | 19 |
+| adder4-netlist: the committed Verilog against its generator | 0 |
+| block: Yosys, OpenROAD, the GDS and timing | 139 |
+| icarus: the Icarus bench and its tests | 12 |
+| signoff: `signoff run signoff/ncl.toml` with ten planted faults | 329 |
 
 ## Documents
 
