@@ -11,6 +11,8 @@ import threading
 import tomllib
 from dataclasses import dataclass, field
 
+from liberty import Failure, parse_liberty, read_table, require_units
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCH = os.path.join(ROOT, "benches", "kit", "bench.sp")
 KIT_LEF = "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
@@ -85,7 +87,6 @@ BOUNDED = {"delay": ["delay rise", "delay fall"], "energy": ["energy cycle"]}
 
 # tolerance of each kind of figure against the Liberty of the same corner
 TOLERANCES = {"area": 0.001, "delay": 0.15, "slew": 0.1, "energy": 0.15, "leakage": 0.05, "capacitance": 0.1}
-TOKEN = re.compile(r'"(?:[^"\\]|\\.)*"|[^\s(){}:;,"]+|[(){}:;,]')
 
 
 class Fault(Exception):
@@ -334,77 +335,30 @@ def verdict(bound):
 
 
 
-def liberty_groups(path):
-    """The Liberty file as nested groups, each a dict of kind, args, attributes, complex attributes and groups."""
+def liberty_library(path):
     try:
-        with open(path) as stream:
-            text = stream.read()
-    except OSError as error:
-        raise Fault(f"{path}: {error.strerror}")
-    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S).replace("\\\n", " ")
-    tokens = TOKEN.findall(text)
-    position = 0
-
-    def take():
-        nonlocal position
-        if position >= len(tokens):
-            raise Fault(f"{path}: ends inside a group")
-        position += 1
-        return tokens[position - 1]
-
-    def arguments():
-        found = []
-        while (token := take()) != ")":
-            if token != ",":
-                found.append(token.strip('"'))
-        return found
-
-    def group(kind, args):
-        node = {"kind": kind, "args": args, "attributes": {}, "complex": {}, "groups": []}
-        while (token := take()) != "}":
-            following = take()
-            if following == ":":
-                node["attributes"][token] = take().strip('"')
-                if take() != ";":
-                    raise Fault(f"{path}: no ';' after attribute {token}")
-            elif following == "(":
-                args = arguments()
-                after = take()
-                if after == "{":
-                    node["groups"].append(group(token, args))
-                elif after == ";":
-                    node["complex"][token] = args
-                else:
-                    raise Fault(f"{path}: cannot read after {token} ({', '.join(args)})")
-            else:
-                raise Fault(f"{path}: cannot read '{token} {following}'")
-        return node
-
-    kind = take()
-    if take() != "(":
-        raise Fault(f"{path}: does not begin with a group")
-    args = arguments()
-    if take() != "{":
-        raise Fault(f"{path}: does not begin with a group")
-    return group(kind, args)
+        library = parse_liberty(path)
+        require_units(path, library, "the kit comparison")
+    except Failure as failure:
+        raise Fault(str(failure))
+    return library
 
 
 def liberty_cell(library, cell, path):
-    for node in library["groups"]:
-        if node["kind"] == "cell" and node["args"] == [cell]:
-            return node
-    raise Fault(f"{path}: no cell {cell}")
-
-
-def numbers(text):
-    return [float(item) for item in text.split(",")]
+    cells = library.find("cell", cell)
+    if not cells:
+        raise Fault(f"{path}: no cell {cell}")
+    return cells[0]
 
 
 def interpolate(table, slew, load):
     """Bilinear in input slew (ns) and load (pF), extended linearly beyond the grid."""
-    slews = numbers(table["complex"]["index_1"][0])
-    loads = numbers(table["complex"]["index_2"][0])
-    values = [numbers(row) for row in table["complex"]["values"]]
+    indices = [[float(value) for value in index] for index in table["indices"]]
+    rows = [[float(value) for value in row] for row in table["rows"]]
+    if table["slew_first"]:
+        slews, loads, values = indices[0], indices[1], rows
+    else:
+        slews, loads, values = indices[1], indices[0], [list(column) for column in zip(*rows)]
 
     def bracket(grid, point):
         upper = next((index for index in range(1, len(grid)) if grid[index] >= point), len(grid) - 1)
@@ -418,40 +372,41 @@ def interpolate(table, slew, load):
     return low + (high - low) * u
 
 
-def arc_table(cell, pin, kind, path):
-    """The slowest when-group's table of a kind (cell_rise, fall_transition, rise_power ...) from a pin."""
+def arc_tables(library, cell, pin, kind, path):
+    """Every when-group's table of a kind (cell_rise, fall_transition, rise_power ...) from a pin."""
     tables = []
-    for output in cell["groups"]:
-        if output["kind"] != "pin":
-            continue
-        for arc in output["groups"]:
-            if arc["kind"] in ("timing", "internal_power") and arc["attributes"].get("related_pin") == pin:
-                tables += [table for table in arc["groups"] if table["kind"] == kind]
+    for output in cell.find("pin"):
+        for arc in output.groups:
+            if arc.kind in ("timing", "internal_power") and arc.value("related_pin") == pin:
+                for group in arc.find(kind):
+                    try:
+                        tables.append(read_table(path, library, group))
+                    except Failure as failure:
+                        raise Fault(str(failure))
     if not tables:
-        raise Fault(f"{path}: no {kind} of {cell['args'][0]} from {pin}")
+        raise Fault(f"{path}: no {kind} of {cell.arguments[0]} from {pin}")
     return tables
 
 
-def liberty_value(cell, pin, kind, slew, load, path):
-    return max(interpolate(table, slew * 1e9, load * 1e12) for table in arc_table(cell, pin, kind, path))
+def liberty_value(library, cell, pin, kind, slew, load, path):
+    """The slowest when-group's value."""
+    return max(interpolate(table, slew * 1e9, load * 1e12) for table in arc_tables(library, cell, pin, kind, path))
 
 
 def liberty_leakage(cell, state, path):
     values = dict(zip("ABQ", state))
-    for group in cell["groups"]:
-        if group["kind"] != "leakage_power":
-            continue
-        literals = group["attributes"].get("when", "").split("&")
+    for group in cell.find("leakage_power"):
+        literals = (group.value("when") or "").split("&")
         if all(values.get(literal.lstrip("!")) == (0 if literal.startswith("!") else 1) for literal in literals):
-            return float(group["attributes"]["value"]) * 1e-9
-    raise Fault(f"{path}: no leakage_power of {cell['args'][0]} for {state_name(state)}")
+            return float(group.value("value")) * 1e-9
+    raise Fault(f"{path}: no leakage_power of {cell.arguments[0]} for {state_name(state)}")
 
 
 def liberty_capacitance(cell, pin, path):
-    for group in cell["groups"]:
-        if group["kind"] == "pin" and group["args"] == [pin] and "capacitance" in group["attributes"]:
-            return float(group["attributes"]["capacitance"]) * 1e-12
-    raise Fault(f"{path}: no capacitance of {cell['args'][0]} pin {pin}")
+    for group in cell.find("pin", pin):
+        if group.value("capacitance") is not None:
+            return float(group.value("capacitance")) * 1e-12
+    raise Fault(f"{path}: no capacitance of {cell.arguments[0]} pin {pin}")
 
 
 @dataclass
@@ -468,22 +423,23 @@ class Check:
 
 def checks(loads, states, corner, comparison, area, lib_path, source):
     """The library side's figures beside the Liberty of the same corner, which the characteriser simulated apart."""
-    cell = liberty_cell(liberty_groups(lib_path), comparison.library, lib_path)
+    library = liberty_library(lib_path)
+    cell = liberty_cell(library, comparison.library, lib_path)
     vdd = corner["vdd"]
     place = f"{comparison.library}, {corner['name']}"
-    found = [Check("area", place, area, float(cell["attributes"]["area"]))]
+    found = [Check("area", place, area, float(cell.value("area")))]
     for load in sorted(loads):
         fronts = wavefronts(loads[load], "l", vdd, load, source)
         for index, front in enumerate(fronts):
             where = f"{place}, {load * 1e15:g} fF, {front.edge} from {front.pin.upper()}"
             pin = front.pin.upper()
             found.append(Check("delay", where, front.delay,
-                               liberty_value(cell, pin, f"cell_{front.edge}", front.input_slew, load, lib_path) * 1e-9))
+                               liberty_value(library, cell, pin, f"cell_{front.edge}", front.input_slew, load, lib_path) * 1e-9))
             found.append(Check("slew", where, front.slew,
-                               liberty_value(cell, pin, f"{front.edge}_transition", front.input_slew, load, lib_path) * 1e-9))
+                               liberty_value(library, cell, pin, f"{front.edge}_transition", front.input_slew, load, lib_path) * 1e-9))
         for first in (0, 2):
             data, null = fronts[first], fronts[first + 1]
-            energy = sum(liberty_value(cell, front.pin.upper(), f"{front.edge}_power", front.input_slew, load, lib_path)
+            energy = sum(liberty_value(library, cell, front.pin.upper(), f"{front.edge}_power", front.input_slew, load, lib_path)
                          for front in (data, null)) * 1e-12
             found.append(Check("energy", f"{place}, {load * 1e15:g} fF, cycle with {data.pin.upper()} last",
                                data.energy + null.energy, energy))

@@ -14,6 +14,8 @@ import subprocess
 import sys
 import tempfile
 
+from liberty import Failure, entry, parse_liberty, read_table, require_units
+
 VDD = 1.8
 SLEW_SHARE = 0.6
 RC_RAMP = 2.2 / 0.8
@@ -78,38 +80,39 @@ def wiring(netlist, node):
     return total
 
 
-def liberty_groups(path, cell):
-    with open(path) as file:
-        text = file.read()
-    start = text.find(f"cell ({cell})")
-    if start < 0:
+def liberty(path):
+    try:
+        library = parse_liberty(path)
+        require_units(path, library, "the estimate")
+    except Failure as failure:
+        fail(str(failure))
+    return library
+
+
+def cell_of(library, path, cell):
+    cells = library.find("cell", cell)
+    if not cells:
         fail(f"{path}: no cell {cell}")
-    end = text.find("\n  cell (", start + 1)
-    return text[start:end if end > 0 else len(text)]
+    return cells[0]
 
 
-def pin_capacitance(lib, cell, pin):
-    block = liberty_groups(lib, cell)
-    match = re.search(rf"pin \({pin}\) \{{\s*direction : input;\s*capacitance : (\S+);", block)
-    if not match:
-        fail(f"{lib}: no capacitance of {cell} pin {pin}")
-    return float(match.group(1)) * 1e-12
+def pin_capacitance(library, path, cell, pin):
+    pins = cell_of(library, path, cell).find("pin", pin)
+    if not pins or pins[0].value("capacitance") is None:
+        fail(f"{path}: no capacitance of {cell} pin {pin}")
+    return float(pins[0].value("capacitance")) * 1e-12
 
 
-def table_entry(lib, cell, when, kind):
-    block = liberty_groups(lib, cell)
-    group = re.search(rf'related_pin : "A";.*?when : "{re.escape(when)}";(.*?)\n      \}}', block, re.S)
-    if not group:
-        fail(f"{lib}: no timing group of {cell} from A when {when}")
-    table = re.search(rf'{kind} \(\w+\) \{{\s*index_1 \("([^"]+)"\);\s*index_2 \("([^"]+)"\);\s*values \((.*?)\);', group.group(1), re.S)
-    if not table:
-        fail(f"{lib}: no {kind} of {cell} from A when {when}")
-    slews = [float(value) for value in table.group(1).split(",")]
-    loads = [float(value) for value in table.group(2).split(",")]
-    rows = [[float(value) for value in row.split(",")] for row in re.findall(r'"([^"]+)"', table.group(3))]
-    row = min(range(len(slews)), key=lambda index: abs(slews[index] - SLEW))
-    column = min(range(len(loads)), key=lambda index: abs(loads[index] - LOAD))
-    return slews[row], loads[column], rows[row][column] * 1e-9
+def table_entry(library, path, cell, when, kind):
+    for output in cell_of(library, path, cell).find("pin"):
+        for timing in output.find("timing"):
+            if timing.value("related_pin") == "A" and timing.value("when") == when and timing.find(kind):
+                try:
+                    slew, load, value = entry(read_table(path, library, timing.find(kind)[0]), SLEW, LOAD)
+                except Failure as failure:
+                    fail(str(failure))
+                return slew, load, float(value) * 1e-9
+    fail(f"{path}: no {kind} of {cell} from A when {when}")
 
 
 def main():
@@ -124,7 +127,8 @@ def main():
 
     current = saturation_currents(pdk_root)
     resistance = {name: 0.75 * VDD / value for name, value in current.items()}
-    inverter_gates = pin_capacitance(args.lib, "ncl_inv_1", "A")
+    library = liberty(args.lib)
+    inverter_gates = pin_capacitance(library, args.lib, "ncl_inv_1", "A")
     # the feedback gates of Q: one 0.42 nfet and one 0.42 pfet, scaled from the output inverter's 0.65 and 1.3
     feedback_gates = inverter_gates * (0.42 + 0.42) / (0.65 + 1.3)
     qb = wiring(args.netlist, "qb") + inverter_gates
@@ -133,11 +137,11 @@ def main():
     print("edge | slew ns | load pF | R1 kohm | C1 fF | R2 kohm | C2 fF | estimate ps | table ps | table / estimate")
     for edge, when, kind, first, second in [("rise", "B", "cell_rise", ["n042", "n042"], "p130"),
                                             ("fall", "!B", "cell_fall", ["p042", "p042"], "n065")]:
-        slew, load, table = table_entry(args.lib, "ncl_th22_1", when, kind)
-        ramp = slew * 1e-9 / SLEW_SHARE
+        slew, load, table = table_entry(library, args.lib, "ncl_th22_1", when, kind)
+        ramp = float(slew) * 1e-9 / SLEW_SHARE
         r1 = sum(resistance[name] for name in first)
         r2 = resistance[second]
-        c2 = q_own + load * 1e-12
+        c2 = q_own + float(load) * 1e-12
         first_stage = math.hypot(0.69 * r1 * qb, ramp / 2)
         second_stage = math.hypot(0.69 * r2 * c2, RC_RAMP * r1 * qb / 2)
         estimate = first_stage + second_stage

@@ -48,7 +48,7 @@ fn fails(result: Result<impl std::fmt::Debug, String>, expected: &[&str]) {
 
 #[test]
 fn reads_every_figure_of_a_log() {
-    let results = parse_case("inv.log").unwrap();
+    let results = parse_case("inv.txt").unwrap();
     let fall = results.arcs[&(0, 0, 0)];
     assert_eq!(fall.delay, 1.5e-11);
     assert_eq!(fall.transition, 2e-11);
@@ -63,29 +63,29 @@ fn reads_every_figure_of_a_log() {
 
 #[test]
 fn a_point_that_never_crosses_is_an_error() {
-    fails(parse_case("inv_no_crossing.log"), &["inv_no_crossing.log", "Y never crosses 50%", "A falling at slew 0.1 ns and load 0.01 pF"]);
+    fails(parse_case("inv_no_crossing.txt"), &["inv_no_crossing.txt", "Y never crosses 50%", "A falling at slew 0.1 ns and load 0.01 pF"]);
 }
 
 #[test]
 fn an_unparsed_measure_line_is_an_error() {
-    fails(parse_case("inv_garbled_measure.log"), &["inv_garbled_measure.log:", "cannot read 'm_transition = 3.0e-1x'"]);
+    fails(parse_case("inv_garbled_measure.txt"), &["inv_garbled_measure.txt:", "cannot read 'm_transition = 3.0e-1x'"]);
 }
 
 #[test]
 fn an_ngspice_error_is_an_error() {
-    fails(parse_case("inv_ngspice_error.log"), &["inv_ngspice_error.log:17", "ngspice: Error: no such vector"]);
+    fails(parse_case("inv_ngspice_error.txt"), &["inv_ngspice_error.txt:17", "ngspice: Error: no such vector"]);
 }
 
 #[test]
 fn a_log_that_stops_early_is_an_error() {
-    fails(parse_case("inv_stopped.log"), &["run 3 of 4 printed nothing"]);
+    fails(parse_case("inv_stopped.txt"), &["run 3 of 4 printed nothing"]);
 }
 
 #[test]
 fn a_level_just_off_its_rail_before_an_arc_is_an_error() {
     // the limit is 10% of vdd: 0.19 V off fails and 0.17 V off passes
-    fails(parse_case("inv_not_held.log"), &["Y is at 1.610 V before A rising", "not at its held rail"]);
-    parse_case("inv_nearly_held.log").unwrap();
+    fails(parse_case("inv_not_held.txt"), &["Y is at 1.610 V before A rising", "not at its held rail"]);
+    parse_case("inv_nearly_held.txt").unwrap();
 }
 
 fn figures(delay: f64) -> ArcFigures {

@@ -1,21 +1,8 @@
+mod common;
+
+use common::{files_under, REPO};
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
-
-const REPO: &str = concat!(env!("CARGO_MANIFEST_DIR"), "/..");
-
-fn files_under(folder: &Path) -> Vec<PathBuf> {
-    let mut out = Vec::new();
-    let Ok(entries) = std::fs::read_dir(folder) else { return out };
-    for entry in entries {
-        let path = entry.unwrap().path();
-        if path.is_dir() {
-            out.extend(files_under(&path));
-        } else {
-            out.push(path);
-        }
-    }
-    out
-}
 
 fn synthesise(case: &str) -> (String, Output, PathBuf) {
     let input = format!("{REPO}/tests/cases/{case}");

@@ -1,23 +1,8 @@
 mod common;
 
-use common::{folder, run, REPO};
+use common::{files_under, folder, run, REPO};
 use std::path::{Path, PathBuf};
 use std::process::Command;
-
-fn files_under(root: &Path) -> Vec<PathBuf> {
-    let mut out = Vec::new();
-    let Ok(entries) = std::fs::read_dir(root) else { return out };
-    for entry in entries {
-        let path = entry.unwrap().path();
-        if path.is_dir() {
-            out.extend(files_under(&path));
-        } else {
-            out.push(path);
-        }
-    }
-    out.sort();
-    out
-}
 
 /// Synthesises one netlist given by its path under the repository into a fresh folder.
 fn synthesise(netlist: &str, test: &str) -> (common::Run, PathBuf) {

@@ -1,3 +1,6 @@
+// each test crate uses a part of these
+#![allow(dead_code)]
+
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
@@ -33,4 +36,20 @@ where
 
 pub fn last_line(run: &Run) -> &str {
     run.stdout.lines().last().unwrap_or("")
+}
+
+/// Every file under a folder, sorted; none where the folder does not exist.
+pub fn files_under(root: &Path) -> Vec<PathBuf> {
+    let mut out = Vec::new();
+    let Ok(entries) = std::fs::read_dir(root) else { return out };
+    for entry in entries {
+        let path = entry.unwrap().path();
+        if path.is_dir() {
+            out.extend(files_under(&path));
+        } else {
+            out.push(path);
+        }
+    }
+    out.sort();
+    out
 }
