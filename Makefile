@@ -159,6 +159,7 @@ block-synth:
 	$(BLOCK_ENV) NETLIST=block/adder4.v yosys -q -l $(BLOCK)/1_synth.log -c block/flow/synth.tcl
 
 block: block-synth cells
+	@test -f "$(FLOW_HOME)/platforms/sky130hd/setRC.tcl" || { echo "FLOW_HOME='$(FLOW_HOME)' holds no platforms/sky130hd/setRC.tcl; set FLOW_HOME to the OpenROAD-flow-scripts flow folder"; exit 1; }
 	for step in floorplan tapcell pdn place route finish timing; do \
 		$(OPENROAD) -log $(BLOCK)/$$step.log block/flow/$$step.tcl > /dev/null || { tail -20 $(BLOCK)/$$step.log; exit 1; }; \
 	done
@@ -171,8 +172,28 @@ icarus:
 	$(PYTHON) tests/test_icarus.py
 	$(PYTHON) block/icarus.py --netlist $(NETLIST) --work build/icarus
 
+# second checks of the block's figures: the Liberty arcs along its DATA and NULL paths and its area from the DEF and
+# LEF after make block, and the routed lvs device count from the cells' schematics after signoff
+block-second:
+	$(PYTHON) tests/test_block_second.py
+	$(PYTHON) scripts/block_second.py paths --lib lib/ncl_tt_025C_1v80.lib --timing $(BLOCK)/timing.log --data $(BLOCK)/data_path.rpt --null $(BLOCK)/null_path.rpt
+	$(PYTHON) scripts/block_second.py area --timing $(BLOCK)/timing.log --def $(BLOCK)/6_final.def --lef lef/ncl_site.lef $(CELLS:%=lef/%.lef)
+
+block-devices:
+	$(PYTHON) scripts/block_second.py devices --def $(BLOCK)/6_final.def --schematics cells --report build/signoff/ncl/report.json --odb $(BLOCK)/6_final.odb
+
+.PHONY: block-second block-devices
+
+# the state-holding bench's figures of the last signoff run beside each hold state's static trip, and its drift on
+# ncl_th22_1 without the hold network beside leakage over capacitance
+hold: extract
+	$(PYTHON) tests/test_hold_second.py
+	$(PYTHON) scripts/hold_second.py --workers 2
+
+.PHONY: hold
+
 check:
-	@for step in cells test taps relaxed pins contacts ordering networks characterise models hand kit adder4-netlist block icarus signoff; do \
+	@for step in cells test taps relaxed pins contacts ordering networks characterise models hand kit adder4-netlist block block-second icarus signoff hold block-devices; do \
 		start=$$(date +%s); \
 		$(MAKE) --no-print-directory $$step || exit 1; \
 		echo "step $$step took $$(( $$(date +%s) - start )) s"; \

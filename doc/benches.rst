@@ -75,6 +75,112 @@ extracted netlist of ncl_th22_1 with the same six devices deleted: its disturban
 tt_025C_1v80 and 0.63 to 0.67 V at ss_100C_1v60, and qb drifted by 38 to 454 mV in 20 us at ss_100C_1v60. A pulse
 of 1 ns instead of 10 ns parted the two cells by less, a least height of 0.88 against 0.81 V at tt_025C_1v80.
 
+Second checks
+-------------
+
+The state-holding figures are not simulated a second time by signoff, so ``scripts/hold_second.py`` (``make hold``)
+compares each of them with a simulation of its own. It reads the figures that each bench printed at each corner in
+the last ``signoff run`` (the run log under ``build/signoff/ncl/spec``, taken only when ``report.json`` of that run
+holds the row's figure), runs its ngspice decks on the extracted netlists with one thread each in its own folder under
+``build/hold_second``, and prints every pair with its verdict. It exits with 1 when a pair disagrees, and with 2 when
+a file, a figure or a corner is missing, ngspice fails or an output line cannot be read.
+
+The disturbance of every hold state of ncl_th22_1, ncl_th22n_1 and ncl_th22d_1 is compared at both corners with the
+static trip of that state. The state is set as the bench sets it, and the pulsed input is then ramped from Q's rail
+toward the other at 0.1 V/us. The static trip is the ramp's distance from the rail when Q crosses half of vdd. A DC
+sweep of the input from an operating point set by ``.nodeset`` is not used, because in some states ngspice left the
+held branch after the first point and converged on the unstable middle state. In a state where the sweep kept the
+branch (ncl_th22_1, Q low with A high, tt_025C_1v80), it gave 0.8235 V against the ramp's 0.8240 V, and a ramp ten
+times faster gave 0.828 V.
+
+A pulse of 10 ns must overdrive the static trip to upset the state within the bench's time, and the bench reports the
+upper end of its last bisection step, so its figure is expected slightly above the static trip. The bench's figure
+must lie between 2 mV below and 20 mV above the static trip in every state. The lower margin covers the ramp's lag.
+The upper margin allows for the overdrive and the bisection step and is still far below the spacing of the two pulse
+senses at tt_025C_1v80, where the states pulsed down lie at least 0.13 V above those pulsed up. A doubled or halved
+figure, the least figure of the other pulse sense, a pulse driven past the rail (the bisection then ends at vdd) and a
+held state read the wrong way (it ends one step above 0) all fall outside. At ss_100C_1v60 the two senses of
+ncl_th22n_1 lie within 10 mV of each other, so a swapped sense is caught at tt_025C_1v80.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - corner
+     - static trip, least over the states
+     - bench figure less static trip, over the states
+   * - ncl_th22_1
+     - tt_025C_1v80
+     - 0.8240 V
+     - 1.1 to 3.4 mV
+   * - ncl_th22_1
+     - ss_100C_1v60
+     - 0.7931 V
+     - 3.8 to 8.0 mV
+   * - ncl_th22n_1
+     - tt_025C_1v80
+     - 0.8251 V
+     - 0.8 to 2.4 mV
+   * - ncl_th22n_1
+     - ss_100C_1v60
+     - 0.7950 V
+     - 4.3 to 5.9 mV
+   * - ncl_th22d_1
+     - tt_025C_1v80
+     - 0.8059 V
+     - 1.9 to 3.1 mV
+   * - ncl_th22d_1
+     - ss_100C_1v60
+     - 0.7805 V
+     - 7.0 to 11.3 mV
+
+In the cell as built the hold network drives qb, so the net current into qb at the held operating point is zero and
+the drift that the bench reports is the residue of the transient solution, which no hand figure can resolve to a
+factor of 2. The retention figure is therefore checked where it is large. The project's deck
+``benches/hold_th22.sp`` is run unchanged at ss_100C_1v60, the corner of the retention requirement, on ncl_th22_1
+without its hold network, with the models and corner lines that signoff places after its title line. That netlist is
+the extracted one with the six devices on nhold and phold deleted (those that ``tests/faults/remove_hold_network.patch``
+takes out of the schematic), together with the capacitors on those two nets. qb then floats.
+
+The hand figure integrates dV/dt = I(V)/C over 20 us from the value of qb that the deck measures at 0.2 us. I(V) is
+the current that the cell drives into qb while a source holds qb, swept in each hold state from 0.2 V below ground to
+0.2 V above vdd in 5 mV steps. C is the extracted wiring on qb plus the input capacitance of ncl_inv_1, which is the
+same output inverter, from the committed Liberty of the corner, 4.63 fF. The current at the start times 20 us over C
+is not used, because in the two states with Q low qb settles where the leakage of the two halves of the set network
+balances, and that estimate exceeds the bench's figure by 8 and 15 times there. The bench's drift must lie within a
+factor of 4/3 of the hand figure either way, so a doubled or halved drift falls outside. C leaves out the drain
+junctions on qb and the bias dependence of the gate capacitance, so the hand figure can run high. A current of 10 nA
+forced into qb in the state Q high with A high gave an effective 5.29 fF over 0.05 to 0.45 V, 14% above C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - hold state
+     - drift, bench
+     - drift, by hand
+     - bench over hand
+   * - Q high, A high, B low
+     - 411.5 mV
+     - 469.9 mV
+     - 0.876
+   * - Q high, A low, B high
+     - 470.5 mV
+     - 446.2 mV
+     - 1.055
+   * - Q low, A high, B low
+     - 39.46 mV
+     - 39.17 mV
+     - 1.007
+   * - Q low, A low, B high
+     - 77.69 mV
+     - 77.81 mV
+     - 0.998
+
+The figures of this section are those of ``make hold`` at this change, before commit, on the run of
+``signoff run signoff/ncl.toml`` that ``make check`` made at commit 676246e. The DC sweep, the faster ramp and the
+forced current come from single ngspice decks on the same netlists at this change, outside the script. The script
+takes about 25 s of processor time, and ``tests/test_hold_second.py`` tests its comparisons on written cases.
+
 Tap
 ---
 

@@ -178,3 +178,68 @@ The figures are those of ``make icarus`` on ``build/block/6_final.v`` at commit 
 ``block/adder4.v`` in a copy, and the bench runs on Yosys's netlist of it: cin_t left open in bit 0 (second review,
 case 3), the article's XOR in bit 0 (R8), and the input register gated by its own completion (second review, case
 2). Each must make the bench fail, and each is a ``[[fault]]`` entry of ``signoff/ncl.toml``.
+
+Second checks
+-------------
+
+The block's path, area and device figures, which sign-off does not compute again, are each compared with a sum made
+apart from the tool that reported them. ``make block-second`` runs ``scripts/block_second.py`` on the paths and the
+area after ``make block``, and ``make block-devices`` runs it on the device count after ``signoff run``. Each
+comparison must fail when the block's figure is doubled, and a missing file or figure, an unreadable line or a cell of
+the path that the typical Liberty lacks fails it too.
+
+``timing.tcl`` writes the DATA and the NULL path point by point to ``data_path.rpt`` and ``null_path.rpt`` in
+``build/block``, with the slew at every pin and the load on every output. The script looks up each arc's cell_rise or
+cell_fall table of the typical Liberty at that slew and load, bilinearly within the table and linearly beyond it as
+OpenSTA does, with the edges that the path gives the arc's pins. The TH gates are positive unate, so only the
+request inverter turns the edge. Where a pin has arcs under several conditions, the longest is taken. The wire delays
+of the placement parasitics are OpenSTA's and are added as reported, without a check of their own. The sum must lie
+within 0.5% of the figure in ``timing.log``, which leaves room for OpenSTA's effective capacitance, a little under the
+net's total at which the sum looks each arc up. The sum taken with rise and fall exchanged at every arc must lie outside the same
+tolerance, or the check fails because it cannot tell the edges apart.
+
+The logic cells and the taps are counted from the components of ``6_final.def``, a tap being a macro of class CORE
+WELLTAP. The logic area adds the cells' LEF sizes, and the core is the bounding box of the DEF's rows of ncl_site.
+Counts must agree exactly. An area may differ by 0.05 um2 of printing and by 0.0005 um2 for each logic cell, because
+``timing.tcl`` adds the Liberty areas, which the characteriser writes to five significant figures (14.386 for
+ncl_th22_1's 14.3856 um2). The utilisation takes that tolerance in proportion to the core.
+
+Each cell's devices are counted from its schematic in ``cells/``. A line counts once whatever its m or nf, and lines
+with the same model, gate, body and pair of source and drain count once, because lvs merges devices in parallel, as
+it does with each output pfet drawn as two fingers of 0.65 um. The sum over the DEF's cells must equal the count of
+the routed check's lvs item in ``build/signoff/ncl/report.json``, whose inputs must include the block's database as it
+is now.
+
+The counts of logic cells, taps and devices agree exactly. The other figures are these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - second check
+     - with rise and fall exchanged
+     - allowed difference
+   * - longest DATA path to the request, 17 cell arcs
+     - 3.1716 ns, of which 2.8 ps are wires
+     - 5.4966 ns
+     - 0.0159 ns
+   * - longest NULL path to the request, 17 cell arcs
+     - 5.3481 ns, of which 2.6 ps are wires
+     - 3.0904 ns
+     - 0.0267 ns
+   * - logic area
+     - 1550.448 um2
+     -
+     - 0.114 um2
+   * - core
+     - 3206.390 um2
+     -
+     - 0.050 um2
+   * - utilisation
+     - 48.35%
+     -
+     - 0.054%
+
+The figures are those of ``make block-second`` and ``make block-devices`` on this change, before commit. They were
+taken on ``build/block`` and ``build/signoff/ncl/report.json`` from a ``make check`` of the tree beneath this change,
+after the timing step of ``make block`` had run again with this change's ``timing.tcl`` to write the path reports.

@@ -18,6 +18,19 @@ the order that signoff's own decks use, and its ``.control`` block steps through
 ``alterparam`` and ``reset``. The processes run in a pool of a given count of workers, each with its own folder
 under ``build/characterise`` and one ngspice thread, longest deck first.
 
+Models
+------
+
+The models are those of ``libs.tech/combined``, as ``model_includes`` in ``characteriser/src/corner.rs`` lists
+them, and every figure of the Liberty files is of that model set. The datasheets take the folder's name from the
+same function. The kit has a second model set, the section of the corner's process in
+``libs.tech/ngspice/sky130.lib.spice``, which gives other leakage. In the three states of ncl_th22n_1 with RST and Q
+low at tt_025C_1v80, the extracted netlist draws 0.21 to 0.22 nW from VPWR and VPB on the combined models, as the
+Liberty file gives, and 0.66 to 0.67 nW on the ngspice models, about 3.1 times as much. These operating points were
+set up as the characteriser's leakage points and run once on ``build/extracted/ncl_th22n_1.spice`` from
+``make check`` in the working tree of commit 676246e. They are not part of the build. The kit comparison study runs
+its kit cell on both model sets (Kit comparison study, section Checks).
+
 Arcs
 ----
 

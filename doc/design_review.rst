@@ -103,8 +103,11 @@ passes.
      - drc and abutment in signoff
      - built
    * - R12
-     - An nfet narrower than 0.42 um has no model bin at L 0.15 um and is extracted by Magic as special_nfet_01v8, so
-       lvs fails on device kind.
+     - Under areaid.standardc Magic extracts an scnfet narrower than 0.42 um as special_nfet_01v8, the device that the
+       kit's own hd cells use at 0.36 um, so a schematic of nfet_01v8 fails lvs on device kind. The first version of
+       this row also said that nfet_01v8 has no model bin below 0.42 um at L 0.15 um. That was wrong, because the
+       kit's nfet_01v8 model has bins for W 0.36 to 0.39 um and 0.39 to 0.42 um at L 0.15 to 0.18 um, and extraction
+       alone sets the limit.
      - blocks sign-off
      - The least W is 0.42 um for nfet and pfet. The reader rejects less with file and line, and folding never makes
        a narrower finger.

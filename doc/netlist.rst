@@ -7,6 +7,12 @@ reader follows ngspice's reading of SPICE where it reads a form at all. Every li
 not read is refused with the file, the line and the reason, and nothing is written for that cell, so no part of a
 netlist is skipped without a word.
 
+Several netlists can be given on one command line. Every file is read before any cell is drawn. A file that is
+refused writes nothing, the other cells are still drawn, and the synthesiser exits with status 1. A ``.subckt`` name
+that is given in more than one file, compared without case, is refused in each of them with the file and line of
+every other ``.subckt`` of that name, and nothing is written for that name from any of them. The same file given
+twice is refused the same way. The other cells of the command line are drawn as beside any other bad file.
+
 Lines
 -----
 
@@ -41,12 +47,23 @@ Lines
 The first line is read like any other, because a cell netlist is an included file and not a deck with a title line.
 Quoted and braced text stays in one word, and blanks around ``=`` are allowed (``w = 0.42``).
 
+A netlist is read as UTF-8. Comments are not parsed, so a comment may hold bytes of another encoding, such as é
+written in Latin-1 by an older editor (byte 0xE9). The comment is a ``*`` line, or the rest of a line from the start
+of an inline comment. A byte that is not UTF-8 anywhere else is refused with its line and column. Note that a ``$``
+inside a word starts no comment (``l=0.15$é`` is refused).
+
 Devices
 -------
 
 A device line gives the drain, gate, source and body nets, the model and its parameters. The model must be
 ``sky130_fd_pr__nfet_01v8`` or ``sky130_fd_pr__pfet_01v8``, and the body must be VNB or VPB, as the template ties the
-wells.
+wells. A cell is flat. An X line whose last word before its parameters is not a ``sky130_fd_pr__`` model is read as
+ngspice reads it, as an instance of that subcircuit, and is refused with the subcircuit's name
+(``X1 A mid VGND VNB VPB VPWR ncl_inv_1``).
+
+Every gate must be on a port or on a drain or source, and every drain and source must be on a port or on a second
+terminal in the cell. This holds whatever ``m``, ``mult`` or ``nf`` the device has, because the copies or fingers of
+one device joined only to each other still connect to nothing else.
 
 .. list-table::
    :header-rows: 1
@@ -164,7 +181,9 @@ Tests
 ``tests/cases/reader``. Most forms that are read are copies of ncl_inv_1 or ncl_th12_1 and must give that cell's
 layout byte for byte. The others are checked on their order report or LEF: the least nfet and widest pfet finger in
 one finger each, ``nf=3`` in three fingers, and lower-case ports as lower-case pins beside upper-case supplies. Each
-form that is refused must fail with its file, line and reason and write nothing. The template's limits are tried one
+form that is refused must fail with its file, line and reason and write nothing. The ``latin1_`` netlists hold the
+byte 0xE9, in comments of each form or outside them. The ``repeat_`` netlists are good cells alone and are given
+together, in two cases and beside a distinct cell, which must still be drawn. The template's limits are tried one
 nm or one grid step past each, in suffixes. The upper-case twin ``case_upper.spice`` and the mixed-case twin
 ``case_mixed.spice`` are synthesised under one file name and must give byte-identical layouts, LEFs and reports. The
 number reader's own cases are unit tests in ``synth/src/netlist.rs``, and the folding of ``nf`` fingers is tested in

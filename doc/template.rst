@@ -444,9 +444,13 @@ The widest finger is the room between the fixed diffusion edge and the poly cont
 device is folded into the fewest equal fingers that fit, and each finger must lie on the drawing grid and be no
 narrower than the least W. A device given ``nf`` fingers in its netlist is split into that many first, and each is
 folded again where it is wider than the widest finger. The reader rejects a device below the least W with the file and
-line (``doc/netlist.rst`` gives every form that it reads). The least W is the
-same for both devices because nfet_01v8 has no model bin below it at this gate length, and Magic extracts a narrower
-scnfet as special_nfet_01v8, which fails LVS on device kind (design review R12).
+line (``doc/netlist.rst`` gives every form that it reads).
+
+The nfet's least W is set by extraction alone. Under areaid.standardc Magic extracts an scnfet narrower than 0.42 as
+special_nfet_01v8, the device that the kit's own hd cells use at 0.36, so a schematic of nfet_01v8 would not match it
+in LVS (design review R12). The kit's nfet_01v8 model does have bins below 0.42 at this gate length, for W 0.36 to
+0.39 and 0.39 to 0.42 at L 0.15 to 0.18, so the model does not set the limit. The pfet takes the same least W, which
+is also where the narrowest bin of the kit's pfet_01v8 model starts at L 0.15 to 0.18.
 
 A diffusion contact takes two licons when every device that meets it is 0.65 or wider, and one otherwise: the lower
 licon in the N row and the upper one in the P row, each centred on a met1 track. Where a wide and a narrow gate share

@@ -14,6 +14,7 @@ POINTS = [(0.01, 0.0005), (0.04, 0.005), (0.2, 0.05)]
 KINDS = ["diffusion", "poly", "pin", "inner"]
 BOUND_KINDS = {"diffusion", "pin"}
 EDGES = ["rise", "fall"]
+OTHER_MODELS = "sky130A/libs.tech/ngspice/sky130.lib.spice"
 
 
 def header(path):
@@ -236,6 +237,30 @@ def read_schematic(path, name):
     if not found:
         raise Failure(f"{path}: no subcircuit {name}")
     return {**devices, "description": description}
+
+
+def read_model_set(path):
+    """The folder of kit models that the characteriser's model_includes joins to the PDK root."""
+    if not os.path.isfile(path):
+        raise Failure(f"{path}: missing")
+    with open(path) as file:
+        lines = file.read().splitlines()
+    start = next((number for number, line in enumerate(lines, 1) if re.match(r"\s*pub fn model_includes\b", line)), None)
+    if start is None:
+        raise Failure(f"{path}: no fn model_includes")
+    found = []
+    for number, line in enumerate(lines[start:], start + 1):
+        if line.startswith("}"):
+            break
+        found += [(folder, number) for folder in re.findall(r'\.join\("(sky130A/libs\.tech/[^"]+)"\)', line)]
+    folders = sorted({folder for folder, _ in found})
+    if len(folders) != 1:
+        raise Failure(f"{path}:{start}: model_includes joins {len(folders)} libs.tech folders to the PDK root, "
+                      "not one")
+    if OTHER_MODELS.startswith(folders[0] + "/"):
+        raise Failure(f"{path}:{found[0][1]}: the characteriser's models are in {folders[0]}, which holds "
+                      f"{OTHER_MODELS}, the model set that the pages name as the other one")
+    return {"folder": folders[0], "path": path}
 
 
 # kit comparison summary
@@ -522,7 +547,7 @@ def timing_section(corners):
     return lines
 
 
-def leakage_section(corners):
+def leakage_section(corners, models):
     lines = heading("Leakage", "-")
     states = []
     for corner in corners:
@@ -534,7 +559,9 @@ def leakage_section(corners):
         rows.append([when] + [dict(corner["states"]).get(when, "not given") for corner in corners])
     rows.append(["mean (``cell_leakage_power``)"] + [corner["leakage"] or "not given" for corner in corners])
     lines.append("Leakage is the power drawn from VPWR and VPB in each stable state, and the mean is taken over those "
-                 "states.")
+                 f"states. The figures are simulated on the kit's models in {literal(models['folder'])}, which the "
+                 f"characteriser includes ({literal(models['path'])}). The kit's other model set, "
+                 f"{literal(OTHER_MODELS)}, gives other leakage (Characterisation, section Models).")
     lines.append("")
     lines += table("", ["state"] + [f"{corner['corner']} (nW)" for corner in corners], rows)
     return lines
@@ -627,7 +654,7 @@ def page(name, libraries, arguments, command):
     lines += contacts_section(contacts, yield_path)
     if logic_cell:
         lines += timing_section(corners)
-        lines += leakage_section(corners)
+        lines += leakage_section(corners, arguments.models)
     else:
         lines += ["The Liberty files give the cell no timing and no leakage.", ""]
     if beside:
@@ -662,6 +689,8 @@ def main():
     parser.add_argument("--out", default="doc/datasheets", help="folder of the pages")
     parser.add_argument("--run", help="the run that made the input files, printed on every page")
     parser.add_argument("--study", help="summary of the kit comparison, doc/studies/kit.toml")
+    parser.add_argument("--model-source", default="characteriser/src/corner.rs",
+                        help="the characteriser's source that names the kit models it includes")
     parser.add_argument("cells", nargs="+")
     arguments = parser.parse_args()
     command = "$PYTHON_EXE " + shlex.join(["scripts/datasheet.py"] + sys.argv[1:])
@@ -677,6 +706,10 @@ def main():
             libraries.append((path, library))
         except Failure as failure:
             failures.append(str(failure))
+    try:
+        arguments.models = read_model_set(arguments.model_source)
+    except Failure as failure:
+        failures.append(str(failure))
     arguments.study_data = None
     if arguments.study:
         try:

@@ -16,6 +16,9 @@ from liberty import Failure, parse_liberty, read_table, require_units
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCH = os.path.join(ROOT, "benches", "kit", "bench.sp")
 KIT_LEF = "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
+KIT_LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner}.lib"
+KIT_CORNER = "tt_025C_1v80"
+NGSPICE_MODELS = "sky130A/libs.tech/ngspice/sky130.lib.spice"
 DRIVER = "sky130_fd_sc_hd__inv_1"
 TIMEOUT = 600
 
@@ -48,6 +51,7 @@ class Comparison:
     states: list
     bounds: dict
     merged: dict
+    kit_liberty: bool = False
 
 
 COMPARISONS = [
@@ -58,7 +62,7 @@ COMPARISONS = [
     Comparison("study:th12_or2", "th12.sp", "ncl_th12_1", "sky130_fd_sc_hd__or2_1",
                "sky130_fd_sc_hd__or2_1",
                [(0, 0, 0), (1, 0, 1), (0, 1, 1), (1, 1, 1)],
-               {"delay": 1.0, "energy": 1.0}, {}),
+               {"delay": 1.0, "energy": 1.0}, {}, kit_liberty=True),
 ]
 
 SIDES = {"l": "library", "k": "kit"}
@@ -87,6 +91,9 @@ BOUNDED = {"delay": ["delay rise", "delay fall"], "energy": ["energy cycle"]}
 
 # tolerance of each kind of figure against the Liberty of the same corner
 TOLERANCES = {"area": 0.001, "delay": 0.15, "slew": 0.1, "energy": 0.15, "leakage": 0.05, "capacitance": 0.1}
+# kit side's delay against the kit's Liberty, by the model set of the run. The combined models, which every other
+# run uses, make the kit cell slower than its Liberty, so their tolerance is wider.
+KIT_TOLERANCES = {"combined": 0.2, "ngspice": 0.1}
 
 
 class Fault(Exception):
@@ -173,10 +180,23 @@ def netlists(folder, comparison):
     return paths
 
 
-def setup_text(corner, comparison, paths):
-    lines = [f"* {comparison.library} against {comparison.kit} at {corner['name']}"]
-    lines += [f".param {item}" for item in MONTE_CARLO]
-    lines += [f".include {path}" for path in model_includes(corner["process"])]
+def ngspice_library():
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise Fault("PDK_ROOT is not set")
+    path = os.path.join(pdk_root, NGSPICE_MODELS)
+    if not os.path.isfile(path):
+        raise Fault(f"{path} is missing")
+    return path
+
+
+def setup_text(corner, comparison, paths, models="combined"):
+    lines = [f"* {comparison.library} against {comparison.kit} at {corner['name']} on the {models} models"]
+    if models == "combined":
+        lines += [f".param {item}" for item in MONTE_CARLO]
+        lines += [f".include {path}" for path in model_includes(corner["process"])]
+    else:
+        lines.append(f".lib {ngspice_library()} {corner['process']}")
     lines += [f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
     lines += [f".include {paths[cell]}" for cell in (DRIVER, comparison.library, comparison.kit)]
     lines.append(f".include {os.path.join(ROOT, 'benches', 'kit', comparison.pairing)}")
@@ -418,7 +438,26 @@ class Check:
 
     @property
     def deviation(self):
+        if self.liberty == 0:
+            raise Fault(f"{self.where}: the Liberty gives 0")
         return self.bench / self.liberty - 1
+
+    @property
+    def tolerance(self):
+        return TOLERANCES[self.kind]
+
+
+@dataclass
+class KitCheck(Check):
+    models: str = ""
+    load: float = 0.0
+    arc: str = ""
+    slew: float = 0.0
+    derate: float = 1.0
+
+    @property
+    def tolerance(self):
+        return KIT_TOLERANCES[self.models]
 
 
 def checks(loads, states, corner, comparison, area, lib_path, source):
@@ -449,6 +488,74 @@ def checks(loads, states, corner, comparison, area, lib_path, source):
                                liberty_capacitance(cell, pin.upper(), lib_path)))
     for state, power in leakage(states, "l", vdd, comparison.states, source, "base").items():
         found.append(Check("leakage", f"{place}, {state_name(state)}", power, liberty_leakage(cell, state, lib_path)))
+    return found
+
+
+def disagreements(found):
+    return [check for check in found if abs(check.deviation) > check.tolerance]
+
+
+def bench_thresholds():
+    """The fractions of the supply at which the bench takes delay (half) and slew (low and high)."""
+    with open(BENCH) as stream:
+        text = stream.read()
+    found = {}
+    for name in ("half", "low", "high"):
+        match = re.search(rf"^let {name} = ([0-9.]+)\*vdd\s*$", text, re.M)
+        if not match:
+            raise Fault(f"{BENCH}: no let {name} = FRACTION*vdd")
+        found[name] = float(match.group(1))
+    return found
+
+
+def liberty_number(library, name, path):
+    if name not in library.simple:
+        raise Fault(f"{path}:{library.line}: the library has no {name}")
+    text, line = library.simple[name]
+    try:
+        return float(text), line
+    except ValueError:
+        raise Fault(f"{path}:{line}: {name} is {text!r}, not a number")
+
+
+def kit_liberty(path, corner, thresholds):
+    """The kit's Liberty and its slew derating, once its corner and thresholds are those of the bench."""
+    library = liberty_library(path)
+    conditions = library.value("default_operating_conditions")
+    if conditions != corner["name"]:
+        line = library.simple.get("default_operating_conditions", (None, library.line))[1]
+        raise Fault(f"{path}:{line}: default_operating_conditions is {conditions}, not {corner['name']}")
+    for name, wanted in (("nom_voltage", corner["vdd"]), ("nom_temperature", corner["temp"])):
+        value, line = liberty_number(library, name, path)
+        if abs(value - wanted) > 1e-9:
+            raise Fault(f"{path}:{line}: {name} is {value:g}, {corner['name']} has {wanted:g}")
+    for edge in ("rise", "fall"):
+        for name, fraction in ((f"input_threshold_pct_{edge}", thresholds["half"]),
+                               (f"output_threshold_pct_{edge}", thresholds["half"]),
+                               (f"slew_lower_threshold_pct_{edge}", thresholds["low"]),
+                               (f"slew_upper_threshold_pct_{edge}", thresholds["high"])):
+            value, line = liberty_number(library, name, path)
+            if abs(value - 100 * fraction) > 1e-6:
+                raise Fault(f"{path}:{line}: {name} is {value:g}, the bench measures at {100 * fraction:g}%")
+    derate, line = liberty_number(library, "slew_derate_from_library", path)
+    if not derate > 0:
+        raise Fault(f"{path}:{line}: slew_derate_from_library is {derate:g}")
+    return library, derate
+
+
+def kit_checks(loads, corner, comparison, library, derate, lib_path, models, source):
+    """The kit side's delays beside the kit's own Liberty at the input slew and load of the bench."""
+    cell = liberty_cell(library, comparison.kit, lib_path)
+    found = []
+    for load in sorted(loads):
+        for front in wavefronts(loads[load], "k", corner["vdd"], load, source):
+            pin = front.pin.upper()
+            arc = f"{front.edge} from {pin}"
+            # the table's index is the slew between the thresholds divided by the derating
+            slew = front.input_slew / derate
+            delay = liberty_value(library, cell, pin, f"cell_{front.edge}", slew, load, lib_path) * 1e-9
+            where = f"{comparison.kit}, {corner['name']}, {models} models, {load * 1e15:g} fF, {arc}"
+            found.append(KitCheck("delay", where, front.delay, delay, models, load, arc, front.input_slew, derate))
     return found
 
 
@@ -788,7 +895,8 @@ def bench_settings():
             [spice_number(load) * 1e15 for load in loads.group(1).split()])
 
 
-def write_page(path, command, revision, corners, results, facts, areas, logs, found_checks):
+def write_page(path, command, revision, corners, results, facts, areas, logs, found_checks, kit_found, kit_lib,
+               kit_logs):
     step, ramp, loads = bench_settings()
     lines = [".. generated by scripts/kit_compare.py", "", "Kit comparison study", "=" * 20, ""]
     lines += [
@@ -874,6 +982,32 @@ def write_page(path, command, revision, corners, results, facts, areas, logs, fo
         rows.append([kind, str(len(kind_checks)), f"{worst.deviation * 100:+.1f}%", f"{tolerance * 100:g}%", worst.where])
     lines += table(["figure", "compared", "largest deviation", "tolerance", "where"], rows)
 
+    kit_cells = [comparison.kit for comparison in COMPARISONS if comparison.kit_liberty]
+    pdk_root = os.environ.get("PDK_ROOT")
+    shown = os.path.join("$PDK_ROOT", os.path.relpath(kit_lib, pdk_root)) if pdk_root else kit_lib
+    thresholds = bench_thresholds()
+    derates = sorted({check.derate for check in kit_found})
+    lines += [
+        f"The kit side of {' and '.join(kit_cells)} at {KIT_CORNER} is compared with the kit's own Liberty file of "
+        f"that corner (``{shown}``) for delay. Each delay is the bilinear interpolation of the cell_rise or "
+        "cell_fall table of the arc from the input that switched the output, at the input slew measured in the "
+        f"bench and at the bench's load. The bench takes delay at {thresholds['half'] * 100:g}% and slew from "
+        f"{thresholds['low'] * 100:g}% to {thresholds['high'] * 100:g}% of the supply, the comparison fails on a "
+        "file whose thresholds differ, and the measured slew is divided by the file's slew_derate_from_library "
+        f"({' and '.join(f'{derate:g}' for derate in derates)}) to give the table's index.",
+        "",
+        f"The bench is run a second time at {KIT_CORNER} on the kit's ngspice models (``$PDK_ROOT/{NGSPICE_MODELS}``, "
+        "the section of the corner's process) in place of the combined models, and its kit side is compared in "
+        "the same way. The kit's Liberty is expected within a few percent of the ngspice run. The combined models "
+        "make the kit cell slower, so their tolerance is wider. A doubled delay or a rise read as a fall lies "
+        f"outside either tolerance. The ngspice output of the two runs is in {' and '.join(kit_logs)}.",
+        "",
+    ]
+    lines += table(["models", "load", "arc", "input slew (ps)", "bench (ps)", "Liberty (ps)", "deviation", "tolerance"],
+                   [[check.models, f"{check.load * 1e15:g} fF", check.arc, value(check.slew * 1e12),
+                     value(check.bench * 1e12), value(check.liberty * 1e12), f"{check.deviation * 100:+.1f}%",
+                     f"{check.tolerance * 100:g}%"] for check in kit_found])
+
     unmet = [bound for bound in all_bounds if not bound.met]
     if unmet:
         lines += [f"{len(unmet)} of {len(all_bounds)} bounds are not met: "
@@ -891,6 +1025,7 @@ def main(argv):
     parser.add_argument("--netlists", default="build/extracted")
     parser.add_argument("--lef", default="lef")
     parser.add_argument("--kit-lef")
+    parser.add_argument("--kit-liberty")
     parser.add_argument("--liberty", default="lib/ncl_{corner}.lib")
     parser.add_argument("--run", default="build/kit")
     parser.add_argument("--page")
@@ -900,7 +1035,11 @@ def main(argv):
 
     try:
         corners = read_corners(args.limits)
+        kit_corner = next((corner for corner in corners if corner["name"] == KIT_CORNER), None)
+        if kit_corner is None:
+            raise Fault(f"{args.limits}: no corner {KIT_CORNER}, at which the kit's Liberty is compared")
         kit_lef = args.kit_lef or os.path.join(os.environ.get("PDK_ROOT") or "", KIT_LEF)
+        kit_lib = args.kit_liberty or os.path.join(os.environ.get("PDK_ROOT") or "", KIT_LIBERTY.format(corner=KIT_CORNER))
         jobs = []
         facts = {}
         areas = {}
@@ -911,36 +1050,54 @@ def main(argv):
             areas[comparison.key] = (lef_size(os.path.join(args.lef, f"{comparison.library}.lef"), comparison.library),
                                      lef_size(kit_lef, comparison.kit))
             for corner in corners:
-                jobs.append({"name": f"{comparison.key.split(':')[1]}.{corner['name']}", "comparison": comparison,
-                             "corner": corner, "setup": setup_text(corner, comparison, paths)})
+                name = f"{comparison.key.split(':')[1]}.{corner['name']}"
+                jobs.append({"name": name, "comparison": comparison, "corner": corner, "models": "combined",
+                             "setup": setup_text(corner, comparison, paths)})
+                if comparison.kit_liberty and corner["name"] == KIT_CORNER:
+                    jobs.append({"name": f"{name}.ngspice", "comparison": comparison, "corner": corner,
+                                 "models": "ngspice", "setup": setup_text(corner, comparison, paths, "ngspice")})
+        kit_library, derate = kit_liberty(kit_lib, kit_corner, bench_thresholds())
         outputs = run_all(jobs, os.path.abspath(args.run), max(1, args.workers))
 
         results = {}
         logs = {}
         found_checks = []
+        kit_found = []
+        kit_logs = []
         for job in jobs:
             comparison, corner = job["comparison"], job["corner"]
             text, log = outputs[job["name"]]
             loads, states = read_output(text, log)
+            if comparison.kit_liberty and corner["name"] == KIT_CORNER:
+                kit_found += kit_checks(loads, corner, comparison, kit_library, derate, kit_lib, job["models"], log)
+                kit_logs.append(log)
+            if job["models"] != "combined":
+                continue
             results[(comparison.key, corner["name"])] = compare(loads, states, corner, comparison, log)
             logs[(comparison.key, corner["name"])] = log
             (width, height), _ = areas[comparison.key]
             found_checks += checks(loads, states, corner, comparison, width * height,
                                    args.liberty.format(corner=corner["name"]), log)
+        if {check.models for check in kit_found} != set(KIT_TOLERANCES):
+            raise Fault(f"the kit side was not compared with {kit_lib} on each model set")
         bounds = [bound for comparison in COMPARISONS
                   for bound in judge(comparison, [row for corner in corners
                                                   for row in results[(comparison.key, corner["name"])]])]
 
-        wrong = [check for check in found_checks if abs(check.deviation) > TOLERANCES[check.kind]]
-        for check in wrong:
+        wrong = disagreements(found_checks)
+        kit_wrong = disagreements(kit_found)
+        for check in wrong + kit_wrong:
+            liberty = kit_lib if isinstance(check, KitCheck) else "the Liberty"
             print(f"kit: the bench's {check.kind} ({check.where}) is {check.bench:.4g} against {check.liberty:.4g} "
-                  f"in the Liberty, {check.deviation * 100:+.1f}% against a tolerance of "
-                  f"{TOLERANCES[check.kind] * 100:g}%")
-        if wrong:
-            raise Fault(f"{len(wrong)} of {len(found_checks)} figures disagree with the Liberty")
+                  f"in {liberty}, {check.deviation * 100:+.1f}% against a tolerance of {check.tolerance * 100:g}%")
+        if wrong or kit_wrong:
+            raise Fault(f"{len(wrong)} of {len(found_checks)} figures disagree with the Liberty and "
+                        f"{len(kit_wrong)} of {len(kit_found)} delays with the kit's Liberty")
         print(f"kit: {len(found_checks)} figures agree with the Liberty")
+        print(f"kit: {len(kit_found)} delays of the kit side agree with {kit_lib}")
         if args.page:
-            write_page(args.page, command, commit(), corners, results, facts, areas, logs, found_checks)
+            write_page(args.page, command, commit(), corners, results, facts, areas, logs, found_checks,
+                       kit_found, kit_lib, kit_logs)
     except Fault as fault:
         print(f"kit: {fault}")
         print("kit: ERROR, no comparison")

@@ -115,9 +115,13 @@ def require_units(path, library, reader):
         if library.value(name) != unit:
             line = library.simple.get(name, (None, library.line))[1]
             raise Failure(f"{path}:{line}: {name} is {library.value(name)}, {reader} is written for {unit}")
-    load_unit = library.complex.get("capacitive_load_unit", [([], library.line)])[0]
-    if [word.lower() for word in load_unit[0]] != ["1", "pf"]:
-        raise Failure(f"{path}:{load_unit[1]}: capacitive_load_unit is not (1, pf)")
+    words, line = library.complex.get("capacitive_load_unit", [([], library.line)])[0]
+    try:
+        scale = float(words[0]) if len(words) == 2 else None
+    except ValueError:
+        scale = None
+    if scale != 1 or words[1].lower() != "pf":
+        raise Failure(f"{path}:{line}: capacitive_load_unit is not (1, pf)")
 
 
 def numbers(path, entries, what):

@@ -11,6 +11,7 @@ SCRIPT = os.path.join(ROOT, "scripts", "datasheet.py")
 CASES = os.path.join(ROOT, "tests", "cases", "datasheet")
 TYPICAL = os.path.join(CASES, "tt.lib")
 SLOW = os.path.join(CASES, "ss.lib")
+MODELS = os.path.join(CASES, "models")
 EARLIER = "left by an earlier run\n"
 
 work = tempfile.mkdtemp()
@@ -25,7 +26,7 @@ def run(*cells, libs=(TYPICAL, SLOW), reports="reports", schematics="cells", ext
             page.write(EARLIER)
     command = [sys.executable, SCRIPT, "--reports", os.path.join(CASES, reports), "--lef", os.path.join(CASES, "lef"),
                "--schematics", os.path.join(CASES, schematics), "--library", os.path.join(CASES, "cells", "library.toml"),
-               "--out", out, *extra]
+               "--model-source", os.path.join(MODELS, "corner.rs"), "--out", out, *extra]
     for lib in libs:
         command += ["--lib", lib]
     result = subprocess.run(command + list(cells), capture_output=True, text=True)
@@ -102,6 +103,35 @@ def test_pins_leakage_and_size():
     assert "1.44 um by 3.33 um, 3 sites of 0.48 um" in page, page
     assert "5 transistors (3 nfets and 2 pfets), counted as the devices are written there" in page, page
     assert "6 gate fingers" in page and "widened the cell by 1 empty gate column" in page, page
+
+
+def test_leakage_names_the_characteriser_model_set():
+    page = good_page()
+    sentence = ("The figures are simulated on the kit's models in ``sky130A/libs.tech/test_models``, which the "
+                f"characteriser includes (``{os.path.join(MODELS, 'corner.rs')}``). The kit's other model set, "
+                "``sky130A/libs.tech/ngspice/sky130.lib.spice``, gives other leakage")
+    assert sentence in page, page
+    assert page.index(sentence) < page.index("   * - state"), "the model set is not named above the leakage table"
+
+
+def test_the_characteriser_source_gives_the_combined_models():
+    sys.path.insert(0, os.path.dirname(SCRIPT))
+    import datasheet
+    found = datasheet.read_model_set(os.path.join(ROOT, "characteriser", "src", "corner.rs"))
+    assert found["folder"] == "sky130A/libs.tech/combined", found
+
+
+def test_a_model_source_without_one_model_set_fails():
+    for source, piece in [
+        ("no_folder.rs", ":3: model_includes joins 0 libs.tech folders to the PDK root, not one"),
+        ("two_folders.rs", ":3: model_includes joins 2 libs.tech folders to the PDK root, not one"),
+        ("ngspice.rs", ":5: the characteriser's models are in sky130A/libs.tech/ngspice"),
+        ("absent.rs", ": missing"),
+    ]:
+        path = os.path.join(MODELS, source)
+        expect_failure(["test_th22", "test_tap"], [path + piece, "no page written"], extra=("--model-source", path))
+    path = os.path.join(CASES, "cells", "library.toml")
+    expect_failure(["test_th22"], [f"{path}: no fn model_includes"], extra=("--model-source", path))
 
 
 def test_function_and_hold():

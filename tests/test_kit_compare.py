@@ -1,4 +1,6 @@
+import itertools
 import os
+import re
 import subprocess
 import sys
 import tempfile
@@ -161,8 +163,8 @@ def test_a_figure_just_past_its_bound_is_unmet_and_one_just_inside_is_met():
         assert past["energy"].worst.figure == "energy cycle", past["energy"].worst
 
 
-def run(netlists):
-    return subprocess.run([sys.executable, SCRIPT, "--netlists", netlists, "--run", os.path.join(work, "run")],
+def run(netlists, *options):
+    return subprocess.run([sys.executable, SCRIPT, "--netlists", netlists, "--run", os.path.join(work, "run"), *options],
                           cwd=ROOT, capture_output=True, text=True)
 
 
@@ -196,6 +198,202 @@ def test_a_liberty_without_the_cell_fails():
     raise AssertionError("no fault for a Liberty without ncl_th22_1")
 
 
+def test_a_limits_file_without_the_kit_corner_fails():
+    limits = os.path.join(work, "slow_only.toml")
+    with open(limits, "w") as stream:
+        stream.write('[[corner]]\nname = "ss_100C_1v60"\nprocess = "ss"\nvdd = 1.6\ntemp = 100\n')
+    result = run(os.path.join(work, "nowhere"), "--limits", limits)
+    assert result.returncode == 2, result.stdout
+    assert f"{limits}: no corner tt_025C_1v80" in result.stdout, result.stdout
+
+
+KIT_LIBERTY = os.path.join(CASES, "or2.lib")
+# delays of the case in ps, with 50 ps in at 5 fF and 80 ps in at 20 fF
+KIT_DELAYS = {("5 fF", "rise from A"): 85, ("5 fF", "fall from B"): 185, ("5 fF", "rise from B"): 75,
+              ("5 fF", "fall from A"): 195, ("20 fF", "rise from A"): 166, ("20 fF", "fall from B"): 284,
+              ("20 fF", "rise from B"): 156, ("20 fF", "fall from A"): 294}
+# the crossing of the kit side's output that ends each arc, and the input crossing that starts it
+KIT_CROSSINGS = {"rise from A": ("qr1_k", 2.1), "fall from B": ("qf1_k", 8.1), "rise from B": ("qr2_k", 10.1),
+                 "fall from A": ("qf2_k", 16.1)}
+numbered = itertools.count()
+
+
+def kit_checks(text=None, liberty=KIT_LIBERTY, models="combined"):
+    loads, _ = kit_compare.read_output(text or case("th12.out"), "case")
+    library, derate = kit_compare.kit_liberty(liberty, CORNER, kit_compare.bench_thresholds())
+    return kit_compare.kit_checks(loads, CORNER, TH12, library, derate, liberty, models, "case")
+
+
+def with_kit_delays(delays):
+    """The th12 case with the kit side's output crossings moved to give each (load, arc) its delay in ps."""
+    out = []
+    load = None
+    for line in case("th12.out").splitlines():
+        words = line.split()
+        if words[:1] == ["load"]:
+            load = f"{float(words[1]) * 1e15:g} fF"
+        for arc, (name, start) in KIT_CROSSINGS.items():
+            if words[:1] == [name] and (load, arc) in delays:
+                line = f"{name:<19} =  {(start * 1e3 + delays[(load, arc)]) * 1e-12:.6e}"
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def kit_liberty(*edits):
+    """The or2 case with each (old, new) edit made, written to a file of its own."""
+    text = case("or2.lib")
+    for old, new in edits:
+        assert old in text, f"{old!r} is not in the case"
+        text = text.replace(old, new)
+    path = os.path.join(work, f"or2_{next(numbered)}.lib")
+    with open(path, "w") as stream:
+        stream.write(text)
+    return path
+
+
+def group_text(text, kind, indent):
+    """Each group of a kind in the case's text, from its opening line to its closing brace."""
+    pad = " " * indent
+    return re.findall(rf"^{pad}{kind} \(.*?\) \{{\n.*?^{pad}\}}\n", text, re.M | re.S)
+
+
+def timing_of(pin):
+    found = [group for group in group_text(case("or2.lib"), "timing", 12) if f'related_pin : "{pin}";' in group]
+    assert len(found) == 1, f"{len(found)} timing groups from {pin}"
+    return found[0]
+
+
+def expect_kit_fault(*pieces, **options):
+    try:
+        kit_checks(**options)
+    except kit_compare.Fault as fault:
+        for piece in pieces:
+            assert piece in str(fault), f"{piece!r} not in {fault}"
+        return
+    raise AssertionError(f"no fault, expected one with {pieces}")
+
+
+def test_the_kit_side_agrees_with_the_kit_liberty():
+    found = kit_checks()
+    assert [(f"{check.load * 1e15:g} fF", check.arc) for check in found] == list(KIT_DELAYS), found
+    for check in found:
+        wanted = KIT_DELAYS[(f"{check.load * 1e15:g} fF", check.arc)]
+        assert abs(check.liberty * 1e12 - wanted) < 1e-6 and abs(check.bench * 1e12 - wanted) < 1e-6, check
+    assert kit_compare.disagreements(found) == [], found
+
+
+def test_a_kit_delay_just_past_the_tolerance_fails_and_one_just_inside_passes():
+    assert kit_compare.KIT_TOLERANCES == {"combined": 0.2, "ngspice": 0.1}, kit_compare.KIT_TOLERANCES
+    for (models, tolerance), arc, sign in itertools.product(kit_compare.KIT_TOLERANCES.items(), KIT_CROSSINGS, (1, -1)):
+        key = ("5 fF", arc)
+        past = kit_checks(with_kit_delays({key: KIT_DELAYS[key] * (1 + sign * (tolerance + 0.001))}), models=models)
+        inside = kit_checks(with_kit_delays({key: KIT_DELAYS[key] * (1 + sign * (tolerance - 0.001))}), models=models)
+        wrong = kit_compare.disagreements(past)
+        assert [(check.load, check.arc) for check in wrong] == [(5e-15, arc)], (models, arc, sign, wrong)
+        assert kit_compare.disagreements(inside) == [], (models, arc, sign, inside)
+
+
+def test_doubled_kit_delays_fail():
+    for models in kit_compare.KIT_TOLERANCES:
+        found = kit_checks(with_kit_delays({key: 2 * delay for key, delay in KIT_DELAYS.items()}), models=models)
+        wrong = kit_compare.disagreements(found)
+        assert len(wrong) == len(KIT_DELAYS), wrong
+        assert all(abs(check.deviation - 1) < 1e-6 for check in wrong), wrong
+
+
+def test_swapped_kit_edges_fail():
+    opposite = {"rise": "fall", "fall": "rise"}
+    exchanged = {(load, arc): KIT_DELAYS[(load, f"{opposite[arc.split()[0]]} {arc.split(' ', 1)[1]}")]
+                 for load, arc in KIT_DELAYS}
+    liberty = kit_liberty(("cell_rise (", "cell_other ("), ("cell_fall (", "cell_rise ("), ("cell_other (", "cell_fall ("))
+    for models in kit_compare.KIT_TOLERANCES:
+        found = kit_checks(with_kit_delays(exchanged), models=models)
+        assert len(kit_compare.disagreements(found)) == len(KIT_DELAYS), found
+        found = kit_checks(liberty=liberty, models=models)
+        assert len(kit_compare.disagreements(found)) == len(KIT_DELAYS), found
+
+
+def test_the_slower_when_group_gives_the_delay_in_either_order():
+    group = timing_of("A")
+    table_rows = re.compile(r'^( *(?:values\()?)(".*")', re.M)
+    doubled = table_rows.sub(lambda match: match.group(1) + ", ".join(
+        f"{2 * float(number):.10f}" for number in match.group(2).strip('"').split(", ")).join('""'), group)
+    slower = doubled.replace('related_pin : "A";', 'related_pin : "A";\n                when : "!B";')
+    assert slower.count("when") == 1 and slower != group, slower
+    for edit in ((group, slower + group), (group, group + slower)):
+        for check in kit_checks(liberty=kit_liberty(edit)):
+            factor = 2 if check.arc.endswith("from A") else 1
+            wanted = factor * KIT_DELAYS[(f"{check.load * 1e15:g} fF", check.arc)]
+            assert abs(check.liberty * 1e12 - wanted) < 1e-6, (edit is (group, slower + group), check)
+
+
+def test_the_second_run_loads_the_ngspice_models():
+    paths = {cell: f"/netlists/{cell}.spice" for cell in (kit_compare.DRIVER, TH12.library, TH12.kit)}
+    combined = kit_compare.setup_text(CORNER, TH12, paths)
+    ngspice = kit_compare.setup_text(CORNER, TH12, paths, "ngspice")
+    library = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/ngspice/sky130.lib.spice")
+    assert f".lib {library} tt\n" in ngspice and "libs.tech/combined" not in ngspice, ngspice
+    assert ".lib " not in combined and "libs.tech/combined/corners/tt.spice" in combined, combined
+    for text in (combined, ngspice):
+        assert text.endswith(f".include {paths[TH12.kit]}\n.include {os.path.join(ROOT, 'benches', 'kit', 'th12.sp')}\n"), text
+    root = os.environ["PDK_ROOT"]
+    os.environ["PDK_ROOT"] = os.path.join(work, "no_pdk")
+    try:
+        kit_compare.setup_text(CORNER, TH12, paths, "ngspice")
+    except kit_compare.Fault as fault:
+        assert str(fault) == f"{os.path.join(work, 'no_pdk', kit_compare.NGSPICE_MODELS)} is missing", fault
+    else:
+        raise AssertionError("no fault for a PDK without the ngspice models")
+    finally:
+        os.environ["PDK_ROOT"] = root
+
+
+def test_slew_derating_scales_the_table_index():
+    found = kit_checks(liberty=kit_liberty(("slew_derate_from_library : 1.0000000000", "slew_derate_from_library : 0.5")))
+    # 50 ps over 0.5 reads the rise from A at 0.1 ns: 0.05 + 0.2 * 0.1 + 5 * 0.005 ns
+    assert abs(found[0].liberty * 1e12 - 95) < 1e-6, found[0]
+    assert found[0].derate == 0.5, found[0]
+
+
+def test_a_kit_liberty_without_an_arc_or_table_fails():
+    expect_kit_fault("no cell_fall of sky130_fd_sc_hd__or2_1 from B", liberty=kit_liberty((timing_of("B"), "")))
+    tables = group_text(timing_of("A"), "cell_fall", 16)
+    assert len(tables) == 1, tables
+    expect_kit_fault("no cell_fall of sky130_fd_sc_hd__or2_1 from A", liberty=kit_liberty((tables[0], "")))
+    expect_kit_fault("no cell sky130_fd_sc_hd__or2_1",
+                     liberty=kit_liberty(('cell ("sky130_fd_sc_hd__or2_1")', 'cell ("sky130_fd_sc_hd__or2_2")')))
+    absent = os.path.join(work, "absent.lib")
+    expect_kit_fault(f"{absent}: missing", liberty=absent)
+
+
+def test_a_garbled_kit_liberty_fails_with_file_and_line():
+    liberty = kit_liberty(('"0.0650000000, 0.1100000000', '"0.06S0000000, 0.1100000000'))
+    expect_kit_fault(f"{liberty}:", "holds '0.06S0000000', not a number", liberty=liberty)
+    liberty = kit_liberty(("slew_derate_from_library : 1.0000000000", "slew_derate_from_library : one"))
+    expect_kit_fault(f"{liberty}:32: slew_derate_from_library is 'one', not a number", liberty=liberty)
+    liberty = kit_liberty(('related_pin : "A";', 'related_pin : "A"'))
+    expect_kit_fault(f"{liberty}:", "expected ;", liberty=liberty)
+
+
+def test_a_kit_liberty_of_other_thresholds_or_corner_fails():
+    for edit, piece in [
+        (("slew_lower_threshold_pct_rise : 20.000000000", "slew_lower_threshold_pct_rise : 10.000000000"),
+         ":34: slew_lower_threshold_pct_rise is 10, the bench measures at 20%"),
+        (("slew_upper_threshold_pct_fall :  80.00000000", "slew_upper_threshold_pct_fall :  90.00000000"),
+         ":35: slew_upper_threshold_pct_fall is 90, the bench measures at 80%"),
+        (("output_threshold_pct_rise : 50.000000000", "output_threshold_pct_rise : 40.000000000"),
+         ":31: output_threshold_pct_rise is 40, the bench measures at 50%"),
+        (("input_threshold_pct_fall : 50.000000000;", ""), ":4: the library has no input_threshold_pct_fall"),
+        (("nom_voltage : 1.8000000000", "nom_voltage : 1.6000000000"), ":29: nom_voltage is 1.6, tt_025C_1v80 has 1.8"),
+        (('default_operating_conditions : "tt_025C_1v80"', 'default_operating_conditions : "ss_100C_1v60"'),
+         ":12: default_operating_conditions is ss_100C_1v60, not tt_025C_1v80"),
+        (("capacitive_load_unit(1.0000000000, \"pf\")", "capacitive_load_unit(1.0000000000, \"ff\")"),
+         ":11: capacitive_load_unit is not (1, pf)"),
+    ]:
+        liberty = kit_liberty(edit)
+        expect_kit_fault(liberty + piece, liberty=liberty)
+
+
 SLOW = {"name": "ss_100C_1v60", "process": "ss", "vdd": 1.6, "temp": 100}
 FACTS = {"devices": 12, "pfets": "pfet_01v8", "inner": "qb", "inner devices": 4, "output": "Q", "input width": 0.42,
          "output nfet": 0.65, "output pfet": 1.3, "inner wiring": 1.5, "output wiring": 1.8, "A wiring": 1.1,
@@ -216,7 +414,8 @@ def page_from_case(folder):
     found = [kit_compare.Check(kind, "case", 1.01, 1.0) for kind in kit_compare.TOLERANCES]
     page = os.path.join(folder, "kit.rst")
     kit_compare.write_page(page, "scripts/kit_compare.py --page kit.rst", "0123abcd4567", corners, results, facts,
-                           areas, logs, found)
+                           areas, logs, found, kit_checks() + kit_checks(models="ngspice"), KIT_LIBERTY,
+                           ["case.combined.log", "case.ngspice.log"])
     return page
 
 
@@ -283,6 +482,32 @@ def test_the_summary_gives_the_numbers_of_the_page():
         assert len(cell["bounds"]) == len([key for key in bounds if key[0] == cell["name"]]), cell["bounds"]
     # th22: 9 figures at one load and 6 states, th12: 9 and 4, each at two corners
     assert compared == 2 * (9 + 6) + 2 * (9 + 4), compared
+
+
+def test_the_page_gives_each_kit_delay_beside_the_kit_liberty():
+    folder = os.path.join(work, "kit_page")
+    os.makedirs(folder)
+    with open(page_from_case(folder)) as stream:
+        lines = stream.read().splitlines()
+    start = lines.index("   * - models")
+    rows = []
+    for line in lines[start:]:
+        if line.startswith("   * - "):
+            rows.append([line[7:]])
+        elif line.startswith("     - "):
+            rows[-1].append(line[7:])
+        elif rows and not line.startswith("   "):
+            break
+    assert rows[0] == ["models", "load", "arc", "input slew (ps)", "bench (ps)", "Liberty (ps)", "deviation",
+                       "tolerance"], rows[0]
+    assert [tuple(row[:3]) for row in rows[1:]] == [(models, *key) for models in ("combined", "ngspice")
+                                                    for key in KIT_DELAYS], rows
+    for row in rows[1:]:
+        wanted = KIT_DELAYS[(row[1], row[2])]
+        assert float(row[4]) == float(row[5]) == wanted and row[6] in ("+0.0%", "-0.0%"), row
+        assert row[3] == ("50.0" if row[1] == "5 fF" else "80.0"), row
+        assert row[7] == {"combined": "20%", "ngspice": "10%"}[row[0]], row
+    assert "case.combined.log and case.ngspice.log" in "\n".join(lines), "no ngspice output named"
 
 
 runner.run(globals(), work)

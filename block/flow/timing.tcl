@@ -19,6 +19,12 @@ set completion [get_pins request_inverter_0/Y]
 report_checks -unconstrained -path_delay max -rise_from $data_inputs -to $completion -format full_clock_expanded -digits 3
 report_checks -unconstrained -path_delay max -fall_from $data_inputs -to $completion -format full_clock_expanded -digits 3
 
+# both paths point by point, with each pin's slew and each driver's load, for scripts/block_second.py
+foreach {edge name} {rise data fall null} {
+    report_checks -unconstrained -path_delay max -${edge}_from $data_inputs -to $completion -format full \
+        -fields {slew cap input_pins} -digits 6 > $results/${name}_path.rpt
+}
+
 proc longest {edge} {
     set path [lindex [find_timing_paths -unconstrained -path_delay max -${edge}_from $::data_inputs -to $::completion] 0]
     set end [lindex [get_property $path points] end]

@@ -226,8 +226,17 @@ fn main() -> ExitCode {
         eprintln!("{USAGE}");
         return ExitCode::from(2);
     }
+    // every netlist is read before any is drawn, so that a name given twice is drawn from neither file
+    let read: Vec<_> = inputs.iter().map(|input| artworksynth::netlist::read(input, &t)).collect();
+    let cells: Vec<_> = read.iter().map(|r| r.as_ref().ok()).collect();
+    let repeats = artworksynth::netlist::repeated(&cells);
     let mut failed = 0;
     for (n, input) in inputs.iter().enumerate() {
+        if let Some(e) = read[n].as_ref().err().or(repeats[n].as_ref()) {
+            eprintln!("error: {e}");
+            failed += 1;
+            continue;
+        }
         match artworksynth::synthesise(input, &t) {
             Ok(cell) => {
                 let files = [

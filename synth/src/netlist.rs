@@ -69,6 +69,31 @@ fn comment_start(line: &str) -> usize {
     line.len()
 }
 
+/// The file as text. A line that is not UTF-8 is kept only where every byte outside UTF-8 lies in a comment, which
+/// is cut off, so that a Latin-1 comment from an older editor does not stop the cell.
+fn decode(path: &Path, bytes: &[u8]) -> Result<String> {
+    let mut lines: Vec<&str> = Vec::new();
+    for (index, raw) in bytes.split(|&b| b == b'\n').enumerate() {
+        let invalid = match std::str::from_utf8(raw) {
+            Ok(line) => {
+                lines.push(line);
+                continue;
+            }
+            Err(e) => e.valid_up_to(),
+        };
+        let valid = std::str::from_utf8(&raw[..invalid]).expect("checked up to here");
+        let cut = comment_start(valid);
+        if cut < valid.len() || valid.trim_start().starts_with('*') {
+            lines.push(&valid[..cut]);
+            continue;
+        }
+        let column = valid.chars().count() + 1;
+        let message = format!("byte 0x{:02X} in column {column} is not UTF-8; only a comment may hold text in another encoding", raw[invalid]);
+        return Err(Error::new(path, index + 1, message));
+    }
+    Ok(lines.join("\n"))
+}
+
 fn logical_lines(path: &Path, text: &str) -> Result<Vec<(usize, String)>> {
     let mut lines: Vec<(usize, String)> = Vec::new();
     for (index, raw) in text.lines().enumerate() {
@@ -214,7 +239,8 @@ fn shown(key: &str, text: &str, nanometres: Nm) -> String {
 
 /// Reads the one `.subckt` of a hand-written cell schematic.
 pub fn read(path: &Path, template: &Template) -> Result<Subckt> {
-    let text = std::fs::read_to_string(path).map_err(|e| Error::new(path, 0, format!("cannot read: {e}")))?;
+    let bytes = std::fs::read(path).map_err(|e| Error::new(path, 0, format!("cannot read: {e}")))?;
+    let text = decode(path, &bytes)?;
     let last_line = text.lines().count().max(1);
     let mut found: Option<Subckt> = None;
     let mut open = false;
@@ -309,6 +335,42 @@ pub fn read(path: &Path, template: &Template) -> Result<Subckt> {
     Ok(cell)
 }
 
+/// For each cell of one command line, an error where another file holds a subcircuit of the same name, compared
+/// without case. A repeated name is drawn from none of its files. `cells` holds None for a file that was not read.
+pub fn repeated(cells: &[Option<&Subckt>]) -> Vec<Option<Error>> {
+    let mut names: BTreeMap<String, Vec<usize>> = BTreeMap::new();
+    for (at, cell) in cells.iter().enumerate() {
+        if let Some(cell) = cell {
+            names.entry(cell.name.to_ascii_lowercase()).or_default().push(at);
+        }
+    }
+    let place = |cell: &Subckt, name: &str| {
+        let spelling = if cell.name == name { String::new() } else { format!(" as {}", cell.name) };
+        format!("{}:{}{spelling}", cell.file.display(), cell.line)
+    };
+    let mut errors = Vec::new();
+    for (at, cell) in cells.iter().enumerate() {
+        let Some(cell) = cell else {
+            errors.push(None);
+            continue;
+        };
+        let others: Vec<String> = names[&cell.name.to_ascii_lowercase()]
+            .iter()
+            .filter(|&&other| other != at)
+            .filter_map(|&other| cells[other])
+            .map(|other| place(other, &cell.name))
+            .collect();
+        let Some((last, rest)) = others.split_last() else {
+            errors.push(None);
+            continue;
+        };
+        let listed = if rest.is_empty() { last.clone() } else { format!("{} and {last}", rest.join(", ")) };
+        let message = format!("subckt {} is also in {listed}, so no cell of this name is written", cell.name);
+        errors.push(Some(cell.error(cell.line, message)));
+    }
+    errors
+}
+
 fn whole(path: &Path, line: usize, device: &str, key: &str, text: &str) -> Result<usize> {
     text.parse::<usize>()
         .ok()
@@ -326,12 +388,21 @@ fn device(path: &Path, line: usize, words: &[String], scale: Option<f64>, templa
     let model_at = words.iter().position(|w| w.contains("__") || w.to_ascii_lowercase().starts_with("sky130")).or_else(|| {
         words.iter().position(|w| w.contains('=')).map(|p| p.saturating_sub(1))
     });
+    // an X line names a subcircuit in its last word before the parameters, as in ngspice
+    let instance = |subcircuit: &str| {
+        error(format!("an instance of subcircuit {subcircuit}, and instances of other cells are not read; a cell holds MOSFETs alone"))
+    };
     let Some(model_at) = model_at.filter(|&p| p >= 1) else {
+        if name.starts_with('X') && words.len() > 1 {
+            return instance(&words[words.len() - 1]);
+        }
         return error("no device model".into());
     };
-    let kind = match words[model_at].to_ascii_lowercase().as_str() {
+    let model = words[model_at].to_ascii_lowercase();
+    let kind = match model.as_str() {
         NFET => Kind::N,
         PFET => Kind::P,
+        _ if name.starts_with('X') && !model.starts_with("sky130_fd_pr__") => return instance(&words[model_at]),
         _ => return error(format!("unknown device model {}; the template takes {NFET} and {PFET}", words[model_at])),
     };
     let terminals = &words[1..model_at];
@@ -432,7 +503,7 @@ fn check_nets(cell: &mut Subckt) -> Result<()> {
         }
         for (terminal, net, written) in [("drain", &device.drain, drain), ("source", &device.source, source)] {
             let uses = diffusion[net.as_str()] + gates.get(net.as_str()).copied().unwrap_or(0);
-            if !port(net) && uses < 2 && device.m == 1 {
+            if !port(net) && uses < 2 {
                 return Err(cell.error(device.line, format!("{}: {terminal} is on no net, {written} connects to nothing else", device.name)));
             }
             if net == "VPB" || net == "VNB" {
@@ -521,6 +592,54 @@ mod tests {
         assert_eq!(words("XM1 a b  c d w = 0.42 l= 0.15 m =1"), ["XM1", "a", "b", "c", "d", "w=0.42", "l=0.15", "m=1"]);
         assert_eq!(words("X1 a ad='int((nf+1)/2) * W/nf * 0.29' w={x * 2}"), ["X1", "a", "ad='int((nf+1)/2) * W/nf * 0.29'", "w={x * 2}"]);
         assert_eq!(words("X1 w= l=0.15"), ["X1", "w=", "l=0.15"]);
+    }
+
+    #[test]
+    fn other_encodings_in_comments() {
+        let path = Path::new("cell.spice");
+        let text = decode(path, b"* caf\xE9\n  *\xE9\nX1 a ; \xE9\nX2 a $ \xE9\n+ b;\xE9\r\nX3 a\n").unwrap();
+        assert_eq!(text, "* caf\n  *\nX1 a \nX2 a \n+ b\nX3 a\n");
+        assert_eq!(decode(path, "* caf\u{E9} in UTF-8\nX1 a".as_bytes()).unwrap(), "* caf\u{E9} in UTF-8\nX1 a");
+    }
+
+    #[test]
+    fn other_encodings_outside_comments() {
+        let path = Path::new("cell.spice");
+        for (bytes, line, expected) in [
+            (&b"* one\nX1 a\xE9 b"[..], 2, "byte 0xE9 in column 5"),
+            (b"\xE9 * a", 1, "byte 0xE9 in column 1"),
+            (b"X1 a$\xE9", 1, "byte 0xE9 in column 6"),
+            (b"X1 a \xE9 $ b", 1, "byte 0xE9 in column 6"),
+            (b"* one\n+ \xE9", 2, "byte 0xE9 in column 3"),
+            (b"X1 \xC3", 1, "byte 0xC3 in column 4"),
+        ] {
+            let error = decode(path, bytes).unwrap_err();
+            assert_eq!(error.line, line, "{}", error.message);
+            assert_eq!(error.message, format!("{expected} is not UTF-8; only a comment may hold text in another encoding"));
+        }
+    }
+
+    fn named(name: &str, file: &str, line: usize) -> Subckt {
+        Subckt { name: name.into(), ports: Vec::new(), devices: Vec::new(), file: PathBuf::from(file), line }
+    }
+
+    #[test]
+    fn names_given_twice() {
+        let (a, b, c, d) = (named("ncl_a_1", "a.spice", 2), named("ncl_b_1", "b.spice", 3), named("NCL_A_1", "c.spice", 4), named("ncl_a_1", "d.spice", 5));
+        let errors = repeated(&[Some(&a), Some(&b), None, Some(&c)]);
+        assert_eq!(errors.len(), 4);
+        assert!(errors[1].is_none() && errors[2].is_none());
+        let first = errors[0].as_ref().unwrap();
+        assert_eq!((first.file.as_path(), first.line), (Path::new("a.spice"), 2));
+        assert_eq!(first.message, "subckt ncl_a_1 is also in c.spice:4 as NCL_A_1, so no cell of this name is written");
+        let second = errors[3].as_ref().unwrap();
+        assert_eq!((second.file.as_path(), second.line), (Path::new("c.spice"), 4));
+        assert_eq!(second.message, "subckt NCL_A_1 is also in a.spice:2 as ncl_a_1, so no cell of this name is written");
+
+        let errors = repeated(&[Some(&d), Some(&a), Some(&c)]);
+        assert_eq!(errors[1].as_ref().unwrap().message, "subckt ncl_a_1 is also in d.spice:5 and c.spice:4 as NCL_A_1, so no cell of this name is written");
+        assert!(repeated(&[Some(&a), Some(&b)]).iter().all(Option::is_none));
+        assert!(repeated(&[]).is_empty());
     }
 
     #[test]

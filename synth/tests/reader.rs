@@ -157,6 +157,31 @@ fn width_given_twice() {
 }
 
 #[test]
+fn multiplier_drawn_as_folded() {
+    drawn_as_inverter("multiplier.spice", "ncl_mult2_1");
+}
+
+#[test]
+fn multiplier_with_drain_on_no_net() {
+    refused("multiplier_open_drain.spice", 4, "XMN: drain is on no net, Yn connects to nothing else");
+}
+
+#[test]
+fn multiplier_with_source_on_no_net() {
+    refused("multiplier_open_source.spice", 4, "XMP: source is on no net, Sp connects to nothing else");
+}
+
+#[test]
+fn multiplier_with_floating_gate() {
+    refused("multiplier_floating_gate.spice", 3, "XMN: floating gate, net An is driven by nothing");
+}
+
+#[test]
+fn fingers_with_drain_on_no_net() {
+    refused("fingers_open_drain.spice", 4, "XMP: drain is on no net, Yp connects to nothing else");
+}
+
+#[test]
 fn multipliers_disagree() {
     refused("multiplier_disagree.spice", 4, "XMP: m=2 and mult=1 disagree");
 }
@@ -274,6 +299,38 @@ fn no_fingers() {
 }
 
 #[test]
+fn latin1_comment_line() {
+    let bytes = std::fs::read(format!("{REPO}/{}", case("latin1_comment.spice"))).unwrap();
+    assert!(std::str::from_utf8(&bytes).is_err() && bytes.iter().filter(|&&b| b >= 0x80).count() == 1);
+    drawn_as_inverter("latin1_comment.spice", "ncl_latin_1");
+}
+
+#[test]
+fn latin1_inline_comments() {
+    drawn_as_inverter("latin1_inline.spice", "ncl_inline_1");
+}
+
+#[test]
+fn latin1_net_name() {
+    refused("latin1_name.spice", 5, "byte 0xE9 in column 6 is not UTF-8");
+}
+
+#[test]
+fn latin1_after_dollar_in_a_word() {
+    refused("latin1_dollar.spice", 4, "byte 0xE9 in column 55 is not UTF-8");
+}
+
+#[test]
+fn instance_of_another_cell() {
+    refused("instance.spice", 3, "X1: an instance of subcircuit ncl_inv_1, and instances of other cells are not read");
+}
+
+#[test]
+fn instance_of_a_kit_cell() {
+    refused("instance_kit.spice", 3, "X1: an instance of subcircuit sky130_fd_sc_hd__buf_1, and instances of other cells are not read");
+}
+
+#[test]
 fn param_line() {
     refused("param.spice", 2, ".param is not evaluated");
 }
@@ -296,6 +353,76 @@ fn other_control_line() {
 #[test]
 fn subckt_parameter() {
     refused("subckt_parameter.spice", 2, "wp=1.3 on the .subckt line is not read");
+}
+
+// one name in several files
+
+/// Synthesises several netlists on one command line into a fresh folder.
+fn synthesise_all(names: &[&str], test: &str) -> (common::Run, PathBuf) {
+    let out = folder("reader", test);
+    let mut args = vec!["--template".to_string(), format!("{REPO}/template"), "--out".to_string(), out.display().to_string()];
+    args.extend(names.iter().map(|name| format!("{REPO}/{}", case(name))));
+    (run(args), out)
+}
+
+fn written(out: &Path) -> Vec<String> {
+    files_under(out).iter().map(|p| p.strip_prefix(out).unwrap().display().to_string()).collect()
+}
+
+fn drawn_files(cell: &str) -> Vec<String> {
+    let mut files = vec![format!("lef/{cell}.lef"), format!("mag/{cell}.mag"), format!("reports/{cell}.order.toml"), format!("reports/{cell}.yield.toml")];
+    files.sort();
+    files
+}
+
+#[test]
+fn one_name_in_two_files() {
+    let (result, out) = synthesise_all(&["repeat_first.spice", "suffix.spice", "repeat_second.spice"], "repeat");
+    assert_eq!(result.code, Some(1), "{}", result.stderr);
+    let (first, second) = (format!("{REPO}/{}", case("repeat_first.spice")), format!("{REPO}/{}", case("repeat_second.spice")));
+    for expected in [
+        format!("{first}:2: subckt ncl_repeat_1 is also in {second}:3, so no cell of this name is written"),
+        format!("{second}:3: subckt ncl_repeat_1 is also in {first}:2, so no cell of this name is written"),
+    ] {
+        assert!(result.stderr.lines().any(|l| l == format!("error: {expected}")), "no '{expected}' in\n{}", result.stderr);
+    }
+
+    // the distinct cell is still drawn, as beside any other bad file
+    assert_eq!(written(&out), drawn_files("ncl_suffix_1"));
+}
+
+#[test]
+fn one_name_in_two_cases() {
+    let (result, out) = synthesise_all(&["repeat_case.spice", "repeat_first.spice"], "repeat_case");
+    assert_eq!(result.code, Some(1), "{}", result.stderr);
+    let (upper, lower) = (format!("{REPO}/{}", case("repeat_case.spice")), format!("{REPO}/{}", case("repeat_first.spice")));
+    for expected in [
+        format!("{upper}:4: subckt NCL_REPEAT_1 is also in {lower}:2 as ncl_repeat_1"),
+        format!("{lower}:2: subckt ncl_repeat_1 is also in {upper}:4 as NCL_REPEAT_1"),
+    ] {
+        assert!(result.stderr.contains(&expected), "no '{expected}' in\n{}", result.stderr);
+    }
+    assert_eq!(written(&out), Vec::<String>::new());
+}
+
+#[test]
+fn one_file_given_twice() {
+    let (result, out) = synthesise_all(&["suffix.spice", "suffix.spice"], "repeat_file");
+    assert_eq!(result.code, Some(1), "{}", result.stderr);
+    let input = format!("{REPO}/{}", case("suffix.spice"));
+    let expected = format!("error: {input}:2: subckt ncl_suffix_1 is also in {input}:2, so no cell of this name is written");
+    assert_eq!(result.stderr.lines().filter(|l| *l == expected).count(), 2, "{}", result.stderr);
+    assert_eq!(written(&out), Vec::<String>::new());
+}
+
+#[test]
+fn names_apart_are_each_drawn() {
+    let (result, out) = synthesise_all(&["repeat_first.spice", "suffix.spice"], "repeat_apart");
+    assert_eq!(result.code, Some(0), "{}", result.stderr);
+    let mut files = drawn_files("ncl_repeat_1");
+    files.extend(drawn_files("ncl_suffix_1"));
+    files.sort();
+    assert_eq!(written(&out), files);
 }
 
 // provenance

@@ -83,6 +83,13 @@ fn garbled_network_fails() {
 }
 
 #[test]
+fn one_subckt_name_twice() {
+    // the twins are apart on the command line, so only the sorted order brings them together
+    rejected("twice", &["twin_first", "nand2", "twin_second"], "twin_second", 3, &format!("subckt twin is also in {}", case("twin_first")));
+    rejected("twice_reversed", &["twin_second", "nand2", "twin_first"], "twin_first", 2, &format!("subckt twin is also in {}", case("twin_second")));
+}
+
+#[test]
 fn small_network_end_to_end() {
     let build = folder("end_to_end");
     let stale = build.join("worker_5").join("mag").join("old.mag");

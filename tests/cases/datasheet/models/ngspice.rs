@@ -1,0 +1,7 @@
+use std::path::{Path, PathBuf};
+
+pub fn model_includes(process: &str) -> Result<Vec<PathBuf>, String> {
+    let root = std::env::var("PDK_ROOT").map_err(|_| "PDK_ROOT is not set".to_string())?;
+    let ngspice = Path::new(&root).join("sky130A/libs.tech/ngspice");
+    Ok(vec![ngspice.join("sky130.lib.spice"), ngspice.join(format!("corners/{process}.spice"))])
+}

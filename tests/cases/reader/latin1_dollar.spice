@@ -1,0 +1,5 @@
+* ncl_latin_dollar_1: ncl_inv_1 with a $ inside a word, which starts no comment, before a Latin-1 byte
+.subckt ncl_latin_dollar_1 A VGND VNB VPB VPWR Y
+XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.3 l=0.15$é
+.ends

@@ -11,13 +11,18 @@ or a second cut could not be had is listed in the cell's yield report.
 
 ## Use
 
-On a fresh machine with the PDK in `$PDK_ROOT`, Magic, KLayout's Python module in `$PYTHON_EXE`, a Rust toolchain and
-`signoff` on the path:
+`make` needs the SKY130 PDK in `$PDK_ROOT` (sky130A with its Magic set-up, combined models and sky130_fd_sc_hd), a
+Rust toolchain (cargo), Magic and KLayout's Python module in `$PYTHON_EXE`. `make check` needs as well ngspice, Icarus
+Verilog (iverilog and vvp), Yosys, OpenROAD, the OpenROAD-flow-scripts flow folder in `$FLOW_HOME` (its sky130hd
+platform's `setRC.tcl` and `sky130hd.lyt`), python3, git, patch and `signoff` on the path, and `signoff` runs Magic,
+Netgen and KLayout itself. `.ci/run` takes `/opt/pdk`, `/opt/orfs/flow` and `/opt/eda/bin/python3` where the three
+variables are not set, installs make, rsync, patch and git from Debian where they are missing, and stops before
+building anything when any other tool or kit file is missing, naming each one.
 
 | command | does |
 |---|---|
 | `make` | builds the synthesiser, synthesises every cell into `build/mag` and `build/lef`, and has Magic stream `build/gds` |
-| `make check` | the test command: unit, bad-input, router, study, characteriser and generator tests, the tap implant and tie checks, the relaxed-rule deck, the pin-access test, the contact and ordering studies, the sample of generated networks through signoff's layout checks, characterisation, the hand estimate, the kit comparison, the block and its Icarus bench, and `signoff run signoff/ncl.toml` |
+| `make check` | the test command: unit, bad-input, router, study, characteriser and generator tests, the tap implant and tie checks, the relaxed-rule deck, the pin-access test, the contact and ordering studies, the sample of generated networks through signoff's layout checks, characterisation, the hand estimate, the kit comparison, the block and its Icarus bench, `signoff run signoff/ncl.toml`, and the second checks of the state-holding bench and the block |
 | `make lef` | renews the committed `lef/*.lef` from a fresh build (the sign-off compares them with the rebuilt copies) |
 | `make relaxed` | the relaxed-rule deck over every cell's GDS, after its own tests (`doc/relaxed_deck.rst`) |
 | `make pins` | OpenROAD's pin access on every cell in four orientations, written to `doc/studies/pins.rst` |
@@ -29,9 +34,12 @@ On a fresh machine with the PDK in `$PDK_ROOT`, Magic, KLayout's Python module i
 | `make liberty` | renews the committed `lib/*.lib` and the specify blocks of `cells/*.v` from a fresh characterisation |
 | `make models` | fails when a model's specify block is not the one that the committed typical Liberty gives |
 | `make hand` | the TH22 A to Q delay of the typical Liberty beside a two-stage hand estimate |
-| `make kit` | ncl_th22_1 and ncl_th12_1 beside the kit's maj3_1 fed back and or2_1, written to `doc/studies/kit.rst` |
+| `make kit` | ncl_th22_1 and ncl_th12_1 beside the kit's maj3_1 fed back and or2_1, written to `doc/studies/kit.rst`, with or2_1's delays beside the kit's own tt Liberty |
 | `make datasheets RUN="..."` | the pages of `doc/datasheets/` from the Liberty files, the reports and the kit study |
 | `make block` | adder4 through Yosys and OpenROAD into `build/block`, its GDS and its timing (`doc/block.rst`) |
+| `make block-second` | adder4's DATA and NULL paths beside a sum of the Liberty arcs at OpenSTA's slews and loads, and its area, taps and utilisation beside the sums from its DEF and the cells' LEF, after its own tests |
+| `make block-devices` | the device count of adder4's routed lvs in the last `signoff run` beside the count from the cells' schematics |
+| `make hold` | the state-holding bench's figures of the last `signoff run` beside each hold state's static trip, and its drift on ncl_th22_1 without the hold network beside a leakage-over-capacitance figure (`doc/benches.rst`), after its own tests |
 | `make icarus` | the Icarus bench of the routed adder4, after its own tests |
 | `make narrow CELL=name` | remakes one cell only, the build of a planted fault |
 | `make bench` | times the synthesis of the cells over repeated runs (`BENCH_RUNS`, 20 by default), then each generated network once |
