@@ -1,10 +1,16 @@
 #!/usr/bin/env python3
+import itertools
 import random
 import sys
 from pathlib import Path
 
+GENERATOR = "scripts/gen_networks.py"
 SEED = 4231
 COUNT = 200
+NCL_SEED = 5113
+NCL_VARIANTS = 3
+STACK_SEED = 6007
+STACK_COUNT = 48
 INPUTS = "ABCDE"
 SMALLEST = 2
 LARGEST = 8
@@ -137,19 +143,309 @@ def generate(index, rng):
     )
 
 
+# static THmn gates: set network T from qb to VGND, hold Q(x1 + ... + xn) below it; reset x1 ... xn in series from
+# qb to VPWR, and hold !Q !T as the dual of T under a Q pfet
+SET_WIDTH = 0.42
+OUTPUT_NFET = 0.65
+OUTPUT_PFET = 1.3
+SMALLEST_GATE = 16
+LARGEST_GATE = 32
+NAME_STEMS = ["m", "x", "s", "int", "k", "node", "w", "t"]
+QB_NAMES = ["qb", "qn", "nq", "qbar", "z", "inv_in"]
+
+
+def threshold(weights, m, inputs):
+    if m <= 0:
+        return "one"
+    if m > sum(weights):
+        return None
+    if len(inputs) == 1:
+        return ("leaf", inputs[0])
+    taken = threshold(weights[1:], m - weights[0], inputs[1:])
+    left = threshold(weights[1:], m, inputs[1:])
+    first = ("leaf", inputs[0]) if taken == "one" else None if taken is None else ("series", [("leaf", inputs[0]), taken])
+    parts = [part for part in (first, left) if part is not None]
+    return parts[0] if len(parts) == 1 else ("parallel", parts)
+
+
+def flatten(tree):
+    if tree[0] == "leaf":
+        return tree
+    parts = []
+    for part in map(flatten, tree[1]):
+        parts.extend(part[1] if part[0] == tree[0] else [part])
+    return (tree[0], parts)
+
+
+def leaves(tree):
+    return 1 if tree[0] == "leaf" else sum(leaves(part) for part in tree[1])
+
+
+def truth(weights, m):
+    return tuple(int(sum(w for w, bit in zip(weights, bits) if bit) >= m) for bits in itertools.product([0, 1], repeat=len(weights)))
+
+
+def canonical(table, n):
+    def permuted(order):
+        return tuple(table[sum(((k >> (n - 1 - order[j])) & 1) << (n - 1 - j) for j in range(n))] for k in range(2**n))
+
+    return min(permuted(order) for order in itertools.permutations(range(n)))
+
+
+def essential(table, n):
+    return all(any(table[k] != table[k ^ (1 << (n - 1 - i))] for k in range(2**n)) for i in range(n))
+
+
+# weights are listed heaviest first with trailing ones left off, as in TH34w2 or TH44w322
+def gate_name(m, weights):
+    listed = "".join(str(w) for w in weights).rstrip("1")
+    return f"TH{m}{len(weights)}" + (f"w{listed}" if listed else "")
+
+
+def functions():
+    found = {}
+    for n in range(2, 6):
+        for m in range(2, n + 1):
+            choices = [w for w in itertools.product(range(1, m + 1), repeat=n) if list(w) == sorted(w, reverse=True)]
+            for weights in sorted(choices, key=lambda w: (sum(w), w)):
+                table = truth(weights, m)
+                key = (n, canonical(table, n))
+                if key in found or not essential(table, n) or all(w >= m for w in weights):
+                    continue
+                tree = flatten(threshold(list(weights), m, "ABCDE"[:n]))
+                devices = 2 * leaves(tree) + 2 * n + 4
+                if SMALLEST_GATE <= devices <= LARGEST_GATE:
+                    found[key] = (gate_name(m, weights), m, weights, tree, devices)
+    return list(found.values())
+
+
+def expression(tree, top=True):
+    if tree[0] == "leaf":
+        return tree[1]
+    if tree[0] == "series":
+        return "".join(expression(part, False) for part in tree[1])
+    text = " + ".join(expression(part, False) for part in tree[1])
+    return text if top else f"({text})"
+
+
+def shuffled(rng, tree):
+    if tree[0] == "leaf":
+        return tree
+    parts = [shuffled(rng, part) for part in tree[1]]
+    rng.shuffle(parts)
+    return (tree[0], parts)
+
+
+def microns(value):
+    text = f"{value:g}"
+    return text if "." in text else f"{text}.0"
+
+
+class Namer:
+    def __init__(self, rng, plain):
+        self.rng = rng
+        self.plain = plain
+        self.taken = set()
+
+    def __call__(self, stem):
+        if self.plain:
+            count = 1
+            while f"{stem}{count}" in self.taken:
+                count += 1
+            name = f"{stem}{count}"
+        else:
+            name = f"{self.rng.choice(NAME_STEMS)}{self.rng.randint(1, 99)}"
+            while name in self.taken:
+                name = f"{self.rng.choice(NAME_STEMS)}{self.rng.randint(1, 99)}"
+        self.taken.add(name)
+        return name
+
+
+class Rows:
+    def __init__(self, namer):
+        self.namer = namer
+        self.devices = []
+        self.names = set()
+
+    def device(self, kind, drain, gate, source, width, name=None):
+        body, model = ("VNB", NFET) if kind == "N" else ("VPB", PFET)
+        count = 1
+        while f"X{kind}{gate.upper()}{count}" in self.names:
+            count += 1
+        name = name or f"X{kind}{gate.upper()}{count}"
+        self.names.add(name)
+        self.devices.append(f"{name} {drain} {gate} {source} {body} {model} w={microns(width)} l=0.15")
+
+    def wire(self, kind, tree, top, bottom, stem, width):
+        if tree[0] == "leaf":
+            self.device(kind, top, tree[1], bottom, width)
+        elif tree[0] == "series":
+            nets = [top] + [self.namer(stem) for _ in tree[1][1:]] + [bottom]
+            for part, upper, lower in zip(tree[1], nets, nets[1:]):
+                self.wire(kind, part, upper, lower, stem, width)
+        else:
+            for part in tree[1]:
+                self.wire(kind, part, top, bottom, stem, width)
+
+
+def ncl_gate(index, rng, function, variant):
+    name, m, weights, tree, devices = function
+    inputs = "ABCDE"[: len(weights)]
+    plain = variant == 0
+    written = expression(tree)
+    namer = Namer(rng, plain)
+    qb = "qb" if plain else rng.choice(QB_NAMES)
+    namer.taken.update({qb, "Q"})
+    if not plain:
+        tree = shuffled(rng, tree)
+    every = ("parallel", [("leaf", x) for x in inputs])
+    alone = ("series", [("leaf", x) for x in inputs])
+    rows = Rows(namer)
+    rows.wire("N", tree, qb, "VGND", "nset", SET_WIDTH)
+    hold = namer("nhold")
+    rows.device("N", qb, "Q", hold, SET_WIDTH)
+    rows.wire("N", shuffled(rng, every) if not plain else every, hold, "VGND", "nhold", SET_WIDTH)
+    rows.wire("P", shuffled(rng, alone) if not plain else alone, qb, "VPWR", "pset", SET_WIDTH)
+    hold = namer("phold")
+    rows.device("P", qb, "Q", hold, SET_WIDTH)
+    rows.wire("P", dual(tree), hold, "VPWR", "phold", SET_WIDTH)
+    rows.device("N", "Q", qb, "VGND", OUTPUT_NFET, "XNO")
+    rows.device("P", "Q", qb, "VPWR", OUTPUT_PFET, "XPO")
+    lines = rows.devices
+    if not plain:
+        rng.shuffle(lines)
+    assert len(lines) == devices
+    cell = f"ncl_{index:03d}"
+    total = " + ".join(f"{w}{x}" if w > 1 else x for w, x in zip(weights, inputs))
+    how = "the plain form" if plain else "devices shuffled and inner nets renamed"
+    return "\n".join(
+        [
+            f"* {cell}: generated by {GENERATOR} with seed {NCL_SEED}, {name}, set when {total} >= {m}",
+            f"* Q = {written} + Q({' + '.join(inputs)}), {devices} devices with the output inverter, {how}",
+            f".subckt {cell} {' '.join(inputs)} Q VGND VNB VPB VPWR",
+            *lines,
+            ".ends",
+            "",
+        ]
+    )
+
+
+def ncl_family():
+    rng = random.Random(NCL_SEED)
+    gates = []
+    for function in functions():
+        for variant in range(NCL_VARIANTS):
+            gates.append(ncl_gate(len(gates), rng, function, variant))
+    return gates
+
+
+# static complementary gates: N a series-parallel network of distinct inputs, P its dual of 1.0 pfets that fold in two
+STACK_PFET = 1.0
+STACK_NFETS = [0.42, 0.5, 0.55, 0.65]
+STACK_INPUTS = "ABCDEFGH"
+INVERTED_SHARE = 0.25
+
+
+def stack(tree):
+    if tree[0] == "leaf":
+        return 1
+    depths = [stack(part) for part in tree[1]]
+    return sum(depths) if tree[0] == "series" else max(depths)
+
+
+def stack_gate(index, rng):
+    depth = 2 + index % 3
+    while True:
+        size = rng.randint(max(depth, 3), min(len(STACK_INPUTS), 2 * depth + 1))
+        tree = flatten(series_parallel(rng, size))
+        if max(stack(tree), stack(dual(tree))) == depth and min(stack(tree), stack(dual(tree))) >= 1:
+            break
+    names = iter(rng.sample(STACK_INPUTS[:size], size))
+    inputs = sorted(STACK_INPUTS[:size])
+
+    def name(part):
+        return ("leaf", next(names)) if part[0] == "leaf" else (part[0], [name(p) for p in part[1]])
+
+    tree = name(tree)
+    inverted = rng.random() < INVERTED_SHARE
+    nfet = rng.choice(STACK_NFETS)
+    rows = Rows(Namer(rng, True))
+    stage = "yb" if inverted else "Y"
+    rows.wire("N", tree, stage, "VGND", "n", nfet)
+    rows.wire("P", dual(tree), stage, "VPWR", "p", STACK_PFET)
+    function = f"!({expression(tree)})"
+    if inverted:
+        rows.device("N", "Y", stage, "VGND", nfet, "XNO")
+        rows.device("P", "Y", stage, "VPWR", STACK_PFET, "XPO")
+        function = expression(tree)
+    cell = f"stack_{index:03d}"
+    deepest = f"N stack {stack(tree)}, P stack {stack(dual(tree))}"
+    return "\n".join(
+        [
+            f"* {cell}: generated by {GENERATOR} with seed {STACK_SEED}, Y = {function}",
+            f"* {deepest}, nfets {microns(nfet)}, pfets {microns(STACK_PFET)} folding into two fingers"
+            + (", with an output inverter" if inverted else ""),
+            f".subckt {cell} {' '.join(inputs)} Y VGND VNB VPB VPWR",
+            *rows.devices,
+            ".ends",
+            "",
+        ]
+    )
+
+
+def stack_family():
+    rng = random.Random(STACK_SEED)
+    return [stack_gate(index, rng) for index in range(STACK_COUNT)]
+
+
+def net_family():
+    rng = random.Random(SEED)
+    return [generate(index, rng) for index in range(COUNT)]
+
+
+# FNV-1a over each file's name, a zero byte and its text, in name order; the routing study computes the same
+def digest(files):
+    value = 0xCBF29CE484222325
+    for name, text in files:
+        for byte in name.encode() + b"\0" + text.encode():
+            value = ((value ^ byte) * 0x100000001B3) & 0xFFFFFFFFFFFFFFFF
+    return f"{value:016x}"
+
+
+FAMILIES = [
+    ("net", "Generated networks", "net_", SEED, 98, net_family),
+    ("ncl", "NCL threshold gates", "ncl_", NCL_SEED, 95, ncl_family),
+    ("stack", "Folded stacks", "stack_", STACK_SEED, 95, stack_family),
+]
+
+
 def main():
     if len(sys.argv) != 2:
         print("usage: gen_networks.py FOLDER", file=sys.stderr)
         return 2
     folder = Path(sys.argv[1])
     folder.mkdir(parents=True, exist_ok=True)
-    for stale in folder.glob("net_*.spice"):
-        stale.unlink()
-    rng = random.Random(SEED)
-    for index in range(COUNT):
-        text = generate(index, rng)
-        (folder / f"net_{index:03d}.spice").write_text(text)
-    print(f"{COUNT} networks in {folder}")
+    manifest = []
+    for family, title, prefix, seed, bound, make in FAMILIES:
+        for stale in folder.glob(f"{prefix}*.spice"):
+            stale.unlink()
+        files = [(f"{prefix}{index:03d}.spice", text) for index, text in enumerate(make())]
+        for file, text in files:
+            (folder / file).write_text(text)
+        manifest += [
+            "[[family]]",
+            f'name = "{family}"',
+            f'title = "{title}"',
+            f'prefix = "{prefix}"',
+            f'generator = "{GENERATOR}"',
+            f"seed = {seed}",
+            f"count = {len(files)}",
+            f"bound = {bound}",
+            f'digest = "{digest(files)}"',
+            "",
+        ]
+        print(f"{len(files)} {family} networks in {folder}")
+    (folder / "families.toml").write_text("\n".join(manifest[:-1]) + "\n")
     return 0
 
 
