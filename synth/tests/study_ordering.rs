@@ -279,9 +279,10 @@ fn generated_networks_are_read() {
         .unwrap()
         .map(|e| e.unwrap().path())
         .filter(|p| p.extension().is_some_and(|e| e == "spice"))
+        .filter(|p| p.file_name().is_some_and(|name| name.to_string_lossy().starts_with("net_")))
         .collect();
     paths.sort();
-    assert!(paths.len() >= 200, "{} networks", paths.len());
+    assert_eq!(paths.len(), 200, "{} networks of the ordering study's family", paths.len());
     for path in &paths {
         let cell = artworksynth::netlist::read(path, &template).unwrap_or_else(|e| panic!("{e}"));
         let text = std::fs::read_to_string(path).unwrap();
