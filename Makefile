@@ -11,7 +11,7 @@ LIBS := lib/ncl_tt_025C_1v80.lib lib/ncl_ss_100C_1v60.lib
 MODELS := $(filter-out cells/ncl_tap_1.v,$(CELLS:%=cells/%.v))
 WORKERS ?= $(shell nproc)
 
-.PHONY: all cells narrow lef check test taps relaxed deck contacts ordering pins signoff bench clean extract characterise liberty models hand datasheets kit block block-synth adder4-netlist icarus
+.PHONY: all cells narrow lef check test taps relaxed deck contacts ordering pins signoff bench clean extract characterise liberty models hand datasheets kit block block-synth adder4-netlist slice icarus
 
 all: cells
 
@@ -106,7 +106,7 @@ pins: cells
 
 # the netlists that the characteriser and signoff's arcs both simulate
 extract: cells
-	signoff extract signoff/ncl.toml
+	signoff extract signoff/ncl.toml $(CELLS)
 
 # Liberty of every corner of signoff/ncl.limits.toml, one ngspice process for each cell and corner
 characterise: $(CHARACTERISE) extract
@@ -143,28 +143,40 @@ kit: extract
 	$(PYTHON) tests/test_kit_compare.py
 	scripts/open_figure.sh study:kit $(PYTHON) scripts/kit_compare.py --workers 2 --page doc/studies/kit.rst
 
-# the block: Yosys on the structural Verilog, then OpenROAD step by step, then the GDS from the DEF and the cells' GDS
-BLOCK := build/block
-BLOCK_ENV = RESULTS_DIR=$(BLOCK) LIBERTY=lib/ncl_tt_025C_1v80.lib SITE_LEF=lef/ncl_site.lef CELL_LEFS="$(CELLS:%=lef/%.lef)" CORE_SITES=118 CORE_ROWS=17
+# the block: Yosys on the structural Verilog, then OpenROAD step by step, then the GDS from the DEF and the cells' GDS;
+# the slice is the same flow on a width of one (make slice)
+DESIGN ?= adder4
+BLOCK ?= build/block
+CORE_SITES ?= 118
+CORE_ROWS ?= 17
+BLOCK_ENV = DESIGN=$(DESIGN) RESULTS_DIR=$(BLOCK) LIBERTY=lib/ncl_tt_025C_1v80.lib SITE_LEF=lef/ncl_site.lef CELL_LEFS="$(CELLS:%=lef/%.lef)" CORE_SITES=$(CORE_SITES) CORE_ROWS=$(CORE_ROWS)
 OPENROAD = $(BLOCK_ENV) openroad -exit -no_init -threads 1
+SLICE = DESIGN=slice BLOCK=build/slice CORE_SITES=62 CORE_ROWS=9
 
 # the committed structural Verilog must be what its generator writes; a planted fault patches the committed file
 adder4-netlist:
-	mkdir -p $(BLOCK)
-	$(PYTHON) block/gen_adder4.py --out $(BLOCK)/adder4.v
-	@cmp -s block/adder4.v $(BLOCK)/adder4.v || { echo "block/adder4.v is not what block/gen_adder4.py writes; run $(PYTHON) block/gen_adder4.py --out block/adder4.v"; exit 1; }
+	mkdir -p build/netlists
+	$(PYTHON) block/gen_adder4.py --out build/netlists/adder4.v
+	$(PYTHON) block/gen_adder4.py --bits 1 --top slice --out build/netlists/slice.v --spice build/netlists/slice.spice
+	@for file in adder4.v slice.v slice.spice; do \
+		cmp -s block/$$file build/netlists/$$file || { echo "block/$$file is not what block/gen_adder4.py writes; run $(PYTHON) block/gen_adder4.py as make adder4-netlist does, with --out block/"; exit 1; }; \
+	done
 
 block-synth:
 	mkdir -p $(BLOCK)
-	$(BLOCK_ENV) NETLIST=block/adder4.v yosys -q -l $(BLOCK)/1_synth.log -c block/flow/synth.tcl
+	$(BLOCK_ENV) NETLIST=block/$(DESIGN).v yosys -q -l $(BLOCK)/1_synth.log -c block/flow/synth.tcl
 
 block: block-synth cells
 	@test -f "$(FLOW_HOME)/platforms/sky130hd/setRC.tcl" || { echo "FLOW_HOME='$(FLOW_HOME)' holds no platforms/sky130hd/setRC.tcl; set FLOW_HOME to the OpenROAD-flow-scripts flow folder"; exit 1; }
 	for step in floorplan tapcell pdn place route finish timing; do \
 		$(OPENROAD) -log $(BLOCK)/$$step.log block/flow/$$step.tcl > /dev/null || { tail -20 $(BLOCK)/$$step.log; exit 1; }; \
 	done
-	$(PYTHON) block/flow/def2gds.py --def $(BLOCK)/6_final.def --lefs $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef lef/ncl_site.lef $(CELLS:%=lef/%.lef) --gds $(CELLS:%=build/gds/%.gds) --top adder4 --out $(BLOCK)/6_final.gds
+	$(PYTHON) block/flow/def2gds.py --def $(BLOCK)/6_final.def --lefs $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef lef/ncl_site.lef $(CELLS:%=lef/%.lef) --gds $(CELLS:%=build/gds/%.gds) --top $(DESIGN) --out $(BLOCK)/6_final.gds
 	@grep -E '^[a-z_]+ = ' $(BLOCK)/timing.log
+
+# the 1-bit slice through the same flow (doc/block.rst)
+slice:
+	$(MAKE) --no-print-directory block $(SLICE)
 
 # the Icarus bench of adder4 on the routed netlist, after its own tests
 NETLIST ?= $(BLOCK)/6_final.v
@@ -192,8 +204,20 @@ hold: extract
 
 .PHONY: hold
 
+# the slice's wavefront bench: the tests of its judge and of its hand sum, and after signoff the hand sum of the
+# Liberty arcs beside the DATA cycle that the bench printed at tt_025C_1v80
+SLICE_FIGURES ?= build/signoff/ncl/spec/slice/tt_025C_1v80/post.log
+slice-bench:
+	$(PYTHON) tests/test_slice_judge.py
+	$(PYTHON) tests/test_slice_hand.py
+
+slice-hand:
+	$(PYTHON) scripts/slice_hand.py --lib lib/ncl_tt_025C_1v80.lib --figures $(SLICE_FIGURES)
+
+.PHONY: slice-bench slice-hand
+
 check:
-	@for step in cells test taps relaxed pins contacts ordering networks characterise models hand kit adder4-netlist block block-second icarus signoff hold block-devices; do \
+	@for step in cells test taps relaxed pins contacts ordering networks characterise models hand kit adder4-netlist block block-second slice slice-bench icarus signoff slice-hand hold block-devices; do \
 		start=$$(date +%s); \
 		$(MAKE) --no-print-directory $$step || exit 1; \
 		echo "step $$step took $$(( $$(date +%s) - start )) s"; \

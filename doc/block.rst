@@ -179,6 +179,234 @@ The figures are those of ``make icarus`` on ``build/block/6_final.v`` at commit 
 case 3), the article's XOR in bit 0 (R8), and the input register gated by its own completion (second review, case
 2). Each must make the bench fail, and each is a ``[[fault]]`` entry of ``signoff/ncl.toml``.
 
+The 1-bit slice
+---------------
+
+The slice is bit 0 of adder4 with its own input and output registers, their completion and the Ki/Ko handshake. It
+is written by the same generator from the same code (``block/gen_adder4.py --bits 1 --top slice``), so its logic is
+adder4's at a width of one and not a second design, and ``make adder4-netlist`` fails when ``block/slice.v`` or
+``block/slice.spice`` differs from what the generator writes. Its ports are those of adder4 with scalar operands.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - meaning
+   * - a_t, a_f, b_t, b_f, cin_t, cin_f
+     - input
+     - dual-rail operand bits and carry in
+   * - s_t, s_f, cout_t, cout_f
+     - output
+     - dual-rail sum and carry out
+   * - ki, ko, rst
+     - input, output, input
+     - as in adder4
+   * - VPWR, VGND
+     - supply
+     - pins on the met4 straps
+
+It differs from adder4 in size alone. The input register holds three dual-rail bits, so its completion tree is two
+TH22 gates, and the output register holds two, with one TH22. It has 38 logic cells (10 ncl_th22n_1, 10 ncl_th22_1,
+16 ncl_th12_1, 2 ncl_inv_1).
+
+``make slice`` runs the flow of adder4 with ``DESIGN=slice`` on a core of 9 rows of 62 sites and the same margins,
+taps and supply grid, and streams ``build/slice/6_final.gds`` the same way. The final step also writes the slice's
+abstract ``build/slice/slice.lef`` with OpenROAD's ``write_abstract_lef``. KLayout's DEF reader puts the block's pins
+on the pin purpose (datatype 16) alone, and Magic then does not join a pin's label to the wire that ends in it, so
+``def2gds.py`` draws every pin shape on the drawing purpose (datatype 20) as well. adder4's GDS gets the same shapes.
+
+The slice is a ``[[cell]]`` of ``signoff/ncl.toml`` with ``row = false``. Its schematic ``block/slice.spice`` lists
+the library cells' instances with the wells on the supplies, and lvs holds the routed layout to it. Its model
+``block/slice_model.v`` includes the cells' models and ``block/slice.v``, because signoff's logic check compiles one
+file. ``signoff extract`` writes ``build/extracted/slice.spice``, a flat netlist of the 388 transistors with the
+schematic's net names (the inner node of a cell becomes, for example, ``xoutput_register_0_qb``) and 1,560 capacitors,
+to ground and between nets, from Magic's extraction. It has no wire resistance, because the cell is extracted with
+signoff's default ``parasitics = "c"``. These counts were read from the netlist of ``make slice`` and
+``signoff extract signoff/ncl.toml slice`` at this change.
+
+The slice's wavefront bench
+---------------------------
+
+``benches/slice.sp`` runs the extracted slice through four wavefronts, DATA, NULL, DATA and NULL, in one ngspice
+process at each of tt_025C_1v80 and ss_100C_1v60. Logic built from XSPICE digital gates, flip-flops and delays in the
+deck plays the stages on either side and closes the handshake, so every input change answers ko and every ki change
+answers the outputs. rst is held high until 2 ns.
+
+The source sends cin, a and b in that order, 1, 6 and 11 ns after ko asks for a wavefront. The first DATA wavefront
+carries a = 1, b = 0 and cin = 0, which sets s_t and cout_f, and the second a = 0, b = 1 and cin = 1, which sets s_f
+and cout_t, so all six input rails and all four output rails switch. The 5 ns between inputs is longer than either
+cycle time at ss_100C_1v60, so an output set that did not wait for b would complete before b arrives. Each edge is a
+straight ramp of 0.633 ns from 0 to 100%. Its 20 to 80% time of 0.380 ns is that of ncl_th22n_1 Q rising, the slowest
+output transition of ``lib/ncl_ss_100C_1v60.lib`` at its load point of 6.979 fF, which is near the load of a stage's
+output register. Both corners use the same ramp. Each output carries 5 fF, a TH22N data pin and its wire, and ko
+carries 15 fF, four TH22N request pins and their wire.
+
+The sink drops ki 1 ns after the outputs complete DATA and raises it 1 ns after every output rail is NULL. After the
+second DATA wavefront, ki keeps asking for DATA until 20.5 us after ko asks for the next one. The input register takes
+the NULL wavefront meanwhile, and the output register's data inputs (s0_t, s0_f, c1_t and c1_f) return to NULL, so
+the output register holds DATA with A low and B high. Its hold network alone keeps qb driven in that state.
+
+The environment is not a Verilog module in ``d_cosim``, because Icarus cannot step back when ngspice rejects a time
+point. With a maximum step of 0.2 ns or more, ngspice 45 printed "time reversal in Icarus Shim VPI" errors, which
+would void the run in signoff, and with a step of 50 ps a run on the schematic took 12 minutes to reach 12.5 us of
+the 21 us. XSPICE's own logic steps back with the analog solution, so the deck lets the step grow to 5 ns and holds
+reltol at 1e-4. Over the first 80 ns of the extracted slice at tt_025C_1v80, every delay so taken was within 3 ps of a
+run with a 2 ps step. ``signoff sim`` of both corners on the extracted slice took 32 s, one process for each corner.
+
+The deck writes ``slice.waves`` with every port, the input register's rails (a_t_held and the others), the output
+register's data inputs and the inner node qb of each output register's TH22N. signoff maps these schematic names onto
+the extracted netlist's, so ko is judged against the input register itself.
+
+Judge
+~~~~~
+
+``benches/slice_judge.py`` runs as the bench's post script. It reads ``slice.waves`` from ``$SIGNOFF_DIR`` and vdd
+from ``SIGNOFF_VDD``, and a rail is high above half vdd. A wavefront starts at the first input rail that leaves the
+previous state and arrives at the time point at which the inputs are complete (DATA) or all NULL. The outputs of each
+wavefront are searched from the completion of the one before. A wavefront passes when all of the following hold.
+
+* The outputs complete it, a DATA wavefront with the rails of a + b + cin, at a later time point than its last input
+  and while ki asks for it.
+* Between one completion and the next, each output rail that the wavefront moves crosses half vdd once and no other
+  output rail crosses it.
+* ko falls at a later time point than the one at which the three input-register rails of a DATA wavefront are all set,
+  and rises at a later one than the one at which all six are NULL.
+* No pair of a, b, cin, s, cout or the input register's rails is 11 at any time point of the wavefront's span, which
+  runs from its start to the next wavefront's start.
+
+No wavefront counts when the two DATA wavefronts leave an input or output rail unexercised. A missing or empty file, a
+missing column, a line that is not numbers or has the wrong count, and time that goes back stop the judge with the
+file, the line and the problem, and no figure is printed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - wavefronts
+     - wavefronts that pass, of the four sent
+   * - data_cycle_ns
+     - the greater over the two DATA wavefronts of the time from the later of the last input's crossing of half vdd and
+       ki's last rise to the crossing of the output rail that completes the set
+   * - null_cycle_ns
+     - the same over the two NULL wavefronts, from the later of the last input's fall and ki's last fall, which for the
+       second is ki's fall at the end of the hold
+   * - ko_period_ns
+     - the greater of the time between ko's two falls and the time between its two rises
+   * - margin_mv
+     - the least distance from half vdd of every port rail and input-register rail at every time point more than 1 ns
+       from the rail's own crossings
+   * - drift_mv
+     - the greatest change of any of the four qb nodes over 20 us of the hold, from 0.2 us after the output register's
+       data inputs are all NULL, against each node's value at that start
+
+22 ns of the ko period are the source's own, 11 ns from ko to the last input in each half. The least margin on the
+extracted slice is that of b_t_held, which dips by 95 mV at tt_025C_1v80 while the other inputs return to NULL and
+the input register holds it with B low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt_025C_1v80
+     - ss_100C_1v60
+   * - wavefronts
+     - 4
+     - 4
+   * - data_cycle_ns
+     - 1.606
+     - 2.497
+   * - null_cycle_ns
+     - 2.128
+     - 3.155
+   * - ko_period_ns
+     - 25.44
+     - 26.91
+   * - margin_mv
+     - 804.6
+     - 720.5
+   * - drift_mv
+     - 0.009
+     - 0.002
+
+The figures are those of ``signoff sim`` of the bench, with the ``[[cell]]`` entry of the slice and the ``[[bench]]``
+entry ``slice`` (``deck = "benches/slice.sp"``, ``post = "python3 benches/slice_judge.py"``), on the extracted
+netlist of ``make slice`` at this change, before commit. With ``--schematic`` the DATA cycle is 0.783 ns at
+tt_025C_1v80 and 1.212 ns at ss_100C_1v60, half the extracted ones, because the schematic has no wire.
+
+``make slice-bench`` runs the judge's tests (``tests/test_slice_judge.py``), on waveforms written from the event list
+``tests/cases/slice/correct.events`` and its variants, and the tests of the hand sum below.
+
+Hand sum
+~~~~~~~~
+
+``scripts/slice_hand.py`` adds the rising arcs of ``lib/ncl_tt_025C_1v80.lib`` along the path of b_t, the last input
+of the second DATA wavefront, to s_f. The path runs through the input register's TH22N from A, TH12 x0_tt from B,
+TH22 x0_t, TH12 s0_tf, TH22 s0_f and the output register's TH22N, each from A. Each net's load is the Liberty
+capacitance of the pins on it plus 6 fF of wire, near the mean of 6.4 fF that Magic extracted for the six nets of the
+path, and s_f carries the bench's 5 fF as well. The first arc sees the bench's 0.380 ns edge, and each later arc the
+transition of the one before. The tables are read bilinearly within their points and linearly beyond them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - arc
+     - load (fF)
+     - delay (ns)
+   * - input_register_2
+     - ncl_th22n_1 A to Q
+     - 14.28
+     - 0.534
+   * - x0_tt_0
+     - ncl_th12_1 B to Q
+     - 9.15
+     - 0.198
+   * - x0_t_0
+     - ncl_th22_1 A to Q
+     - 12.83
+     - 0.203
+   * - s0_tf_0
+     - ncl_th12_1 A to Q
+     - 9.15
+     - 0.140
+   * - s0_f_0
+     - ncl_th22_1 A to Q
+     - 9.13
+     - 0.184
+   * - output_register_1
+     - ncl_th22n_1 A to Q
+     - 12.64
+     - 0.434
+
+The sum is 1.693 ns beside a data_cycle_ns of 1.606 ns at tt_025C_1v80, a ratio of 0.95. The script fails when the
+ratio lies outside 0.71 to 1.4, so a figure of twice or half the true one fails. ``make slice-hand`` runs it on the
+judge's output of the last ``signoff run`` (``build/signoff/ncl/spec/slice/tt_025C_1v80/post.log``), and
+``tests/test_slice_hand.py`` shows that a doubled figure fails. The sum above is that of ``make slice-hand`` on the
+tt_025C_1v80 output of the run of the table above.
+
+Planted faults
+~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - patch
+     - change
+     - bench on the schematic
+   * - ``tests/faults/slice_sum_swapped.patch``
+     - the output registers of s_t and s_f take each other's data input, in ``block/slice.v`` and
+       ``block/slice.spice``
+     - wavefronts 2 at both corners, as both DATA wavefronts complete on the wrong sum rail
+   * - ``tests/faults/slice_th22n_hold_removed.patch``
+     - ncl_th22n_1 without its six hold devices, RST's devices kept
+     - drift_mv 159.9 at tt_025C_1v80 and 796.3 at ss_100C_1v60. At ss_100C_1v60 the outputs also drift to NULL
+       at 19.4 us while ki asks for DATA, so wavefronts is 3 and margin_mv 0.3
+
+The results are those of ``signoff sim --schematic`` of the bench on a copy of the tree with each patch applied, at
+this change before commit.
+
 Second checks
 -------------
 

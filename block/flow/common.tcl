@@ -1,4 +1,4 @@
-set design adder4
+set design $::env(DESIGN)
 set results $::env(RESULTS_DIR)
 set platform $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 

@@ -51,6 +51,14 @@ def main():
     result = db.Layout()
     result.dbu = layout.dbu
     result.create_cell(args.top).copy_tree(top)
+
+    # the DEF reader puts a pin's shape on the pin purpose (datatype 16) alone, where Magic does not join its label to
+    # the wire that ends in it, so the pin is drawn as metal (datatype 20) too
+    block = result.cell(args.top)
+    for index in list(result.layer_indexes()):
+        info = result.get_info(index)
+        if info.datatype == 16:
+            block.shapes(result.layer(info.layer, 20)).insert(block.shapes(index))
     empty = [cell.name for cell in result.each_cell() if cell.is_empty()]
     if empty:
         fail(f"no layout for {', '.join(sorted(empty))}")

@@ -1,7 +1,7 @@
 yosys -import
 read_liberty -lib $::env(LIBERTY)
 read_verilog $::env(NETLIST)
-hierarchy -check -top adder4
+hierarchy -check -top $::env(DESIGN)
 check -assert
 flatten
 opt_clean -purge

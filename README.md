@@ -37,6 +37,9 @@ building anything when any other tool or kit file is missing, naming each one.
 | `make kit` | ncl_th22_1 and ncl_th12_1 beside the kit's maj3_1 fed back and or2_1, written to `doc/studies/kit.rst`, with or2_1's delays beside the kit's own tt Liberty |
 | `make datasheets RUN="..."` | the pages of `doc/datasheets/` from the Liberty files, the reports and the kit study |
 | `make block` | adder4 through Yosys and OpenROAD into `build/block`, its GDS and its timing (`doc/block.rst`) |
+| `make slice` | adder4's 1-bit slice (`block/slice.v`, written by the same generator) through the same flow into `build/slice`, with its GDS and abstract (`doc/block.rst`) |
+| `make slice-bench` | the tests of the slice bench's judge and of its hand sum |
+| `make slice-hand` | the Liberty arcs along the slice's DATA path beside the DATA cycle that the last `signoff run` gave at tt_025C_1v80 |
 | `make block-second` | adder4's DATA and NULL paths beside a sum of the Liberty arcs at OpenSTA's slews and loads, and its area, taps and utilisation beside the sums from its DEF and the cells' LEF, after its own tests |
 | `make block-devices` | the device count of adder4's routed lvs in the last `signoff run` beside the count from the cells' schematics |
 | `make hold` | the state-holding bench's figures of the last `signoff run` beside each hold state's static trip, and its drift on ncl_th22_1 without the hold network beside a leakage-over-capacitance figure (`doc/benches.rst`), after its own tests |
@@ -129,10 +132,21 @@ used in adder4 yet, which resets every register to NULL, so the routed check's u
 | ncl_th12_1 against or2_1 | delay 1.013 and energy per cycle 1.275 (bound 1.0 each), rows of `signoff/pending` | as above |
 | routed adder4, drc and lvs | pass, Magic and KLayout drc clean, lvs 1,224 devices matched; the block does not use ncl_th22d_1 yet, a row of `signoff/pending` | `signoff run signoff/ncl.toml` in `make check` at commit 0ac8566 |
 | Icarus bench of the routed adder4 | 512 of 512 combinations right, ki stalled 17 times in DATA and 13 times in NULL, no 11, no early completion, no operand lost | `make icarus` at commit 0ac8566 |
+| extracted 1-bit slice through DATA, NULL, DATA and NULL in ngspice, the handshake closed by the bench | 4 of 4 wavefronts at tt_025C_1v80 and at ss_100C_1v60, with no 11, no early completion and ko after the input register (`doc/block.rst`) | `signoff run signoff/ncl.toml` (spec row slice_wavefronts), see the CI run below |
+| the slice's DATA and NULL cycles (bound at most 4 ns each) | 1.606 and 2.128 ns at tt, 2.497 and 3.155 ns at ss | as above |
+| the slice's least rail margin while held (bound at least 600 mV) and its output register's drift over a 20 us hold (bound at most 10 mV) | 804.6 and 720.5 mV, 0.009 and 0.002 mV at tt and ss | as above |
+| the slice's DATA cycle at tt beside a sum of the Liberty arcs along its path | 1.606 ns against 1.693 ns, ratio 0.95 (bound 0.71 to 1.4) | `make slice-hand` |
+| the slice's planted patches | the sum's rails exchanged: 2 of 4 wavefronts at both corners; ncl_th22n_1 without its hold network: drift 159.9 mV at tt and 796.3 mV at ss, the outputs falling to NULL at 19.4 us at ss | faults `slice_sum_swapped` and `slice_th22n_hold_removed` of `signoff run`, and `signoff sim --schematic` for the drift |
 | the cin_t patch | caught: the outputs of operand 2 (a 11, b 2, cin 1) never complete DATA, and the bench stops at its 2,000 ns wait | the `adder4_cin_t_open` fault of `signoff run` |
 | adder4 area and cells | 128 logic cells of 1550.5 um2 and 1,036 taps on a core of 3206.4 um2, 48.4% used by logic | `make block` at commit 0ac8566 |
 | DATA and NULL paths to the request at tt, OpenSTA | 3.171 ns and 5.347 ns, 8.518 ns together (placement parasitics) | `make block` at commit 0ac8566 |
-| the reader's forms, `tests/cases/reader`: each read, or refused with file, line and reason | 41 of 41: 14 read, 11 of them drawn byte for byte as the library cell that they copy, and 27 refused with file, line and reason | `cargo test --release --locked --test reader` |
+| the reader's forms, `tests/cases/reader`: each read, or refused with file, line and reason | 55 of 55: 17 read, 14 of them drawn byte for byte as the library cell that they copy, and 38 refused with file, line and reason. The three `repeat_` netlists are read alone and refused when given together | `cargo test --release --locked --test reader` at commit 759338a |
+| the four answers of the review (`doc/netlist.rst`) | a Latin-1 byte in a comment is read and one in a net name refused with its line; `m=2` with an open drain refused as `m=1` is; one `.subckt` name in two files refused naming both, nothing written for it; an instance of another cell refused naming the subcircuit | as above |
+| state-holding disturbance beside each state's static trip (a slow ramp of the pulsed input) | 35 pairs agree within 2 mV below and 20 mV above the trip; ncl_th22_1 at tt 0.8240 V against the bench's 0.8262 V; a doubled, halved or swapped-sense figure fails | `make hold` at commit 759338a |
+| retention drift beside leakage over capacitance, ncl_th22_1 at ss without its hold network | bench 39.5 to 470.5 mV against 39.2 to 469.9 mV, ratios 0.876 to 1.055 (bound a factor of 4/3); with the hold network the drift is solver residue, so the point is the variant | as above |
+| adder4 DATA and NULL paths beside a sum of the Liberty arcs at OpenSTA's slews and loads | 3.1716 ns against 3.171 ns and 5.3481 ns against 5.347 ns (bound 0.5%); with rise and fall exchanged the sums are 5.4966 and 3.0904 ns and fail | `make block-second` at commit 759338a |
+| adder4 logic cells, taps, area, utilisation and lvs devices beside the sums from its DEF, the cells' LEF and schematics | 128, 1,036, 1550.448 um2, 48.35% and 1,224, each as OpenSTA and lvs give them | `make block-second` and `make block-devices` at commit 759338a |
+| or2_1's delays in the kit comparison beside the kit's own tt Liberty at the bench's slews and loads | 8 delays 9.4% to 14.7% above the Liberty on the combined models (bound 20%), and 0.6% below to 5.1% above on the kit's ngspice models (bound 10%); doubled delays and swapped edges fail | `make kit` at commit 759338a |
 | mixed-case and upper-case twins (`case_mixed.spice`, `case_upper.spice`) | byte-identical layout, LEF and both reports | `cargo test --release --locked --test reader` |
 
 Cell widths in sites moved twice. The pin keep-out (the block router's via pad held clear at every access point) took
@@ -170,7 +184,8 @@ following.
 `doc/template.rst` gives every number of the cell template with the rule that sets it. `doc/netlist.rst` gives the
 forms of SPICE that the reader takes and how it converts widths and names. `doc/relaxed_deck.rst` says how the
 relaxed-rule deck writes each rule. `doc/characterisation.rst` describes the characteriser and the specify blocks,
-`doc/benches.rst` the state-holding and tap benches, and `doc/block.rst` the adder4 block and its bench.
+`doc/benches.rst` the state-holding and tap benches, and `doc/block.rst` the adder4 block, its 1-bit slice and their
+benches.
 `doc/design_review.rst` lists the findings of the design reviews with the test or run that covers each.
 `doc/studies/` holds the contact, ordering, pin-access, routing and kit studies, and `doc/datasheets/` a page for
 each cell.
