@@ -108,12 +108,16 @@ pins: cells
 extract: cells
 	signoff extract signoff/ncl.toml $(CELLS)
 
-# Liberty of every corner of signoff/ncl.limits.toml, one ngspice process for each cell and corner
+# Liberty of every corner of signoff/ncl.limits.toml, one ngspice process for each cell and corner, swept at the index
+# grids of the committed lib/ncl_*.lib; a cell that they lack fails until make liberty gives it a grid
+CHARACTERISE_RUN = $(CHARACTERISE) --corners signoff/ncl.limits.toml --cells cells/library.toml $(CELLS:%=--cell %) --netlists build/extracted --lef build/lef --run build/characterise --out build/lib --workers $(WORKERS)
 characterise: $(CHARACTERISE) extract
-	$(CHARACTERISE) --corners signoff/ncl.limits.toml --cells cells/library.toml --netlists build/extracted --lef build/lef --run build/characterise --out build/lib --workers $(WORKERS)
+	$(CHARACTERISE_RUN) --grids lib
 
-# renews the committed Liberty files and the specify blocks taken from the typical one
-liberty: characterise
+# searches every cell's index grid afresh, then renews the committed Liberty files and the specify blocks taken from
+# the typical one
+liberty: $(CHARACTERISE) extract
+	$(CHARACTERISE_RUN)
 	cp $(LIBS:lib/%=build/lib/%) lib/
 	$(CHARACTERISE) specify --lib lib/ncl_tt_025C_1v80.lib $(MODELS)
 
@@ -204,6 +208,12 @@ hold: extract
 
 .PHONY: hold
 
+# every model in cells/ against its cell's logic in cells/library.toml, in Icarus, for every input vector and held value
+udp:
+	$(PYTHON) tests/test_udp.py
+
+.PHONY: udp
+
 # the slice's wavefront bench: the tests of its judge and of its hand sum, and after signoff the hand sum of the
 # Liberty arcs beside the DATA cycle that the bench printed at tt_025C_1v80
 SLICE_FIGURES ?= build/signoff/ncl/spec/slice/tt_025C_1v80/post.log
@@ -217,7 +227,7 @@ slice-hand:
 .PHONY: slice-bench slice-hand
 
 check:
-	@for step in cells test taps relaxed pins contacts ordering networks characterise models hand kit adder4-netlist block block-second slice slice-bench icarus signoff slice-hand hold block-devices; do \
+	@for step in cells test udp taps relaxed pins contacts ordering networks characterise models hand kit adder4-netlist block block-second slice slice-bench icarus signoff slice-hand hold block-devices; do \
 		start=$$(date +%s); \
 		$(MAKE) --no-print-directory $$step || exit 1; \
 		echo "step $$step took $$(( $$(date +%s) - start )) s"; \

@@ -75,6 +75,78 @@ extracted netlist of ncl_th22_1 with the same six devices deleted: its disturban
 tt_025C_1v80 and 0.63 to 0.67 V at ss_100C_1v60, and qb drifted by 38 to 454 mV in 20 us at ss_100C_1v60. A pulse
 of 1 ns instead of 10 ns parted the two cells by less, a least height of 0.88 against 0.81 V at tt_025C_1v80.
 
+ncl_th23_1, ncl_th33_1 and ncl_th44_1
+-------------------------------------
+
+``benches/hold_th23.sp``, ``hold_th33.sp`` and ``hold_th44.sp`` run as the TH22 bench does, with the same pulse,
+bisection, retention run and printed figures, and are judged by the same limits. A hold state of these gates is one
+in which the set condition is false and not every input is low, with Q at either value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - hold states
+     - states simulated
+     - pulses
+   * - ncl_th23_1
+     - 6
+     - 6
+     - 9
+   * - ncl_th33_1
+     - 12
+     - 6
+     - 6
+   * - ncl_th44_1
+     - 28
+     - 8
+     - 8
+
+An input is pulsed only where the pulse would complete the next wavefront if it went all the way, which is possible
+only in a state one input short of that wavefront. With Q high, these are the states with one input high, and that
+input is pulsed down. With Q low, they are the states one input below the threshold, and a low input is pulsed up.
+In ncl_th23_1 every hold state is of this kind. A state with Q low and one input high has two low inputs, and each is
+pulsed in its own run, so the bench prints nine disturbances. In ncl_th33_1 and ncl_th44_1 the states two or more
+inputs short of the wavefront are not simulated. No single input completes a wavefront from them, and they are held
+harder. Their hold network conducts through as many inputs in parallel as there are inputs at Q's rail, and the
+opposing set chain holds as many devices that are off. The states one input short therefore bound both figures of
+the others.
+
+This bound was checked once on the schematics, outside the benches, by pulsing every input that the wavefront lacks
+together in each of the other states (6 of ncl_th33_1 and 20 of ncl_th44_1). Their least disturbance was 0.921 V at
+tt_025C_1v80 and 0.878 V at ss_100C_1v60 in both cells, above those in the table below, and their greatest drift was
+0.002 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - ncl_th23_1
+     - ncl_th33_1
+     - ncl_th44_1
+   * - disturbance, least over the pulses, tt_025C_1v80
+     - at least 0.75 V
+     - 0.809 V
+     - 0.826 V
+     - 0.830 V
+   * - disturbance, least over the pulses, ss_100C_1v60
+     - at least 0.75 V
+     - 0.784 V
+     - 0.800 V
+     - 0.800 V
+   * - retention drift, greatest over the states and corners
+     - at most 10 mV
+     - 0.003 mV
+     - 0.003 mV
+     - 0.004 mV
+
+These figures are of the benches run on the schematics (``cells/NAME.spice``) with the combined models at this
+change, before commit, since the three cells have no layout yet. signoff will run the benches on the extracted
+netlists once the layouts exist. On the schematic of ncl_th33_1 with its eight hold devices deleted, the same bench
+gave disturbances of 0.63 to 0.67 V at tt_025C_1v80 and 0.59 to 0.65 V at ss_100C_1v60, and drifts of 94 to 698 mV,
+so both rows catch a cell that lost its hold network.
+
 Second checks
 -------------
 

@@ -3,15 +3,17 @@ Characterisation
 
 The characteriser is the workspace's second crate (``characteriser``, command ``characterise``). It reads the
 logic of each cell from ``cells/library.toml`` and its netlist from ``build/extracted/NAME.spice``, which
-``signoff extract signoff/ncl.toml`` writes and signoff's arcs check simulates again. The corners are read from the
-``[[corner]]`` tables of ``signoff/ncl.limits.toml``, and a corner named on the command line that the file lacks is
-an error. One Liberty file is written for each corner, ``lib/ncl_CORNER.lib``, after every cell of every corner has
-been simulated, so a failed run leaves the previous files as they were.
+``signoff extract signoff/ncl.toml`` writes and signoff's arcs check simulates again. The cells are those that the
+Makefile's ``CELLS`` names, each given with ``--cell``, in the order of ``cells/library.toml``, and a name that the
+file lacks is an error. The corners are read from the ``[[corner]]`` tables of ``signoff/ncl.limits.toml``, and a
+corner named on the command line that the file lacks is an error. One Liberty file is written for each corner,
+``lib/ncl_CORNER.lib``, after every cell of every corner has been simulated, so a failed run leaves the previous
+files as they were.
 
 .. code-block:: sh
 
-   make characterise      # build/lib/ncl_*.lib, WORKERS=N sets the pool
-   make liberty           # renews lib/ and the specify blocks of cells/*.v
+   make characterise      # build/lib/ncl_*.lib at the committed index grids, WORKERS=N sets the pool
+   make liberty           # searches the grids afresh and renews lib/ and the specify blocks of cells/*.v
 
 Each cell and corner is one ngspice process. Its deck includes the kit's models from ``libs.tech/combined`` once, in
 the order that signoff's own decks use, and its ``.control`` block steps through every sweep point with
@@ -89,8 +91,8 @@ finds no crossing fails the run in the same way, as does any ngspice error line.
      - charge from VPWR and VPB over the transient times vdd, less the load's C vdd squared on a rising output and
        less the leakage of the end state over the same time
    * - pin capacitance
-     - charge through the input's source over the transient divided by vdd, at the grid point nearest 0.04 ns and
-       0.005 pF, the greatest over the pin's arcs for each edge
+     - charge through the input's source over the transient divided by vdd, at the point of the candidate grid
+       nearest 0.04 ns and 0.005 pF, the greatest over the pin's arcs for each edge
    * - leakage
      - power from VPWR and VPB at the operating point of each stable state, with a nodeset of the held output;
        ``cell_leakage_power`` is their mean
@@ -110,6 +112,17 @@ simulated as well. A candidate is kept where a straight line between its neighbo
 2% and more than 1 ps in any delay or transition table of the cell, first along the slews at the base loads, then
 along the loads at the kept slews. The tables of one cell share one grid, with the template named after the cell.
 
+The search runs in ``make liberty`` alone, which renews the committed grids together with the Liberty files.
+``make characterise``, the step of ``make check``, passes ``--grids lib`` and sweeps each cell and corner at exactly
+the index values of its tables in ``lib/ncl_CORNER.lib``, with no candidate points and no search. Every delay,
+transition and power table of the cell must carry its own ``index_1`` and ``index_2``, because the templates hold
+placeholder indices, and all of them must agree. Where the committed grid lacks the candidate grid's point nearest
+0.04 ns and 0.005 pF, that point is swept as well, so that pin capacitance is measured where the search measures it.
+It is not written into the tables. A cell that the committed file lacks fails with the cell and the file, so a new
+cell gets its first grid from ``make liberty``. A missing or garbled index, tables on two grids and an index that
+does not rise through positive values fail with the file and line. signoff's ``rebuilt`` check then compares
+``build/lib`` with the committed files.
+
 Figures
 -------
 
@@ -117,17 +130,28 @@ Figures
    :header-rows: 1
 
    * - figure
-     - value
+     - search (``make liberty``)
+     - committed grids (``make characterise``)
    * - ngspice processes started
      - 10, one for each of the five logic cells and two corners
-   * - sweep points
-     - 3,178 at each corner (ncl_inv_1 244, ncl_th12_1 488, ncl_th22_1 490, ncl_th22n_1 978, ncl_th22d_1 978)
-   * - time, six cells at two corners
-     - 187 s on seven workers, the processes taking 1,019 s together
+     - 10
+   * - sweep points at tt_025C_1v80
+     - 3,178 (ncl_inv_1 244, ncl_th12_1 488, ncl_th22_1 490, ncl_th22n_1 978, ncl_th22d_1 978)
+     - 1,888 (222, 260, 202, 738, 466)
+   * - sweep points at ss_100C_1v60
+     - 3,178, as at tt_025C_1v80
+     - 1,724 (182, 200, 202, 738, 402)
+   * - time, six cells at two corners on two workers
+     - 477 s, the processes taking 951 s together
+     - 171 s, the processes taking 342 s together
 
-The times are those of ``make liberty WORKERS=7`` at commit d8e156b on the development machine while other jobs
-shared it, printed by the command itself for each process. The two-core time is the characterise step of the CI
-run in the README. The tap has no logic, so it is written with its area and supply pins only and is marked
+The search figures are those of ``make characterise WORKERS=2`` on a copy of commit 759338a, whose target then ran
+the search. The committed-grid figures are those of ``make characterise WORKERS=2`` on a copy of the same commit with
+this change, before commit, on the same extracted netlists. Both ran on the development machine while other jobs
+shared it, and the times are printed by the command itself. Each run wrote Liberty files identical byte for byte to
+the committed ``lib/ncl_*.lib``, and ``signoff run signoff/ncl.toml --only rebuilt`` passed after the second. The
+committed grids hold 8 to 11 slews and 6 to 10 loads a cell, against the 11 by 11 candidate points that the search
+sweeps for every arc. The tap has no logic, so it is written with its area and supply pins only and is marked
 ``dont_use``.
 
 The TH22 A to Q delay is set beside a hand estimate by ``make hand`` (``scripts/th22_hand.py``). Each of the two
@@ -168,11 +192,16 @@ Tests
 -----
 
 ``cargo test --release --locked -p characteriser`` runs ``characteriser/tests/characterise.rs`` on the inputs in
-``tests/cases/characterise``. A sweep point whose output never crosses 50%, an unparsed measure line, an ngspice
+``tests/cases/characterise`` and ``characteriser/tests/grid.rs`` on those in ``tests/cases/grid``. A sweep point whose output never crosses 50%, an unparsed measure line, an ngspice
 error line, a log that stops early, an output 0.19 V off its rail before the arc (0.17 V passes), a missing or
 incomplete extracted netlist, a device model that the kit lacks, an unknown or garbled corner file and an inconsistent
 cell description each fail with the file and the point. The slowest arc is picked with unequal delays given in three
-orders, and a bend candidate 2.1% off its straight line is kept while one 1.9% off is not. ``tests/test_th22_hand.py``
+orders, and a bend candidate 2.1% off its straight line is kept while one 1.9% off is not. The grid of a committed
+Liberty file is read from every table of a cell, and a garbled, missing or empty index, a table on a second grid, an
+index that falls or starts at zero, values that do not fit the index, a table indexed by load first, a cell missing
+from the file, a cell with no table, a missing file and a file of another corner each fail. A read grid is swept at
+exactly its points and the reference point, its tables are written on it with the capacitance of the reference
+point, a grid that holds the reference point adds none, and the search still sweeps all 121 candidate points. ``tests/test_th22_hand.py``
 checks the hand estimate's table lookup, its capacitances and its failures on missing or garbled inputs.
 
 Verilog delays

@@ -83,6 +83,14 @@ pub fn read(path: &Path) -> Result<Vec<Cell>, String> {
     Ok(cells)
 }
 
+// the cells named, in the file's order, or every cell when none is named
+pub fn select(cells: Vec<Cell>, names: &[String], path: &Path) -> Result<Vec<Cell>, String> {
+    if let Some(name) = names.iter().find(|name| !cells.iter().any(|cell| &cell.name == *name)) {
+        return Err(format!("{}: no cell {name}", path.display()));
+    }
+    Ok(cells.into_iter().filter(|cell| names.is_empty() || names.contains(&cell.name)).collect())
+}
+
 impl Cell {
     fn check(&self) -> Result<(), String> {
         let expr = match &self.logic {

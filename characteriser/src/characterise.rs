@@ -1,6 +1,6 @@
 use crate::cells::{Arc, Cell, State};
 use crate::corner::Corner;
-use crate::grid::{self, Grid};
+use crate::grid::{self, Grid, Sweep};
 use crate::netlist;
 use crate::sim::{self, Results};
 use std::path::Path;
@@ -54,22 +54,27 @@ pub struct Characterised {
 
 #[derive(Debug)]
 pub struct Prepared {
-    pub grid: Grid,
+    pub sweep: Sweep,
     pub arcs: Vec<Arc>,
     pub states: Vec<State>,
     pub deck: sim::Deck,
 }
 
-pub fn prepare(cell: &Cell, corner: &Corner, netlist_path: &Path) -> Result<Prepared, String> {
+// a committed grid is swept as it is, otherwise the candidate grid is swept and searched for bends
+pub fn prepare(cell: &Cell, corner: &Corner, netlist_path: &Path, committed: Option<&Grid>) -> Result<Prepared, String> {
     let mut pins = cell.inputs.clone();
     pins.extend(cell.output.clone());
     let netlist = netlist::read(netlist_path, &cell.name, &pins, cell.output.as_deref())?;
-    let grid = Grid::candidates(netlist.output_nfet_width);
+    let candidates = Grid::candidates(netlist.output_nfet_width);
+    let sweep = match committed {
+        Some(committed) => Sweep::committed(&candidates, committed, REFERENCE_SLEW, REFERENCE_LOAD),
+        None => Sweep::search(candidates, REFERENCE_SLEW, REFERENCE_LOAD),
+    };
     let arcs = cell.arcs()?;
     let states = cell.stable_states()?;
     let netlist_path = std::fs::canonicalize(netlist_path).map_err(|error| format!("{}: {error}", netlist_path.display()))?;
-    let deck = sim::deck(cell, corner, &netlist_path, &netlist.ports, &grid, &arcs, &states)?;
-    Ok(Prepared { grid, arcs, states, deck })
+    let deck = sim::deck(cell, corner, &netlist_path, &netlist.ports, &sweep.grid, &sweep.points, &arcs, &states)?;
+    Ok(Prepared { sweep, arcs, states, deck })
 }
 
 // the index of a stable state equal to the one after an arc
@@ -92,7 +97,8 @@ pub fn slowest(members: &[usize], results: &Results, slew: usize, load: usize) -
 }
 
 pub fn assemble(cell: &Cell, corner: &Corner, prepared: &Prepared, results: &Results) -> Result<Characterised, String> {
-    let grid = &prepared.grid;
+    let sweep = &prepared.sweep;
+    let grid = &sweep.grid;
     let arcs = &prepared.arcs;
     let states = &prepared.states;
     let vdd = corner.vdd;
@@ -107,18 +113,23 @@ pub fn assemble(cell: &Cell, corner: &Corner, prepared: &Prepared, results: &Res
     }
     keys.sort();
 
+    // tables over the kept points, or over the whole grid for the search
+    let (slews, loads): (Vec<usize>, Vec<usize>) = match &sweep.kept {
+        Some((slews, loads)) => (slews.clone(), loads.clone()),
+        None => ((0..grid.slews.len()).collect(), (0..grid.loads.len()).collect()),
+    };
     let tables = |members: &[usize], output_rise: bool| -> Result<Tables, String> {
-        let mut delay = vec![vec![0.0; grid.loads.len()]; grid.slews.len()];
+        let mut delay = vec![vec![0.0; loads.len()]; slews.len()];
         let mut transition = delay.clone();
         let mut energy = delay.clone();
-        for slew in 0..grid.slews.len() {
-            for load in 0..grid.loads.len() {
+        for (row, &slew) in slews.iter().enumerate() {
+            for (column, &load) in loads.iter().enumerate() {
                 let (arc, figures) = slowest(members, results, slew, load)?;
                 let leak = results.leakage.get(&after_state(&arcs[arc], states)?).copied().ok_or("no leakage of a state")?;
                 let charged = if output_rise { grid.loads[load] * 1e-12 * vdd * vdd } else { 0.0 };
-                delay[slew][load] = figures.delay * 1e9;
-                transition[slew][load] = figures.transition * 1e9;
-                energy[slew][load] = (figures.supply_energy - charged - leak * figures.window) * 1e12;
+                delay[row][column] = figures.delay * 1e9;
+                transition[row][column] = figures.transition * 1e9;
+                energy[row][column] = (figures.supply_energy - charged - leak * figures.window) * 1e12;
             }
         }
         Ok(Tables { delay, transition, energy })
@@ -147,23 +158,29 @@ pub fn assemble(cell: &Cell, corner: &Corner, prepared: &Prepared, results: &Res
     }
 
     // bend points of the delay and transition tables
-    let mut bent: Vec<Vec<Vec<f64>>> = Vec::new();
-    for group in &groups {
-        for tables in group.rise.iter().chain(group.fall.iter()) {
-            bent.push(tables.delay.iter().map(|row| row.iter().map(|value| value * 1e-9).collect()).collect());
-            bent.push(tables.transition.iter().map(|row| row.iter().map(|value| value * 1e-9).collect()).collect());
+    let (kept_slews, kept_loads) = match &sweep.kept {
+        Some(kept) => kept.clone(),
+        None => {
+            let mut bent: Vec<Vec<Vec<f64>>> = Vec::new();
+            for group in &groups {
+                for tables in group.rise.iter().chain(group.fall.iter()) {
+                    bent.push(tables.delay.iter().map(|row| row.iter().map(|value| value * 1e-9).collect()).collect());
+                    bent.push(tables.transition.iter().map(|row| row.iter().map(|value| value * 1e-9).collect()).collect());
+                }
+            }
+            let (kept_slews, kept_loads) = grid::keep(grid, &bent);
+            let pick = |table: &Vec<Vec<f64>>| -> Vec<Vec<f64>> { kept_slews.iter().map(|&slew| kept_loads.iter().map(|&load| table[slew][load]).collect()).collect() };
+            for group in &mut groups {
+                for tables in group.rise.iter_mut().chain(group.fall.iter_mut()) {
+                    *tables = Tables { delay: pick(&tables.delay), transition: pick(&tables.transition), energy: pick(&tables.energy) };
+                }
+            }
+            (kept_slews, kept_loads)
         }
-    }
-    let (kept_slews, kept_loads) = grid::keep(grid, &bent);
-    let pick = |table: &Vec<Vec<f64>>| -> Vec<Vec<f64>> { kept_slews.iter().map(|&slew| kept_loads.iter().map(|&load| table[slew][load]).collect()).collect() };
-    for group in &mut groups {
-        for tables in group.rise.iter_mut().chain(group.fall.iter_mut()) {
-            *tables = Tables { delay: pick(&tables.delay), transition: pick(&tables.transition), energy: pick(&tables.energy) };
-        }
-    }
+    };
 
     // charge over swing at the reference point, the greatest over the pin's arcs
-    let (slew, load) = grid.nearest(REFERENCE_SLEW, REFERENCE_LOAD);
+    let (slew, load) = sweep.reference;
     let mut capacitance = Vec::new();
     for pin in 0..cell.inputs.len() {
         let mut edges = [0.0f64; 2];

@@ -397,6 +397,7 @@ fn index(group: &Group, name: &str, file: &str) -> Result<Option<Vec<f64>>, Stri
 pub fn templates(library: &Group) -> HashMap<&str, &Group> {
     library
         .groups_named("lu_table_template")
+        .chain(library.groups_named("power_lut_template"))
         .filter_map(|group| group.args.first().map(|name| (name.as_str(), group)))
         .collect()
 }

@@ -4,6 +4,7 @@ use std::process::ExitCode;
 
 const USAGE: &str = "usage:
   characterise --corners FILE --cells FILE --netlists DIR --lef DIR --run DIR --out DIR [--workers N] [--corner NAME]...
+               [--cell NAME]... [--grids DIR]
   characterise specify --lib FILE FILE.v...";
 
 fn value(args: &mut impl Iterator<Item = String>, flag: &str) -> Result<String, String> {
@@ -52,6 +53,8 @@ fn characterise(mut args: impl Iterator<Item = String>) -> Result<(), String> {
                 options.workers = text.parse().ok().filter(|count| *count > 0).ok_or_else(|| format!("--workers {text} is not a count of at least 1"))?;
             }
             "--corner" => options.corner_names.push(value(&mut args, "--corner")?),
+            "--cell" => options.cell_names.push(value(&mut args, "--cell")?),
+            "--grids" => options.grids = Some(value(&mut args, "--grids")?.into()),
             other => return Err(format!("unknown argument {other}\n{USAGE}")),
         }
     }

@@ -1,6 +1,7 @@
 use crate::cells::{self, Cell, Logic};
 use crate::characterise::{self, Characterised};
 use crate::corner::{self, Corner};
+use crate::grid::Committed;
 use crate::liberty::{self, Entry};
 use crate::sim;
 use std::collections::BTreeMap;
@@ -13,6 +14,9 @@ pub struct Options {
     pub corners: PathBuf,
     pub corner_names: Vec<String>,
     pub cells: PathBuf,
+    pub cell_names: Vec<String>,
+    // the folder of the committed Liberty files whose grids are swept; None searches for the grids
+    pub grids: Option<PathBuf>,
     pub netlists: PathBuf,
     pub lef: PathBuf,
     pub run: PathBuf,
@@ -28,15 +32,20 @@ struct Task {
 
 pub fn characterise(options: &Options) -> Result<(), String> {
     let corners = corner::read(&options.corners, &options.corner_names)?;
-    let cells = cells::read(&options.cells)?;
+    let cells = cells::select(cells::read(&options.cells)?, &options.cell_names, &options.cells)?;
     let workers = options.workers.max(1);
 
     // every deck is written before any is run, so a bad input stops the run at once
     let mut tasks = Vec::new();
     for corner in &corners {
+        let committed = match &options.grids {
+            Some(folder) => Some(Committed::read(&folder.join(format!("ncl_{}.lib", corner.name)), &corner.name)?),
+            None => None,
+        };
         for cell in cells.iter().filter(|cell| !matches!(cell.logic, Logic::None)) {
             let netlist = options.netlists.join(format!("{}.spice", cell.name));
-            let prepared = characterise::prepare(cell, corner, &netlist)?;
+            let grid = committed.as_ref().map(|committed| committed.grid(&cell.name)).transpose()?;
+            let prepared = characterise::prepare(cell, corner, &netlist, grid.as_ref())?;
             tasks.push(Task { cell: cell.clone(), corner: corner.clone(), prepared });
         }
     }
@@ -53,7 +62,12 @@ pub fn characterise(options: &Options) -> Result<(), String> {
     let done: Arc<Mutex<BTreeMap<usize, Result<Characterised, String>>>> = Arc::new(Mutex::new(BTreeMap::new()));
     let started = Instant::now();
     let total = tasks.len();
-    eprintln!("characterise: {total} ngspice processes, one for each cell and corner, on {workers} workers");
+    let points: usize = tasks.iter().map(|task| task.prepared.deck.jobs.len()).sum();
+    let grids = match &options.grids {
+        Some(folder) => format!("at the grids of {}/ncl_*.lib", folder.display()),
+        None => "with the search for bend points".to_string(),
+    };
+    eprintln!("characterise: {total} ngspice processes, one for each cell and corner, {points} sweep points {grids}, on {workers} workers");
 
     let mut handles = Vec::new();
     for worker in 0..workers.min(total.max(1)) {
@@ -122,13 +136,13 @@ pub fn characterise(options: &Options) -> Result<(), String> {
         std::fs::rename(&temporary, &path).map_err(|error| format!("{}: {error}", path.display()))?;
         eprintln!("characterise: wrote {}", path.display());
     }
-    eprintln!("characterise: {total} ngspice processes in {:.0} s", started.elapsed().as_secs_f64());
+    eprintln!("characterise: {total} ngspice processes, {points} sweep points in {:.0} s", started.elapsed().as_secs_f64());
     Ok(())
 }
 
 fn simulate(task: &Task, folder: &Path, stem: &str) -> Result<Characterised, String> {
     let prepared = &task.prepared;
     let (log, log_path) = sim::run(&prepared.deck.text, folder, stem)?;
-    let results = sim::parse(&log, &log_path.display().to_string(), &task.cell, &task.corner, &prepared.grid, &prepared.arcs, &prepared.states, &prepared.deck.jobs)?;
+    let results = sim::parse(&log, &log_path.display().to_string(), &task.cell, &task.corner, &prepared.sweep.grid, &prepared.arcs, &prepared.states, &prepared.deck.jobs)?;
     characterise::assemble(&task.cell, &task.corner, prepared, &results)
 }

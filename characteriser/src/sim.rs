@@ -62,7 +62,7 @@ fn level(value: bool, vdd: f64) -> f64 {
     }
 }
 
-pub fn deck(cell: &Cell, corner: &Corner, netlist: &Path, ports: &[String], grid: &Grid, arcs: &[Arc], states: &[State]) -> Result<Deck, String> {
+pub fn deck(cell: &Cell, corner: &Corner, netlist: &Path, ports: &[String], grid: &Grid, points: &[(usize, usize)], arcs: &[Arc], states: &[State]) -> Result<Deck, String> {
     let output = cell.output.as_deref().ok_or_else(|| format!("{} has no output to characterise", cell.name))?;
     let vdd = corner.vdd;
     let mut text = String::new();
@@ -101,10 +101,8 @@ pub fn deck(cell: &Cell, corner: &Corner, netlist: &Path, ports: &[String], grid
 
     let mut jobs = Vec::new();
     for index in 0..arcs.len() {
-        for slew in 0..grid.slews.len() {
-            for load in 0..grid.loads.len() {
-                jobs.push(Job::Arc { arc: index, slew, load });
-            }
+        for &(slew, load) in points {
+            jobs.push(Job::Arc { arc: index, slew, load });
         }
     }
     for state in 0..states.len() {

@@ -34,7 +34,7 @@ fn parse_case(log: &str) -> Result<Results, String> {
     let arcs = cell.arcs().unwrap();
     let states = cell.stable_states().unwrap();
     let ports: Vec<String> = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"].iter().map(|port| port.to_string()).collect();
-    let deck = sim::deck(&cell, &corner, &case("inv.spice"), &ports, &one_point(), &arcs, &states).unwrap();
+    let deck = sim::deck(&cell, &corner, &case("inv.spice"), &ports, &one_point(), &[(0, 0)], &arcs, &states).unwrap();
     let text = std::fs::read_to_string(case(log)).unwrap();
     sim::parse(&text, log, &cell, &corner, &one_point(), &arcs, &states, &deck.jobs)
 }
@@ -122,13 +122,13 @@ fn corners_come_from_the_specification() {
 
 #[test]
 fn a_missing_extracted_netlist_is_an_error() {
-    fails(characterise::prepare(&inverter(), &typical(), &case("absent.spice")), &["absent.spice"]);
-    fails(characterise::prepare(&inverter(), &typical(), &case("inv_no_vpb.spice")), &["inv_no_vpb.spice", "port VPB is missing"]);
+    fails(characterise::prepare(&inverter(), &typical(), &case("absent.spice"), None), &["absent.spice"]);
+    fails(characterise::prepare(&inverter(), &typical(), &case("inv_no_vpb.spice"), None), &["inv_no_vpb.spice", "port VPB is missing"]);
 }
 
 #[test]
 fn an_ngspice_run_that_fails_is_an_error() {
-    let prepared = characterise::prepare(&inverter(), &typical(), &case("inv_bad_model.spice")).unwrap();
+    let prepared = characterise::prepare(&inverter(), &typical(), &case("inv_bad_model.spice"), None).unwrap();
     let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("characterise/bad_model");
     let _ = std::fs::remove_dir_all(&folder);
     // the full deck is long, so the first arc's run alone is kept
@@ -137,7 +137,7 @@ fn an_ngspice_run_that_fails_is_an_error() {
     let deck = format!("{}quit\n.endc\n.end\n", &text[..first]);
     let outcome = sim::run(&deck, &folder, "bad_model").and_then(|(log, path)| {
         let cell = inverter();
-        sim::parse(&log, &path.display().to_string(), &cell, &typical(), &prepared.grid, &prepared.arcs, &prepared.states, &prepared.deck.jobs).map(|_| ())
+        sim::parse(&log, &path.display().to_string(), &cell, &typical(), &prepared.sweep.grid, &prepared.arcs, &prepared.states, &prepared.deck.jobs).map(|_| ())
     });
     fails(outcome, &["bad_model"]);
 }

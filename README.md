@@ -30,8 +30,9 @@ building anything when any other tool or kit file is missing, naming each one.
 | `make ordering` | the ordering study over the generated networks and the cells, written to `doc/studies/ordering.rst` |
 | `make routing` | the routing study: every generated network synthesised as a cell, written to `doc/studies/routing.rst` (not part of `make check`, since a failing network can take minutes) |
 | `make networks` | the 20 networks of `signoff/networks.toml` synthesised apart and run through `signoff run signoff/networks.toml --only drc,abutment,lvs,lef` |
-| `make characterise` | Liberty of both corners into `build/lib`, one ngspice process for each cell and corner (`WORKERS=N`, `doc/characterisation.rst`) |
-| `make liberty` | renews the committed `lib/*.lib` and the specify blocks of `cells/*.v` from a fresh characterisation |
+| `make characterise` | Liberty of both corners into `build/lib` at the index grids of the committed `lib/*.lib`, one ngspice process for each cell and corner (`WORKERS=N`, `doc/characterisation.rst`) |
+| `make liberty` | searches each cell's index grid afresh and renews the committed `lib/*.lib` and the specify blocks of `cells/*.v` |
+| `make udp` | every model of `cells/` against its logic in `cells/library.toml` over every input vector and held value, in Icarus |
 | `make models` | fails when a model's specify block is not the one that the committed typical Liberty gives |
 | `make hand` | the TH22 A to Q delay of the typical Liberty beside a two-stage hand estimate |
 | `make kit` | ncl_th22_1 and ncl_th12_1 beside the kit's maj3_1 fed back and or2_1, written to `doc/studies/kit.rst`, with or2_1's delays beside the kit's own tt Liberty |
@@ -181,7 +182,8 @@ following.
 
 ## Documents
 
-`doc/template.rst` gives every number of the cell template with the rule that sets it. `doc/netlist.rst` gives the
+`doc/template.rst` gives every number of the cell template with the rule that sets it, and `doc/cells.rst` the
+networks and device order of the threshold gates' schematics and the tests of their models. `doc/netlist.rst` gives the
 forms of SPICE that the reader takes and how it converts widths and names. `doc/relaxed_deck.rst` says how the
 relaxed-rule deck writes each rule. `doc/characterisation.rst` describes the characteriser and the specify blocks,
 `doc/benches.rst` the state-holding and tap benches, and `doc/block.rst` the adder4 block, its 1-bit slice and their
