@@ -17,7 +17,7 @@ use std::collections::BTreeMap;
 use std::path::Path;
 use template::Template;
 
-pub use place::{ORDERS_PER_ROW, PLACEMENT_TRIES, ROUTED_PLACEMENTS, WIDEN_PLACEMENTS, WIDEN_STEPS};
+pub use place::{ORDERS_PER_ROW, PLACEMENT_TRIES, ROUTED_PLACEMENTS, WIDEN_PLACEMENTS, WIDEN_PLACES, WIDEN_STEPS};
 
 /// Rip-up and reroute passes before a cell is given up
 pub const ROUTE_PASSES: usize = 40;
@@ -84,7 +84,8 @@ pub fn synthesise_with(path: &Path, t: &Template, options: Options) -> Result<Ce
     let universes = Universes::default();
     let draw = |aligned: &order::Aligned, widened: usize, heuristic: &order::Aligned, best: Option<&optimum::Optimum>| {
         let drawn = layout::transistors(t, &cell, &fingers, aligned);
-        let order_report = report::order_report(&cell.name, path, &fingers, aligned, widened, heuristic, best);
+        let estimate = order::estimate(t, &fingers, aligned);
+        let order_report = report::order_report(&cell.name, path, &fingers, aligned, &estimate, widened, heuristic, best);
         finish(path, t, &cell, drawn, order_report, false, options, &universes).map(|done| Cell { widened, ..done })
     };
     place::sweep(t, &fingers, draw)

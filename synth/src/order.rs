@@ -49,6 +49,8 @@ struct Search<'a> {
     limit: usize,
     steps: usize,
     step_limit: usize,
+    /// where set, the first chain starts only here
+    start: Option<String>,
 }
 
 impl Search<'_> {
@@ -119,7 +121,12 @@ impl Search<'_> {
         }
         let degree = self.degree();
         let odd: Vec<String> = degree.iter().filter(|(_, &d)| d % 2 == 1).map(|(n, _)| n.clone()).collect();
-        let starts = if odd.is_empty() { degree.keys().cloned().collect() } else { odd };
+        let mut starts: Vec<String> = if odd.is_empty() { degree.keys().cloned().collect() } else { odd };
+        if self.chains.is_empty() {
+            if let Some(only) = &self.start {
+                starts.retain(|s| s == only);
+            }
+        }
         for start in starts {
             self.chains.push(Vec::new());
             self.run(Some(start));
@@ -143,6 +150,7 @@ pub fn row_orders(t: &Template, fingers: &[Finger], members: &[usize], limit: us
         limit,
         steps: 0,
         step_limit: 200_000,
+        start: None,
     };
     search.run(None);
     let mut found = search.found;
@@ -150,6 +158,65 @@ pub fn row_orders(t: &Template, fingers: &[Finger], members: &[usize], limit: us
     found.retain(|order| seen.insert(order.signature(fingers)));
     found.sort_by_key(|order| (order.breaks(), order.signature(fingers)));
     found
+}
+
+/// Euler-trail orders of one row for the placement sweep: the orders of `row_orders`, and as many again found from
+/// every start node in turn, which reach orders that the first start's search never gets to. The second set is
+/// ranked by breaks and then by the row's own density, the most nets over one contact column.
+pub fn sweep_orders(t: &Template, fingers: &[Finger], members: &[usize], limit: usize) -> Vec<RowOrder> {
+    let mut found = row_orders(t, fingers, members, limit);
+    if members.is_empty() {
+        return found;
+    }
+    let mut nodes: BTreeSet<String> = BTreeSet::new();
+    for &m in members {
+        nodes.insert(fingers[m].source.clone());
+        nodes.insert(fingers[m].drain.clone());
+    }
+    let mut more: Vec<RowOrder> = Vec::new();
+    for start in nodes {
+        let mut search = Search {
+            fingers,
+            wide: fingers.iter().map(|f| t.room(f.kind, f.w)).collect(),
+            edges: members.to_vec(),
+            used: vec![false; members.len()],
+            chains: Vec::new(),
+            found: Vec::new(),
+            limit,
+            steps: 0,
+            step_limit: 200_000,
+            start: Some(start),
+        };
+        search.run(None);
+        more.extend(search.found);
+    }
+    let mut seen: BTreeSet<String> = found.iter().map(|order| order.signature(fingers)).collect();
+    more.retain(|order| seen.insert(order.signature(fingers)));
+    more.sort_by_cached_key(|order| (order.breaks(), row_density(fingers, order), order.signature(fingers)));
+    found.extend(more.into_iter().take(limit));
+    found
+}
+
+/// The most signal nets that cross one contact column of a row drawn alone, its chains a break apart.
+fn row_density(fingers: &[Finger], order: &RowOrder) -> usize {
+    let mut spans: BTreeMap<&str, (usize, usize)> = BTreeMap::new();
+    let mut at = 0;
+    for chain in &order.chains {
+        for slot in chain {
+            let gate = fingers[slot.finger].gate.as_str();
+            for (net, i) in [(slot.left.as_str(), at), (gate, at + 1), (slot.right.as_str(), at + 2)] {
+                let span = spans.entry(net).or_insert((i, i));
+                *span = (span.0.min(i), span.1.max(i));
+            }
+            at += 2;
+        }
+        at += 4;
+    }
+    (0..at)
+        .step_by(2)
+        .map(|i| spans.iter().filter(|(net, (low, high))| !matches!(**net, "VPWR" | "VGND") && *low < i && i < *high).count())
+        .max()
+        .unwrap_or(0)
 }
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
@@ -356,13 +423,153 @@ pub fn spread(fingers: &[Finger], aligned: &Aligned) -> usize {
     across + 3 * within
 }
 
-/// Alignments of the candidate row orders, narrowest first, then by lost room, breaks, spread and name; at most
-/// `keep`.
-pub fn candidates(t: &Template, fingers: &[Finger], limit: usize, keep: usize) -> Vec<Aligned> {
+/// A routing estimate of a placement, made before it is routed. A boundary is a contact column between two gate
+/// columns, where the nets of the cell must cross the poly contact band.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Default)]
+pub struct Estimate {
+    /// inputs gated in both rows with no column where their N and P gates meet
+    pub unshared: usize,
+    /// the most signal nets that cross one boundary
+    pub density: usize,
+    /// the tracks at the boundary where the crossing nets exceed the tracks most, and by how many they do
+    pub tracks: usize,
+    pub overflow: usize,
+}
+
+impl Estimate {
+    /// What the ranking minimises, in this order: nets over the tracks, inputs without a shared column, density.
+    pub fn key(&self) -> (usize, usize, usize) {
+        (self.overflow, self.unshared, self.density)
+    }
+}
+
+/// Each boundary of a placement, by the gate column that follows it (1 to columns - 1): the signal nets that
+/// cross it and the tracks there. The tracks are the met1 tracks less one for each diffusion contact on that
+/// contact column, and three more where a neighbouring gate column is empty, whose poly contact band is free.
+pub fn boundaries(t: &Template, fingers: &[Finger], aligned: &Aligned) -> Vec<(usize, usize, usize)> {
+    let mut places: BTreeMap<&str, (usize, usize)> = BTreeMap::new();
+    let mut uses: BTreeMap<&str, usize> = BTreeMap::new();
+    let mut contacts: BTreeMap<usize, usize> = BTreeMap::new();
+    let mut nodes: Vec<(bool, usize, &str)> = Vec::new();
+    for (n_row, order) in [(true, &aligned.n), (false, &aligned.p)] {
+        for (ch, chain) in order.chains.iter().enumerate() {
+            let at: Vec<usize> = (0..chain.len())
+                .map(|p| {
+                    let same = |slot: Option<(usize, usize)>| slot == Some((ch, p));
+                    let c = aligned.columns.iter().position(|col| same(if n_row { col.n } else { col.p }));
+                    c.expect("every slot has a column")
+                })
+                .collect();
+            // a node's contact is drawn on its first contact column, as the layout draws it
+            nodes.push((n_row, at[0] + 1, chain[0].left.as_str()));
+            for p in 0..chain.len() {
+                nodes.push((n_row, at[p] + 2, chain[p].right.as_str()));
+            }
+            for (p, slot) in chain.iter().enumerate() {
+                let gate = fingers[slot.finger].gate.as_str();
+                *uses.entry(gate).or_default() += 1;
+                let half = [2 * at[p] + 2, 2 * at[p] + 3, 2 * at[p] + 4];
+                for (net, i) in [(slot.left.as_str(), half[0]), (gate, half[1]), (slot.right.as_str(), half[2])] {
+                    let span = places.entry(net).or_insert((i, i));
+                    *span = (span.0.min(i), span.1.max(i));
+                }
+            }
+        }
+    }
+    for &(_, _, net) in &nodes {
+        *uses.entry(net).or_default() += 1;
+    }
+    for &(_, column, net) in &nodes {
+        if uses[net] > 1 || matches!(net, "VPWR" | "VGND") {
+            *contacts.entry(column).or_default() += 1;
+        }
+    }
+    let signal = |net: &str| !matches!(net, "VPWR" | "VGND");
+    let met1 = (t.last_track - t.first_track + 1) as usize;
+    (1..aligned.columns.len())
+        .map(|at| {
+            let i = 2 * at + 2;
+            let crossing = places.iter().filter(|(net, (low, high))| signal(net) && *low < i && i < *high).count();
+            let empty = aligned.columns[at - 1] == Column::default() || aligned.columns[at] == Column::default();
+            let tracks = met1.saturating_sub(contacts.get(&(at + 1)).copied().unwrap_or(0)) + if empty { 3 } else { 0 };
+            (at, crossing, tracks)
+        })
+        .collect()
+}
+
+pub fn estimate(t: &Template, fingers: &[Finger], aligned: &Aligned) -> Estimate {
+    let mut rows: BTreeMap<&str, (bool, bool)> = BTreeMap::new();
+    let mut shared: BTreeSet<&str> = BTreeSet::new();
+    let gate = |order: &RowOrder, slot: Option<(usize, usize)>| slot.map(|(c, p)| fingers[order.chains[c][p].finger].gate.as_str());
+    for column in &aligned.columns {
+        let (n, p) = (gate(&aligned.n, column.n), gate(&aligned.p, column.p));
+        if let Some(net) = n {
+            rows.entry(net).or_default().0 = true;
+        }
+        if let Some(net) = p {
+            rows.entry(net).or_default().1 = true;
+        }
+        if let (Some(net), true) = (n, n == p) {
+            shared.insert(net);
+        }
+    }
+    let unshared = rows.iter().filter(|(net, &(n, p))| n && p && !shared.contains(*net)).count();
+    let mut estimate = Estimate { unshared, ..Estimate::default() };
+    let mut worst: Option<(i64, usize, usize)> = None;
+    for (_, crossing, tracks) in boundaries(t, fingers, aligned) {
+        estimate.density = estimate.density.max(crossing);
+        let over = crossing as i64 - tracks as i64;
+        if worst.map_or(true, |(o, c, _)| (over, crossing) > (o, c)) {
+            worst = Some((over, crossing, tracks));
+        }
+    }
+    if let Some((over, _, tracks)) = worst {
+        estimate.tracks = tracks;
+        estimate.overflow = over.max(0) as usize;
+    }
+    estimate
+}
+
+/// The places where an empty gate column helps most: the boundaries where the crossing nets exceed the tracks
+/// most, then by the most crossing nets, then from the left; at most `keep`.
+pub fn worst_places(t: &Template, fingers: &[Finger], aligned: &Aligned, keep: usize) -> Vec<usize> {
+    let mut all = boundaries(t, fingers, aligned);
+    all.sort_by_key(|&(at, crossing, tracks)| (std::cmp::Reverse(crossing as i64 - tracks as i64), std::cmp::Reverse(crossing), at));
+    all.into_iter().take(keep).map(|(at, _, _)| at).collect()
+}
+
+/// Alignments of the candidate row orders for the placement sweep, ranked, at most `keep`; and the Euler
+/// heuristic's best, the first by `candidates`.
+pub fn ranked(t: &Template, fingers: &[Finger], limit: usize, keep: usize) -> (Aligned, Vec<Aligned>) {
+    let heuristic = candidates(t, fingers, limit, 1).remove(0);
+    let all = alignments(t, fingers, limit, sweep_orders).into_iter().map(|(_, aligned)| aligned).collect();
+    let mut tries = rank(t, fingers, all);
+    tries.truncate(keep);
+    (heuristic, tries)
+}
+
+/// Placements narrowest first, then by the routing estimate, lost room, breaks, spread and name, so that the
+/// order given does not matter.
+pub fn rank(t: &Template, fingers: &[Finger], placements: Vec<Aligned>) -> Vec<Aligned> {
+    let mut keyed: Vec<_> = placements
+        .into_iter()
+        .map(|aligned| {
+            let (sites, lost, breaks) = aligned.cost();
+            let name = format!("{} / {} / {:?}", aligned.n.signature(fingers), aligned.p.signature(fingers), aligned.columns);
+            ((sites, estimate(t, fingers, &aligned).key(), lost, breaks, spread(fingers, &aligned), name), aligned)
+        })
+        .collect();
+    keyed.sort_by(|a, b| a.0.cmp(&b.0));
+    keyed.into_iter().map(|(_, aligned)| aligned).collect()
+}
+
+type Keyed = ((usize, usize, usize, usize, String), Aligned);
+
+fn alignments(t: &Template, fingers: &[Finger], limit: usize, orders: fn(&Template, &[Finger], &[usize], usize) -> Vec<RowOrder>) -> Vec<Keyed> {
     let members = |kind| -> Vec<usize> { (0..fingers.len()).filter(|&f| fingers[f].kind == kind).collect() };
-    let n_orders = row_orders(t, fingers, &members(crate::netlist::Kind::N), limit);
-    let p_orders = row_orders(t, fingers, &members(crate::netlist::Kind::P), limit);
-    let mut all: Vec<((usize, usize, usize, usize, String), Aligned)> = Vec::new();
+    let n_orders = orders(t, fingers, &members(crate::netlist::Kind::N), limit);
+    let p_orders = orders(t, fingers, &members(crate::netlist::Kind::P), limit);
+    let mut all: Vec<Keyed> = Vec::new();
     for n in &n_orders {
         for p in &p_orders {
             let aligned = align(fingers, n, p);
@@ -371,6 +578,13 @@ pub fn candidates(t: &Template, fingers: &[Finger], limit: usize, keep: usize) -
             all.push((key, aligned));
         }
     }
+    all
+}
+
+/// Alignments of the candidate row orders, narrowest first, then by lost room, breaks, spread and name; at most
+/// `keep`.
+pub fn candidates(t: &Template, fingers: &[Finger], limit: usize, keep: usize) -> Vec<Aligned> {
+    let mut all = alignments(t, fingers, limit, row_orders);
     all.sort_by(|a, b| a.0.cmp(&b.0));
     all.into_iter().take(keep).map(|(_, aligned)| aligned).collect()
 }
@@ -573,5 +787,105 @@ mod tests {
             picked.push(chains.iter().map(|chain| chain.join(" ")).collect::<Vec<_>>().join(" | "));
         }
         assert_eq!(picked, ["XA XC | XB XD", "XA XC | XB XD"]);
+    }
+
+    fn slot(fingers: &[Finger], finger: usize, left: &str, right: &str) -> Slot {
+        assert!([&fingers[finger].source, &fingers[finger].drain].iter().all(|end| end.as_str() == left || end.as_str() == right));
+        Slot { finger, left: left.into(), right: right.into(), wide: false }
+    }
+
+    // written for these tests: a NAND2 with its nfets in series and its pfets in parallel
+    fn nand() -> Vec<Finger> {
+        vec![
+            finger("XNA", Kind::N, "n1", "A", "VGND"),
+            finger("XNB", Kind::N, "Y", "B", "n1"),
+            finger("XPA", Kind::P, "Y", "A", "VPWR"),
+            finger("XPB", Kind::P, "Y", "B", "VPWR"),
+        ]
+    }
+
+    fn nand_rows(fingers: &[Finger], p_outer: bool) -> (RowOrder, RowOrder) {
+        let n = RowOrder { chains: vec![vec![slot(fingers, 0, "VGND", "n1"), slot(fingers, 1, "n1", "Y")]] };
+        let p = if p_outer {
+            vec![slot(fingers, 2, "Y", "VPWR"), slot(fingers, 3, "VPWR", "Y")]
+        } else {
+            vec![slot(fingers, 2, "VPWR", "Y"), slot(fingers, 3, "Y", "VPWR")]
+        };
+        (n, RowOrder { chains: vec![p] })
+    }
+
+    #[test]
+    fn estimate_counts_unshared_inputs_and_crossings() {
+        let t = template();
+        let fingers = nand();
+
+        // Y on both P ends crosses the middle contact column, where VGND and n1 have no contact
+        let (n, p) = nand_rows(&fingers, true);
+        let outer = align(&fingers, &n, &p);
+        assert_eq!(gates(&fingers, &outer), vec![(Some("A".into()), Some("A".into())), (Some("B".into()), Some("B".into()))]);
+        assert_eq!(estimate(&t, &fingers, &outer), Estimate { unshared: 0, density: 1, tracks: 6, overflow: 0 });
+
+        let (n, p) = nand_rows(&fingers, false);
+        let inner = align(&fingers, &n, &p);
+        assert_eq!(estimate(&t, &fingers, &inner), Estimate { unshared: 0, density: 0, tracks: 6, overflow: 0 });
+
+        // A gated in two columns of its own
+        let apart = Aligned { n: n.clone(), p: p.clone(), columns: vec![Column { n: Some((0, 0)), p: None }, Column { n: None, p: Some((0, 0)) }, Column { n: Some((0, 1)), p: Some((0, 1)) }] };
+        assert_eq!(estimate(&t, &fingers, &apart).unshared, 1);
+    }
+
+    #[test]
+    fn unequal_estimates_rank_the_same_in_both_orders() {
+        let t = template();
+        let fingers = nand();
+        let (n, p) = nand_rows(&fingers, false);
+        let shared = widen(&align(&fingers, &n, &p), 2);
+        let apart = Aligned { n: n.clone(), p: p.clone(), columns: vec![Column { n: Some((0, 0)), p: None }, Column { n: None, p: Some((0, 0)) }, Column { n: Some((0, 1)), p: Some((0, 1)) }] };
+        let (n, p_outer) = nand_rows(&fingers, true);
+        let crossed = align(&fingers, &n, &p_outer);
+        let (n, p_inner) = nand_rows(&fingers, false);
+        let clear = align(&fingers, &n, &p_inner);
+
+        for (better, worse) in [(&shared, &apart), (&clear, &crossed)] {
+            assert_eq!(better.sites(), worse.sites());
+            let (b, w) = (estimate(&t, &fingers, better), estimate(&t, &fingers, worse));
+            assert!(b.key() < w.key(), "{b:?} against {w:?}");
+            for given in [vec![better.clone(), worse.clone()], vec![worse.clone(), better.clone()]] {
+                assert_eq!(&rank(&t, &fingers, given)[0], better);
+            }
+        }
+        assert!(estimate(&t, &fingers, &shared).unshared < estimate(&t, &fingers, &apart).unshared);
+        assert!(estimate(&t, &fingers, &clear).density < estimate(&t, &fingers, &crossed).density);
+    }
+
+    #[test]
+    fn widening_goes_where_most_nets_cross() {
+        let t = template();
+        let fingers = nand();
+        let (n, p) = nand_rows(&fingers, true);
+        let outer = widen(&align(&fingers, &n, &p), 2);
+        // Y crosses the boundary before the second gate column and not the one before the empty column
+        let crossing: Vec<(usize, usize)> = boundaries(&t, &fingers, &outer).iter().map(|&(at, crossing, _)| (at, crossing)).collect();
+        assert_eq!(crossing, vec![(1, 1), (2, 0)]);
+        assert_eq!(worst_places(&t, &fingers, &outer, 1), vec![1]);
+    }
+
+    #[test]
+    fn every_start_adds_orders_of_less_density() {
+        let t = template();
+        // four pfets in series, each folded into two fingers: only starts inside the stack reach the orders whose
+        // inner nets stay short
+        let mut fingers = Vec::new();
+        for (gate, drain, source) in [("A", "p1", "VPWR"), ("B", "p2", "p1"), ("C", "p3", "p2"), ("D", "Y", "p3")] {
+            for half in 1..=2 {
+                fingers.push(sized(500, finger(&format!("XP{gate}.{half}"), Kind::P, drain, gate, source)));
+            }
+        }
+        let members: Vec<usize> = (0..fingers.len()).collect();
+        let first = row_orders(&t, &fingers, &members, 64);
+        let every = sweep_orders(&t, &fingers, &members, 64);
+        let least = |orders: &[RowOrder]| orders.iter().filter(|o| o.breaks() == 0).map(|o| row_density(&fingers, o)).min().unwrap();
+        assert!(every.len() > first.len());
+        assert!(least(&every) < least(&first), "{} against {}", least(&every), least(&first));
     }
 }

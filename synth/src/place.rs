@@ -16,16 +16,18 @@ pub const ROUTED_PLACEMENTS: usize = 16;
 /// step
 pub const WIDEN_STEPS: usize = 4;
 pub const WIDEN_PLACEMENTS: usize = 4;
+/// Places inside a placement where an empty gate column is tried, those where the routing estimate is worst
+pub const WIDEN_PLACES: usize = 8;
 
 /// Draws and routes placements until the narrowest that routes is found, keeping the one of that width with the
-/// fewest single cuts, or the first with none. `draw` takes a placement, the empty columns added to it, and the
+/// fewest single cuts, or the first with none. Placements of one width are tried best first by the routing
+/// estimate. `draw` takes a placement, the empty columns added to it, and the
 /// heuristic's and the exhaustive search's best for the order report.
 pub fn sweep<F>(t: &Template, fingers: &[Finger], draw: F) -> Result<Cell>
 where
     F: Fn(&Aligned, usize, &Aligned, Option<&Optimum>) -> std::result::Result<Cell, Unrouted>,
 {
-    let mut tries = order::candidates(t, fingers, ORDERS_PER_ROW, PLACEMENT_TRIES);
-    let heuristic = tries[0].clone();
+    let (heuristic, mut tries) = order::ranked(t, fingers, ORDERS_PER_ROW, PLACEMENT_TRIES);
     let best = optimum::optimum(t, fingers);
     if let Some(best) = &best {
         // the exhaustive optimum goes first where it costs less than the heuristic's best
@@ -63,8 +65,9 @@ where
         }
     }
 
-    // where nothing routes, an empty gate column is added at every place, at the ends first, to the narrowest
-    // placements and then to those widened ones whose routing came nearest, by the fewest overlapping items
+    // where nothing routes, an empty gate column is added at the ends and then where the estimate is worst, to the
+    // first placements tried and then to those widened ones whose routing came nearest, by the fewest overlapping
+    // items
     let mut nearest: Vec<Aligned> = tries.iter().take(WIDEN_PLACEMENTS).cloned().collect();
     for step in 1..=WIDEN_STEPS {
         if found.is_some() {
@@ -74,7 +77,7 @@ where
         for aligned in &nearest {
             let columns = aligned.columns.len();
             let mut places = vec![columns, 0];
-            places.extend(1..columns);
+            places.extend(order::worst_places(t, fingers, aligned, WIDEN_PLACES));
             for at in places {
                 let wider = order::widen(aligned, at);
                 if !widened.contains(&wider) {

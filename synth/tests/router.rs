@@ -1,8 +1,8 @@
 use artworksynth::geom::Rect;
 use artworksynth::layout::{self, Drawn, Layer, Shape};
-use artworksynth::route::{Failure, Grid, Routed, Search};
+use artworksynth::route::{Failure, Grid, Outline, Routed, Search};
 use artworksynth::template::Template;
-use artworksynth::{synthesise_with, Options, ROUTE_PASSES};
+use artworksynth::{synthesise, synthesise_with, Options, ROUTE_PASSES, WIDEN_STEPS};
 use std::path::Path;
 
 type Net = (String, Vec<Vec<(i64, i64)>>, bool);
@@ -220,4 +220,84 @@ fn off_grid_terminal_fails_naming_its_net() {
             assert_eq!(failure.net, "stray", "{search:?}: {}", failure.reason);
         }
     }
+}
+
+fn router_case(name: &str) -> String {
+    format!("{}/../tests/cases/router/{name}.spice", env!("CARGO_MANIFEST_DIR"))
+}
+
+/// The rectangles of some layers of a .mag, in nm (5 nm a unit under magscale 1 2).
+fn mag_rects(magic: &str, layers: &[&str]) -> Vec<Rect> {
+    let mut out = Vec::new();
+    let mut inside = false;
+    for line in magic.lines() {
+        if let Some(name) = line.strip_prefix("<< ").and_then(|l| l.strip_suffix(" >>")) {
+            inside = layers.contains(&name);
+        } else if let (true, Some(values)) = (inside, line.strip_prefix("rect ")) {
+            let v: Vec<i64> = values.split_whitespace().map(|x| x.parse::<i64>().unwrap() * 5).collect();
+            out.push(Rect::new(v[0], v[1], v[2], v[3]));
+        }
+    }
+    out
+}
+
+/// Every neck under the kit's width and notch under the kit's spacing on li1 and met1 of a written cell. Magic's
+/// contact types carry the layers that they join, so li1 is locali with every licon and mcon.
+fn outline_faults(t: &Template, magic: &str) -> Vec<String> {
+    let li: &[&str] = &["locali", "viali", "ndiffc", "pdiffc", "polycont", "nsubdiffcont", "psubdiffcont"];
+    let m1: &[&str] = &["metal1", "viali"];
+    let mut found = Vec::new();
+    for (layers, width, space) in [(li, t.li_width, t.rules["li.3"].kit), (m1, t.m1_width, t.rules["m1.2"].kit)] {
+        let rects = mag_rects(magic, layers);
+        assert!(!rects.is_empty(), "no {layers:?} in the layout");
+        for (fault, place) in Outline::new(&rects).faults(width, space) {
+            found.push(format!("{} {fault:?} at {place:?}", layers[0]));
+        }
+    }
+    found
+}
+
+// a met1 strip of 135 nm planted beside the cell, and one of 140 nm
+#[test]
+fn outline_check_finds_a_planted_sliver() {
+    let t = template();
+    let cell = synthesise(Path::new(&router_case("and2_folded")), &t).unwrap_or_else(|e| panic!("{e}"));
+    for (strip, faulty) in [("rect 2000 300 2027 500", true), ("rect 2000 300 2028 500", false)] {
+        let magic = cell.magic.replace("<< metal1 >>\n", &format!("<< metal1 >>\n{strip}\n"));
+        let found = outline_faults(&t, &magic);
+        assert_eq!(found.iter().any(|f| f.starts_with("metal1 Neck")), faulty, "{strip}: {found:?}");
+    }
+}
+
+// a NAND2 into an inverter whose output pfet folds in two: written without an error, its met1 had a neck of
+// 92 nm from corner to corner between two mcon pads and their fills
+#[test]
+fn folded_and2_has_no_neck_or_notch() {
+    let t = template();
+    let cell = synthesise(Path::new(&router_case("and2_folded")), &t).unwrap_or_else(|e| panic!("{e}"));
+    let found = outline_faults(&t, &cell.magic);
+    assert!(found.is_empty(), "{found:?}");
+}
+
+// four 1.0 um pfets in series, each folded into two fingers, stopped with an inner net of the stack still
+// overlapping another net
+#[test]
+fn folded_nor4_routes_clean() {
+    let t = template();
+    let cell = synthesise(Path::new(&router_case("nor4_folded")), &t).unwrap_or_else(|e| panic!("{e}"));
+    eprintln!("nor4_folded: {} sites, {} widened", cell.sites, cell.widened);
+    let found = outline_faults(&t, &cell.magic);
+    assert!(found.is_empty(), "{found:?}");
+}
+
+#[test]
+fn crowded_pins_fail_naming_the_net_and_the_bounds() {
+    let t = template();
+    let path = router_case("crowded_pins");
+    let error = synthesise(Path::new(&path), &t).err().expect("crowded_pins routed").to_string();
+    for part in [format!("{path}:3: cannot route net "), format!("in at most {ROUTE_PASSES} passes"), format!("up to {WIDEN_STEPS} empty gate columns")] {
+        assert!(error.contains(&part), "no '{part}' in {error}");
+    }
+    let net = error.split("cannot route net ").nth(1).and_then(|rest| rest.split(' ').next()).unwrap();
+    assert!(["A", "B", "C", "D", "E", "F", "G", "H", "J", "K", "L", "M"].contains(&net), "{error}");
 }

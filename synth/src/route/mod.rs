@@ -7,7 +7,10 @@ use std::collections::{BTreeMap, BTreeSet, BinaryHeap};
 mod cuts;
 mod grid;
 mod negotiate;
+mod outline;
 mod search;
+
+pub use outline::{Edge, Fault, Outline, OUTLINE_FILLS};
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Hash)]
 pub enum Item {

@@ -92,6 +92,7 @@ impl Grid<'_> {
                     self.double_net(net, *pin);
                 }
                 self.close_notches()?;
+                self.close_outlines()?;
                 let pins = nets.iter().zip(&state.pins).filter_map(|((net, _, _), pin)| pin.map(|r| (net.clone(), r))).collect();
                 let cost = state.routes.iter().flatten().map(|&item| base_cost(universe.items[item])).sum();
                 return Ok(Routed { pins, passes: pass, cost });
