@@ -297,3 +297,48 @@ alone.
 A lesser point was raised as well. With a = b = 1, the TH12 gate of a_t and b_t in the XOR switches but no output
 depends on it, so completion detection does not see its return to NULL. ``doc/block.rst`` states this as a timing
 assumption.
+
+Review of the six-cell library
+------------------------------
+
+A review of the library of six cells, adder4 and its Icarus bench tried the set-up on a fresh machine and 30
+netlists outside ``tests/cases/reader``, and looked for reported figures that nothing simulates a second time. Each
+case below was repaired.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - id
+     - failing case
+     - fix
+     - covered by
+   * - S1
+     - ``.ci/run`` with only PATH set stopped at ``make block``, because the timing step sources
+       ``$FLOW_HOME/platforms/sky130hd/setRC.tcl`` and nothing set or checked FLOW_HOME.
+     - ``.ci/run`` takes a default for PDK_ROOT, FLOW_HOME and PYTHON_EXE, checks every tool and kit file that
+       ``make check`` uses, and names each one missing before building. ``make block`` names a FLOW_HOME without the
+       platform. The README names every tool.
+     - ``.ci/run`` on a clean clone with only PATH and an empty HOME
+   * - S2
+     - A Latin-1 byte in a comment made the whole netlist unreadable, an ``m=2`` nfet with an open drain was drawn, one
+       ``.subckt`` name in two files was drawn twice into the same outputs, and an instance of another cell was
+       reported as a device without a model.
+     - ``doc/netlist.rst``
+     - ``synth/tests/reader.rs`` on the cases ``latin1_*``, ``multiplier_*``, ``fingers_open_drain``, ``repeat_*`` and
+       ``instance*``
+   * - S3
+     - This page and ``doc/template.rst`` gave two reasons for the least W, and the one about model bins was wrong.
+     - R12 above and ``doc/template.rst`` give extraction alone.
+     - the text
+   * - S4
+     - The hold benches' disturbance and drift, adder4's paths, area, taps and devices, and the kit cell's side of the
+       kit comparison had no second check.
+     - ``make hold``, ``make block-second``, ``make block-devices`` and the kit check of ``make kit``
+     - their tests, each with a doubled and a swapped figure that fail
+   * - S5
+     - No test covered the routing study's check for a repeated subcircuit name, and the datasheets did not name the
+       model set of their leakage, which the kit's other model set gives about 3.1 times higher for ncl_th22n_1.
+     - a test of two networks under one name, and a sentence of each datasheet taken from the characteriser's model
+       list
+     - ``synth/tests/study_routing.rs`` and ``tests/test_datasheet.py``

@@ -90,7 +90,7 @@ and is kept as a listed miss (`miss:` rows). CI prints that list.
 | ncl_th12_1 | Q = A + B | 6 | 9.59 |
 | ncl_th22_1 | Q = AB + Q(A + B) | 9 | 14.39 |
 | ncl_th22n_1 | TH22 that RST forces to 0 | 9 | 14.39 |
-| ncl_th22d_1 | TH22 that RST forces to 1 | 13 | 20.78 |
+| ncl_th22d_1 | TH22 that RST forces to 1 | 12 | 19.18 |
 | ncl_tap_1 | ties the nwell to VPWR and the substrate to VGND | 1 | 1.60 |
 
 The areas are those of `signoff run signoff/ncl.toml` (figures CELL.area_um2). Every cell passes drc, abutment, lvs,
@@ -150,10 +150,11 @@ used in adder4 yet, which resets every register to NULL, so the routed check's u
 | or2_1's delays in the kit comparison beside the kit's own tt Liberty at the bench's slews and loads | 8 delays 9.4% to 14.7% above the Liberty on the combined models (bound 20%), and 0.6% below to 5.1% above on the kit's ngspice models (bound 10%); doubled delays and swapped edges fail | `make kit` at commit 759338a |
 | mixed-case and upper-case twins (`case_mixed.spice`, `case_upper.spice`) | byte-identical layout, LEF and both reports | `cargo test --release --locked --test reader` |
 
-Cell widths in sites moved twice. The pin keep-out (the block router's via pad held clear at every access point) took
+Cell widths in sites moved three times. The pin keep-out (the block router's via pad held clear at every access point) took
 ncl_th22n_1 from 9 to 10 sites, since no 9-site placement then routed. The template with two licons in both rows
 took ncl_inv_1 from 4 to 5 sites, because a two-licon contact on every contact column of both rows leaves no pin
-strip clear (design review T1), and brought ncl_th22n_1 back to 9. The other cells kept their widths.
+strip clear (design review T1), and brought ncl_th22n_1 back to 9. The routing estimate and the wider choice of row
+orders of commit 6146c94 took ncl_th22d_1 from 13 to 12 sites. The other cells kept their widths.
 
 ## CI time
 
