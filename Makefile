@@ -1,4 +1,4 @@
-CELLS := ncl_inv_1 ncl_th12_1 ncl_th22_1 ncl_th22n_1 ncl_th22d_1 ncl_tap_1
+CELLS := ncl_inv_1 ncl_th12_1 ncl_th22_1 ncl_th22n_1 ncl_th22d_1 ncl_th23_1 ncl_th33_1 ncl_th44_1 ncl_tap_1
 SYNTH := target/release/artworksynth
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= $(PYTHON_EXE)

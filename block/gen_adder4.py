@@ -59,16 +59,21 @@ class Netlist:
         false_true = self.th12(f"{name}_ft", x[1], y[0], f"{name}_ft")
         return (self.th22(f"{name}_t", both_true, both_false, f"{name}_t"), self.th22(f"{name}_f", true_false, false_true, f"{name}_f"))
 
-    # a TH12 for each dual-rail bit, then a tree of TH22 gates
+    # a TH12 for each dual-rail bit, then a tree of TH44 gates, with a TH33 or TH22 for a group of three or two
     def completion(self, name, pairs):
         level = [self.th12(f"{name}_bit", t, f, f"{name}_bit{index}") for index, (t, f) in enumerate(pairs)]
         depth = 0
         while len(level) > 1:
             next_level = []
-            for index in range(0, len(level) - 1, 2):
-                next_level.append(self.th22(f"{name}_tree", level[index], level[index + 1], f"{name}_tree{depth}_{index // 2}"))
-            if len(level) % 2:
-                next_level.append(level[-1])
+            for index in range(0, len(level), 4):
+                group = level[index:index + 4]
+                if len(group) == 1:
+                    next_level.append(group[0])
+                    continue
+                master = {2: "ncl_th22_1", 3: "ncl_th33_1", 4: "ncl_th44_1"}[len(group)]
+                out = self.wire(f"{name}_tree{depth}_{index // 4}")
+                self.cell(master, f"{name}_tree", **dict(zip("ABCD", group)), Q=out)
+                next_level.append(out)
             level = next_level
             depth += 1
         return level[0]

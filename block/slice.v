@@ -34,7 +34,6 @@ module slice (a_t, a_f, b_t, b_f, cin_t, cin_f, s_t, s_f, cout_t, cout_f, ki, ko
     wire input_completion_bit1;
     wire input_completion_bit2;
     wire input_completion_tree0_0;
-    wire input_completion_tree1_0;
     wire output_completion_bit0;
     wire output_completion_bit1;
     wire output_completion_tree0_0;
@@ -70,11 +69,10 @@ module slice (a_t, a_f, b_t, b_f, cin_t, cin_f, s_t, s_f, cout_t, cout_f, ki, ko
     ncl_th12_1 input_completion_bit_0 (.A(a_t_held), .B(a_f_held), .Q(input_completion_bit0));
     ncl_th12_1 input_completion_bit_1 (.A(b_t_held), .B(b_f_held), .Q(input_completion_bit1));
     ncl_th12_1 input_completion_bit_2 (.A(cin_t_held), .B(cin_f_held), .Q(input_completion_bit2));
-    ncl_th22_1 input_completion_tree_0 (.A(input_completion_bit0), .B(input_completion_bit1), .Q(input_completion_tree0_0));
-    ncl_th22_1 input_completion_tree_1 (.A(input_completion_tree0_0), .B(input_completion_bit2), .Q(input_completion_tree1_0));
+    ncl_th33_1 input_completion_tree_0 (.A(input_completion_bit0), .B(input_completion_bit1), .C(input_completion_bit2), .Q(input_completion_tree0_0));
     ncl_th12_1 output_completion_bit_0 (.A(s_t), .B(s_f), .Q(output_completion_bit0));
     ncl_th12_1 output_completion_bit_1 (.A(cout_t), .B(cout_f), .Q(output_completion_bit1));
     ncl_th22_1 output_completion_tree_0 (.A(output_completion_bit0), .B(output_completion_bit1), .Q(output_completion_tree0_0));
-    ncl_inv_1 ko_inverter_0 (.A(input_completion_tree1_0), .Y(ko));
+    ncl_inv_1 ko_inverter_0 (.A(input_completion_tree0_0), .Y(ko));
     ncl_inv_1 request_inverter_0 (.A(output_completion_tree0_0), .Y(input_request));
 endmodule

@@ -3,4 +3,5 @@
 `include "../cells/ncl_th12_1.v"
 `include "../cells/ncl_th22_1.v"
 `include "../cells/ncl_th22n_1.v"
+`include "../cells/ncl_th33_1.v"
 `include "slice.v"

@@ -57,23 +57,38 @@ Registers and handshake
 
 TH22N registers hold the inputs and the outputs and reset to NULL on rst. The input register is gated by the output
 register's inverted completion, the output register by ki, and ko is the input register's inverted completion
-(second review, case 2). Each completion tree is a TH12 for each dual-rail bit and then a tree of TH22 gates, which
-become ncl_th44_1 when that cell exists. The two inverters are ncl_inv_1.
+(second review, case 2). Each completion tree is a TH12 for each dual-rail bit and then a tree of TH44 gates, with a
+TH33 or TH22 where a level holds three or two signals. The nine bits of the input register reduce as 4, 4 and 1 into
+a TH33, and the five of the output register as 4 and 1 into a TH22. The two inverters are ncl_inv_1. Before
+ncl_th44_1 and ncl_th33_1 existed, the trees were of TH22 gates, and the table gives those counts beside the present
+ones.
 
 .. list-table::
    :header-rows: 1
 
    * - cell
      - count
+     - with TH22 trees
    * - ncl_th12_1
      - 58
+     - 58
    * - ncl_th22_1
+     - 29
      - 40
+   * - ncl_th33_1
+     - 1
+     - 0
+   * - ncl_th44_1
+     - 3
+     - 0
    * - ncl_th22n_1
+     - 28
      - 28
    * - ncl_inv_1
      - 2
+     - 2
    * - ncl_tap_1, as tap and filler
+     - 1085
      - 1036
 
 Flow
@@ -132,18 +147,27 @@ stages around the block.
 
    * - figure
      - value
+     - with TH22 trees
    * - logic cells
+     - 121, 1472.1 um2
      - 128, 1550.5 um2
    * - core
-     - 56.64 by 56.61 um, 3206.4 um2, 48.4% used by logic cells
+     - 56.64 by 56.61 um, 3206.4 um2, 45.9% used by logic cells
+     - 48.4% used by logic cells
    * - longest DATA path to the request, tt_025C_1v80
-     - 3.171 ns, from an input through the carry chain to s3 and the output completion
+     - 3.088 ns
+     - 3.171 ns
    * - longest NULL path to the request, tt_025C_1v80
+     - 5.307 ns
      - 5.347 ns
    * - DATA and NULL paths together
+     - 8.395 ns
      - 8.518 ns
 
-The figures are those of ``make block`` at commit 0ac8566, from ``build/block/timing.log``.
+The DATA path runs from an input through the carry chain to s3 and the output completion. The TH44 gate replaces two
+levels of TH22 gates in each tree, and the paths shorten by 83 ps (DATA) and 40 ps (NULL). The present figures are those of ``make block`` on the
+tree of this change, from ``build/block/timing.log``, and those with TH22 trees are of ``make block`` at commit
+0ac8566.
 
 Sign-off and the bench
 ----------------------
@@ -206,9 +230,9 @@ adder4's at a width of one and not a second design, and ``make adder4-netlist`` 
      - supply
      - pins on the met4 straps
 
-It differs from adder4 in size alone. The input register holds three dual-rail bits, so its completion tree is two
-TH22 gates, and the output register holds two, with one TH22. It has 38 logic cells (10 ncl_th22n_1, 10 ncl_th22_1,
-16 ncl_th12_1, 2 ncl_inv_1).
+It differs from adder4 in size alone. The input register holds three dual-rail bits, so its completion tree is one
+TH33 gate, and the output register holds two, with one TH22. It has 37 logic cells (10 ncl_th22n_1, 8 ncl_th22_1,
+1 ncl_th33_1, 16 ncl_th12_1, 2 ncl_inv_1).
 
 ``make slice`` runs the flow of adder4 with ``DESIGN=slice`` on a core of 9 rows of 62 sites and the same margins,
 taps and supply grid, and streams ``build/slice/6_final.gds`` the same way. The final step also writes the slice's
@@ -219,8 +243,8 @@ on the pin purpose (datatype 16) alone, and Magic then does not join a pin's lab
 The slice is a ``[[cell]]`` of ``signoff/ncl.toml`` with ``row = false``. Its schematic ``block/slice.spice`` lists
 the library cells' instances with the wells on the supplies, and lvs holds the routed layout to it. Its model
 ``block/slice_model.v`` includes the cells' models and ``block/slice.v``, because signoff's logic check compiles one
-file. ``signoff extract`` writes ``build/extracted/slice.spice``, a flat netlist of the 388 transistors with the
-schematic's net names (the inner node of a cell becomes, for example, ``xoutput_register_0_qb``) and 1,560 capacitors,
+file. ``signoff extract`` writes ``build/extracted/slice.spice``, a flat netlist of the 379 transistors with the
+schematic's net names (the inner node of a cell becomes, for example, ``xoutput_register_0_qb``) and 1,585 capacitors,
 to ground and between nets, from Magic's extraction. It has no wire resistance, because the cell is extracted with
 signoff's default ``parasitics = "c"``. These counts were read from the netlist of ``make slice`` and
 ``signoff extract signoff/ncl.toml slice`` at this change.

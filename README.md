@@ -91,16 +91,22 @@ and is kept as a listed miss (`miss:` rows). CI prints that list.
 | ncl_th22_1 | Q = AB + Q(A + B) | 9 | 14.39 |
 | ncl_th22n_1 | TH22 that RST forces to 0 | 9 | 14.39 |
 | ncl_th22d_1 | TH22 that RST forces to 1 | 12 | 19.18 |
+| ncl_th23_1 | Q = AB + AC + BC + Q(A + B + C) | 18 | 28.77 |
+| ncl_th33_1 | Q = ABC + Q(A + B + C) | 11 | 17.58 |
+| ncl_th44_1 | Q = ABCD + Q(A + B + C + D) | 13 | 20.78 |
 | ncl_tap_1 | ties the nwell to VPWR and the substrate to VGND | 1 | 1.60 |
 
 The areas are those of `signoff run signoff/ncl.toml` (figures CELL.area_um2). Every cell passes drc, abutment, lvs,
-pex, lef, original and rebuilt there. The five logic cells pass logic, liberty and arcs at both corners against their
-Verilog models (`cells/NAME.v`, written by hand; TH22 and TH22N are UDPs with state, and each specify block is
-generated from the typical Liberty) and the Liberty files `lib/ncl_tt_025C_1v80.lib` and `lib/ncl_ss_100C_1v60.lib`
-that the characteriser writes (`doc/characterisation.rst`). ncl_th22_1, ncl_th22n_1 and ncl_th22d_1 pass the
-state-holding bench (`doc/benches.rst`), and each cell has a datasheet in `doc/datasheets/`. ncl_th22d_1 is not
-used in adder4 yet, which resets every register to NULL, so the routed check's use of it is a row of
-`signoff/pending`. The other cells of the library are rows of
+pex, lef, original and rebuilt there. The eight logic cells pass logic, liberty and arcs at both corners against their
+Verilog models (`cells/NAME.v`, written by hand; the threshold gates with a hold network are UDPs with state, and
+each specify block is generated from the typical Liberty) and the Liberty files `lib/ncl_tt_025C_1v80.lib` and
+`lib/ncl_ss_100C_1v60.lib` that the characteriser writes (`doc/characterisation.rst`). The six stateful cells pass
+the state-holding bench (`doc/benches.rst`), and each cell has a datasheet in `doc/datasheets/`. `doc/cells.rst`
+gives the networks of the schematics. The lower bound of a cell (its longer folded row in gate columns plus the two
+end sites) is 13 sites for ncl_th23_1 and ncl_th44_1 and 11 for ncl_th33_1. ncl_th44_1 and ncl_th33_1 meet it, and
+ncl_th23_1 is 5 sites over, with a diffusion break in each row and three empty gate columns added so that it routes.
+adder4 uses neither ncl_th22d_1, since it resets every register to NULL, nor ncl_th23_1, since it has no majority
+gate, so the routed check's use of each is a row of `signoff/pending`. The other cells of the library are rows of
 `signoff/pending`.
 
 ## Figures
