@@ -79,11 +79,16 @@ contacts: cells
 ordering: $(SYNTH)
 	scripts/open_figure.sh study:ordering $(SYNTH) study ordering --template template --out doc/studies/ordering.rst $(wildcard tests/cases/networks/net_*.spice) $(CELLS:%=cells/%.spice)
 
-# the routing study: every generated network synthesised as a cell under build/routing, one run folder a worker;
-# these cells are not library cells
+# the routing study: the three families of tests/cases/networks/families.toml synthesised under build/routing, one
+# run folder a worker, and every cell written through signoff's drc, lvs and lef; these cells are not library cells.
+# The committed families must be what the generator writes.
 routing: WORKERS ?= $(shell nproc)
 routing: $(SYNTH)
-	scripts/open_figure.sh study:routing $(SYNTH) study routing --template template --workers $(WORKERS) --build build/routing --out doc/studies/routing.rst $(wildcard tests/cases/networks/net_*.spice)
+	rm -rf build/routing/families
+	$(PYTHON) scripts/gen_networks.py build/routing/families
+	@diff -rq build/routing/families tests/cases/networks || { echo "tests/cases/networks is not what scripts/gen_networks.py writes"; exit 1; }
+	scripts/open_figure.sh study:routing $(SYNTH) study routing --template template --workers $(WORKERS) --build build/routing --out doc/studies/routing.rst \
+		--families tests/cases/networks/families.toml --checks signoff/ncl.limits.toml --tap cells/ncl_tap_1.spice --magicrc $(MAGICRC)
 
 # the fixed sample of signoff/networks.toml and the tap, built apart from the library and through signoff's layout checks
 NETWORKS = $(shell $(PYTHON) -c 'import tomllib; print(*tomllib.load(open("signoff/networks.toml", "rb"))["library"]["cells"])')

@@ -143,8 +143,9 @@ def generate(index, rng):
     )
 
 
-# static THmn gates: set network T from qb to VGND, hold Q(x1 + ... + xn) below it; reset x1 ... xn in series from
-# qb to VPWR, and hold !Q !T as the dual of T under a Q pfet
+# static THmn gates. N pulls qb low through the threshold function T and through Q over every input in parallel. P
+# pulls qb high through every input in series and through Q over the dual of T, not over every input in parallel,
+# which would fight N whenever T is met with an input low (TH23 with A and B high).
 SET_WIDTH = 0.42
 OUTPUT_NFET = 0.65
 OUTPUT_PFET = 1.3
@@ -212,7 +213,7 @@ def functions():
                 key = (n, canonical(table, n))
                 if key in found or not essential(table, n) or all(w >= m for w in weights):
                     continue
-                tree = flatten(threshold(list(weights), m, "ABCDE"[:n]))
+                tree = flatten(threshold(list(weights), m, INPUTS[:n]))
                 devices = 2 * leaves(tree) + 2 * n + 4
                 if SMALLEST_GATE <= devices <= LARGEST_GATE:
                     found[key] = (gate_name(m, weights), m, weights, tree, devices)
@@ -290,7 +291,7 @@ class Rows:
 
 def ncl_gate(index, rng, function, variant):
     name, m, weights, tree, devices = function
-    inputs = "ABCDE"[: len(weights)]
+    inputs = INPUTS[: len(weights)]
     plain = variant == 0
     written = expression(tree)
     namer = Namer(rng, plain)
@@ -358,7 +359,7 @@ def stack_gate(index, rng):
     while True:
         size = rng.randint(max(depth, 3), min(len(STACK_INPUTS), 2 * depth + 1))
         tree = flatten(series_parallel(rng, size))
-        if max(stack(tree), stack(dual(tree))) == depth and min(stack(tree), stack(dual(tree))) >= 1:
+        if max(stack(tree), stack(dual(tree))) == depth:
             break
     names = iter(rng.sample(STACK_INPUTS[:size], size))
     inputs = sorted(STACK_INPUTS[:size])

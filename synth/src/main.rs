@@ -2,7 +2,7 @@ use artworksynth::template::Template;
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-const USAGE: &str = "usage: artworksynth [--template DIR] [--out DIR] CELL.spice ...\n       artworksynth site [--template DIR] [--out DIR]\n       artworksynth study contacts [--groups FILE.toml [--hand FILE.toml]] [--min PERCENT] [--out FILE.rst] REPORT.yield.toml ...\n       artworksynth study ordering [--template DIR] [--min PERCENT] [--out FILE.rst] CELL.spice ...\n       artworksynth study routing [--template DIR] [--workers N] [--min PERCENT] [--out FILE.rst] [--build DIR] NET.spice ...";
+const USAGE: &str = "usage: artworksynth [--template DIR] [--out DIR] CELL.spice ...\n       artworksynth site [--template DIR] [--out DIR]\n       artworksynth study contacts [--groups FILE.toml [--hand FILE.toml]] [--min PERCENT] [--out FILE.rst] REPORT.yield.toml ...\n       artworksynth study ordering [--template DIR] [--min PERCENT] [--out FILE.rst] CELL.spice ...\n       artworksynth study routing [--template DIR] [--workers N] [--out FILE.rst] [--build DIR]\n           [--checks LIMITS.toml --tap TAP.spice --magicrc FILE] (--families FAMILIES.toml | [--min PERCENT] NET.spice ...)";
 
 fn write(path: &Path, text: &str) -> std::io::Result<()> {
     if let Some(folder) = path.parent() {
@@ -119,34 +119,80 @@ fn study(args: &[String]) -> ExitCode {
             let mut rest = Vec::new();
             let mut workers = std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1);
             let mut build = PathBuf::from("build/routing");
+            let (mut manifest, mut limits, mut tap, mut magicrc) = (None, None, None, None);
             let mut given = args[1..].iter();
             while let Some(arg) = given.next() {
-                match arg.as_str() {
-                    "--workers" => match given.next().and_then(|v| v.parse::<usize>().ok()) {
-                        Some(count) if count > 0 => workers = count,
-                        _ => {
-                            eprintln!("--workers needs a count of at least 1\n{USAGE}");
-                            return ExitCode::from(2);
+                let slot = match arg.as_str() {
+                    "--workers" => {
+                        match given.next().and_then(|v| v.parse::<usize>().ok()) {
+                            Some(count) if count > 0 => workers = count,
+                            _ => {
+                                eprintln!("--workers needs a count of at least 1\n{USAGE}");
+                                return ExitCode::from(2);
+                            }
                         }
-                    },
-                    "--build" => match given.next() {
-                        Some(folder) => build = folder.into(),
-                        None => {
-                            eprintln!("--build needs a folder\n{USAGE}");
-                            return ExitCode::from(2);
+                        continue;
+                    }
+                    "--build" => {
+                        match given.next() {
+                            Some(folder) => build = folder.into(),
+                            None => {
+                                eprintln!("--build needs a folder\n{USAGE}");
+                                return ExitCode::from(2);
+                            }
                         }
-                    },
-                    _ => rest.push(arg.clone()),
-                }
+                        continue;
+                    }
+                    "--families" => &mut manifest,
+                    "--checks" => &mut limits,
+                    "--tap" => &mut tap,
+                    "--magicrc" => &mut magicrc,
+                    _ => {
+                        rest.push(arg.clone());
+                        continue;
+                    }
+                };
+                let (Some(value), None) = (given.next(), slot.as_ref()) else {
+                    eprintln!("{arg} needs one file, given once\n{USAGE}");
+                    return ExitCode::from(2);
+                };
+                *slot = Some(PathBuf::from(value));
             }
+            let checks = match (limits, tap, magicrc) {
+                (Some(limits), Some(tap), Some(magicrc)) => Some(artworksynth::study::Checks { limits, tap, magicrc }),
+                (None, None, None) => None,
+                _ => {
+                    eprintln!("--checks, --tap and --magicrc go together\n{USAGE}");
+                    return ExitCode::from(2);
+                }
+            };
             let min_given = rest.iter().any(|arg| arg == "--min");
-            let mut a = match study_args(&rest, true, "study routing needs at least one netlist") {
+
+            // the manifest stands in for the netlists that the shared option reader asks for
+            if let Some(manifest) = &manifest {
+                rest.push(manifest.display().to_string());
+            }
+            let mut a = match study_args(&rest, true, "study routing needs a manifest or at least one netlist") {
                 Ok(a) => a,
                 Err(code) => return code,
             };
+            if manifest.is_some() && (min_given || a.inputs.len() > 1) {
+                eprintln!("--families takes its networks and bounds from the manifest, with no netlist or --min beside it\n{USAGE}");
+                return ExitCode::from(2);
+            }
             if !min_given {
                 a.min = artworksynth::study::MIN_SHARE;
             }
+            let families = match &manifest {
+                Some(manifest) => match artworksynth::study::families(manifest) {
+                    Ok(families) => families,
+                    Err(e) => {
+                        eprintln!("error: {e}");
+                        return ExitCode::FAILURE;
+                    }
+                },
+                None => vec![artworksynth::study::Family::given(&a.inputs, a.min)],
+            };
             let t = match Template::load(&a.template) {
                 Ok(t) => t,
                 Err(e) => {
@@ -154,8 +200,8 @@ fn study(args: &[String]) -> ExitCode {
                     return ExitCode::FAILURE;
                 }
             };
-            match artworksynth::study::routing(&a.inputs, &t, workers, &build) {
-                Ok(r) => report(&a.out, r.document(a.min), r.summary(a.min), r.passes(a.min)),
+            match artworksynth::study::routing(&families, &t, workers, &build, checks.as_ref()) {
+                Ok(r) => report(&a.out, r.document(), r.summary(), r.passes()),
                 Err(e) => {
                     eprintln!("error: {e}");
                     ExitCode::FAILURE

@@ -4,7 +4,10 @@ mod routing;
 
 pub use contacts::{contacts, read, Contacts, Miss, Relaxed, Report};
 pub use ordering::{ordering, Network, Optimal, Ordering};
-pub use routing::{judge, longest, median, routing, Drawn, Outcome, Routing, END_SITES, MIN_SHARE};
+pub use routing::{
+    digest, families, judge, judge_checks, longest, median, read_report, routing, Checked, Checks, Drawn, Family, Outcome, Routing, BAND,
+    CHECKS, CHECK_SHARE, END_SITES, MIN_SHARE,
+};
 
 use std::fmt::Write;
 

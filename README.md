@@ -28,7 +28,7 @@ building anything when any other tool or kit file is missing, naming each one.
 | `make pins` | OpenROAD's pin access on every cell in four orientations, written to `doc/studies/pins.rst` |
 | `make contacts` | the contact study over the cells' yield reports, written to `doc/studies/contacts.rst` |
 | `make ordering` | the ordering study over the generated networks and the cells, written to `doc/studies/ordering.rst` |
-| `make routing` | the routing study: every generated network synthesised as a cell, written to `doc/studies/routing.rst` (not part of `make check`, since a failing network can take minutes) |
+| `make routing` | the routing study: the three families of `tests/cases/networks/families.toml` (the 200 generated networks, 117 NCL threshold gates and 48 folded stacks), each against its own bound, and every network that routes through signoff's drc, lvs and lef, written to `doc/studies/routing.rst` (not part of `make check`, since a failing network can take minutes) |
 | `make networks` | the 20 networks of `signoff/networks.toml` synthesised apart and run through `signoff run signoff/networks.toml --only drc,abutment,lvs,lef` |
 | `make characterise` | Liberty of both corners into `build/lib` at the index grids of the committed `lib/*.lib`, one ngspice process for each cell and corner (`WORKERS=N`, `doc/characterisation.rst`) |
 | `make liberty` | searches each cell's index grid afresh and renews the committed `lib/*.lib` and the specify blocks of `cells/*.v` |
