@@ -1,4 +1,4 @@
-CELLS := ncl_inv_1 ncl_th12_1 ncl_th22_1 ncl_th22n_1 ncl_th22d_1 ncl_th23_1 ncl_th33_1 ncl_th44_1 ncl_tap_1
+CELLS := ncl_inv_1 ncl_th12_1 ncl_th22_1 ncl_th22_2 ncl_th22n_1 ncl_th22d_1 ncl_th23_1 ncl_th33_1 ncl_th44_1 ncl_buf_2 ncl_tap_1
 SYNTH := target/release/artworksynth
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= $(PYTHON_EXE)
@@ -68,12 +68,12 @@ signoff: cells
 # its share and each cell short of its kit cell are open figures while signoff/pending lists them; the hand count of
 # one cell must agree with the study
 contacts: KIT_GDS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
-contacts: KIT_CELLS = sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__or2_1 sky130_fd_sc_hd__maj3_1
+contacts: KIT_CELLS = sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__or2_1 sky130_fd_sc_hd__maj3_1 sky130_fd_sc_hd__maj3_2 sky130_fd_sc_hd__buf_2
 contacts: HAND ?= doc/studies/contacts_hand.toml
 contacts: cells
 	$(PYTHON) tests/test_contact_groups.py
 	$(PYTHON) scripts/contact_groups.py --out build/reports/contact_groups.toml --gds $(KIT_GDS) $(KIT_CELLS) $(foreach cell,$(CELLS),--gds build/gds/$(cell).gds $(cell))
-	scripts/open_figure.sh study:contacts $(SYNTH) study contacts --groups build/reports/contact_groups.toml $(if $(HAND),--hand $(HAND)) --out doc/studies/contacts.rst $(CELLS:%=build/reports/%.yield.toml)
+	scripts/open_figure.sh study:contacts $(SYNTH) study contacts --groups build/reports/contact_groups.toml $(if $(HAND),--hand $(HAND)) --pair ncl_th22_2=sky130_fd_sc_hd__maj3_2 --pair ncl_buf_2=sky130_fd_sc_hd__buf_2 --out doc/studies/contacts.rst $(CELLS:%=build/reports/%.yield.toml)
 
 # the ordering study over the generated networks and the cells
 ordering: $(SYNTH)
@@ -146,11 +146,11 @@ datasheets: cells doc/studies/kit.toml
 
 # ncl_th22_1 and ncl_th12_1 beside the kit's maj3_1 fed back and or2_1, on one bench of extracted netlists at both
 # corners; bounds not met are open figures while signoff/pending lists them
-kit: KIT_NETLISTS = sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__maj3_1 sky130_fd_sc_hd__or2_1
+kit: KIT_NETLISTS = sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__maj3_1 sky130_fd_sc_hd__or2_1 sky130_fd_sc_hd__maj3_2 sky130_fd_sc_hd__buf_2
 kit: extract
 	signoff extract signoff/ncl.toml $(KIT_NETLISTS)
 	$(PYTHON) tests/test_kit_compare.py
-	scripts/open_figure.sh study:kit $(PYTHON) scripts/kit_compare.py --workers 2 --page doc/studies/kit.rst
+	scripts/open_figure.sh study:kit $(PYTHON) scripts/kit_compare.py --workers 2 --pairs all --page doc/studies/kit.rst
 
 # the block: Yosys on the structural Verilog, then OpenROAD step by step, then the GDS from the DEF and the cells' GDS;
 # the slice is the same flow on a width of one (make slice)

@@ -96,6 +96,7 @@ module adder4 (a_t, a_f, b_t, b_f, cin_t, cin_f, s_t, s_f, cout_t, cout_f, ki, k
     wire p3_f;
     wire c4_t;
     wire c4_f;
+    wire ki_buffered;
     wire input_completion_bit0;
     wire input_completion_bit1;
     wire input_completion_bit2;
@@ -114,7 +115,8 @@ module adder4 (a_t, a_f, b_t, b_f, cin_t, cin_f, s_t, s_f, cout_t, cout_f, ki, k
     wire output_completion_bit3;
     wire output_completion_bit4;
     wire output_completion_tree0_0;
-    wire output_completion_tree1_0;
+    wire output_completion_inverted0;
+    wire output_completion_inverted1;
 
     ncl_th22n_1 input_register_0 (.A(a_t[0]), .B(input_request), .RST(rst), .Q(a_t0_held));
     ncl_th22n_1 input_register_1 (.A(a_f[0]), .B(input_request), .RST(rst), .Q(a_f0_held));
@@ -206,16 +208,17 @@ module adder4 (a_t, a_f, b_t, b_f, cin_t, cin_f, s_t, s_f, cout_t, cout_f, ki, k
     ncl_th12_1 p3_f_0 (.A(c3_f), .B(x3_f), .Q(p3_f));
     ncl_th12_1 c4_t_0 (.A(g3_t), .B(p3_t), .Q(c4_t));
     ncl_th22_1 c4_f_0 (.A(g3_f), .B(p3_f), .Q(c4_f));
-    ncl_th22n_1 output_register_0 (.A(s0_t), .B(ki), .RST(rst), .Q(s_t[0]));
-    ncl_th22n_1 output_register_1 (.A(s0_f), .B(ki), .RST(rst), .Q(s_f[0]));
-    ncl_th22n_1 output_register_2 (.A(s1_t), .B(ki), .RST(rst), .Q(s_t[1]));
-    ncl_th22n_1 output_register_3 (.A(s1_f), .B(ki), .RST(rst), .Q(s_f[1]));
-    ncl_th22n_1 output_register_4 (.A(s2_t), .B(ki), .RST(rst), .Q(s_t[2]));
-    ncl_th22n_1 output_register_5 (.A(s2_f), .B(ki), .RST(rst), .Q(s_f[2]));
-    ncl_th22n_1 output_register_6 (.A(s3_t), .B(ki), .RST(rst), .Q(s_t[3]));
-    ncl_th22n_1 output_register_7 (.A(s3_f), .B(ki), .RST(rst), .Q(s_f[3]));
-    ncl_th22n_1 output_register_8 (.A(c4_t), .B(ki), .RST(rst), .Q(cout_t));
-    ncl_th22n_1 output_register_9 (.A(c4_f), .B(ki), .RST(rst), .Q(cout_f));
+    ncl_buf_2 ki_buffer_0 (.A(ki), .X(ki_buffered));
+    ncl_th22n_1 output_register_0 (.A(s0_t), .B(ki_buffered), .RST(rst), .Q(s_t[0]));
+    ncl_th22n_1 output_register_1 (.A(s0_f), .B(ki_buffered), .RST(rst), .Q(s_f[0]));
+    ncl_th22n_1 output_register_2 (.A(s1_t), .B(ki_buffered), .RST(rst), .Q(s_t[1]));
+    ncl_th22n_1 output_register_3 (.A(s1_f), .B(ki_buffered), .RST(rst), .Q(s_f[1]));
+    ncl_th22n_1 output_register_4 (.A(s2_t), .B(ki_buffered), .RST(rst), .Q(s_t[2]));
+    ncl_th22n_1 output_register_5 (.A(s2_f), .B(ki_buffered), .RST(rst), .Q(s_f[2]));
+    ncl_th22n_1 output_register_6 (.A(s3_t), .B(ki_buffered), .RST(rst), .Q(s_t[3]));
+    ncl_th22n_1 output_register_7 (.A(s3_f), .B(ki_buffered), .RST(rst), .Q(s_f[3]));
+    ncl_th22n_1 output_register_8 (.A(c4_t), .B(ki_buffered), .RST(rst), .Q(cout_t));
+    ncl_th22n_1 output_register_9 (.A(c4_f), .B(ki_buffered), .RST(rst), .Q(cout_f));
     ncl_th12_1 input_completion_bit_0 (.A(a_t0_held), .B(a_f0_held), .Q(input_completion_bit0));
     ncl_th12_1 input_completion_bit_1 (.A(a_t1_held), .B(a_f1_held), .Q(input_completion_bit1));
     ncl_th12_1 input_completion_bit_2 (.A(a_t2_held), .B(a_f2_held), .Q(input_completion_bit2));
@@ -234,7 +237,8 @@ module adder4 (a_t, a_f, b_t, b_f, cin_t, cin_f, s_t, s_f, cout_t, cout_f, ki, k
     ncl_th12_1 output_completion_bit_3 (.A(s_t[3]), .B(s_f[3]), .Q(output_completion_bit3));
     ncl_th12_1 output_completion_bit_4 (.A(cout_t), .B(cout_f), .Q(output_completion_bit4));
     ncl_th44_1 output_completion_tree_0 (.A(output_completion_bit0), .B(output_completion_bit1), .C(output_completion_bit2), .D(output_completion_bit3), .Q(output_completion_tree0_0));
-    ncl_th22_1 output_completion_tree_1 (.A(output_completion_tree0_0), .B(output_completion_bit4), .Q(output_completion_tree1_0));
+    ncl_inv_1 request_inverter_0 (.A(output_completion_tree0_0), .Y(output_completion_inverted0));
+    ncl_inv_1 request_inverter_1 (.A(output_completion_bit4), .Y(output_completion_inverted1));
+    ncl_th22_2 request_gate_0 (.A(output_completion_inverted0), .B(output_completion_inverted1), .Q(input_request));
     ncl_inv_1 ko_inverter_0 (.A(input_completion_tree1_0), .Y(ko));
-    ncl_inv_1 request_inverter_0 (.A(output_completion_tree1_0), .Y(input_request));
 endmodule

@@ -59,11 +59,23 @@ class Netlist:
         false_true = self.th12(f"{name}_ft", x[1], y[0], f"{name}_ft")
         return (self.th22(f"{name}_t", both_true, both_false, f"{name}_t"), self.th22(f"{name}_f", true_false, false_true, f"{name}_f"))
 
-    # a TH12 for each dual-rail bit, then a tree of TH44 gates, with a TH33 or TH22 for a group of three or two
-    def completion(self, name, pairs):
+    # a TH12 for each dual-rail bit, then a tree of TH44 gates, with a TH33 or TH22 for a group of three or two.
+    # Where the inverted completion drives a register, the last TH22 takes the inverted signals and is ncl_th22_2,
+    # which gives the same request because a TH22 with both inputs inverted is the inverse of the TH22
+    def completion(self, name, pairs, request=None):
         level = [self.th12(f"{name}_bit", t, f, f"{name}_bit{index}") for index, (t, f) in enumerate(pairs)]
         depth = 0
         while len(level) > 1:
+            if request and len(level) <= 4:
+                if len(level) != 2:
+                    raise SystemExit(f"gen_adder4: the last level of {name} has {len(level)} signals, not the two of a TH22")
+                inverted = []
+                for index, signal in enumerate(level):
+                    out = self.wire(f"{name}_inverted{index}")
+                    self.cell("ncl_inv_1", "request_inverter", A=signal, Y=out)
+                    inverted.append(out)
+                self.cell("ncl_th22_2", "request_gate", A=inverted[0], B=inverted[1], Q=request)
+                return request
             next_level = []
             for index in range(0, len(level), 4):
                 group = level[index:index + 4]
@@ -106,17 +118,18 @@ def build(bits):
         propagate = netlist.and2(f"p{bit}", carry, half)
         carry = netlist.or2(f"c{bit + 1}", generate, propagate)
 
-    # output register, gated by the receiver's request
+    # output register, gated by the receiver's request through a drive-2 buffer
+    ki = netlist.wire("ki_buffered")
+    netlist.cell("ncl_buf_2", "ki_buffer", A="ki", X=ki)
     outputs = []
     for bit, (true, false) in enumerate(sums):
-        outputs.append((netlist.register("output_register", true, "ki", netlist.port("s_t", bit)), netlist.register("output_register", false, "ki", netlist.port("s_f", bit))))
-    outputs.append((netlist.register("output_register", carry[0], "ki", "cout_t"), netlist.register("output_register", carry[1], "ki", "cout_f")))
+        outputs.append((netlist.register("output_register", true, ki, netlist.port("s_t", bit)), netlist.register("output_register", false, ki, netlist.port("s_f", bit))))
+    outputs.append((netlist.register("output_register", carry[0], ki, "cout_t"), netlist.register("output_register", carry[1], ki, "cout_f")))
 
     # completions and requests
     input_done = netlist.completion("input_completion", inputs)
-    output_done = netlist.completion("output_completion", outputs)
+    netlist.completion("output_completion", outputs, request=input_request)
     netlist.cell("ncl_inv_1", "ko_inverter", A=input_done, Y="ko")
-    netlist.cell("ncl_inv_1", "request_inverter", A=output_done, Y=input_request)
     return netlist
 
 

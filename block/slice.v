@@ -30,13 +30,15 @@ module slice (a_t, a_f, b_t, b_f, cin_t, cin_f, s_t, s_f, cout_t, cout_f, ki, ko
     wire p0_f;
     wire c1_t;
     wire c1_f;
+    wire ki_buffered;
     wire input_completion_bit0;
     wire input_completion_bit1;
     wire input_completion_bit2;
     wire input_completion_tree0_0;
     wire output_completion_bit0;
     wire output_completion_bit1;
-    wire output_completion_tree0_0;
+    wire output_completion_inverted0;
+    wire output_completion_inverted1;
 
     ncl_th22n_1 input_register_0 (.A(a_t), .B(input_request), .RST(rst), .Q(a_t_held));
     ncl_th22n_1 input_register_1 (.A(a_f), .B(input_request), .RST(rst), .Q(a_f_held));
@@ -62,17 +64,19 @@ module slice (a_t, a_f, b_t, b_f, cin_t, cin_f, s_t, s_f, cout_t, cout_f, ki, ko
     ncl_th12_1 p0_f_0 (.A(cin_f_held), .B(x0_f), .Q(p0_f));
     ncl_th12_1 c1_t_0 (.A(g0_t), .B(p0_t), .Q(c1_t));
     ncl_th22_1 c1_f_0 (.A(g0_f), .B(p0_f), .Q(c1_f));
-    ncl_th22n_1 output_register_0 (.A(s0_t), .B(ki), .RST(rst), .Q(s_t));
-    ncl_th22n_1 output_register_1 (.A(s0_f), .B(ki), .RST(rst), .Q(s_f));
-    ncl_th22n_1 output_register_2 (.A(c1_t), .B(ki), .RST(rst), .Q(cout_t));
-    ncl_th22n_1 output_register_3 (.A(c1_f), .B(ki), .RST(rst), .Q(cout_f));
+    ncl_buf_2 ki_buffer_0 (.A(ki), .X(ki_buffered));
+    ncl_th22n_1 output_register_0 (.A(s0_t), .B(ki_buffered), .RST(rst), .Q(s_t));
+    ncl_th22n_1 output_register_1 (.A(s0_f), .B(ki_buffered), .RST(rst), .Q(s_f));
+    ncl_th22n_1 output_register_2 (.A(c1_t), .B(ki_buffered), .RST(rst), .Q(cout_t));
+    ncl_th22n_1 output_register_3 (.A(c1_f), .B(ki_buffered), .RST(rst), .Q(cout_f));
     ncl_th12_1 input_completion_bit_0 (.A(a_t_held), .B(a_f_held), .Q(input_completion_bit0));
     ncl_th12_1 input_completion_bit_1 (.A(b_t_held), .B(b_f_held), .Q(input_completion_bit1));
     ncl_th12_1 input_completion_bit_2 (.A(cin_t_held), .B(cin_f_held), .Q(input_completion_bit2));
     ncl_th33_1 input_completion_tree_0 (.A(input_completion_bit0), .B(input_completion_bit1), .C(input_completion_bit2), .Q(input_completion_tree0_0));
     ncl_th12_1 output_completion_bit_0 (.A(s_t), .B(s_f), .Q(output_completion_bit0));
     ncl_th12_1 output_completion_bit_1 (.A(cout_t), .B(cout_f), .Q(output_completion_bit1));
-    ncl_th22_1 output_completion_tree_0 (.A(output_completion_bit0), .B(output_completion_bit1), .Q(output_completion_tree0_0));
+    ncl_inv_1 request_inverter_0 (.A(output_completion_bit0), .Y(output_completion_inverted0));
+    ncl_inv_1 request_inverter_1 (.A(output_completion_bit1), .Y(output_completion_inverted1));
+    ncl_th22_2 request_gate_0 (.A(output_completion_inverted0), .B(output_completion_inverted1), .Q(input_request));
     ncl_inv_1 ko_inverter_0 (.A(input_completion_tree0_0), .Y(ko));
-    ncl_inv_1 request_inverter_0 (.A(output_completion_tree0_0), .Y(input_request));
 endmodule

@@ -59,22 +59,29 @@ TH22N registers hold the inputs and the outputs and reset to NULL on rst. The in
 register's inverted completion, the output register by ki, and ko is the input register's inverted completion
 (second review, case 2). Each completion tree is a TH12 for each dual-rail bit and then a tree of TH44 gates, with a
 TH33 or TH22 where a level holds three or two signals. The nine bits of the input register reduce as 4, 4 and 1 into
-a TH33, and the five of the output register as 4 and 1 into a TH22. The two inverters are ncl_inv_1. Before
-ncl_th44_1 and ncl_th33_1 existed, the trees were of TH22 gates, and the table gives those counts beside the present
-ones.
+a TH33, which ko_inverter_0 (ncl_inv_1) inverts into ko. The five bits of the output register reduce as 4 and 1, and
+their last TH22 is the request itself: request_gate_0 is an ncl_th22_2 whose two inputs are the TH44 and the fifth bit,
+each inverted by an ncl_inv_1. A TH22 of two inverted signals is the inverse of the TH22 of the signals, so the request
+is the inverted completion as before, and it drives the 18 B pins of the input register from a drive-2 output. ki
+reaches the 10 B pins of the output register through ki_buffer_0, an ncl_buf_2. The table gives the counts beside
+those of the first adder4, whose trees were of TH22 gates and whose requests came from ncl_inv_1 and from the ki port
+itself.
 
 .. list-table::
    :header-rows: 1
 
    * - cell
      - count
-     - with TH22 trees
+     - first adder4
    * - ncl_th12_1
      - 58
      - 58
    * - ncl_th22_1
-     - 29
+     - 28
      - 40
+   * - ncl_th22_2
+     - 1
+     - 0
    * - ncl_th33_1
      - 1
      - 0
@@ -85,11 +92,34 @@ ones.
      - 28
      - 28
    * - ncl_inv_1
+     - 3
      - 2
-     - 2
+   * - ncl_buf_2
+     - 1
+     - 0
    * - ncl_tap_1, as tap and filler
-     - 1085
+     - 1069
      - 1036
+
+OpenSTA's slew at the far register of each request net, with ki driven by an ncl_inv_1 as the next stage's ko
+inverter drives it, is given below. The figures are the largest slew at the B pins of the register, typical corner and
+placement parasitics, printed by ``timing.tcl``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - driver
+     - slew
+     - with ncl_inv_1
+   * - input_request, 18 input-register B pins
+     - ncl_th22_2
+     - 0.249 ns
+     - 0.448 ns
+   * - ki, 10 output-register B pins
+     - ncl_buf_2
+     - 0.164 ns
+     - 0.327 ns
 
 Flow
 ----
@@ -147,27 +177,34 @@ stages around the block.
 
    * - figure
      - value
-     - with TH22 trees
+     - TH44 and TH33 trees, ncl_inv_1 request
+     - first adder4
    * - logic cells
+     - 123, 1497.7 um2
      - 121, 1472.1 um2
      - 128, 1550.5 um2
-   * - core
-     - 56.64 by 56.61 um, 3206.4 um2, 45.9% used by logic cells
-     - 48.4% used by logic cells
+   * - core used by logic cells (56.64 by 56.61 um, 3206.4 um2)
+     - 46.7%
+     - 45.9%
+     - 48.4%
    * - longest DATA path to the request, tt_025C_1v80
+     - 3.180 ns
      - 3.088 ns
      - 3.171 ns
    * - longest NULL path to the request, tt_025C_1v80
+     - 5.082 ns
      - 5.307 ns
      - 5.347 ns
    * - DATA and NULL paths together
+     - 8.262 ns
      - 8.395 ns
      - 8.518 ns
 
 The DATA path runs from an input through the carry chain to s3 and the output completion. The TH44 gate replaces two
-levels of TH22 gates in each tree, and the paths shorten by 83 ps (DATA) and 40 ps (NULL). The present figures are those of ``make block`` on the
-tree of this change, from ``build/block/timing.log``, and those with TH22 trees are of ``make block`` at commit
-0ac8566.
+levels of TH22 gates in each tree. The drive-2 request gate adds an inverter before the last TH22 in place of the one
+after it. Against the middle column, the DATA path is 92 ps longer and the NULL path 225 ps shorter. The present figures are those of ``make block`` on the tree that adds ncl_th22_2 and ncl_buf_2,
+the middle column those of the tree that added ncl_th44_1 and ncl_th33_1 (commit 54e281a), and the first adder4's
+those of commit 0ac8566, each from ``build/block/timing.log``.
 
 Sign-off and the bench
 ----------------------
@@ -231,8 +268,8 @@ adder4's at a width of one and not a second design, and ``make adder4-netlist`` 
      - pins on the met4 straps
 
 It differs from adder4 in size alone. The input register holds three dual-rail bits, so its completion tree is one
-TH33 gate, and the output register holds two, with one TH22. It has 37 logic cells (10 ncl_th22n_1, 8 ncl_th22_1,
-1 ncl_th33_1, 16 ncl_th12_1, 2 ncl_inv_1).
+TH33 gate, and the output register holds two, whose inverted bits make the request in one ncl_th22_2. It has 39 logic
+cells (10 ncl_th22n_1, 7 ncl_th22_1, 1 ncl_th22_2, 1 ncl_th33_1, 16 ncl_th12_1, 3 ncl_inv_1, 1 ncl_buf_2).
 
 ``make slice`` runs the flow of adder4 with ``DESIGN=slice`` on a core of 9 rows of 62 sites and the same margins,
 taps and supply grid, and streams ``build/slice/6_final.gds`` the same way. The final step also writes the slice's

@@ -134,3 +134,139 @@ every neighbouring vector sets the other value cannot be reached this way and is
 ncl_th22n_1, ncl_th22d_1 and ncl_th23_1 have one such pair each. The tests also check that a hold row that clears,
 a hold row that sets, a missing row, a wrong next state in the library, a missing model, a model that does not
 compile, a bench that stops early, an unread output line and garbled library entries are each reported.
+
+Drive 2
+-------
+
+ncl_th22_2 and ncl_buf_2 drive nets of twice the load, such as the request nets of adder4, which fan out to a whole
+register. Their output inverter is twice that of the drive-1 cells, an nfet of 1.30 um and a pfet of 2.60 um. Each is
+written as one device, which the synthesiser folds into two and four fingers of 0.65 um. ncl_th22_2 has the networks
+and device names of ncl_th22_1. ncl_buf_2 is an input inverter (XNI and XPI) that drives the inner node xb, followed by
+the output inverter (XNO and XPO).
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - devices
+     - W (um)
+     - reason
+   * - both
+     - XNO, XPO
+     - 1.30, 2.60
+     - twice the drive-1 output inverter, so that the cell at twice the load has the slope of the drive-1 cell
+   * - ncl_th22_2
+     - XPA1, XPB1
+     - 0.65
+     - qb rises through these two in series when Q falls, into twice the output gate of ncl_th22_1. At 0.42 um the
+       fall slope of the extracted layout misses the bound below
+   * - ncl_th22_2
+     - N set, N hold and P hold networks
+     - 0.42
+     - the bound is met at the least width
+   * - ncl_buf_2
+     - XNI, XPI
+     - 0.65, 1.30
+     - the inverter of ncl_inv_1, P/N 2 as in every inverter of the library. An input pfet of 0.65 um also meets the
+       slope bound, but on a trial layout its fall delay was 1.07 times that of sky130_fd_sc_hd__buf_2 in the kit
+       comparison
+
+The drive-2 cells are sized to one bound. The 20 to 80% slope of the output at the largest load of the drive-2 Liberty
+grid (0.364 pF) must not exceed that of the drive-1 cell at half that load, the largest of the drive-1 grid.
+ncl_th22_2 is held to ncl_th22_1, and ncl_buf_2 to ncl_inv_1, whose inverter is the output stage of every drive-1
+cell. Each slope is the greatest over input slews of 0.01, 0.04, 0.3 and 1.5 ns and both input orders, and every one
+below is greatest at 1.5 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - load (pF)
+     - corner
+     - rise, schematic (ps)
+     - fall, schematic (ps)
+     - rise, extracted (ps)
+     - fall, extracted (ps)
+   * - ncl_th22_1
+     - 0.182
+     - tt_025C_1v80
+     - 1144.3
+     - 788.7
+     - 1151.4
+     - 810.2
+   * - ncl_th22_2
+     - 0.364
+     - tt_025C_1v80
+     - 1133.0
+     - 731.4
+     - 1145.6
+     - 804.0
+   * - ncl_inv_1
+     - 0.182
+     - tt_025C_1v80
+     - 1220.2
+     - 898.2
+     - 1216.2
+     - 902.3
+   * - ncl_buf_2
+     - 0.364
+     - tt_025C_1v80
+     - 1128.1
+     - 719.2
+     - 1137.2
+     - 782.4
+   * - ncl_th22_1
+     - 0.182
+     - ss_100C_1v60
+     - 1455.8
+     - 1211.6
+     - 1528.9
+     - 1241.7
+   * - ncl_th22_2
+     - 0.364
+     - ss_100C_1v60
+     - 1442.0
+     - 1086.3
+     - 1521.8
+     - 1230.2
+   * - ncl_inv_1
+     - 0.182
+     - ss_100C_1v60
+     - 1483.8
+     - 1227.3
+     - 1539.6
+     - 1235.9
+   * - ncl_buf_2
+     - 0.364
+     - ss_100C_1v60
+     - 1434.2
+     - 1071.2
+     - 1508.3
+     - 1204.1
+
+The figures come from ngspice decks of this change, before commit, which are not part of the build. They run the
+combined models with one thread, ideal ramps on the inputs and a largest time step of 10 ps. The extracted netlists are
+those that ``signoff extract`` wrote during this change, the drive-1 cells as ``make extract`` builds them and the
+drive-2 cells from layouts that the synthesiser of commit 5900f68 drew from these schematics.
+
+The schematics carry no diffusion or wiring capacitance, and on them every size tried meets the bound, ncl_th22_2 with
+all four networks at 0.42 um included. On the extracted layout with the P set network at 0.42 um, the fall slope of
+ncl_th22_2 was 818.3 ps at tt_025C_1v80 and 1250.7 ps at ss_100C_1v60, over the bound.
+
+``characterise`` run on the same extracted netlists gives a fall slope of 820.3 ps for ncl_th22_2 at tt_025C_1v80,
+against 814.4 ps for ncl_th22_1 in ``lib/``. The characteriser holds its time step to a 300th of each run, whose
+length grows by 100 ns for each pF of load, so its step is 136 ps at 0.364 pF and 76 ps at 0.182 pF. The deck above
+run with those two steps gives 818.0 ps and 814.5 ps, so the difference comes from the steps and not from the cells.
+
+In the layout of that trial, the output fingers of ncl_th22_2 share one supply contact in each row with a 0.42 um hold
+device, which leaves that contact without room for two licons. With the hold devices and XNB1 at 0.65 um every output
+contact had room, but the cell was 12 sites wide against 11 and its energy per cycle rose by about 1%.
+
+The wider P set network pulls qb up harder while an input pulse of a Q = 1 hold state passes, so the least disturbance
+of ncl_th22_2 is lower than that of ncl_th22_1. Its state-holding bench, ``benches/hold_th22_2.sp``, is that of
+ncl_th22_1 with the cell's name changed. It gives at least 0.769 V on the schematic and 0.772 V on the extracted trial
+layout, both at ss_100C_1v60 (bound 0.75 V).
+
+The model of ncl_th22_2 carries a copy of the TH22 UDP under its own name, ``ncl_th22_2_udp``, because the Icarus
+bench of adder4 compiles every model of ``cells/`` together and two primitives of one name would not compile. The
+model of ncl_buf_2 is a ``buf`` primitive.

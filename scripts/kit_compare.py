@@ -52,6 +52,13 @@ class Comparison:
     bounds: dict
     merged: dict
     kit_liberty: bool = False
+    # the library cell's inputs among the bench's two, and its output
+    pins: str = "ab"
+    output: str = "Q"
+
+    @property
+    def name(self):
+        return self.key.split(":", 1)[1]
 
 
 COMPARISONS = [
@@ -63,7 +70,17 @@ COMPARISONS = [
                "sky130_fd_sc_hd__or2_1",
                [(0, 0, 0), (1, 0, 1), (0, 1, 1), (1, 1, 1)],
                {"delay": 1.0, "energy": 1.0}, {}, kit_liberty=True),
+    Comparison("study:th22_2_maj3_2", "th22_2.sp", "ncl_th22_2", "sky130_fd_sc_hd__maj3_2",
+               "sky130_fd_sc_hd__maj3_2 with X fed back to C",
+               [(0, 0, 0), (1, 0, 0), (0, 1, 0), (1, 0, 1), (0, 1, 1), (1, 1, 1)],
+               {"delay": 1.0, "energy": 1.0}, {"C": "X"}),
+    Comparison("study:buf_2_buf_2", "buf_2.sp", "ncl_buf_2", "sky130_fd_sc_hd__buf_2",
+               "sky130_fd_sc_hd__buf_2",
+               [(0, 0, 0), (1, 0, 1)],
+               {"delay": 1.0, "energy": 1.0}, {}, kit_liberty=True, pins="a", output="X"),
 ]
+# the pairs run without --pairs, which leave out the drive-2 pairs until their cells are in the library
+DEFAULT_PAIRS = ["th22_maj3", "th12_or2"]
 
 SIDES = {"l": "library", "k": "kit"}
 EDGES = ["r1", "f1", "r2", "f2"]
@@ -255,19 +272,19 @@ class Wavefront:
     energy: float
 
 
-def wavefronts(values, side, vdd, load, source):
+def wavefronts(values, side, vdd, load, source, pins="ab"):
     """The four wavefronts of one side at one load, each with the input that switched Q."""
     def get(name):
         return values[f"{name}_{side}"]
 
     found = []
-    firsts = [min(get(f"a{edge}"), get(f"b{edge}")) for edge in EDGES]
+    firsts = [min(get(f"{pin}{edge}") for pin in pins) for edge in EDGES]
     for index, edge in enumerate(EDGES):
         output = get(f"q{edge}")
         later = firsts[index + 1] if index + 1 < len(EDGES) else float("inf")
         if not firsts[index] < output < later:
             raise Fault(f"{source}: {SIDES[side]} side, Q at {output:.4g} s is outside wavefront {index + 1}")
-        before = {pin: get(f"{pin}{edge}") for pin in "ab" if get(f"{pin}{edge}") < output}
+        before = {pin: get(f"{pin}{edge}") for pin in pins if get(f"{pin}{edge}") < output}
         pin = max(before, key=before.get)
         energy = -vdd * get(WINDOWS[index])
         if edge.startswith("r"):
@@ -277,9 +294,9 @@ def wavefronts(values, side, vdd, load, source):
     return found
 
 
-def side_figures(values, side, vdd, load, source):
+def side_figures(values, side, vdd, load, source, pins="ab"):
     """Figures of one side at one load, each the worse of the two input orders."""
-    found = wavefronts(values, side, vdd, load, source)
+    found = wavefronts(values, side, vdd, load, source, pins)
     figures = {
         "delay rise": max(found[0].delay, found[2].delay),
         "delay fall": max(found[1].delay, found[3].delay),
@@ -289,7 +306,7 @@ def side_figures(values, side, vdd, load, source):
         "energy NULL": max(found[1].energy, found[3].energy),
         "energy cycle": max(found[0].energy + found[1].energy, found[2].energy + found[3].energy),
     }
-    for pin in "ab":
+    for pin in pins:
         figures[f"capacitance {pin.upper()}"] = capacitance(values, side, vdd, found, pin, source)
     return figures
 
@@ -302,7 +319,7 @@ def capacitance(values, side, vdd, found, pin, source):
     return max(switching)
 
 
-def leakage(states, side, vdd, wanted, source, figure="leak"):
+def leakage(states, side, vdd, wanted, source, figure="leak", pins="ab", output="Q"):
     figures = {}
     for state in wanted:
         values = states.get(state)
@@ -310,29 +327,50 @@ def leakage(states, side, vdd, wanted, source, figure="leak"):
             raise Fault(f"{source}: state {state} was not run")
         held = values[f"out_{side}"] > vdd / 2
         if held != bool(state[2]):
-            raise Fault(f"{source}: {SIDES[side]} side does not hold Q={state[2]} with A={state[0]} B={state[1]}")
+            raise Fault(f"{source}: {SIDES[side]} side does not hold {output}={state[2]} with {inputs_of(state, pins)}")
         figures[state] = values[f"{figure}_{side}"]
     return figures
 
 
-def state_name(state):
-    return f"A={state[0]} B={state[1]} Q={state[2]}"
+def inputs_of(state, pins="ab"):
+    return " ".join(f"{pin.upper()}={state[index]}" for index, pin in enumerate("ab") if pin in pins)
+
+
+def state_name(state, pins="ab", output="Q"):
+    return f"{inputs_of(state, pins)} {output}={state[2]}"
 
 
 def compare(loads, states, corner, comparison, source):
     rows = []
     vdd = corner["vdd"]
     for load in sorted(loads):
-        library = side_figures(loads[load], "l", vdd, load, source)
-        kit = side_figures(loads[load], "k", vdd, load, source)
-        for figure, unit, scale in FIGURES:
+        library = side_figures(loads[load], "l", vdd, load, source, comparison.pins)
+        kit = side_figures(loads[load], "k", vdd, load, source, comparison.pins)
+        for figure, unit, scale in figures_of(comparison):
             condition = f"{load * 1e15:g} fF"
             rows.append(Row(figure, corner["name"], condition, library[figure] * scale, kit[figure] * scale, unit))
-    library = leakage(states, "l", vdd, comparison.states, source)
-    kit = leakage(states, "k", vdd, comparison.states, source)
+    library = leakage(states, "l", vdd, comparison.states, source, pins=comparison.pins, output=comparison.output)
+    kit = leakage(states, "k", vdd, comparison.states, source, pins=comparison.pins, output=comparison.output)
     for state in comparison.states:
-        rows.append(Row("leakage", corner["name"], state_name(state), library[state] * 1e12, kit[state] * 1e12, "pW"))
+        rows.append(Row("leakage", corner["name"], state_name(state, comparison.pins, comparison.output),
+                        library[state] * 1e12, kit[state] * 1e12, "pW"))
     return rows
+
+
+def figures_of(comparison):
+    return [item for item in FIGURES
+            if not item[0].startswith("capacitance ") or item[0][-1].lower() in comparison.pins]
+
+
+def choose(names):
+    """The comparisons named, in the order of COMPARISONS, or every one for all."""
+    known = {comparison.name: comparison for comparison in COMPARISONS}
+    if names == ["all"]:
+        return list(COMPARISONS)
+    unknown = [name for name in names if name not in known]
+    if unknown or not names:
+        raise Fault(f"--pairs: no pair {', '.join(unknown) or 'given'}; the pairs are {', '.join(known)} or all")
+    return [comparison for comparison in COMPARISONS if comparison.name in names]
 
 
 def judge(comparison, rows):
@@ -413,13 +451,14 @@ def liberty_value(library, cell, pin, kind, slew, load, path):
     return max(interpolate(table, slew * 1e9, load * 1e12) for table in arc_tables(library, cell, pin, kind, path))
 
 
-def liberty_leakage(cell, state, path):
-    values = dict(zip("ABQ", state))
+def liberty_leakage(cell, state, path, pins="ab", output="Q"):
+    values = {pin.upper(): state[index] for index, pin in enumerate("ab") if pin in pins}
+    values[output] = state[2]
     for group in cell.find("leakage_power"):
         literals = (group.value("when") or "").split("&")
         if all(values.get(literal.lstrip("!")) == (0 if literal.startswith("!") else 1) for literal in literals):
             return float(group.value("value")) * 1e-9
-    raise Fault(f"{path}: no leakage_power of {cell.arguments[0]} for {state_name(state)}")
+    raise Fault(f"{path}: no leakage_power of {cell.arguments[0]} for {state_name(state, pins, output)}")
 
 
 def liberty_capacitance(cell, pin, path):
@@ -454,6 +493,7 @@ class KitCheck(Check):
     arc: str = ""
     slew: float = 0.0
     derate: float = 1.0
+    cell: str = ""
 
     @property
     def tolerance(self):
@@ -468,7 +508,7 @@ def checks(loads, states, corner, comparison, area, lib_path, source):
     place = f"{comparison.library}, {corner['name']}"
     found = [Check("area", place, area, float(cell.value("area")))]
     for load in sorted(loads):
-        fronts = wavefronts(loads[load], "l", vdd, load, source)
+        fronts = wavefronts(loads[load], "l", vdd, load, source, comparison.pins)
         for index, front in enumerate(fronts):
             where = f"{place}, {load * 1e15:g} fF, {front.edge} from {front.pin.upper()}"
             pin = front.pin.upper()
@@ -482,12 +522,14 @@ def checks(loads, states, corner, comparison, area, lib_path, source):
                          for front in (data, null)) * 1e-12
             found.append(Check("energy", f"{place}, {load * 1e15:g} fF, cycle with {data.pin.upper()} last",
                                data.energy + null.energy, energy))
-        for pin in "ab":
+        for pin in comparison.pins:
             found.append(Check("capacitance", f"{place}, {load * 1e15:g} fF, pin {pin.upper()}",
                                capacitance(loads[load], "l", vdd, fronts, pin, source),
                                liberty_capacitance(cell, pin.upper(), lib_path)))
-    for state, power in leakage(states, "l", vdd, comparison.states, source, "base").items():
-        found.append(Check("leakage", f"{place}, {state_name(state)}", power, liberty_leakage(cell, state, lib_path)))
+    for state, power in leakage(states, "l", vdd, comparison.states, source, "base", comparison.pins,
+                                comparison.output).items():
+        found.append(Check("leakage", f"{place}, {state_name(state, comparison.pins, comparison.output)}", power,
+                           liberty_leakage(cell, state, lib_path, comparison.pins, comparison.output)))
     return found
 
 
@@ -548,14 +590,15 @@ def kit_checks(loads, corner, comparison, library, derate, lib_path, models, sou
     cell = liberty_cell(library, comparison.kit, lib_path)
     found = []
     for load in sorted(loads):
-        for front in wavefronts(loads[load], "k", corner["vdd"], load, source):
+        for front in wavefronts(loads[load], "k", corner["vdd"], load, source, comparison.pins):
             pin = front.pin.upper()
             arc = f"{front.edge} from {pin}"
             # the table's index is the slew between the thresholds divided by the derating
             slew = front.input_slew / derate
             delay = liberty_value(library, cell, pin, f"cell_{front.edge}", slew, load, lib_path) * 1e-9
             where = f"{comparison.kit}, {corner['name']}, {models} models, {load * 1e15:g} fF, {arc}"
-            found.append(KitCheck("delay", where, front.delay, delay, models, load, arc, front.input_slew, derate))
+            found.append(KitCheck("delay", where, front.delay, delay, models, load, arc, front.input_slew, derate,
+                                  comparison.kit))
     return found
 
 
@@ -681,7 +724,7 @@ def causes(comparison, rows, facts, area):
         sentence = (f"Leakage is higher because the pfets of {library['cell']} are {library['pfets']} and those of "
                     f"{kit['cell']} are {kit['pfets']}. The largest ratio is {highest.ratio:.0f}, at {highest.corner} "
                     f"in state {highest.condition}")
-        if highest.condition.endswith("Q=0"):
+        if highest.condition.endswith("=0"):
             sentence += f", where the output pfet ({library['output pfet']:g} um) is off"
         lines.append(sentence + ".")
     timing = sorted({row.figure for row in worse if row.figure.split()[0] in ("delay", "slew")})
@@ -695,7 +738,7 @@ def causes(comparison, rows, facts, area):
                      f"{library['output nfet'] + library['output pfet']:g} um of output gate, against "
                      f"{kit['inner wiring'] + kit['output wiring']:.2f} fF and "
                      f"{kit['output nfet'] + kit['output pfet']:g} um in {kit['cell']}.")
-    for pin in "AB":
+    for pin in comparison.pins.upper():
         if f"capacitance {pin}" in {row.figure for row in worse}:
             lines.append(f"Pin {pin} carries {library[pin + ' wiring']:.2f} fF of wiring and "
                          f"{library[pin + ' gate']:g} um of gate in {library['cell']}, against "
@@ -822,7 +865,7 @@ def summary_text(command, revision, page, corners, results, areas):
              'load_unit = "fF"',
              f"columns = [{', '.join(quoted(column) for column in columns)}]",
              ""]
-    for comparison in COMPARISONS:
+    for comparison in run_of(results):
         rows = [row for corner in corners for row in results[(comparison.key, corner["name"])]]
         library, kit, ratio = printed(area_row(comparison, areas))
         lines += ["[[cell]]",
@@ -843,6 +886,49 @@ def summary_text(command, revision, page, corners, results, areas):
                          f"where = {quoted(where(bound))}, met = {'true' if bound.met else 'false'} }},")
         lines += ["]", ""]
     return "\n".join(lines).rstrip("\n") + "\n"
+
+
+def run_of(results):
+    """The comparisons that the results hold, in the order of COMPARISONS."""
+    keys = {key for key, _ in results}
+    return [comparison for comparison in COMPARISONS if comparison.key in keys]
+
+
+def pairing(comparison):
+    if comparison.merged:
+        return (f"{comparison.library} is compared with {comparison.kit} whose output X is fed back to its input C, "
+                "which makes the kit's majority gate a C-element.")
+    return f"{comparison.library} is compared with {comparison.kit}."
+
+
+# the input that switches the output, by the library cell's family
+SWITCHING = {
+    "th22": ("TH22", "the last to arrive in both directions"),
+    "th12": ("TH12", "the first to rise and the last to fall"),
+    "buf": ("the buffer", "A, its only input"),
+}
+
+
+def switching(comparisons):
+    families = []
+    for comparison in comparisons:
+        family = comparison.library.split("_")[1]
+        if family not in SWITCHING:
+            raise Fault(f"{comparison.key}: no words for the input that switches {comparison.library}")
+        if family not in families:
+            families.append(family)
+    parts = [f"for {SWITCHING[family][0]} {'that input' if index == 0 else 'it'} is {SWITCHING[family][1]}"
+             for index, family in enumerate(families)]
+    text = parts[0] if len(parts) == 1 else ", ".join(parts[:-1]) + ", and " + parts[-1]
+    return text[0].upper() + text[1:] + "."
+
+
+def one_input(comparisons):
+    single = [comparison.library for comparison in comparisons if comparison.pins != "ab"]
+    if not single:
+        return ""
+    return (f" {' and '.join(single)} {'have' if len(single) > 1 else 'has'} the input A alone, and B is driven but "
+            "joined to no cell on either side of its pair.")
 
 
 def where(bound):
@@ -895,13 +981,43 @@ def bench_settings():
             [spice_number(load) * 1e15 for load in loads.group(1).split()])
 
 
+def kit_section(kit_cells, kit_found, kit_lib, kit_logs):
+    """The kit side's delays beside the kit's own Liberty, as the page gives them."""
+    pdk_root = os.environ.get("PDK_ROOT")
+    shown = os.path.join("$PDK_ROOT", os.path.relpath(kit_lib, pdk_root)) if pdk_root else kit_lib
+    thresholds = bench_thresholds()
+    derates = sorted({check.derate for check in kit_found})
+    lines = [
+        f"The kit side of {' and '.join(kit_cells)} at {KIT_CORNER} is compared with the kit's own Liberty file of "
+        f"that corner (``{shown}``) for delay. Each delay is the bilinear interpolation of the cell_rise or "
+        "cell_fall table of the arc from the input that switched the output, at the input slew measured in the "
+        f"bench and at the bench's load. The bench takes delay at {thresholds['half'] * 100:g}% and slew from "
+        f"{thresholds['low'] * 100:g}% to {thresholds['high'] * 100:g}% of the supply, the comparison fails on a "
+        "file whose thresholds differ, and the measured slew is divided by the file's slew_derate_from_library "
+        f"({' and '.join(f'{derate:g}' for derate in derates)}) to give the table's index.",
+        "",
+        f"The bench is run a second time at {KIT_CORNER} on the kit's ngspice models (``$PDK_ROOT/{NGSPICE_MODELS}``, "
+        "the section of the corner's process) in place of the combined models, and its kit side is compared in "
+        "the same way. The kit's Liberty is expected within a few percent of the ngspice run. The combined models "
+        "make the kit cell slower, so their tolerance is wider. A doubled delay or a rise read as a fall lies "
+        f"outside either tolerance. The ngspice output of these runs is in {' and '.join(kit_logs)}.",
+        "",
+    ]
+    lines += table(["models", "cell", "load", "arc", "input slew (ps)", "bench (ps)", "Liberty (ps)", "deviation",
+                    "tolerance"],
+                   [[check.models, check.cell, f"{check.load * 1e15:g} fF", check.arc, value(check.slew * 1e12),
+                     value(check.bench * 1e12), value(check.liberty * 1e12), f"{check.deviation * 100:+.1f}%",
+                     f"{check.tolerance * 100:g}%"] for check in kit_found])
+    return lines
+
+
 def write_page(path, command, revision, corners, results, facts, areas, logs, found_checks, kit_found, kit_lib,
                kit_logs):
     step, ramp, loads = bench_settings()
+    comparisons = run_of(results)
     lines = [".. generated by scripts/kit_compare.py", "", "Kit comparison study", "=" * 20, ""]
     lines += [
-        "ncl_th22_1 is compared with sky130_fd_sc_hd__maj3_1 whose output X is fed back to its input C, which makes "
-        "the kit's majority gate a C-element, and ncl_th12_1 is compared with sky130_fd_sc_hd__or2_1. Both sides of "
+        " ".join(pairing(comparison) for comparison in comparisons) + " Both sides of "
         "each pair are netlists extracted by signoff extract from their layouts, and both are simulated in one "
         "testbench (benches/kit/bench.sp) with the same sources. Each input is driven by an extracted "
         f"sky130_fd_sc_hd__inv_1 from a ramp of {ramp:g} ns, and the output drives a load of "
@@ -916,10 +1032,10 @@ def write_page(path, command, revision, corners, results, facts, areas, logs, fo
         "wavefront. A DATA "
         "wavefront raises both inputs and the output, and a NULL wavefront lowers them. The first DATA and NULL "
         "wavefronts have B as the last input and the second pair has A as the last input. Each figure is the worse of "
-        "the two input orders.",
+        "the two input orders." + one_input(comparisons),
         "",
-        "Delay runs from the 50% point of the input that switched Q to the 50% point of Q. For TH22 that input is the "
-        "last to arrive in both directions, and for TH12 it is the first to rise and the last to fall. Slew is the 20% "
+        "Delay runs from the 50% point of the input that switched Q to the 50% point of Q. " + switching(comparisons)
+        + " Slew is the 20% "
         "to 80% time of Q. Energy is the charge drawn from the cell's own supply (VPWR and VPB) over the wavefront, "
         "times the supply voltage, less the load's share (its capacitance times the supply voltage squared) in a DATA "
         "wavefront. The cycle is a DATA wavefront and the NULL wavefront after it. Input capacitance is the charge into "
@@ -935,7 +1051,7 @@ def write_page(path, command, revision, corners, results, facts, areas, logs, fo
     ]
 
     all_bounds = []
-    for comparison in COMPARISONS:
+    for comparison in comparisons:
         rows = [row for corner in corners for row in results[(comparison.key, corner["name"])]]
         bounds = judge(comparison, rows)
         all_bounds += bounds
@@ -960,7 +1076,8 @@ def write_page(path, command, revision, corners, results, facts, areas, logs, fo
             lines += [paragraph, ""]
         lines += ["The extracted netlists give these figures for the causes.", ""]
         lines += table(["item", comparison.library, comparison.kit],
-                       [[label, form.format(library[key]), form.format(kit[key])] for label, key, form in FACT_ROWS])
+                       [[label, form.format(library[key]), form.format(kit[key])] for label, key, form in FACT_ROWS
+                        if key.split()[0] not in ("A", "B") or key.split()[0].lower() in comparison.pins])
         if comparison.merged:
             lines += [f"The kit cell's wiring on X includes that of C, which the bench joins to X.", ""]
         lines += [f"The ngspice output is in {' and '.join(logs[(comparison.key, corner['name'])] for corner in corners)}.", ""]
@@ -982,31 +1099,9 @@ def write_page(path, command, revision, corners, results, facts, areas, logs, fo
         rows.append([kind, str(len(kind_checks)), f"{worst.deviation * 100:+.1f}%", f"{tolerance * 100:g}%", worst.where])
     lines += table(["figure", "compared", "largest deviation", "tolerance", "where"], rows)
 
-    kit_cells = [comparison.kit for comparison in COMPARISONS if comparison.kit_liberty]
-    pdk_root = os.environ.get("PDK_ROOT")
-    shown = os.path.join("$PDK_ROOT", os.path.relpath(kit_lib, pdk_root)) if pdk_root else kit_lib
-    thresholds = bench_thresholds()
-    derates = sorted({check.derate for check in kit_found})
-    lines += [
-        f"The kit side of {' and '.join(kit_cells)} at {KIT_CORNER} is compared with the kit's own Liberty file of "
-        f"that corner (``{shown}``) for delay. Each delay is the bilinear interpolation of the cell_rise or "
-        "cell_fall table of the arc from the input that switched the output, at the input slew measured in the "
-        f"bench and at the bench's load. The bench takes delay at {thresholds['half'] * 100:g}% and slew from "
-        f"{thresholds['low'] * 100:g}% to {thresholds['high'] * 100:g}% of the supply, the comparison fails on a "
-        "file whose thresholds differ, and the measured slew is divided by the file's slew_derate_from_library "
-        f"({' and '.join(f'{derate:g}' for derate in derates)}) to give the table's index.",
-        "",
-        f"The bench is run a second time at {KIT_CORNER} on the kit's ngspice models (``$PDK_ROOT/{NGSPICE_MODELS}``, "
-        "the section of the corner's process) in place of the combined models, and its kit side is compared in "
-        "the same way. The kit's Liberty is expected within a few percent of the ngspice run. The combined models "
-        "make the kit cell slower, so their tolerance is wider. A doubled delay or a rise read as a fall lies "
-        f"outside either tolerance. The ngspice output of the two runs is in {' and '.join(kit_logs)}.",
-        "",
-    ]
-    lines += table(["models", "load", "arc", "input slew (ps)", "bench (ps)", "Liberty (ps)", "deviation", "tolerance"],
-                   [[check.models, f"{check.load * 1e15:g} fF", check.arc, value(check.slew * 1e12),
-                     value(check.bench * 1e12), value(check.liberty * 1e12), f"{check.deviation * 100:+.1f}%",
-                     f"{check.tolerance * 100:g}%"] for check in kit_found])
+    kit_cells = [comparison.kit for comparison in comparisons if comparison.kit_liberty]
+    if kit_cells:
+        lines += kit_section(kit_cells, kit_found, kit_lib, kit_logs)
 
     unmet = [bound for bound in all_bounds if not bound.met]
     if unmet:
@@ -1030,10 +1125,13 @@ def main(argv):
     parser.add_argument("--run", default="build/kit")
     parser.add_argument("--page")
     parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--pairs", default=",".join(DEFAULT_PAIRS),
+                        help=f"pairs to run, separated by commas, or all ({', '.join(c.name for c in COMPARISONS)})")
     args = parser.parse_args(argv)
     command = shlex.join(["scripts/kit_compare.py"] + argv)
 
     try:
+        comparisons = choose([name for name in args.pairs.split(",") if name])
         corners = read_corners(args.limits)
         kit_corner = next((corner for corner in corners if corner["name"] == KIT_CORNER), None)
         if kit_corner is None:
@@ -1043,7 +1141,7 @@ def main(argv):
         jobs = []
         facts = {}
         areas = {}
-        for comparison in COMPARISONS:
+        for comparison in comparisons:
             paths = netlists(args.netlists, comparison)
             facts[comparison.key] = (netlist_facts(paths[comparison.library], comparison.library, {}),
                                      netlist_facts(paths[comparison.kit], comparison.kit, comparison.merged))
@@ -1078,9 +1176,10 @@ def main(argv):
             (width, height), _ = areas[comparison.key]
             found_checks += checks(loads, states, corner, comparison, width * height,
                                    args.liberty.format(corner=corner["name"]), log)
-        if {check.models for check in kit_found} != set(KIT_TOLERANCES):
+        compared = any(comparison.kit_liberty for comparison in comparisons)
+        if compared and {check.models for check in kit_found} != set(KIT_TOLERANCES):
             raise Fault(f"the kit side was not compared with {kit_lib} on each model set")
-        bounds = [bound for comparison in COMPARISONS
+        bounds = [bound for comparison in comparisons
                   for bound in judge(comparison, [row for corner in corners
                                                   for row in results[(comparison.key, corner["name"])]])]
 

@@ -15,7 +15,7 @@ sys.path.insert(0, os.path.join(ROOT, "scripts"))
 
 import kit_compare
 
-TH22, TH12 = kit_compare.COMPARISONS
+TH22, TH12, TH22_2, BUF_2 = kit_compare.COMPARISONS
 CORNER = {"name": "tt_025C_1v80", "process": "tt", "vdd": 1.8, "temp": 25}
 
 work = tempfile.mkdtemp()
@@ -26,14 +26,14 @@ def case(name="th22.out"):
         return stream.read()
 
 
-def rows_of(text):
+def rows_of(text, comparison=TH22):
     loads, states = kit_compare.read_output(text, "case")
-    return {(row.figure, row.condition): row for row in kit_compare.compare(loads, states, CORNER, TH22, "case")}
+    return {(row.figure, row.condition): row for row in kit_compare.compare(loads, states, CORNER, comparison, "case")}
 
 
-def expect_fault(text, *pieces):
+def expect_fault(text, *pieces, comparison=TH22):
     try:
-        rows_of(text)
+        rows_of(text, comparison)
     except kit_compare.Fault as fault:
         for piece in pieces:
             assert piece in str(fault), f"{piece!r} not in {fault}"
@@ -87,6 +87,48 @@ def test_the_switching_input_and_the_worse_order_give_each_figure():
 def test_a_missing_measure_fails():
     expect_fault(without(case(), "qr1_l"), "load 5e-15 F has no measure qr1_l")
     expect_fault(without(case(), "w3_k"), "no measure w3_k")
+    expect_fault(without(case(), "qf2_k"), "no measure qf2_k", comparison=TH22_2)
+    expect_fault(without(case("buf_2.out"), "qr2_l"), "load 5e-15 F has no measure qr2_l", comparison=BUF_2)
+    expect_fault(without(case("buf_2.out"), "ca6_k"), "no measure ca6_k", comparison=BUF_2)
+    # the buffer's B crossings are measured though B is open, so that a bench that drops them is caught
+    expect_fault(without(case("buf_2.out"), "bf1_l"), "no measure bf1_l", comparison=BUF_2)
+
+
+def test_the_drive_2_th22_pair_reads_the_case_as_the_drive_1_pair():
+    drive_1 = rows_of(case())
+    drive_2 = rows_of(case(), TH22_2)
+    assert drive_1.keys() == drive_2.keys(), drive_2.keys()
+    for key, row in drive_1.items():
+        assert (row.library, row.kit) == (drive_2[key].library, drive_2[key].kit), key
+
+
+def test_the_buffer_takes_the_worse_order_for_each_figure():
+    rows = rows_of(case("buf_2.out"), BUF_2)
+    # A leads in the first order and is last in the second; rise is worse in the second and fall in the first
+    assert abs(rows[("delay rise", "5 fF")].library - 200) < 1e-6, rows[("delay rise", "5 fF")]
+    assert abs(rows[("delay fall", "5 fF")].library - 300) < 1e-6, rows[("delay fall", "5 fF")]
+    # the kit side the other way about
+    assert abs(rows[("delay rise", "5 fF")].kit - 250) < 1e-6, rows[("delay rise", "5 fF")]
+    assert abs(rows[("delay fall", "5 fF")].kit - 350) < 1e-6, rows[("delay fall", "5 fF")]
+    assert abs(rows[("slew fall", "5 fF")].library - 90) < 1e-6, rows[("slew fall", "5 fF")]
+    # DATA is worse in the second order and the cycle in the first
+    assert abs(rows[("energy DATA", "5 fF")].library - (2.3e-14 * 1.8 - 5e-15 * 1.8 ** 2) * 1e15) < 1e-6
+    assert abs(rows[("energy cycle", "5 fF")].library - ((2.2e-14 + 1.5e-14) * 1.8 - 5e-15 * 1.8 ** 2) * 1e15) < 1e-6
+    assert abs(rows[("capacitance A", "5 fF")].library - 3.9 / 1.8) < 1e-6, rows[("capacitance A", "5 fF")]
+    assert abs(rows[("capacitance A", "5 fF")].kit - 4.3 / 1.8) < 1e-6, rows[("capacitance A", "5 fF")]
+    assert ("capacitance B", "5 fF") not in rows
+    assert sorted(key[1] for key in rows if key[0] == "leakage") == ["A=0 X=0", "A=1 X=1"], rows.keys()
+    assert abs(rows[("leakage", "A=1 X=1")].library - 50) < 1e-6, rows[("leakage", "A=1 X=1")]
+
+
+def test_the_buffer_case_read_as_a_two_input_pair_fails():
+    expect_fault(case("buf_2.out"), "no rising edge of B switches Q")
+
+
+def test_a_buffer_that_does_not_follow_a_fails():
+    before, after = case("buf_2.out").split("state 1 0 1\n")
+    expect_fault(before + "state 1 0 1\n" + after.replace("out_k = 1.800000e+00", "out_k = 2.000000e-03", 1),
+                 "kit side does not hold X=1 with A=1", comparison=BUF_2)
 
 
 def test_a_measure_that_ngspice_failed_fails():
@@ -120,16 +162,22 @@ def test_no_load_fails():
 
 
 def test_each_worse_side_follows_the_values_in_both_orders():
-    forward = rows_of(case())
-    backward = rows_of(swapped(case()))
     flipped = {"library": "kit", "kit": "library", "equal": "equal"}
-    for key, row in forward.items():
-        other = backward[key]
-        assert other.worse == flipped[row.worse], f"{key}: {row.worse} then {other.worse}"
-        assert abs(row.ratio * other.ratio - 1) < 1e-9, f"{key}: {row.ratio} and {other.ratio}"
+    for comparison, name in ((TH22, "th22.out"), (TH22_2, "th22.out"), (BUF_2, "buf_2.out")):
+        forward = rows_of(case(name), comparison)
+        backward = rows_of(swapped(case(name)), comparison)
+        for key, row in forward.items():
+            other = backward[key]
+            assert other.worse == flipped[row.worse], f"{comparison.key} {key}: {row.worse} then {other.worse}"
+            assert abs(row.ratio * other.ratio - 1) < 1e-9, f"{comparison.key} {key}: {row.ratio} and {other.ratio}"
+    forward = rows_of(case())
     assert forward[("delay fall", "5 fF")].worse == "kit"
     assert forward[("energy cycle", "5 fF")].worse == "library"
     assert forward[("leakage", "A=1 B=1 Q=1")].worse == "equal"
+    forward = rows_of(case("buf_2.out"), BUF_2)
+    assert forward[("delay rise", "5 fF")].worse == "kit"
+    assert forward[("delay fall", "5 fF")].worse == "kit"
+    assert forward[("energy cycle", "5 fF")].worse == "library"
 
 
 def test_the_worse_of_two_rows():
@@ -148,7 +196,7 @@ def bounds(comparison, delay, energy):
 
 
 def test_a_figure_just_past_its_bound_is_unmet_and_one_just_inside_is_met():
-    for comparison, delay, energy in [(TH22, 0.8, 0.75), (TH12, 1.0, 1.0)]:
+    for comparison, delay, energy in [(TH22, 0.8, 0.75), (TH12, 1.0, 1.0), (TH22_2, 1.0, 1.0), (BUF_2, 1.0, 1.0)]:
         past = bounds(comparison, delay + 1e-4, energy + 1e-4)
         inside = bounds(comparison, delay - 1e-4, energy - 1e-4)
         at = bounds(comparison, delay, energy)
@@ -166,6 +214,37 @@ def test_a_figure_just_past_its_bound_is_unmet_and_one_just_inside_is_met():
 def run(netlists, *options):
     return subprocess.run([sys.executable, SCRIPT, "--netlists", netlists, "--run", os.path.join(work, "run"), *options],
                           cwd=ROOT, capture_output=True, text=True)
+
+
+def test_only_the_drive_1_pairs_run_unless_others_are_named():
+    assert [comparison.name for comparison in kit_compare.choose(kit_compare.DEFAULT_PAIRS)] == ["th22_maj3", "th12_or2"]
+    assert kit_compare.choose(["all"]) == kit_compare.COMPARISONS
+    assert kit_compare.choose(["buf_2_buf_2", "th22_2_maj3_2"]) == [TH22_2, BUF_2]
+    for names, piece in ((["th22_maj4"], "no pair th22_maj4"), ([], "no pair given")):
+        try:
+            kit_compare.choose(names)
+        except kit_compare.Fault as fault:
+            assert piece in str(fault) and "th22_2_maj3_2" in str(fault), fault
+        else:
+            raise AssertionError(f"no fault for {names}")
+
+
+def test_a_drive_2_pair_without_its_netlists_fails():
+    partial = os.path.join(work, "partial_drive_2")
+    os.makedirs(partial)
+    for cell in ("sky130_fd_sc_hd__inv_1", "ncl_buf_2"):
+        with open(os.path.join(partial, f"{cell}.spice"), "w") as stream:
+            stream.write(f"* stub\n.subckt {cell} A VGND VNB VPB VPWR X\n.ends\n")
+    result = run(partial, "--pairs", "buf_2_buf_2")
+    assert result.returncode == 2, result.stdout
+    assert "sky130_fd_sc_hd__buf_2.spice missing" in result.stdout, result.stdout
+    assert "ncl_buf_2.spice missing" not in result.stdout, result.stdout
+    result = run(partial, "--pairs", "th22_2_maj3_2")
+    assert result.returncode == 2, result.stdout
+    assert "ncl_th22_2.spice, " in result.stdout and "sky130_fd_sc_hd__maj3_2.spice missing" in result.stdout, result.stdout
+    result = run(partial, "--pairs", "th22_2_maj4")
+    assert result.returncode == 2 and "--pairs: no pair th22_2_maj4" in result.stdout, result.stdout
+    assert not os.path.exists(os.path.join(work, "run")), "ngspice was started"
 
 
 def test_a_missing_netlist_fails():
@@ -400,12 +479,12 @@ FACTS = {"devices": 12, "pfets": "pfet_01v8", "inner": "qb", "inner devices": 4,
          "B wiring": 1.5, "A gate": 1.68, "B gate": 1.68}
 
 
-def page_from_case(folder):
-    """Writes the page and its summary from the case for both pairings at two corners, without ngspice."""
-    loads, states = kit_compare.read_output(case(), "case")
+def page_from_case(folder, comparisons=(TH22, TH12, TH22_2, BUF_2)):
+    """Writes the page and its summary from the cases for each pairing at two corners, without ngspice."""
     corners = [CORNER, SLOW]
     results, facts, areas, logs = {}, {}, {}, {}
-    for comparison in kit_compare.COMPARISONS:
+    for comparison in comparisons:
+        loads, states = kit_compare.read_output(case("buf_2.out" if comparison is BUF_2 else "th22.out"), "case")
         for corner in corners:
             results[(comparison.key, corner["name"])] = kit_compare.compare(loads, states, corner, comparison, "case")
             logs[(comparison.key, corner["name"])] = f"case.{corner['name']}.log"
@@ -463,7 +542,8 @@ def test_the_summary_gives_the_numbers_of_the_page():
 
     figures, areas, bounds = page_figures(page)
     assert summary["corners"] == ["tt_025C_1v80", "ss_100C_1v60"] and summary["loads"] == [5.0], summary
-    assert [cell["name"] for cell in summary["cell"]] == ["ncl_th22_1", "ncl_th12_1"], summary["cell"]
+    assert [cell["name"] for cell in summary["cell"]] == ["ncl_th22_1", "ncl_th12_1", "ncl_th22_2", "ncl_buf_2"], \
+        summary["cell"]
     compared = 0
     for cell in summary["cell"]:
         area = cell["area"]
@@ -480,8 +560,36 @@ def test_the_summary_gives_the_numbers_of_the_page():
             assert (bound["limit"], bound["ratio"], bound["where"]) == (float(limit), float(ratio), place), (bound, limit, ratio, place)
             assert bound["met"] == (met == "yes"), (bound, met)
         assert len(cell["bounds"]) == len([key for key in bounds if key[0] == cell["name"]]), cell["bounds"]
-    # th22: 9 figures at one load and 6 states, th12: 9 and 4, each at two corners
-    assert compared == 2 * (9 + 6) + 2 * (9 + 4), compared
+    # th22 and th22_2: 9 figures at one load and 6 states, th12: 9 and 4, the buffer 8 and 2, each at two corners
+    assert compared == 2 * (9 + 6) + 2 * (9 + 4) + 2 * (9 + 6) + 2 * (8 + 2), compared
+
+
+def test_a_page_of_the_drive_1_pairs_names_no_other():
+    folder = os.path.join(work, "drive_1_page")
+    os.makedirs(folder)
+    with open(page_from_case(folder, (TH22, TH12))) as stream:
+        text = stream.read()
+    with open(os.path.join(folder, "kit.toml"), "rb") as stream:
+        summary = tomllib.load(stream)
+    assert [cell["name"] for cell in summary["cell"]] == ["ncl_th22_1", "ncl_th12_1"], summary["cell"]
+    assert "ncl_th22_2" not in text and "ncl_buf_2" not in text and "buffer" not in text, text
+    assert ("For TH22 that input is the last to arrive in both directions, and for TH12 it is the first to rise and "
+            "the last to fall.") in " ".join(text.split()), text
+
+
+def test_the_buffer_is_described_with_its_one_input():
+    folder = os.path.join(work, "buffer_page")
+    os.makedirs(folder)
+    with open(page_from_case(folder)) as stream:
+        text = stream.read()
+    joined = " ".join(text.split())
+    assert "ncl_buf_2 is compared with sky130_fd_sc_hd__buf_2." in joined, joined
+    assert ("ncl_th22_2 is compared with sky130_fd_sc_hd__maj3_2 whose output X is fed back to its input C") in joined
+    assert "and for the buffer it is A, its only input." in joined, joined
+    assert "ncl_buf_2 has the input A alone" in joined, joined
+    section = text.split("ncl_buf_2 against sky130_fd_sc_hd__buf_2\n")[1]
+    assert "gate width on A (um)" in section and "on B" not in section, section
+    assert "capacitance B" not in section and "A=1 X=1" in section, section
 
 
 def test_the_page_gives_each_kit_delay_beside_the_kit_liberty():
@@ -498,15 +606,15 @@ def test_the_page_gives_each_kit_delay_beside_the_kit_liberty():
             rows[-1].append(line[7:])
         elif rows and not line.startswith("   "):
             break
-    assert rows[0] == ["models", "load", "arc", "input slew (ps)", "bench (ps)", "Liberty (ps)", "deviation",
+    assert rows[0] == ["models", "cell", "load", "arc", "input slew (ps)", "bench (ps)", "Liberty (ps)", "deviation",
                        "tolerance"], rows[0]
-    assert [tuple(row[:3]) for row in rows[1:]] == [(models, *key) for models in ("combined", "ngspice")
+    assert [tuple(row[:4]) for row in rows[1:]] == [(models, TH12.kit, *key) for models in ("combined", "ngspice")
                                                     for key in KIT_DELAYS], rows
     for row in rows[1:]:
-        wanted = KIT_DELAYS[(row[1], row[2])]
-        assert float(row[4]) == float(row[5]) == wanted and row[6] in ("+0.0%", "-0.0%"), row
-        assert row[3] == ("50.0" if row[1] == "5 fF" else "80.0"), row
-        assert row[7] == {"combined": "20%", "ngspice": "10%"}[row[0]], row
+        wanted = KIT_DELAYS[(row[2], row[3])]
+        assert float(row[5]) == float(row[6]) == wanted and row[7] in ("+0.0%", "-0.0%"), row
+        assert row[4] == ("50.0" if row[2] == "5 fF" else "80.0"), row
+        assert row[8] == {"combined": "20%", "ngspice": "10%"}[row[0]], row
     assert "case.combined.log and case.ngspice.log" in "\n".join(lines), "no ngspice output named"
 
 

@@ -310,7 +310,8 @@ def expect_fault(action, *pieces):
 def test_every_model_follows_its_logic():
     cells = read_cells(LIBRARY)
     names = [cell.name for cell in cells]
-    for name in ("ncl_th22_1", "ncl_th22n_1", "ncl_th22d_1", "ncl_th23_1", "ncl_th33_1", "ncl_th44_1"):
+    for name in ("ncl_th22_1", "ncl_th22n_1", "ncl_th22d_1", "ncl_th23_1", "ncl_th33_1", "ncl_th44_1", "ncl_th22_2",
+                 "ncl_buf_2"):
         assert name in names, f"{name} is not in {LIBRARY}"
     for cell in cells:
         misses = misses_of(cell, os.path.join(MODELS, f"{cell.name}.v"), cell.name)
@@ -321,7 +322,7 @@ def test_every_input_and_held_value_is_reached():
     # a pair whose every neighbouring vector sets the other value is never met after a single input change, so its
     # row is met from the other held value only
     never = {"ncl_th22n_1": [((0, 0, 1), 1)], "ncl_th22d_1": [((1, 1, 1), 0)], "ncl_th23_1": [((1, 1, 1), 0)]}
-    for name in ("ncl_th22_1", "ncl_th22n_1", "ncl_th22d_1", "ncl_th23_1", "ncl_th33_1", "ncl_th44_1"):
+    for name in ("ncl_th22_1", "ncl_th22n_1", "ncl_th22d_1", "ncl_th23_1", "ncl_th33_1", "ncl_th44_1", "ncl_th22_2"):
         cell = library_cell(name)
         steps, unreached = sequence(cell)
         assert unreached == never.get(name, []), f"{name}: not reached {unreached}"

@@ -1,5 +1,19 @@
 source [file dirname [info script]]/common.tcl
 load_step 6_final
+source $::env(FLOW_HOME)/platforms/sky130hd/setRC.tcl
+
+# slew at the far register of each request net, with ki driven as the next stage's ko inverter drives it
+set_driving_cell -lib_cell ncl_inv_1 -pin Y [get_ports ki]
+estimate_parasitics -placement
+proc worst_slew {pins} {
+    set worst 0.0
+    foreach pin $pins {
+        set worst [expr {max($worst, [get_property $pin slew_max])}]
+    }
+    return [format %.3f $worst]
+}
+puts "input_request_slew_ns = [worst_slew [get_pins input_register_*/B]]"
+puts "ki_slew_ns = [worst_slew [get_pins output_register_*/B]]"
 
 # the request closes a loop through the input register, which would otherwise be broken at some data arc; the
 # request net is taken off the register in memory only, so that the data paths are timed whole
@@ -11,10 +25,9 @@ foreach pin [get_pins input_register_*/B] {
 }
 set_load $request_load [get_nets input_request]
 
-source $::env(FLOW_HOME)/platforms/sky130hd/setRC.tcl
 estimate_parasitics -placement
 set data_inputs [get_ports {a_t* a_f* b_t* b_f* cin_t cin_f}]
-set completion [get_pins request_inverter_0/Y]
+set completion [get_pins request_gate_0/Q]
 
 report_checks -unconstrained -path_delay max -rise_from $data_inputs -to $completion -format full_clock_expanded -digits 3
 report_checks -unconstrained -path_delay max -fall_from $data_inputs -to $completion -format full_clock_expanded -digits 3

@@ -217,3 +217,41 @@ fn cells_are_chosen_by_name_in_the_file_order() {
     assert_eq!(names(cells::select(library.clone(), &[], path).unwrap()).len(), library.len());
     fails(cells::select(library, &["ncl_th99_1".to_string()], path).map(|_| ()), &["cells/library.toml: no cell ncl_th99_1"]);
 }
+
+// the inverter's case with its output stage doubled: two nfet fingers of 0.65 on Y, as Magic extracts a folded
+// device, one of them written source first, and an nfet whose gate alone is on Y
+fn doubled_inverter() -> PathBuf {
+    let text = std::fs::read_to_string(case("characterise/inv.spice")).unwrap();
+    let from = "X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15\n";
+    assert!(text.contains(from), "'{from}' is not in the case");
+    let added = "X2 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\nX3 n1 Y VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n";
+    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("grid").join("drive_2");
+    std::fs::create_dir_all(&folder).unwrap();
+    let path = folder.join("inv.spice");
+    std::fs::write(&path, text.replacen(from, &format!("{from}{added}"), 1)).unwrap();
+    path
+}
+
+fn searched_loads(netlist: &Path) -> Vec<f64> {
+    characterise::prepare(&inverter(), &typical(), netlist, None).unwrap().sweep.grid.loads
+}
+
+#[test]
+fn a_drive_2_grid_reaches_twice_the_load_of_a_drive_1_grid() {
+    let single = searched_loads(&case("characterise/inv.spice"));
+    let double = searched_loads(&doubled_inverter());
+    assert_eq!(single.last(), Some(&0.182));
+    assert_eq!(double.last(), Some(&0.364));
+    assert_eq!(single.first(), double.first());
+    assert_eq!(single.len(), double.len());
+    assert_eq!(Grid::candidates(1.3).loads.last(), Some(&0.364));
+    assert_eq!(Grid::candidates(0.65).loads.last(), Some(&0.182));
+}
+
+#[test]
+fn a_drive_2_grid_keeps_its_largest_load_after_the_search() {
+    let candidates = Grid::candidates(1.3);
+    let flat = vec![vec![1e-10; candidates.loads.len()]; candidates.slews.len()];
+    let (_, loads) = characteriser::grid::keep(&candidates, &[flat]);
+    assert_eq!(loads.last(), Some(&(candidates.loads.len() - 1)));
+}

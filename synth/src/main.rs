@@ -2,7 +2,7 @@ use artworksynth::template::Template;
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-const USAGE: &str = "usage: artworksynth [--template DIR] [--out DIR] CELL.spice ...\n       artworksynth site [--template DIR] [--out DIR]\n       artworksynth study contacts [--groups FILE.toml [--hand FILE.toml]] [--min PERCENT] [--out FILE.rst] REPORT.yield.toml ...\n       artworksynth study ordering [--template DIR] [--min PERCENT] [--out FILE.rst] CELL.spice ...\n       artworksynth study routing [--template DIR] [--workers N] [--out FILE.rst] [--build DIR]\n           [--checks LIMITS.toml --tap TAP.spice --magicrc FILE] (--families FAMILIES.toml | [--min PERCENT] NET.spice ...)";
+const USAGE: &str = "usage: artworksynth [--template DIR] [--out DIR] CELL.spice ...\n       artworksynth site [--template DIR] [--out DIR]\n       artworksynth study contacts [--groups FILE.toml [--hand FILE.toml] [--pair CELL=KIT_CELL ...]] [--min PERCENT] [--out FILE.rst] REPORT.yield.toml ...\n       artworksynth study ordering [--template DIR] [--min PERCENT] [--out FILE.rst] CELL.spice ...\n       artworksynth study routing [--template DIR] [--workers N] [--out FILE.rst] [--build DIR]\n           [--checks LIMITS.toml --tap TAP.spice --magicrc FILE] (--families FAMILIES.toml | [--min PERCENT] NET.spice ...)";
 
 fn write(path: &Path, text: &str) -> std::io::Result<()> {
     if let Some(folder) = path.parent() {
@@ -63,8 +63,19 @@ fn study(args: &[String]) -> ExitCode {
         Some("contacts") => {
             let mut rest = Vec::new();
             let (mut groups, mut hand) = (None, None);
+            let mut pairs = Vec::new();
             let mut given = args[1..].iter();
             while let Some(arg) = given.next() {
+                if arg == "--pair" {
+                    match given.next().and_then(|value| value.split_once('=')) {
+                        Some((library, kit)) if !library.is_empty() && !kit.is_empty() => pairs.push((library.to_string(), kit.to_string())),
+                        _ => {
+                            eprintln!("--pair needs LIBRARY_CELL=KIT_CELL\n{USAGE}");
+                            return ExitCode::from(2);
+                        }
+                    }
+                    continue;
+                }
                 let slot = match arg.as_str() {
                     "--groups" => &mut groups,
                     "--hand" => &mut hand,
@@ -83,7 +94,7 @@ fn study(args: &[String]) -> ExitCode {
                 Ok(a) => a,
                 Err(code) => return code,
             };
-            match artworksynth::study::contacts(&a.inputs, groups.as_deref(), hand.as_deref()) {
+            match artworksynth::study::contacts(&a.inputs, groups.as_deref(), hand.as_deref(), &pairs) {
                 Ok(c) => report(&a.out, c.document(a.min), c.summary(a.min), c.passes(a.min)),
                 Err(e) => {
                     eprintln!("error: {e}");

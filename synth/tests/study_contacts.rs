@@ -237,6 +237,21 @@ fn kit_cell_not_counted() {
 }
 
 #[test]
+fn pair_given_on_the_command_line() {
+    // a pair beyond the three fixed ones must find both cells, as the fixed ones must
+    let run = study(&["--pair", "ncl_pass_a=sky130_fd_sc_hd__maj3_2"], &["pass_a"]);
+    failed(&run, &groups("groups_even"), 0, "no cell sky130_fd_sc_hd__maj3_2 in the groups file");
+    let run = study(&["--pair", "ncl_th22_2=sky130_fd_sc_hd__inv_1"], &["pass_a"]);
+    failed(&run, &groups("groups_even"), 0, "no cell ncl_th22_2 in the groups file");
+    for bad in ["ncl_th22_2", "=sky130_fd_sc_hd__inv_1", "ncl_th22_2="] {
+        let run = study(&["--pair", bad], &["pass_a"]);
+        assert_eq!(run.code, Some(2), "--pair {bad} was accepted\n{}{}", run.stdout, run.stderr);
+    }
+    let run = study(&["--pair", "ncl_pass_a=sky130_fd_sc_hd__inv_1"], &["pass_a", "pass_b"]);
+    assert!(run.stdout.contains("ncl_pass_a"), "the given pair is not compared\n{}", run.stdout);
+}
+
+#[test]
 fn cell_without_groups() {
     rejected_groups("groups_empty", 4, "ncl_th22_1 has no diffusion contact group to compare");
 }

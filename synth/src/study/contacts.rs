@@ -382,7 +382,7 @@ pub struct Contacts {
 /// Reads every input before anything is judged, and lists the cells by name so that the order of the inputs
 /// never changes the result.
 /// Without a groups file the kit is not compared, which the summary, the page and a passing verdict say.
-pub fn contacts(paths: &[PathBuf], groups_path: Option<&Path>, hand: Option<&Path>) -> Result<Contacts> {
+pub fn contacts(paths: &[PathBuf], groups_path: Option<&Path>, hand: Option<&Path>, more_pairs: &[(String, String)]) -> Result<Contacts> {
     let mut reports = Vec::new();
     for path in paths {
         reports.push(read(path)?);
@@ -411,7 +411,8 @@ pub fn contacts(paths: &[PathBuf], groups_path: Option<&Path>, hand: Option<&Pat
         Ok(found)
     };
     let mut pairs = Vec::new();
-    for (library, kit) in KIT_PAIRS {
+    let given = more_pairs.iter().map(|(library, kit)| (library.as_str(), kit.as_str()));
+    for (library, kit) in KIT_PAIRS.into_iter().chain(given) {
         pairs.push(Pair { library: find(library)?, kit: find(kit)? });
     }
 

@@ -35,7 +35,7 @@ building anything when any other tool or kit file is missing, naming each one.
 | `make udp` | every model of `cells/` against its logic in `cells/library.toml` over every input vector and held value, in Icarus |
 | `make models` | fails when a model's specify block is not the one that the committed typical Liberty gives |
 | `make hand` | the TH22 A to Q delay of the typical Liberty beside a two-stage hand estimate |
-| `make kit` | ncl_th22_1 and ncl_th12_1 beside the kit's maj3_1 fed back and or2_1, written to `doc/studies/kit.rst`, with or2_1's delays beside the kit's own tt Liberty |
+| `make kit` | ncl_th22_1, ncl_th12_1, ncl_th22_2 and ncl_buf_2 beside the kit's maj3_1 fed back, or2_1, maj3_2 fed back and buf_2, written to `doc/studies/kit.rst`, with the delays of or2_1 and buf_2 beside the kit's own tt Liberty |
 | `make datasheets RUN="..."` | the pages of `doc/datasheets/` from the Liberty files, the reports and the kit study |
 | `make block` | adder4 through Yosys and OpenROAD into `build/block`, its GDS and its timing (`doc/block.rst`) |
 | `make slice` | adder4's 1-bit slice (`block/slice.v`, written by the same generator) through the same flow into `build/slice`, with its GDS and abstract (`doc/block.rst`) |
@@ -89,18 +89,20 @@ and is kept as a listed miss (`miss:` rows). CI prints that list.
 | ncl_inv_1 | Y = !A | 5 | 7.99 |
 | ncl_th12_1 | Q = A + B | 6 | 9.59 |
 | ncl_th22_1 | Q = AB + Q(A + B) | 9 | 14.39 |
+| ncl_th22_2 | TH22 with twice the output drive | 11 | 17.58 |
 | ncl_th22n_1 | TH22 that RST forces to 0 | 9 | 14.39 |
 | ncl_th22d_1 | TH22 that RST forces to 1 | 12 | 19.18 |
 | ncl_th23_1 | Q = AB + AC + BC + Q(A + B + C) | 18 | 28.77 |
 | ncl_th33_1 | Q = ABC + Q(A + B + C) | 11 | 17.58 |
 | ncl_th44_1 | Q = ABCD + Q(A + B + C + D) | 13 | 20.78 |
+| ncl_buf_2 | X = A, twice the output drive | 9 | 14.39 |
 | ncl_tap_1 | ties the nwell to VPWR and the substrate to VGND | 1 | 1.60 |
 
 The areas are those of `signoff run signoff/ncl.toml` (figures CELL.area_um2). Every cell passes drc, abutment, lvs,
-pex, lef, original and rebuilt there. The eight logic cells pass logic, liberty and arcs at both corners against their
+pex, lef, original and rebuilt there. The ten logic cells pass logic, liberty and arcs at both corners against their
 Verilog models (`cells/NAME.v`, written by hand; the threshold gates with a hold network are UDPs with state, and
 each specify block is generated from the typical Liberty) and the Liberty files `lib/ncl_tt_025C_1v80.lib` and
-`lib/ncl_ss_100C_1v60.lib` that the characteriser writes (`doc/characterisation.rst`). The six stateful cells pass
+`lib/ncl_ss_100C_1v60.lib` that the characteriser writes (`doc/characterisation.rst`). The seven stateful cells pass
 the state-holding bench (`doc/benches.rst`), and each cell has a datasheet in `doc/datasheets/`. `doc/cells.rst`
 gives the networks of the schematics. The lower bound of a cell (its longer folded row in gate columns plus the two
 end sites) is 13 sites for ncl_th23_1 and ncl_th44_1 and 11 for ncl_th33_1. ncl_th44_1 and ncl_th33_1 meet it, and
