@@ -50,24 +50,30 @@ bound is 10 mV. Both figures are printed for every state, and each printed value
      - ncl_th22_1
      - ncl_th22n_1
      - ncl_th22d_1
+     - ncl_th22_2
    * - disturbance, least over the states, tt_025C_1v80
      - at least 0.75 V
      - 0.826 V
      - 0.826 V
      - 0.809 V
+     - 0.830 V
    * - disturbance, least over the states, ss_100C_1v60
      - at least 0.75 V
      - 0.797 V
      - 0.800 V
      - 0.788 V
+     - 0.772 V
    * - retention drift, greatest over the states and corners
      - at most 10 mV
      - 0.002 mV
      - 0.002 mV
-     - 0.003 mV
+     - 0.004 mV
+     - 0.002 mV
 
-The figures are those of ``signoff run signoff/ncl.toml`` at commit 0ac8566 (ncl_th22_1 and ncl_th22n_1 gave the same at
-commit 195264a, before the router's rework). The fault ``remove_hold_network``
+The figures are those of ``signoff run signoff/ncl.toml`` in ``.ci/run`` on a clean clone of commit 65ce15e, with
+ncl_th22d_1 in 12 sites (it gave 0.809 V, 0.788 V and 0.003 mV in 13 sites at commit 0ac8566). ncl_th22_2 holds its
+state with the same 0.42 um hold network against a P set network of 0.65 um, so its least disturbance at ss_100C_1v60
+is the lowest of the four. The fault ``remove_hold_network``
 (``tests/faults/remove_hold_network.patch``) takes the six hold devices out of ``cells/ncl_th22_1.spice``, which is
 also the synthesiser's source, and its two entries in ``signoff/ncl.toml`` expect the disturbance row and the
 retention row to fail. Both are caught in that run. Before the limits were set, the benches were run by hand on the
@@ -127,25 +133,26 @@ tt_025C_1v80 and 0.878 V at ss_100C_1v60 in both cells, above those in the table
      - ncl_th44_1
    * - disturbance, least over the pulses, tt_025C_1v80
      - at least 0.75 V
-     - 0.809 V
-     - 0.826 V
+     - 0.812 V
+     - 0.830 V
      - 0.830 V
    * - disturbance, least over the pulses, ss_100C_1v60
      - at least 0.75 V
-     - 0.784 V
-     - 0.800 V
-     - 0.800 V
+     - 0.791 V
+     - 0.803 V
+     - 0.806 V
    * - retention drift, greatest over the states and corners
      - at most 10 mV
-     - 0.003 mV
-     - 0.003 mV
+     - 0.011 mV
      - 0.004 mV
+     - 0.005 mV
 
-These figures are of the benches run on the schematics (``cells/NAME.spice``) with the combined models at this
-change, before commit, since the three cells have no layout yet. signoff will run the benches on the extracted
-netlists once the layouts exist. On the schematic of ncl_th33_1 with its eight hold devices deleted, the same bench
-gave disturbances of 0.63 to 0.67 V at tt_025C_1v80 and 0.59 to 0.65 V at ss_100C_1v60, and drifts of 94 to 698 mV,
-so both rows catch a cell that lost its hold network.
+These figures are those of ``signoff run signoff/ncl.toml`` on the extracted netlists, in ``.ci/run`` on a clean clone
+of commit 65ce15e. On the schematics, before the layouts existed, the benches gave least disturbances of 0.809, 0.826
+and 0.830 V at tt_025C_1v80 and 0.784, 0.800 and 0.800 V at ss_100C_1v60. On the schematic of ncl_th33_1 with its eight
+hold devices deleted, the same bench gave disturbances of 0.63 to 0.67 V at tt_025C_1v80 and 0.59 to 0.65 V at
+ss_100C_1v60, and drifts of 94 to 698 mV. The fault ``remove_hold_network_th33`` deletes them from the layout's source,
+and its two entries expect the disturbance and retention rows of ncl_th33_1 to fail. Both are caught in that run.
 
 Second checks
 -------------

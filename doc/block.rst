@@ -362,9 +362,9 @@ file, the line and the problem, and no figure is printed.
      - the greatest change of any of the four qb nodes over 20 us of the hold, from 0.2 us after the output register's
        data inputs are all NULL, against each node's value at that start
 
-22 ns of the ko period are the source's own, 11 ns from ko to the last input in each half. The least margin on the
-extracted slice is that of b_t_held, which dips by 95 mV at tt_025C_1v80 while the other inputs return to NULL and
-the input register holds it with B low.
+22 ns of the ko period are the source's own, 11 ns from ko to the last input in each half. In the first runs of the
+bench the least margin was that of b_t_held, which dipped by 95 mV at tt_025C_1v80 while the other inputs returned to
+NULL and the input register held it with B low.
 
 .. list-table::
    :header-rows: 1
@@ -376,25 +376,26 @@ the input register holds it with B low.
      - 4
      - 4
    * - data_cycle_ns
-     - 1.606
-     - 2.497
+     - 1.677
+     - 2.599
    * - null_cycle_ns
-     - 2.128
-     - 3.155
+     - 2.140
+     - 3.174
    * - ko_period_ns
-     - 25.44
-     - 26.91
+     - 25.23
+     - 26.55
    * - margin_mv
-     - 804.6
-     - 720.5
+     - 832.7
+     - 741.9
    * - drift_mv
-     - 0.009
-     - 0.002
+     - 0.003
+     - 0.003
 
-The figures are those of ``signoff sim`` of the bench, with the ``[[cell]]`` entry of the slice and the ``[[bench]]``
-entry ``slice`` (``deck = "benches/slice.sp"``, ``post = "python3 benches/slice_judge.py"``), on the extracted
-netlist of ``make slice`` at this change, before commit. With ``--schematic`` the DATA cycle is 0.783 ns at
-tt_025C_1v80 and 1.212 ns at ss_100C_1v60, half the extracted ones, because the schematic has no wire.
+The figures are those of ``signoff run signoff/ncl.toml`` in ``.ci/run`` on a clean clone of commit 65ce15e, whose
+slice has the TH33 input completion and the drive-2 request of the sections above. The first runs of the bench, on
+the slice before those changes, gave a DATA cycle of 1.606 ns at tt_025C_1v80 and 2.497 ns at ss_100C_1v60. With
+``--schematic`` the DATA cycle was 0.783 ns at tt_025C_1v80 and 1.212 ns at ss_100C_1v60, half the extracted ones,
+because the schematic has no wire.
 
 ``make slice-bench`` runs the judge's tests (``tests/test_slice_judge.py``), on waveforms written from the event list
 ``tests/cases/slice/correct.events`` and its variants, and the tests of the hand sum below.
@@ -441,11 +442,11 @@ transition of the one before. The tables are read bilinearly within their points
      - 12.64
      - 0.434
 
-The sum is 1.693 ns beside a data_cycle_ns of 1.606 ns at tt_025C_1v80, a ratio of 0.95. The script fails when the
+The sum is 1.693 ns beside a data_cycle_ns of 1.677 ns at tt_025C_1v80, a ratio of 0.99. The script fails when the
 ratio lies outside 0.71 to 1.4, so a figure of twice or half the true one fails. ``make slice-hand`` runs it on the
 judge's output of the last ``signoff run`` (``build/signoff/ncl/spec/slice/tt_025C_1v80/post.log``), and
-``tests/test_slice_hand.py`` shows that a doubled figure fails. The sum above is that of ``make slice-hand`` on the
-tt_025C_1v80 output of the run of the table above.
+``tests/test_slice_hand.py`` shows that a doubled figure fails. The sum above is that of ``make slice-hand`` in the
+run of the table above.
 
 Planted faults
 ~~~~~~~~~~~~~~

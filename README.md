@@ -113,50 +113,53 @@ gate, so the routed check's use of each is a row of `signoff/pending`. The other
 
 ## Figures
 
+A figure whose run is "the CI run of commit 65ce15e" comes from `.ci/run` on a clean clone of commit 65ce15e with only PATH set and an empty
+HOME, pinned to two cores (`taskset -c 6,7`) of the development machine while other jobs shared it. It passed, with
+`make check` taking 1386 s.
+
 | figure | value | run |
 |---|---|---|
-| diffusion licons and pin mcons doubled where the template gives room | 29 of 31 over six cells, 93.5% (bound 90%); the misses are the pin mcons of B and Q in ncl_th22d_1 | `make contacts` in `make check` at commit 0ac8566 |
-| the same by kind | diffusion 19 of 19, pin 10 of 12; poly licons 1 of 1 with room, inner mcons 27, out of the bound | `make contacts` in `make check` at commit 0ac8566 |
-| diffusion contact groups doubled over all groups, library cell beside kit cell | ncl_inv_1 5 of 5 beside inv_1 4 of 4; ncl_th12_1 3 of 8 beside or2_1 3 of 7; ncl_th22_1 3 of 13 beside maj3_1 3 of 10. The two shortfalls are rows of `signoff/pending` | `make contacts` |
-| generated networks and cells reaching the exhaustive optimum by width | 198 of 205, 96.5% (bound 90%) | `make ordering` in `make check` at commit 0ac8566 |
-| the same by lost room and by diffusion breaks | 204 of 205 (99.5%) and 205 of 205 (100.0%) | as above |
-| drawn spots under a relaxed value, six cells | 14 (poly.4 and poly.7 at width steps: four in each of ncl_th12_1, ncl_th22_1 and ncl_th22n_1, two in ncl_th22d_1), each in the cell's yield report | `make relaxed` in `make check` at commit 0ac8566 |
-| spots not in a yield report | none | `make relaxed` |
-| signal pins with two access points apart, every cell and orientation | 16 of 16 pins of six cells in all four orientations (64 of 64) | `make pins` in `make check` at commit 0ac8566 |
-| generated networks that route | 198 of 200, 99.0% (bound 98%). The page lists net_176 and net_189, which do not route, and the 65 networks drawn wider than the ordering's optimum, 36 of them widened. Before the router's rework (commit d341b06) the same study gave 183 of 200, and before the neck fill of commit d8e156b it gave the same 198 with 35 widened (commit 6a28b8d) | `make routing WORKERS=6`, commit d8e156b |
-| median sites over the lower bound (longer folded row plus two end sites) | 1 | `make routing WORKERS=6`, commit d8e156b |
-| synthesis time over the generated networks, median and longest, one core each | 0.85 s and 32.2 s (net_147), bound 2 s on the median, with six at once. Commit 6a28b8d gave 0.76 s and 35.2 s with four at once while other jobs held about five of the eight cores, and commit d341b06 on the same machine, four at once, 2.87 s and 80.9 s (net_183) | `make routing WORKERS=6`, commit d8e156b |
-| the same, one network at a time | 0.81 s and 27.9 s | `make bench`, commit 6a28b8d |
-| the 20 networks of `signoff/networks.toml` (4 of them widened) | drc, abutment, lvs and lef pass | `make networks`, commit 6a28b8d |
-| synthesis of the five cells, one core, median of 3 runs | 3.2 s (bound 10 s), against 4.1 s for commit d341b06 in the same run, the two builds taking turns; `make bench` gave a median of 3.1 s over 20 runs | both builds timed as whole processes, pinned to one core (`taskset -c 6`) of the development machine, commit 6a28b8d |
-| the same across the template with two licons | 165.6 s for commit 6512ba3 and 53.0 s for commit 45501e7, in one run of three each taking turns | as above |
-| planted faults caught | 10 of 10 written (`th22n_swap_a_rst`, `drop_second_contact`, `diff_end_at_kit_minimum`, `merge_across_break` and `narrow_break` on ncl_th22d_1, `remove_hold_network` against the disturbance and the retention rows, `adder4_cin_t_open`, `adder4_xnor`, `adder4_self_gated`) | `signoff run signoff/ncl.toml` in `make check` at commit 0ac8566 |
-| logic, liberty and arcs, five logic cells at both corners | pass (21, 69 and 173 items; the tap's stated bench is open as a `tool:` row) | `signoff run signoff/ncl.toml` in `make check` at commit 0ac8566 |
-| ngspice processes started by the characteriser | 10, one for each logic cell and corner, with 3,178 sweep points a corner | `make liberty WORKERS=7` at commit d8e156b |
-| characterisation of the six cells at two corners | 187 s on seven workers (1,019 s of processor time) while other jobs shared the machine; the two-core time is in the CI table below. The plan's budget is 10 min for all 13 cells | `make liberty WORKERS=7` at commit d8e156b, timed by the command |
-| TH22 A to Q delay at 0.027 ns and 5.3 fF, tt | rise 151 ps beside a hand estimate of 163 ps, fall 329 ps beside 376 ps (`doc/characterisation.rst`) | `make hand` on the Liberty of commit 0ac8566 |
-| least input disturbance that upsets a hold state (bound at least 0.75 V) | ncl_th22_1 0.826 V at tt and 0.797 V at ss; ncl_th22n_1 0.826 V and 0.800 V; ncl_th22d_1 0.809 V and 0.788 V; without the hold network 0.63 to 0.71 V (`doc/benches.rst`) | `signoff run signoff/ncl.toml` at commit 0ac8566 |
-| drift of the inner node over 20 us in a hold state (bound at most 10 mV) | at most 0.003 mV at both corners, all three cells | as above |
-| ncl_th22_1 against maj3_1 fed back, worst ratio over loads and corners | delay 0.885 (bound 0.8), energy per cycle 1.032 (bound 0.75), both rows of `signoff/pending` with their causes | `make kit`, `doc/studies/kit.rst` at commit 0ac8566 |
+| `.ci/run` with only PATH and an empty HOME | passes; with FLOW_HOME and PYTHON_EXE pointed at missing folders it stops before building and names `platforms/sky130hd/setRC.tcl`, `platforms/sky130hd/sky130hd.lyt` and the missing Python | the CI run of commit 65ce15e, and the set-up lines of `.ci/run` alone with the two variables wrong |
+| diffusion licons and pin mcons doubled where the template gives room | 63 of 81 over eleven cells, 77.7% (bound 90%), a row of `signoff/pending`: every diffusion contact with room is doubled, and 18 pin mcons of ncl_th23_1, ncl_th44_1, ncl_th33_1 and ncl_th22d_1 got one cut | `make contacts` in the CI run of commit 65ce15e |
+| diffusion contact groups doubled, library cell beside kit cell | ncl_inv_1 5 of 5 beside inv_1 4 of 4; ncl_th12_1 3 of 8 beside or2_1 3 of 7; ncl_th22_1 3 of 13 beside maj3_1 3 of 10; ncl_th22_2 6 of 16 beside maj3_2 7 of 12; ncl_buf_2 11 of 11 beside buf_2 5 of 8. The three shortfalls are rows of `signoff/pending` | as above |
+| generated networks and cells reaching the exhaustive optimum by width | 199 of 206, 96.6% (bound 90%); ncl_th22_2, ncl_th23_1, ncl_th33_1 and ncl_th44_1 have rows beyond the exhaustive bound and are listed with the heuristic's width | `make ordering` in the CI run of commit 65ce15e |
+| the same by lost room and by diffusion breaks | 205 of 206 (99.5%) and 206 of 206 (100.0%) | as above |
+| drawn spots under a relaxed value, eleven cells | 38, each in the cell's yield report | `make relaxed` in the CI run of commit 65ce15e |
+| signal pins with two access points apart, every cell and orientation | 34 of 34 pins of eleven cells in all four orientations | `make pins` in the CI run of commit 65ce15e |
+| routing study, the 200 generated networks | 198 of 200, 99.0% (bound 98%); median 0.51 s, longest 16.6 s (net_147), three at once on a loaded machine | `make routing` with the study of commit 4512aaa on the router of commit 759338a, before the estimate and outline of commit 6146c94 |
+| routing study, 117 NCL threshold gates of 16 to 32 devices | 30 of 117, 25.6% (bound 95%), a row of `signoff/pending`; median 64.6 s, longest 172.6 s (ncl_070) | as above |
+| routing study, 48 folded stacks | 35 of 48, 72.9% (bound 95%), a row of `signoff/pending`; median 4.0 s, longest 94.1 s (stack_044) | as above |
+| routing study, networks written that pass drc, lvs and lef | 256 of 263, 97.3% (bound 99%), a row of `signoff/pending`: m1.1 in net_060, net_112, net_168 and net_193, ct.2 in net_056, ncl_067 and stack_001 | as above |
+| the 20 networks of `signoff/networks.toml` | drc, abutment, lvs and lef pass | `make networks` in the CI run of commit 65ce15e |
+| the folded AND and the folded NOR4 of `tests/cases/router` | both written and clean in drc, lvs and lef with the outline check of commit 6146c94; the AND left a met1 sliver (m1.1) before it | `cargo test --release --locked --test router` |
+| planted faults caught | 14 of 14 written: `th22n_swap_a_rst`, `drop_second_contact`, `diff_end_at_kit_minimum`, `merge_across_break`, `narrow_break`, `remove_hold_network` and `remove_hold_network_th33` each against the disturbance and the retention rows, `slice_sum_swapped`, `slice_th22n_hold_removed`, `adder4_cin_t_open`, `adder4_xnor`, `adder4_self_gated` | `signoff run signoff/ncl.toml` in the CI run of commit 65ce15e |
+| drawn checks of the eleven cells and the slice, logic, liberty and arcs of the ten logic cells at both corners | pass (drc 12, lvs 24, lef 36, logic 51 of 52 with the tap's bench open as a `tool:` row, liberty 124, arcs 359 items) | as above |
+| characterisation of the eleven cells at both corners in CI, at the committed index grids | 371 s on two cores | the CI run of commit 65ce15e |
+| TH22 A to Q delay at 0.027 ns and 5.3 fF, tt | rise 151 ps beside a hand estimate of 163 ps, fall 329 ps beside 376 ps (`doc/characterisation.rst`) | `make hand` in the CI run of commit 65ce15e |
+| least input disturbance that upsets a hold state (bound at least 0.75 V), least over both corners | ncl_th22_1 0.797 V, ncl_th22n_1 0.800 V, ncl_th22d_1 0.788 V, ncl_th22_2 0.772 V, ncl_th23_1 0.791 V, ncl_th33_1 0.803 V, ncl_th44_1 0.806 V, all at ss (`doc/benches.rst`) | `signoff run signoff/ncl.toml` in the CI run of commit 65ce15e |
+| drift of the inner node over 20 us in a hold state (bound at most 10 mV) | at most 0.011 mV (ncl_th23_1), all seven cells at both corners | as above |
+| the disturbance beside each state's static trip (a slow ramp of the pulsed input) | every state of the three TH22 cells agrees within 2 mV below and 20 mV above the trip; ncl_th22_1 at tt 0.8262 V against 0.8240 V | `make hold` in the CI run of commit 65ce15e |
+| retention drift beside leakage over capacitance, ncl_th22_1 at ss without its hold network | bench 39.5 to 470.5 mV against 39.2 to 469.9 mV, ratios 0.876 to 1.055 (bound a factor of 4/3) | as above |
+| ncl_th22_1 against maj3_1 fed back, worst ratio over loads and corners | delay 0.885 (bound 0.8), energy per cycle 1.032 (bound 0.75), rows of `signoff/pending` | `make kit` in the CI run of commit 65ce15e |
 | ncl_th12_1 against or2_1 | delay 1.013 and energy per cycle 1.275 (bound 1.0 each), rows of `signoff/pending` | as above |
-| routed adder4, drc and lvs | pass, Magic and KLayout drc clean, lvs 1,224 devices matched; the block does not use ncl_th22d_1 yet, a row of `signoff/pending` | `signoff run signoff/ncl.toml` in `make check` at commit 0ac8566 |
-| Icarus bench of the routed adder4 | 512 of 512 combinations right, ki stalled 17 times in DATA and 13 times in NULL, no 11, no early completion, no operand lost | `make icarus` at commit 0ac8566 |
-| extracted 1-bit slice through DATA, NULL, DATA and NULL in ngspice, the handshake closed by the bench | 4 of 4 wavefronts at tt_025C_1v80 and at ss_100C_1v60, with no 11, no early completion and ko after the input register (`doc/block.rst`) | `signoff run signoff/ncl.toml` (spec row slice_wavefronts), see the CI run below |
-| the slice's DATA and NULL cycles (bound at most 4 ns each) | 1.606 and 2.128 ns at tt, 2.497 and 3.155 ns at ss | as above |
-| the slice's least rail margin while held (bound at least 600 mV) and its output register's drift over a 20 us hold (bound at most 10 mV) | 804.6 and 720.5 mV, 0.009 and 0.002 mV at tt and ss | as above |
-| the slice's DATA cycle at tt beside a sum of the Liberty arcs along its path | 1.606 ns against 1.693 ns, ratio 0.95 (bound 0.71 to 1.4) | `make slice-hand` |
-| the slice's planted patches | the sum's rails exchanged: 2 of 4 wavefronts at both corners; ncl_th22n_1 without its hold network: drift 159.9 mV at tt and 796.3 mV at ss, the outputs falling to NULL at 19.4 us at ss | faults `slice_sum_swapped` and `slice_th22n_hold_removed` of `signoff run`, and `signoff sim --schematic` for the drift |
-| the cin_t patch | caught: the outputs of operand 2 (a 11, b 2, cin 1) never complete DATA, and the bench stops at its 2,000 ns wait | the `adder4_cin_t_open` fault of `signoff run` |
-| adder4 area and cells | 128 logic cells of 1550.5 um2 and 1,036 taps on a core of 3206.4 um2, 48.4% used by logic | `make block` at commit 0ac8566 |
-| DATA and NULL paths to the request at tt, OpenSTA | 3.171 ns and 5.347 ns, 8.518 ns together (placement parasitics) | `make block` at commit 0ac8566 |
-| the reader's forms, `tests/cases/reader`: each read, or refused with file, line and reason | 55 of 55: 17 read, 14 of them drawn byte for byte as the library cell that they copy, and 38 refused with file, line and reason. The three `repeat_` netlists are read alone and refused when given together | `cargo test --release --locked --test reader` at commit 759338a |
+| ncl_th22_2 against maj3_2 fed back | delay 0.877 (bound 1.0), energy per cycle 1.042 (bound 1.0), a row of `signoff/pending`; area 17.58 against 11.26 um2, 1.56 times | as above |
+| ncl_buf_2 against buf_2 | delay 0.888 (bound 1.0), energy per cycle 1.504 (bound 1.0), a row of `signoff/pending`; area 14.39 against 5.00 um2, 2.87 times | as above |
+| the kit side's delays beside the kit's own tt Liberty (or2_1 and buf_2) | 32 of 32 within 20% on the combined models and 10% on the kit's ngspice models; doubled delays and swapped edges fail | as above |
+| routed block, drc and lvs | pass, Magic and KLayout drc clean, lvs 1,174 devices matched; the block does not use ncl_th22d_1 or ncl_th23_1, rows of `signoff/pending` | `signoff run signoff/ncl.toml` in the CI run of commit 65ce15e |
+| Icarus bench of the routed adder4 | 512 of 512 combinations right, ki stalled 17 times in DATA and 13 times in NULL, no 11, no early completion, no operand lost | `make icarus` in the CI run of commit 65ce15e |
+| adder4 area and cells | 123 logic cells of 1497.7 um2 and 1,069 taps on a core of 3206.4 um2, 46.7% used by logic (`doc/block.rst`) | `make block` in the CI run of commit 65ce15e |
+| DATA and NULL paths to the request at tt, OpenSTA | 3.180 ns and 5.082 ns, 8.262 ns together, against 3.171 and 5.347 ns of the first adder4 (commit 0ac8566) | as above |
+| the paths beside a sum of the Liberty arcs at OpenSTA's slews and loads | 3.1811 ns and 5.0833 ns (bound 0.5%); with rise and fall exchanged 5.2068 and 3.1406 ns, which fail | `make block-second` in the CI run of commit 65ce15e |
+| logic cells, taps, area and lvs devices beside the sums from the DEF, the cells' LEF and schematics | 123, 1,069, 1497.70 um2 and 1,174, as OpenSTA and lvs give them | `make block-second` and `make block-devices` in the CI run of commit 65ce15e |
+| slew at the far register of the request nets, tt | input_request 0.249 ns from ncl_th22_2 against 0.448 ns from ncl_inv_1; ki 0.164 ns through ncl_buf_2 against 0.327 ns driven by ncl_inv_1 | `make block` in the CI run of commit 65ce15e, and commit 54e281a for the figures before |
+| extracted 1-bit slice through DATA, NULL, DATA and NULL in ngspice, the handshake closed by the bench | 4 of 4 wavefronts at tt_025C_1v80 and at ss_100C_1v60, with no 11, no early completion and ko after the input register (`doc/block.rst`) | `signoff run signoff/ncl.toml` in the CI run of commit 65ce15e |
+| the slice's DATA and NULL cycles (bound at most 4 ns each) | 1.677 and 2.140 ns at tt, 2.599 and 3.174 ns at ss | as above |
+| the slice's least rail margin while held (bound at least 600 mV) and its output register's drift over a 20 us hold (bound at most 10 mV) | 832.7 mV at tt and 741.9 mV at ss; at most 0.0032 mV | as above |
+| the slice's DATA cycle at tt beside a sum of the Liberty arcs along its path | 1.677 ns against 1.693 ns, ratio 0.99 (bound 0.71 to 1.4) | `make slice-hand` in the CI run of commit 65ce15e |
+| the slice's planted patches | both caught: the sum's rails exchanged fails the wavefront row, ncl_th22n_1 without its hold network fails the drift row (159.9 mV at tt and 796.3 mV at ss on the schematic) | faults `slice_sum_swapped` and `slice_th22n_hold_removed` in the CI run of commit 65ce15e; `signoff sim --schematic` for the drift |
+| the reader's forms, `tests/cases/reader`: each read, or refused with file, line and reason | 55 of 55: 17 read, 14 of them drawn byte for byte as the library cell that they copy, and 38 refused with file, line and reason. The three `repeat_` netlists are read alone and refused when given together | `cargo test --release --locked --test reader` in the CI run of commit 65ce15e |
 | the four answers of the review (`doc/netlist.rst`) | a Latin-1 byte in a comment is read and one in a net name refused with its line; `m=2` with an open drain refused as `m=1` is; one `.subckt` name in two files refused naming both, nothing written for it; an instance of another cell refused naming the subcircuit | as above |
-| state-holding disturbance beside each state's static trip (a slow ramp of the pulsed input) | 35 pairs agree within 2 mV below and 20 mV above the trip; ncl_th22_1 at tt 0.8240 V against the bench's 0.8262 V; a doubled, halved or swapped-sense figure fails | `make hold` at commit 759338a |
-| retention drift beside leakage over capacitance, ncl_th22_1 at ss without its hold network | bench 39.5 to 470.5 mV against 39.2 to 469.9 mV, ratios 0.876 to 1.055 (bound a factor of 4/3); with the hold network the drift is solver residue, so the point is the variant | as above |
-| adder4 DATA and NULL paths beside a sum of the Liberty arcs at OpenSTA's slews and loads | 3.1716 ns against 3.171 ns and 5.3481 ns against 5.347 ns (bound 0.5%); with rise and fall exchanged the sums are 5.4966 and 3.0904 ns and fail | `make block-second` at commit 759338a |
-| adder4 logic cells, taps, area, utilisation and lvs devices beside the sums from its DEF, the cells' LEF and schematics | 128, 1,036, 1550.448 um2, 48.35% and 1,224, each as OpenSTA and lvs give them | `make block-second` and `make block-devices` at commit 759338a |
-| or2_1's delays in the kit comparison beside the kit's own tt Liberty at the bench's slews and loads | 8 delays 9.4% to 14.7% above the Liberty on the combined models (bound 20%), and 0.6% below to 5.1% above on the kit's ngspice models (bound 10%); doubled delays and swapped edges fail | `make kit` at commit 759338a |
-| mixed-case and upper-case twins (`case_mixed.spice`, `case_upper.spice`) | byte-identical layout, LEF and both reports | `cargo test --release --locked --test reader` |
+| mixed-case and upper-case twins (`case_mixed.spice`, `case_upper.spice`) | byte-identical layout, LEF and both reports | as above |
 
 Cell widths in sites moved three times. The pin keep-out (the block router's via pad held clear at every access point) took
 ncl_th22n_1 from 9 to 10 sites, since no 9-site placement then routed. The template with two licons in both rows
@@ -166,28 +169,35 @@ orders of commit 6146c94 took ncl_th22d_1 from 13 to 12 sites. The other cells k
 
 ## CI time
 
-`.ci/run` on a clean clone of commit 1598395 with an empty HOME, pinned to two cores (`taskset -c 6,7`) on the
-development machine, passed with `make check` taking 1330 s, against a limit of 60 min. The steps took the
-following.
+`.ci/run` on a clean clone of commit 65ce15e with only PATH set and an empty HOME, pinned to two cores
+(`taskset -c 6,7`) of the development machine while other jobs shared it, passed with `make check` taking 1386 s,
+against a limit of 60 min. The steps took the following.
 
 | step | time (s) |
 |---|---|
-| cells: fetch the crates, build the synthesiser and the characteriser, synthesise and stream the six cells | 142 |
-| test: unit, reader, bad-input, rebuild, room, widening, router, study, characteriser and specify tests, and the datasheet tests | 60 |
-| taps: the tap implant and tie checks and their tests | 13 |
-| relaxed: the relaxed-rule deck and its tests | 7 |
-| pins: the pin-access test and its tests | 35 |
+| cells: fetch the crates, build the synthesiser and the characteriser, synthesise and stream the eleven cells | 130 |
+| test: unit, reader, bad-input, rebuild, room, widening, router, study, characteriser and specify tests, and the datasheet tests | 64 |
+| udp: every model against its logic in Icarus | 0 |
+| taps: the tap implant and tie checks and their tests | 10 |
+| relaxed: the relaxed-rule deck and its tests | 6 |
+| pins: the pin-access test and its tests | 53 |
 | contacts: the contact study beside the kit's cells | 5 |
-| ordering: the ordering study over 206 netlists (205 judged, the tap left out) | 44 |
-| networks: 20 generated networks synthesised and through drc, abutment, lvs and lef | 67 |
-| characterise: `signoff extract` and 10 ngspice processes on two workers | 452 |
+| ordering: the ordering study over 211 netlists | 38 |
+| networks: 20 generated networks synthesised and through drc, abutment, lvs and lef | 52 |
+| characterise: `signoff extract` and 20 ngspice processes on two workers at the committed grids | 371 |
 | models: the specify blocks against the committed Liberty | 0 |
 | hand: the TH22 hand estimate and its tests | 6 |
-| kit: the kit comparison and its tests | 19 |
-| adder4-netlist: the committed Verilog against its generator | 0 |
-| block: Yosys, OpenROAD, the GDS and timing | 139 |
-| icarus: the Icarus bench and its tests | 12 |
-| signoff: `signoff run signoff/ncl.toml` with ten planted faults | 329 |
+| kit: the kit comparison of four pairs, the kit side against its Liberty, and their tests | 54 |
+| adder4-netlist: the committed Verilog and the slice's schematic against their generator | 0 |
+| block: Yosys, OpenROAD, the GDS and timing | 32 |
+| block-second: the block's paths and area beside their sums, and the tests | 4 |
+| slice: the slice's flow | 13 |
+| slice-bench: the tests of the slice bench's judge and hand sum | 1 |
+| icarus: the Icarus bench and its tests | 7 |
+| signoff: `signoff run signoff/ncl.toml` with 14 planted faults | 521 |
+| slice-hand: the slice's DATA cycle beside its Liberty sum | 0 |
+| hold: the hold benches' second checks and their tests | 19 |
+| block-devices: the routed lvs device count beside the cells' schematics | 0 |
 
 ## Documents
 
