@@ -1,4 +1,4 @@
-CELLS := ncl_inv_1 ncl_th12_1 ncl_th22_1 ncl_th22_2 ncl_th22n_1 ncl_th22d_1 ncl_th23_1 ncl_th33_1 ncl_th44_1 ncl_buf_2 ncl_tap_1
+CELLS := ncl_inv_1 ncl_th12_1 ncl_th22_1 ncl_th22_2 ncl_th22n_1 ncl_th22d_1 ncl_th23_1 ncl_th33_1 ncl_th44_1 ncl_buf_2 ncl_tie_1 ncl_tap_1 ncl_fill_1
 SYNTH := target/release/artworksynth
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= $(PYTHON_EXE)
@@ -8,7 +8,7 @@ BENCH_RUNS ?= 20
 CHARACTERISE := target/release/characterise
 CHARACTERISER_SOURCES := characteriser/Cargo.toml $(wildcard characteriser/src/*.rs)
 LIBS := lib/ncl_tt_025C_1v80.lib lib/ncl_ss_100C_1v60.lib
-MODELS := $(filter-out cells/ncl_tap_1.v,$(CELLS:%=cells/%.v))
+MODELS := $(filter-out cells/ncl_tap_1.v cells/ncl_fill_1.v,$(CELLS:%=cells/%.v))
 WORKERS ?= $(shell nproc)
 
 .PHONY: all cells narrow lef check test taps relaxed deck contacts ordering pins signoff bench clean extract characterise liberty models hand datasheets kit block block-synth adder4-netlist slice icarus
@@ -230,6 +230,14 @@ slice-hand:
 	$(PYTHON) scripts/slice_hand.py --lib lib/ncl_tt_025C_1v80.lib --figures $(SLICE_FIGURES)
 
 .PHONY: slice-bench slice-hand
+
+# the tie bench's judge, and the fill's wells and implants beside a logic cell's
+tie-fill: cells
+	$(PYTHON) tests/test_tie_judge.py
+	$(PYTHON) tests/test_fill_cover.py
+	$(PYTHON) scripts/fill_cover.py --gds build/gds/ncl_fill_1.gds --lef lef/ncl_fill_1.lef --beside-gds build/gds/ncl_inv_1.gds --beside-lef lef/ncl_inv_1.lef
+
+.PHONY: tie-fill
 
 check:
 	@for step in cells test udp taps relaxed pins contacts ordering networks characterise models hand kit adder4-netlist block block-second slice slice-bench icarus signoff slice-hand hold block-devices; do \

@@ -265,3 +265,69 @@ signoff requires a command bench to read the netlist that it extracted, and its 
 supply ports unconnected, so the rows stay open as ``tool:`` rows of ``signoff/pending``. ``make taps`` runs the
 same script with ``--require`` on every build and fails on a missing tie. In a placed block, signoff's routed check
 compares each transistor's body and judges the ties there.
+
+Tie
+---
+
+ncl_tie_1 has a function, so signoff's logic, liberty and arcs checks judge it against its model like any logic
+cell. ``benches/tie.sp`` adds two figures at both corners. The deck writes the levels of an operating point to
+``tie.levels`` and the waves of a transient to ``tie.waves``, and ``benches/tie_judge.py`` reads both and prints the
+figures.
+
+The first figure is the level of each output while 1 uA is drawn from HI to VGND and driven from VPWR into LO. A tie
+output serves only gate inputs, whose leakage is many orders below 1 uA, so the load covers any fan-out. The row
+``tie_levels`` bounds the greater of HI's distance from VPWR and LO's from VGND at 20 mV, which is far below the
+threshold of every device that a tie output holds off.
+
+The second is the start-up from the wrong state. Two switches hold HI at VGND and LO at VPWR while VPWR and VPB ramp
+from 0 V to vdd in 10 us, and they open 1 ns after the ramp. In that state each output holds off the device that
+would pull it to its rail, so only leakage moves the pair. ``startup_us`` is the time from the release until both
+outputs come within the ``tie_levels`` margin of their rails and stay there to the end of the run, 200 us after the
+release. A cell that has not started by then fails the run. The row ``tie_startup`` bounds the time at 100 us, far
+below the milliseconds that a chip's power-on reset is commonly held for. The open switch's conductance of 1e-18 S
+is far below the leakage that moves the pair.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt_025C_1v80
+     - ss_100C_1v60
+   * - HI below VPWR at 1 uA (mV)
+     - 5.75
+     - 7.51
+   * - LO above VGND at 1 uA (mV)
+     - 1.41
+     - 2.31
+   * - start-up from the wrong state (us)
+     - 6.42
+     - 0.71
+
+The figures are those of ``signoff sim signoff/ncl.toml tie`` at each corner, at this change, before commit. The
+start-up is faster at ss_100C_1v60 because leakage grows with temperature more than the slow process reduces it.
+
+``tests/test_tie_judge.py`` (``make tie-fill``) checks the judge on hand-written runs in ``tests/cases/tie``. An output
+0.1 mV past the ``tie_levels`` bound and a start-up 0.1 us past the ``tie_startup`` bound give figures past their rows,
+and the same distances inside give figures inside them. The greater error is taken with either output the worse, a
+return to the rails after a dip counts from the return, and a cell that never starts, a missing, garbled or short
+levels file, a missing, empty or garbled waves file, a run that ends before the release and a configuration without
+the ``tie_levels`` row are each refused with the file and line.
+
+Fill
+----
+
+ncl_fill_1 has no logic, so its ``[[cell]]`` entry names the bench ``fill`` in place of logic and arcs.
+``benches/fill.sp`` puts the extracted fill between the supplies at vdd and prints the current drawn from VPWR and
+VPB, which the row ``fill_supply_current`` bounds at 0.001 pA. The extracted netlist of the fill holds capacitance
+only, so the figure is 0 at both corners, and a fill with a conducting device between its supplies would fail it.
+lvs matches the layout to a schematic with no device, and signoff's abutment check places the fill beside every row
+cell in every flip.
+
+Neither check judges whether the fill lends a gap the implants and nwell of the row. ``scripts/fill_cover.py``
+(``make tie-fill``) reads the fill's GDS beside that of ncl_inv_1 and fails where the fill holds diffusion, tap, poly
+or licon, where nsdm and psdm leave part of the site uncovered or overlap, or where nwell, nsdm or psdm cross either
+edge of the fill at other heights than at the facing edge of ncl_inv_1. ``tests/test_fill_cover.py`` checks each of
+these on hand-drawn layouts, with the implant line 5 nm off in either direction and an nwell 2 nm short of an edge,
+and a missing or unreadable GDS, a GDS of two top cells and a garbled LEF size each fail. The tap's scripts do not
+serve, since ``scripts/tap_ties.py`` requires the ties that a fill must not have and ``scripts/tap_implants.py``
+requires a tap.

@@ -270,3 +270,21 @@ layout, both at ss_100C_1v60 (bound 0.75 V).
 The model of ncl_th22_2 carries a copy of the TH22 UDP under its own name, ``ncl_th22_2_udp``, because the Icarus
 bench of adder4 compiles every model of ``cells/`` together and two primitives of one name would not compile. The
 model of ncl_buf_2 is a ``buf`` primitive.
+
+Tie and fill
+------------
+
+ncl_tie_1 drives HI from a pfet (XMP) whose gate is LO and LO from an nfet (XMN) whose gate is HI, so no gate sits on
+a supply. Both devices are 0.65 um wide, so each contact has room for two licons. Each device is held on by the other
+output, and nothing else holds the state. In the wrong state (HI low, LO high) both devices are off and only leakage
+moves the pair, which returns it to the right state in microseconds at both corners (``doc/benches.rst``, section
+Tie). The schematic therefore has no start-up device. In the right state neither device has a voltage across it, so
+the cell's leakage is written as 0 (``doc/characterisation.rst``).
+
+The model ``cells/ncl_tie_1.v`` assigns 1 to HI and 0 to LO and has no specify block, because the Liberty files give
+the cell no arcs. ``make udp`` compiles it in Icarus and compares each output with the ``constant`` table of
+``cells/library.toml``, and a model with the outputs exchanged or one output undriven is reported.
+
+ncl_fill_1 is one site of rails, nwell, and nsdm and psdm hints across its whole width, with no device and no tap.
+The synthesiser draws a cell without transistors only if its name holds ``_tap_`` or ``_fill_``, and writes the fill's
+LEF with ``CLASS CORE SPACER`` and no signal pin. Wider fills are added only where the block's filler needs them.

@@ -151,8 +151,17 @@ this change, before commit, on the same extracted netlists. Both ran on the deve
 shared it, and the times are printed by the command itself. Each run wrote Liberty files identical byte for byte to
 the committed ``lib/ncl_*.lib``, and ``signoff run signoff/ncl.toml --only rebuilt`` passed after the second. The
 committed grids hold 8 to 11 slews and 6 to 10 loads a cell, against the 11 by 11 candidate points that the search
-sweeps for every arc. The tap has no logic, so it is written with its area and supply pins only and is marked
-``dont_use``.
+sweeps for every arc. The tap and the fill have no logic, so each is written with its area and supply pins only and
+is marked ``dont_use``.
+
+A cell of constant outputs is described in ``cells/library.toml`` by a ``constant`` table of its outputs and their
+values (``HI = "1"`` and ``LO = "0"`` for ncl_tie_1), with no inputs. Its deck holds one operating point with a
+nodeset of every output at its value, and every output must lie within 10% of vdd of its rail there. The Liberty file
+gives each output pin its function and no timing, and the cell its leakage in that one state as
+``cell_leakage_power`` with no ``leakage_power`` group. A leakage under 1e-15 W in any state is written as 0. The
+supply current of an operating point in which no device has a voltage across it, as in the tie cell, is rounding
+residue of about 1e-17 A with either sign, while the least leakage of any state of the other cells in the committed
+``lib/ncl_tt_025C_1v80.lib`` of commit 65ce15e is 0.003445 nW.
 
 The TH22 A to Q delay is set beside a hand estimate by ``make hand`` (``scripts/th22_hand.py``). Each of the two
 stages is 0.69 R C. R is 3/4 vdd over the saturation current of the pulling device from an ngspice operating point
@@ -247,7 +256,8 @@ once when the rise and fall entries agree and for each edge when they differ.
 A path is written with ``+=>`` for ``positive_unate``, ``-=>`` for ``negative_unate`` and ``=>`` otherwise. The
 delays are written in ns, so the Liberty ``time_unit`` must be ``1ns``, its ``capacitive_load_unit`` must be 1 pF
 and the model file must set a ``timescale`` directive with a unit of 1ns before its module. A cell with no output
-pin, such as ncl_tap_1, gets no block and its file is not rewritten. A model whose module is not a cell of the
+pin, such as ncl_tap_1, gets no block and its file is not rewritten. A cell with outputs and no arcs, such as
+ncl_tie_1, gets no block, and a block of an earlier run is taken out. A model whose module is not a cell of the
 Liberty file, a Liberty pin that is not a port of the module, and a table whose values do not match its indices are
 errors that name the file and line. Every file is checked before any is written, and each is written whole to a
 temporary file that is then renamed, so a run that fails on its inputs leaves every model as it was.

@@ -21,7 +21,8 @@ the run and is printed with cell, rule, position and measured value. A report li
 because the report then claims a place that is not there.
 
 A missing or unreadable GDS, rules table, template or yield report fails the run, as does a GDS with no diffusion or
-tap, a report line that names a rule outside the table, or a report that names another cell.
+tap whose cell name does not hold ``_fill_``, a report line that names a rule outside the table, or a report that
+names another cell. A fill has only rails, wells and implants, so the deck finds no spot in it.
 
 How each rule is written
 ------------------------

@@ -61,8 +61,9 @@ def groups(layout, name, path):
         "tap": list((region(layout, cell, TAP) - poly).each()),
     }
     gates = region(layout, cell, DIFF) & poly
-    if not pieces["diff"] and not pieces["tap"]:
-        raise GroupError(f"{path}: no diffusion or tap in {name}")
+    # a fill has neither and no contact, and any other cell without them was not written whole
+    if not pieces["diff"] and not pieces["tap"] and "_fill_" not in name.lower():
+        raise GroupError(f"{path}: no diffusion or tap in {name}, which is not a fill cell")
 
     found = {}
     for licon in licons.each():

@@ -46,6 +46,7 @@ def read_corner(path, library, name):
     data["supplies"] = [(group.arguments[0], group.value("pg_type")) for group in cell.find("pg_pin")]
     data["pins"] = []
     data["arcs"] = []
+    data["timing"] = 0
     data["statetable"] = None
     for group in cell.find("statetable"):
         data["statetable"] = statetable(path, group)
@@ -57,6 +58,7 @@ def read_corner(path, library, name):
                              "max_capacitance": pin.value("max_capacitance"), "function": pin.value("function")})
         if direction == "output":
             data["arcs"] += arcs(path, library, pin)
+            data["timing"] += len(pin.find("timing"))
     return data
 
 
@@ -433,6 +435,11 @@ def function_section(corners, logic, schematic_path, description):
         if all(corner["dont_use"] for corner in corners):
             lines.append("The Liberty files mark it ``dont_use``.")
         return lines + [""]
+    if "constant" in logic:
+        lines += ["The cell has no inputs. Each output is held at one supply by a transistor whose gate is the other "
+                  "output.", "", ".. code-block:: text", ""]
+        lines += [f"   {pin} = {value}" for pin, value in logic["constant"].items()] + [""]
+        return lines
     output = logic.get("output", outputs[0]["name"])
     if "next" not in logic:
         lines += ["The cell is combinational.", "", ".. code-block:: text", "",
@@ -618,6 +625,7 @@ def page(name, libraries, arguments, command):
     order_path = os.path.join(arguments.reports, f"{name}.order.toml")
     contacts = read_yield(yield_path, name)
     logic_cell = any(pin["direction"] == "output" for pin in corners[0]["pins"])
+    timed = any(pin["direction"] == "input" for pin in corners[0]["pins"])
     order = read_order(order_path, name) if logic_cell else None
     if order and order["sites"] != lef["sites"]:
         raise Failure(f"{order_path}: sites = {order['sites']}, but {lef['path']} is {lef['sites']} sites wide")
@@ -625,11 +633,13 @@ def page(name, libraries, arguments, command):
         if abs(float(corner["area"]) - lef["area"]) > 1e-4 * lef["area"]:
             raise Failure(f"{corner['path']}:{corner['line']}: area {corner['area']} of {name} is not the "
                           f"{lef['width']} by {lef['height']} of {lef['path']}")
-        if logic_cell and not corner["arcs"]:
+        if timed and not corner["arcs"]:
             raise Failure(f"{corner['path']}:{corner['line']}: cell {name} has an output but no timing")
+        if not timed and corner["timing"]:
+            raise Failure(f"{corner['path']}:{corner['line']}: cell {name} has no input but has timing")
 
     beside = arguments.study_data is not None and name in arguments.study_data["cells"]
-    figures = "pins, delay, energy and leakage" if logic_cell else "pins and area"
+    figures = "pins, delay, energy and leakage" if timed else "pins and leakage" if logic_cell else "pins and area"
     files = [(corner["path"], f"{figures} at {corner['corner']}", corner["header"]) for corner in corners]
     if beside:
         study = arguments.study_data
@@ -652,8 +662,11 @@ def page(name, libraries, arguments, command):
     lines += pins_section(corners)
     lines += size_section(corners, lef, order, devices, schematic_path, order_path)
     lines += contacts_section(contacts, yield_path)
-    if logic_cell:
+    if timed:
         lines += timing_section(corners)
+        lines += leakage_section(corners, arguments.models)
+    elif logic_cell:
+        lines += ["The cell has no inputs, so the Liberty files give it no timing.", ""]
         lines += leakage_section(corners, arguments.models)
     else:
         lines += ["The Liberty files give the cell no timing and no leakage.", ""]

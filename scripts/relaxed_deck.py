@@ -91,8 +91,9 @@ def read_gds(path):
         index = layout.find_layer(number, datatype)
         region = db.Region() if index is None else db.Region(tops[0].begin_shapes_rec(index))
         layers[name] = region.merged()
-    if layers["diff"].is_empty() and layers["tap"].is_empty():
-        raise DeckError(f"{path}: no diffusion or tap in {tops[0].name}")
+    # a fill has neither, and any other cell without them is a layout that was not written whole
+    if layers["diff"].is_empty() and layers["tap"].is_empty() and "_fill_" not in tops[0].name.lower():
+        raise DeckError(f"{path}: no diffusion or tap in {tops[0].name}, which is not a fill cell")
     return layout, layers
 
 

@@ -173,7 +173,14 @@ def test_truncated_gds():
 
 def test_no_diffusion():
     path = gds("no_diffusion", {"no_diffusion": [(POLY, 0.35, 1.13, 0.60, 1.60)]})
-    expect_failure([(path, "no_diffusion")], "no diffusion or tap in no_diffusion")
+    expect_failure([(path, "no_diffusion")], "no diffusion or tap in no_diffusion, which is not a fill cell")
+
+
+def test_fill_without_diffusion_has_no_group():
+    path = gds("fill", {"test_fill_1": [(LI, 0.0, -0.17, 0.48, 0.17)]})
+    code, out, written = run((path, "test_fill_1"))
+    assert code == 0, out
+    assert counted(written, "test_fill_1")["groups"] == 0, written
 
 
 def test_file_without_cells():

@@ -172,6 +172,27 @@ def test_tap_page_without_timing():
     assert table(page, "", "kind")[1] == ["diffusion", "2", "2", "2", "2"], page
 
 
+def test_tie_page_with_its_outputs_and_leakage_and_no_timing():
+    code, out, pages = run("test_tie")
+    assert code == 0, out
+    page = pages["test_tie.rst"]
+    assert "   HI = 1\n   LO = 0\n" in page and "no inputs, so the Liberty files give it no timing" in page, page
+    assert "Delay and energy" not in page and "``dont_use``" not in page, page
+    assert table(page, "", "state")[1:] == [["mean (``cell_leakage_power``)", "0", "0"]], page
+    assert [row[:2] for row in table(page, "", "pin")[1:3]] == [["HI", "output"], ["LO", "output"]], page
+
+
+def test_a_cell_without_inputs_but_with_timing_fails():
+    timed = os.path.join(work, "timed_tie.lib")
+    with open(TYPICAL) as stream:
+        text = stream.read()
+    start = text.index("cell (test_tie)")
+    at = text.index('function : "1";', start) + len('function : "1";')
+    with open(timed, "w") as stream:
+        stream.write(text[:at] + '\n      timing () {\n        related_pin : "LO";\n      }' + text[at:])
+    expect_failure(["test_tie"], [f"{timed}:", "cell test_tie has no input but has timing", "no page written"], libs=(timed, SLOW))
+
+
 def test_liberty_without_the_cell_fails():
     expect_failure(["test_th22"], [f"{os.path.join(CASES, 'no_cell.lib')}: no cell test_th22"], libs=(TYPICAL, os.path.join(CASES, "no_cell.lib")))
 

@@ -118,6 +118,19 @@ def test_corner_least_enclosure_left():
 
 # missing and garbled inputs
 
+RAILS = [(LI, 0.0, -0.17, 0.48, 0.17), (LI, 0.0, 3.16, 0.48, 3.5)]
+
+
+def test_fill_without_diffusion_passes():
+    gds("test_fill_1", RAILS)
+    expect("test_fill_1", 0, "test_fill_1: 0 spots under a relaxed value", "relaxed: PASS")
+
+
+def test_cell_without_diffusion_that_is_not_a_fill_fails():
+    gds("empty_cell", RAILS)
+    expect("empty_cell", 1, "no diffusion or tap in empty_cell, which is not a fill cell", "relaxed: FAIL")
+
+
 def test_missing_gds():
     expect("no_gds", 1, "no_gds.gds: no such file", "relaxed: FAIL")
 

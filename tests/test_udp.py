@@ -307,6 +307,47 @@ def expect_fault(action, *pieces):
     raise AssertionError(f"no fault, expected one with {pieces}")
 
 
+def constants_of(path=LIBRARY):
+    with open(path, "rb") as stream:
+        entries = tomllib.load(stream).get("cell", [])
+    return {entry["name"]: entry["constant"] for entry in entries if "constant" in entry}
+
+
+def constant_misses(name, constant, model):
+    """Each output of a model of constant outputs, as Icarus prints it, against its value in the library."""
+    folder = os.path.join(work, f"{name}_{os.path.basename(model)}")
+    os.makedirs(folder, exist_ok=True)
+    pins = list(constant)
+    bench = os.path.join(folder, "bench.v")
+    with open(bench, "w") as stream:
+        stream.write("`timescale 1ns / 1ps\nmodule bench;\n"
+                     f"    wire {', '.join(pins)};\n"
+                     f"    {name} dut ({', '.join(f'.{pin}({pin})' for pin in pins)});\n"
+                     "    initial #1 $display(\"" + " ".join(f"{pin}=%b" for pin in pins) + f"\", {', '.join(pins)});\n"
+                     "endmodule\n")
+    program = os.path.join(folder, "bench.vvp")
+    compiled = subprocess.run(["iverilog", "-o", program, bench, model], capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise Fault(f"{model}: iverilog: {(compiled.stderr or compiled.stdout).strip()}")
+    ran = subprocess.run(["vvp", "-n", program], capture_output=True, text=True, cwd=folder)
+    lines = [line for line in ran.stdout.splitlines() if "=" in line]
+    if ran.returncode != 0 or len(lines) != 1:
+        raise Fault(f"{model}: vvp printed {len(lines)} lines of outputs and exited with {ran.returncode}")
+    printed = dict(item.split("=") for item in lines[0].split())
+    return [f"{model}: {pin} is {printed.get(pin)}, the library gives {value}" for pin, value in constant.items()
+            if printed.get(pin) != value]
+
+
+def test_a_tie_model_gives_its_constant_outputs():
+    constants = constants_of()
+    assert list(constants) == ["ncl_tie_1"], constants
+    assert constant_misses("ncl_tie_1", constants["ncl_tie_1"], os.path.join(MODELS, "ncl_tie_1.v")) == []
+    swapped = constant_misses("ncl_tie_1", constants["ncl_tie_1"], case("ncl_tie_1_swapped.v"))
+    assert len(swapped) == 2 and "HI is 0, the library gives 1" in swapped[0], swapped
+    open_output = constant_misses("ncl_tie_1", constants["ncl_tie_1"], case("ncl_tie_1_open.v"))
+    assert open_output == [f"{case('ncl_tie_1_open.v')}: LO is z, the library gives 0"], open_output
+
+
 def test_every_model_follows_its_logic():
     cells = read_cells(LIBRARY)
     names = [cell.name for cell in cells]

@@ -20,6 +20,8 @@ struct CellEntry {
     output: Option<String>,
     function: Option<String>,
     next: Option<String>,
+    #[serde(default)]
+    constant: BTreeMap<String, String>,
 }
 
 #[derive(Debug, Clone)]
@@ -27,6 +29,8 @@ pub enum Logic {
     None,
     Combinational(Expr),
     Stateful(Expr),
+    // outputs with a fixed level and no input, as a tie cell's
+    Constant(Vec<(String, bool)>),
 }
 
 #[derive(Debug, Clone)]
@@ -68,6 +72,22 @@ pub fn read(path: &Path) -> Result<Vec<Cell>, String> {
         if cells.iter().any(|cell| cell.name == entry.name) {
             return Err(format!("{where_}: given twice"));
         }
+        if !entry.constant.is_empty() {
+            if !entry.inputs.is_empty() || entry.output.is_some() || entry.function.is_some() || entry.next.is_some() {
+                return Err(format!("{where_}: a cell of constant outputs has no inputs, output, function or next"));
+            }
+            let mut outputs = Vec::new();
+            for (pin, text) in &entry.constant {
+                match Expr::parse(text).map_err(|error| format!("{where_}: {error}"))? {
+                    Expr::Constant(value) => outputs.push((pin.clone(), value)),
+                    _ => return Err(format!("{where_}: constant output {pin} is '{text}', not 1 or 0")),
+                }
+            }
+            let cell = Cell { name: entry.name, inputs: Vec::new(), output: None, logic: Logic::Constant(outputs) };
+            cell.check().map_err(|error| format!("{where_}: {error}"))?;
+            cells.push(cell);
+            continue;
+        }
         let logic = match (&entry.output, &entry.function, &entry.next) {
             (None, None, None) if entry.inputs.is_empty() => Logic::None,
             (Some(_), Some(function), None) => Logic::Combinational(Expr::parse(function).map_err(|error| format!("{where_}: {error}"))?),
@@ -95,6 +115,12 @@ impl Cell {
     fn check(&self) -> Result<(), String> {
         let expr = match &self.logic {
             Logic::None => return Ok(()),
+            Logic::Constant(outputs) => {
+                return match outputs.iter().find(|(pin, _)| pin == STATE || crate::netlist::SUPPLIES.contains(&pin.as_str())) {
+                    Some((pin, _)) => Err(format!("{pin} cannot name an output")),
+                    None => Ok(()),
+                };
+            }
             Logic::Combinational(expr) | Logic::Stateful(expr) => expr,
         };
         let mut names = Vec::new();
@@ -121,6 +147,7 @@ impl Cell {
         values.insert(STATE.to_string(), held);
         match &self.logic {
             Logic::None => Err("the cell has no logic".to_string()),
+            Logic::Constant(_) => Err("the cell has no input to compute from".to_string()),
             Logic::Combinational(expr) | Logic::Stateful(expr) => expr.eval(&values),
         }
     }
@@ -129,12 +156,23 @@ impl Cell {
         matches!(self.logic, Logic::Stateful(_))
     }
 
+    // the fixed outputs of a tie cell, or none
+    pub fn constants(&self) -> &[(String, bool)] {
+        match &self.logic {
+            Logic::Constant(outputs) => outputs,
+            _ => &[],
+        }
+    }
+
     fn vectors(&self) -> Vec<Vec<bool>> {
         (0..1usize << self.inputs.len()).map(|bits| (0..self.inputs.len()).map(|index| bits >> (self.inputs.len() - 1 - index) & 1 == 1).collect()).collect()
     }
 
     // every input vector with each output value that it keeps
     pub fn stable_states(&self) -> Result<Vec<State>, String> {
+        if matches!(self.logic, Logic::Constant(_)) {
+            return Ok(vec![State { inputs: Vec::new(), output: false }]);
+        }
         let mut states = Vec::new();
         for inputs in self.vectors() {
             for held in [false, true] {
@@ -148,7 +186,7 @@ impl Cell {
 
     // each single input edge that moves the output, from each stable state
     pub fn arcs(&self) -> Result<Vec<Arc>, String> {
-        if matches!(self.logic, Logic::None) {
+        if matches!(self.logic, Logic::None | Logic::Constant(_)) {
             return Ok(Vec::new());
         }
         let mut arcs = Vec::new();

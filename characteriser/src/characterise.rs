@@ -5,6 +5,18 @@ use crate::netlist;
 use crate::sim::{self, Results};
 use std::path::Path;
 
+// watts; a state's leakage under this is the operating point's rounding residue (about 1e-17 A on a supply), as in a
+// tie cell, whose devices have no voltage across them, and is written as 0
+pub const LEAKAGE_RESOLUTION: f64 = 1e-15;
+
+fn resolved(power: f64) -> f64 {
+    if power.abs() < LEAKAGE_RESOLUTION {
+        0.0
+    } else {
+        power
+    }
+}
+
 // the grid point that pin capacitances and the Verilog delays are taken at
 pub const REFERENCE_SLEW: f64 = 0.04;
 pub const REFERENCE_LOAD: f64 = 0.005;
@@ -64,6 +76,7 @@ pub struct Prepared {
 pub fn prepare(cell: &Cell, corner: &Corner, netlist_path: &Path, committed: Option<&Grid>) -> Result<Prepared, String> {
     let mut pins = cell.inputs.clone();
     pins.extend(cell.output.clone());
+    pins.extend(cell.constants().iter().map(|(pin, _)| pin.clone()));
     let netlist = netlist::read(netlist_path, &cell.name, &pins, cell.output.as_deref())?;
     let candidates = Grid::candidates(netlist.output_nfet_width);
     let sweep = match committed {
@@ -102,6 +115,20 @@ pub fn assemble(cell: &Cell, corner: &Corner, prepared: &Prepared, results: &Res
     let arcs = &prepared.arcs;
     let states = &prepared.states;
     let vdd = corner.vdd;
+
+    // a tie cell has its one state's leakage and nothing else
+    if !cell.constants().is_empty() {
+        let power = results.leakage.get(&0).copied().ok_or("no leakage of a state")?;
+        return Ok(Characterised {
+            cell: cell.name.clone(),
+            slews: Vec::new(),
+            loads: Vec::new(),
+            groups: Vec::new(),
+            capacitance: Vec::new(),
+            leakage: vec![Leakage { when: String::new(), power: resolved(power) * 1e9 }],
+            runs: prepared.deck.jobs.len(),
+        });
+    }
 
     // groups by pin and the other inputs
     let mut keys: Vec<(usize, Vec<(usize, bool)>)> = Vec::new();
@@ -195,7 +222,7 @@ pub fn assemble(cell: &Cell, corner: &Corner, prepared: &Prepared, results: &Res
     let mut leakage = Vec::new();
     for (index, state) in states.iter().enumerate() {
         let power = results.leakage.get(&index).copied().ok_or("no leakage of a state")?;
-        leakage.push(Leakage { when: cell.state_when(state), power: power * 1e9 });
+        leakage.push(Leakage { when: cell.state_when(state), power: resolved(power) * 1e9 });
     }
 
     Ok(Characterised {

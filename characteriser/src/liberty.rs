@@ -77,7 +77,7 @@ pub fn write(corner: &Corner, source: &str, entries: &[Entry]) -> String {
     }
 
     for entry in entries {
-        if let Some(figures) = entry.figures {
+        if let Some(figures) = entry.figures.filter(|figures| !figures.groups.is_empty()) {
             let cell = &figures.cell;
             let rows = (1..=figures.slews.len()).map(|index| index.to_string()).collect::<Vec<_>>().join(", ");
             let columns = (1..=figures.loads.len()).map(|index| index.to_string()).collect::<Vec<_>>().join(", ");
@@ -93,7 +93,7 @@ pub fn write(corner: &Corner, source: &str, entries: &[Entry]) -> String {
         if let Some(figures) = entry.figures {
             let mean = figures.leakage.iter().map(|leakage| leakage.power).sum::<f64>() / figures.leakage.len() as f64;
             writeln!(out, "    cell_leakage_power : {};", number(mean)).unwrap();
-            for leakage in &figures.leakage {
+            for leakage in figures.leakage.iter().filter(|leakage| !leakage.when.is_empty()) {
                 writeln!(out, "    leakage_power () {{\n      when : \"{}\";\n      value : {};\n    }}", leakage.when, number(leakage.power)).unwrap();
             }
         } else {
@@ -117,6 +117,14 @@ pub fn write(corner: &Corner, source: &str, entries: &[Entry]) -> String {
             writeln!(out, "  }}").unwrap();
             continue;
         };
+        for (pin, value) in cell.constants() {
+            writeln!(out, "    pin ({pin}) {{\n      direction : output;\n      function : \"{}\";", *value as u8).unwrap();
+            writeln!(out, "      related_power_pin : VPWR;\n      related_ground_pin : VGND;\n    }}").unwrap();
+        }
+        if !cell.constants().is_empty() {
+            writeln!(out, "  }}").unwrap();
+            continue;
+        }
         let output = cell.output.as_deref().unwrap_or_default();
         if cell.is_stateful() {
             let rows: Vec<String> = cell

@@ -44,7 +44,10 @@ pub fn characterise(options: &Options) -> Result<(), String> {
         };
         for cell in cells.iter().filter(|cell| !matches!(cell.logic, Logic::None)) {
             let netlist = options.netlists.join(format!("{}.spice", cell.name));
-            let grid = committed.as_ref().map(|committed| committed.grid(&cell.name)).transpose()?;
+            let grid = match &committed {
+                Some(committed) if cell.constants().is_empty() => Some(committed.grid(&cell.name)?),
+                _ => None,
+            };
             let prepared = characterise::prepare(cell, corner, &netlist, grid.as_ref())?;
             tasks.push(Task { cell: cell.clone(), corner: corner.clone(), prepared });
         }

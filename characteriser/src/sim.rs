@@ -63,7 +63,12 @@ fn level(value: bool, vdd: f64) -> f64 {
 }
 
 pub fn deck(cell: &Cell, corner: &Corner, netlist: &Path, ports: &[String], grid: &Grid, points: &[(usize, usize)], arcs: &[Arc], states: &[State]) -> Result<Deck, String> {
-    let output = cell.output.as_deref().ok_or_else(|| format!("{} has no output to characterise", cell.name))?;
+    let constants = cell.constants();
+    let output = match (cell.output.as_deref(), constants.is_empty()) {
+        (Some(output), _) => output,
+        (None, false) => "",
+        (None, true) => return Err(format!("{} has no output to characterise", cell.name)),
+    };
     let vdd = corner.vdd;
     let mut text = String::new();
     writeln!(text, "* characterisation of {} at {}", cell.name, corner.name).unwrap();
@@ -94,7 +99,12 @@ pub fn deck(cell: &Cell, corner: &Corner, netlist: &Path, ports: &[String], grid
         .unwrap();
     }
     let output = spice_name(output);
-    writeln!(text, "cload {output} 0 {{cl}}\n.nodeset v({output})={{held}}").unwrap();
+    if constants.is_empty() {
+        writeln!(text, "cload {output} 0 {{cl}}\n.nodeset v({output})={{held}}").unwrap();
+    } else {
+        let levels: Vec<String> = constants.iter().map(|(pin, value)| format!("v({})={}", spice_name(pin), level(*value, vdd))).collect();
+        writeln!(text, ".nodeset {}", levels.join(" ")).unwrap();
+    }
     // a tight truncation tolerance keeps steps short on edges and long elsewhere
     writeln!(text, ".option method=gear trtol=1").unwrap();
     writeln!(text, ".control").unwrap();
@@ -152,9 +162,19 @@ pub fn deck(cell: &Cell, corner: &Corner, netlist: &Path, ports: &[String], grid
                     writeln!(text, "alterparam f_{name}={value}\nalterparam b_{name}={value}\nalterparam a_{name}={value}").unwrap();
                 }
                 writeln!(text, "alterparam held={}\nalterparam cl=1e-15\nreset\nop", level(state.output, vdd)).unwrap();
-                writeln!(text, "let m_vpwr = i(vvpwr)\nlet m_vpb = i(vvpb)\nlet m_after = v({output})").unwrap();
+                let mut names = vec!["m_vpwr".to_string(), "m_vpb".to_string()];
+                writeln!(text, "let m_vpwr = i(vvpwr)\nlet m_vpb = i(vvpb)").unwrap();
+                if constants.is_empty() {
+                    writeln!(text, "let m_after = v({output})").unwrap();
+                    names.push("m_after".to_string());
+                }
+                for (pin, _) in constants {
+                    let pin = spice_name(pin);
+                    writeln!(text, "let m_after_{pin} = v({pin})").unwrap();
+                    names.push(format!("m_after_{pin}"));
+                }
                 writeln!(text, "echo \"@ {number} 0\"").unwrap();
-                for name in ["m_vpwr", "m_vpb", "m_after"] {
+                for name in names {
                     writeln!(text, "print {name}").unwrap();
                 }
                 writeln!(text, "destroy all").unwrap();
@@ -239,9 +259,17 @@ pub fn parse(log: &str, log_name: &str, cell: &Cell, corner: &Corner, grid: &Gri
             }
             Job::Leakage { state } => {
                 let state_ = &states[*state];
-                let after = get("m_after", "output not measured in a leakage state")?;
-                if !settled(after, state_.output, vdd) {
-                    return Err(format!("{log_name}: {} at {}: {output} is at {after:.3} V in the leakage state {}", cell.name, corner.name, cell.state_when(state_)));
+                if cell.constants().is_empty() {
+                    let after = get("m_after", "output not measured in a leakage state")?;
+                    if !settled(after, state_.output, vdd) {
+                        return Err(format!("{log_name}: {} at {}: {output} is at {after:.3} V in the leakage state {}", cell.name, corner.name, cell.state_when(state_)));
+                    }
+                }
+                for (pin, value) in cell.constants() {
+                    let after = get(&format!("m_after_{}", spice_name(pin)), &format!("{pin} not measured"))?;
+                    if !settled(after, *value, vdd) {
+                        return Err(format!("{log_name}: {} at {}: {pin} is at {after:.3} V, not at its rail", cell.name, corner.name));
+                    }
                 }
                 let power = -vdd * (get("m_vpwr", "no VPWR current")? + get("m_vpb", "no VPB current")?);
                 results.leakage.insert(*state, power);

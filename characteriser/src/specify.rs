@@ -370,9 +370,9 @@ fn rewrite(library: &Library, lib: &str, path: &Path) -> Result<Option<String>, 
         ));
     }
 
-    // new block after one blank line
-    let generated = block(&paths, lib);
-    let mut insert: Vec<&str> = vec![""];
+    // new block after one blank line, and none for a cell without arcs (a tie cell)
+    let generated = if paths.is_empty() { Vec::new() } else { block(&paths, lib) };
+    let mut insert: Vec<&str> = if paths.is_empty() { Vec::new() } else { vec![""] };
     insert.extend(generated.iter().map(String::as_str));
     let mut at = end;
     while at > module.start + 1 && lines[at - 1].trim().is_empty() {

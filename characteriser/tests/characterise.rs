@@ -194,3 +194,84 @@ fn a_bend_keeps_its_point_and_a_straight_run_does_not() {
     let (slews, _) = grid::keep(&grid, &[small]);
     assert_eq!(slews, [0, 2]);
 }
+
+fn tie() -> Cell {
+    cells::read(&case("tie.toml")).unwrap().remove(0)
+}
+
+fn parse_tie(log: &str) -> Result<Results, String> {
+    let cell = tie();
+    let prepared = characterise::prepare(&cell, &typical(), &case("tie.spice"), None).unwrap();
+    let text = std::fs::read_to_string(case(log)).unwrap();
+    sim::parse(&text, log, &cell, &typical(), &prepared.sweep.grid, &prepared.arcs, &prepared.states, &prepared.deck.jobs)
+}
+
+#[test]
+fn a_tie_cell_has_its_constant_outputs_and_no_arcs() {
+    let cell = tie();
+    assert_eq!(cell.constants(), [("HI".to_string(), true), ("LO".to_string(), false)]);
+    assert!(cell.arcs().unwrap().is_empty());
+    assert_eq!(cell.stable_states().unwrap().len(), 1);
+    let in_library = library().into_iter().find(|cell| cell.name == "ncl_tie_1").unwrap();
+    assert_eq!(in_library.constants(), cell.constants());
+
+    let prepared = characterise::prepare(&cell, &typical(), &case("tie.spice"), None).unwrap();
+    assert_eq!(prepared.deck.jobs, [sim::Job::Leakage { state: 0 }]);
+    let text = &prepared.deck.text;
+    assert!(text.contains(".nodeset v(hi)=1.8 v(lo)=0\n"), "{text}");
+    assert!(text.contains("print m_after_hi\nprint m_after_lo\n"), "{text}");
+    assert!(!text.contains("cload"), "{text}");
+}
+
+#[test]
+fn tie_descriptions_are_checked() {
+    fails(cells::read(&case("tie_inputs.toml")), &["tie_inputs.toml", "test_tie", "no inputs, output, function or next"]);
+    fails(cells::read(&case("tie_function.toml")), &["test_tie", "constant output LO is '!HI', not 1 or 0"]);
+    fails(cells::read(&case("tie_supply.toml")), &["test_tie", "VPWR cannot name an output"]);
+}
+
+#[test]
+fn a_tie_log_is_read_and_each_output_must_sit_on_its_rail() {
+    let results = parse_tie("tie.txt").unwrap();
+    assert!((results.leakage[&0] + 1.8 * (-1.73472e-18 + 1.387779e-17)).abs() < 1e-30);
+    fails(parse_tie("tie_hi_off.txt"), &["tie_hi_off.txt", "HI is at 1.600 V, not at its rail"]);
+    fails(parse_tie("tie_no_lo.txt"), &["tie_no_lo.txt", "LO not measured"]);
+}
+
+#[test]
+fn a_leakage_under_the_resolution_is_written_as_zero_and_one_over_it_is_kept() {
+    let cell = tie();
+    let prepared = characterise::prepare(&cell, &typical(), &case("tie.spice"), None).unwrap();
+    let leakage = |watts: f64| {
+        let mut results = Results::default();
+        results.leakage.insert(0, watts);
+        let figures = characterise::assemble(&cell, &typical(), &prepared, &results).unwrap();
+        assert!(figures.groups.is_empty() && figures.capacitance.is_empty());
+        figures.leakage[0].power
+    };
+    let least = characterise::LEAKAGE_RESOLUTION;
+    for watts in [least * 0.9, -least * 0.9] {
+        assert_eq!(leakage(watts), 0.0, "{watts}");
+    }
+    for watts in [least * 1.1, -least * 1.1] {
+        assert!((leakage(watts) - watts * 1e9).abs() < 1e-12, "{watts}");
+    }
+    fails(characterise::assemble(&cell, &typical(), &prepared, &Results::default()), &["no leakage of a state"]);
+}
+
+#[test]
+fn a_tie_cell_is_written_with_its_functions_and_no_tables() {
+    let cell = tie();
+    let prepared = characterise::prepare(&cell, &typical(), &case("tie.spice"), None).unwrap();
+    let mut results = Results::default();
+    results.leakage.insert(0, 2e-12);
+    let figures = characterise::assemble(&cell, &typical(), &prepared, &results).unwrap();
+    let text = characteriser::liberty::write(&typical(), "test", &[characteriser::liberty::Entry { cell: &cell, area: 6.3936, figures: Some(&figures) }]);
+    let body = &text[text.find("cell (ncl_tie_1)").unwrap()..];
+    assert!(body.contains("cell_leakage_power : 0.002;"), "{body}");
+    assert!(body.contains("pin (HI) {\n      direction : output;\n      function : \"1\";"), "{body}");
+    assert!(body.contains("pin (LO) {\n      direction : output;\n      function : \"0\";"), "{body}");
+    for absent in ["timing", "leakage_power (", "when", "max_capacitance", "dont_use", "lu_table_template"] {
+        assert!(!text.contains(absent), "{absent} in\n{text}");
+    }
+}

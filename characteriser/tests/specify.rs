@@ -113,6 +113,19 @@ fn cell_without_output_is_left_alone() {
 }
 
 #[test]
+fn cell_with_outputs_and_no_arcs_gets_no_block() {
+    let folder = workspace("tie", &["tie.lib", "test_tie.v", "test_tie_stale.v"]);
+    let verilog = folder.join("test_tie.v");
+    write_specify(&folder.join("tie.lib"), slice::from_ref(&verilog)).unwrap();
+    assert_eq!(read(&verilog), read(&case("test_tie.v")));
+
+    // a block of an earlier run is taken out
+    let stale = folder.join("test_tie_stale.v");
+    write_specify(&folder.join("tie.lib"), slice::from_ref(&stale)).unwrap();
+    assert_eq!(read(&stale), read(&case("test_tie.v")));
+}
+
+#[test]
 fn second_run_gives_the_same_file() {
     let folder = workspace("twice", &["cells.lib", "test_th22.v"]);
     let lib = folder.join("cells.lib");

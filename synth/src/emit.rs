@@ -193,7 +193,15 @@ fn geometries(layer: &str, rects: &[Rect]) -> LefLayerGeometries {
     }
 }
 
-pub fn lef(t: &Template, name: &str, source: &Path, width: Nm, shapes: &[Shape], ports: &[Port], tap: bool) -> Result<String, String> {
+/// The LEF class of a cell: CORE, CORE WELLTAP for a tap and CORE SPACER for a fill
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Class {
+    Logic,
+    WellTap,
+    Spacer,
+}
+
+pub fn lef(t: &Template, name: &str, source: &Path, width: Nm, shapes: &[Shape], ports: &[Port], class: Class) -> Result<String, String> {
     let mut pins = Vec::new();
     let mut pinned = Vec::new();
     for port in ports {
@@ -254,7 +262,13 @@ pub fn lef(t: &Template, name: &str, source: &Path, width: Nm, shapes: &[Shape],
         name: name.to_string(),
         pins,
         obs,
-        class: Some(LefMacroClass::Core { tp: tap.then_some(LefCoreClassType::WellTap) }),
+        class: Some(LefMacroClass::Core {
+            tp: match class {
+                Class::Logic => None,
+                Class::WellTap => Some(LefCoreClassType::WellTap),
+                Class::Spacer => Some(LefCoreClassType::Spacer),
+            },
+        }),
         foreign: Some(LefForeign { cell_name: name.to_string(), pt: Some(LefPoint::new(um(0), um(0))), orient: Default::default() }),
         origin: Some(LefPoint::new(um(0), um(0))),
         size: Some((um(width), um(t.height))),

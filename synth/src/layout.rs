@@ -144,6 +144,11 @@ pub fn frame(t: &Template, sites: i64, tap: bool) -> Drawn {
     d
 }
 
+/// The fill cell: rails, wells and full-width implants of one site, with no device and no tap
+pub fn fill(t: &Template) -> Drawn {
+    frame(t, 1, false)
+}
+
 /// The tap cell: a ptap and an ntap column on the site centre, each with two licons and li1 to its rail.
 pub fn tap(t: &Template) -> Drawn {
     let mut d = frame(t, 1, true);

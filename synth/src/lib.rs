@@ -73,12 +73,16 @@ pub fn synthesise(path: &Path, t: &Template) -> Result<Cell> {
 
 pub fn synthesise_with(path: &Path, t: &Template, options: Options) -> Result<Cell> {
     let cell = netlist::read(path, t)?;
-    let tap = cell.devices.is_empty();
-    if tap && !cell.name.to_ascii_lowercase().contains("_tap_") {
-        return Err(cell.error(cell.line, format!("{} has no transistors; only a tap cell may have none", cell.name)));
-    }
-    if tap {
-        return finish(path, t, &cell, layout::tap(t), String::new(), true, options, &Universes::default()).map_err(|u| u.error);
+    if cell.devices.is_empty() {
+        let name = cell.name.to_ascii_lowercase();
+        let (drawn, class) = if name.contains("_tap_") {
+            (layout::tap(t), emit::Class::WellTap)
+        } else if name.contains("_fill_") {
+            (layout::fill(t), emit::Class::Spacer)
+        } else {
+            return Err(cell.error(cell.line, format!("{} has no transistors; only a tap or fill cell may have none", cell.name)));
+        };
+        return finish(path, t, &cell, drawn, String::new(), class, options, &Universes::default()).map_err(|u| u.error);
     }
     let fingers = fold::fold(&cell, t)?;
     let universes = Universes::default();
@@ -86,7 +90,7 @@ pub fn synthesise_with(path: &Path, t: &Template, options: Options) -> Result<Ce
         let drawn = layout::transistors(t, &cell, &fingers, aligned);
         let estimate = order::estimate(t, &fingers, aligned);
         let order_report = report::order_report(&cell.name, path, &fingers, aligned, &estimate, widened, heuristic, best);
-        finish(path, t, &cell, drawn, order_report, false, options, &universes).map(|done| Cell { widened, ..done })
+        finish(path, t, &cell, drawn, order_report, emit::Class::Logic, options, &universes).map(|done| Cell { widened, ..done })
     };
     place::sweep(t, &fingers, draw)
 }
@@ -108,7 +112,7 @@ fn finish(
     cell: &netlist::Subckt,
     drawn: layout::Drawn,
     order_report: String,
-    tap: bool,
+    class: emit::Class,
     options: Options,
     universes: &Universes,
 ) -> std::result::Result<Cell, Unrouted> {
@@ -196,7 +200,7 @@ fn finish(
     let width = drawn.width(t);
     let ports = emit::ports(cell, &routed.pins);
     let magic = emit::magic(t, width, &grid.shapes, &ports);
-    let lef = emit::lef(t, &cell.name, path, width, &grid.shapes, &ports, tap).map_err(|e| Unrouted::from(Error::new(path, 0, format!("LEF: {e}"))))?;
+    let lef = emit::lef(t, &cell.name, path, width, &grid.shapes, &ports, class).map_err(|e| Unrouted::from(Error::new(path, 0, format!("LEF: {e}"))))?;
     Ok(Cell {
         name: cell.name.clone(),
         magic,

@@ -136,4 +136,22 @@ library (test_tt) {
       pg_type : primary_power;
     }
   }
+  cell (test_tie) {
+    area : 6.3936;
+    cell_leakage_power : 0;
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+    }
+    pin (HI) {
+      direction : output;
+      function : "1";
+    }
+    pin (LO) {
+      direction : output;
+      function : "0";
+    }
+  }
 }

@@ -8,3 +8,7 @@ next = "A & B | IQ & (A | B)"
 
 [[cell]]
 name = "test_tap"
+
+[[cell]]
+name = "test_tie"
+constant = { HI = "1", LO = "0" }

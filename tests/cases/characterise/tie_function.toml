@@ -1,0 +1,3 @@
+[[cell]]
+name = "test_tie"
+constant = { HI = "1", LO = "!HI" }

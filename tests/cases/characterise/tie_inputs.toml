@@ -1,0 +1,4 @@
+[[cell]]
+name = "test_tie"
+inputs = ["A"]
+constant = { HI = "1", LO = "0" }

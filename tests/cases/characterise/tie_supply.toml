@@ -1,0 +1,3 @@
+[[cell]]
+name = "test_tie"
+constant = { VPWR = "1", LO = "0" }

@@ -1,0 +1,3 @@
+MACRO test_fill
+    SIZE 0.48 3.33 ;
+END test_fill

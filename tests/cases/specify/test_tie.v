@@ -1,0 +1,12 @@
+`timescale 1ns / 1ps
+module test_tie (HI, LO, VGND, VNB, VPB, VPWR);
+    output HI;
+    output LO;
+    input VGND;
+    input VNB;
+    input VPB;
+    input VPWR;
+
+    assign HI = 1'b1;
+    assign LO = 1'b0;
+endmodule
