@@ -305,6 +305,10 @@ is far below the leakage that moves the pair.
 
 The figures are those of ``signoff sim signoff/ncl.toml tie`` at each corner, at this change, before commit. The
 start-up is faster at ss_100C_1v60 because leakage grows with temperature more than the slow process reduces it.
+For the same reason it is slowest cold. At tt_025C_1v80 with the temperature set to -40 C, which is no corner of
+the specification, ``signoff sim signoff/ncl.toml tie --corner tt_025C_1v80 --at temp=-40`` gave 137.4 us, over the
+``tie_startup`` bound and still well within a power-on reset of milliseconds. The specification has no cold corner,
+so the row does not judge this case.
 
 ``tests/test_tie_judge.py`` (``make tie-fill``) checks the judge on hand-written runs in ``tests/cases/tie``. An output
 0.1 mV past the ``tie_levels`` bound and a start-up 0.1 us past the ``tie_startup`` bound give figures past their rows,
