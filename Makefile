@@ -231,6 +231,13 @@ slice-hand:
 
 .PHONY: slice-bench slice-hand
 
+# every library cell in the block's synthesised netlist and in its final DEF, taps and fills in the DEF alone
+cell-count:
+	$(PYTHON) tests/test_cell_count.py
+	$(PYTHON) scripts/cell_count.py --netlist $(BLOCK)/1_synth.v --def $(BLOCK)/6_final.def $(foreach cell,$(filter ncl_tap_1 ncl_fill_1,$(CELLS)),--physical $(cell)) $(CELLS)
+
+.PHONY: cell-count
+
 check:
 	@for step in cells test udp taps relaxed pins contacts ordering networks characterise models hand kit adder4-netlist block block-second slice slice-bench icarus signoff slice-hand hold block-devices; do \
 		start=$$(date +%s); \

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Writes block/adder4.v, the structural Verilog of the 4-bit dual-rail NCL ripple adder, and with --bits 1 the 1-bit
-slice of the same logic (block/slice.v) with its transistor-level schematic of cell instances (block/slice.spice).
+slice of the same logic (block/slice.v) with its transistor-level schematic of cell instances (block/slice.spice), and
+with --block the block's top (block/adder_block.v), which places adder4 beside the bit-serial adder and the spare gates.
 
 The logic follows "NULL Convention Logic from first principles", section "Building Logic from Threshold Gates":
 AND is TH22 on the true rail and TH12 on the false rail, OR is the dual. The article's XOR gives XNOR, so XOR keeps
@@ -23,6 +24,7 @@ class Netlist:
         self.wires = []
         self.cells = []
         self.counts = {}
+        self.kept = set()
 
     # a width of one has scalar ports
     def port(self, name, bit):
@@ -32,9 +34,11 @@ class Netlist:
         self.wires.append(name)
         return name
 
-    def cell(self, master, prefix, **pins):
+    def cell(self, master, prefix, keep=False, **pins):
         self.counts[prefix] = self.counts.get(prefix, 0) + 1
         self.cells.append((master, f"{prefix}_{self.counts[prefix] - 1}", pins))
+        if keep:
+            self.kept.add(self.cells[-1][1])
 
     def th12(self, prefix, a, b, q):
         self.cell("ncl_th12_1", prefix, A=a, B=b, Q=self.wire(q))
@@ -90,8 +94,12 @@ class Netlist:
             depth += 1
         return level[0]
 
-    def register(self, name, data, request, out):
-        self.cell("ncl_th22n_1", name, A=data, B=request, RST="rst", Q=out)
+    def register(self, name, data, request, out, master="ncl_th22n_1"):
+        self.cell(master, name, A=data, B=request, RST="rst", Q=out)
+        return out
+
+    def inverter(self, name, signal, out):
+        self.cell("ncl_inv_1", name, A=signal, Y=out)
         return out
 
 
@@ -133,6 +141,80 @@ def build(bits):
     return netlist
 
 
+# The DATA0 stage is the one before carry_in_register, so that every gate of the logic sees NULL on all its inputs
+# during reset and starts at NULL. A DATA0 stage next to the logic would leave the carry and sum gates that mix it
+# with the NULL operands in an undefined hold state.
+def build_serial():
+    netlist = Netlist(1)
+    operand_request = netlist.wire("operand_request")
+    carry_out_request = netlist.wire("carry_out_request")
+    carry_reset_request = netlist.wire("carry_reset_request")
+
+    # operand register and the ring stage beside it, on one request
+    def held(port):
+        return netlist.register("operand_register", port, operand_request, netlist.wire(f"{port}_held"))
+
+    a = (held("a_t"), held("a_f"))
+    b = (held("b_t"), held("b_f"))
+    carry_reset = (netlist.wire("carry_reset_t"), netlist.wire("carry_reset_f"))
+    carry = tuple(netlist.register("carry_in_register", carry_reset[rail], operand_request, netlist.wire(f"carry_{name}"))
+                  for rail, name in enumerate("tf"))
+
+    # sum and majority carry
+    half = netlist.xor2("half", a, b)
+    total = netlist.xor2("sum", half, carry)
+    carry_next = []
+    for rail, name in enumerate("tf"):
+        out = netlist.wire(f"carry_next_{name}")
+        netlist.cell("ncl_th23_1", f"carry_next_{name}", A=a[rail], B=b[rail], C=carry[rail], Q=out)
+        carry_next.append(out)
+
+    # sum register, gated by the receiver
+    sum_out = (netlist.register("sum_register", total[0], "ki", "s_t"), netlist.register("sum_register", total[1], "ki", "s_f"))
+
+    # carry ring
+    carry_out = tuple(netlist.register("carry_out_register", carry_next[rail], carry_out_request, netlist.wire(f"carry_out_{name}"))
+                      for rail, name in enumerate("tf"))
+    netlist.register("carry_reset_register", carry_out[0], carry_reset_request, carry_reset[0])
+    netlist.register("carry_reset_register", carry_out[1], carry_reset_request, carry_reset[1], master="ncl_th22d_1")
+
+    # completions and requests
+    netlist.inverter("ko_inverter", netlist.completion("operand_completion", [a, b]), "ko")
+    netlist.inverter("operand_request_inverter", netlist.completion("output_completion", [sum_out, carry_out]), operand_request)
+    netlist.inverter("carry_out_request_inverter", netlist.completion("carry_reset_completion", [carry_reset]), carry_out_request)
+    netlist.inverter("carry_reset_request_inverter", netlist.completion("carry_in_completion", [carry]), carry_reset_request)
+    return netlist
+
+
+# one spare of each gate, every input on the tie cell's LO and every output open
+SPARES = {
+    "ncl_th12_1": ("AB", "Q"),
+    "ncl_th22_1": ("AB", "Q"),
+    "ncl_th22_2": ("AB", "Q"),
+    "ncl_th22n_1": ("AB", "Q"),
+    "ncl_th22d_1": ("AB", "Q"),
+    "ncl_th23_1": ("ABC", "Q"),
+    "ncl_th33_1": ("ABC", "Q"),
+    "ncl_th44_1": ("ABCD", "Q"),
+    "ncl_inv_1": ("A", "Y"),
+    "ncl_buf_2": ("A", "X"),
+}
+RESETS = ("ncl_th22n_1", "ncl_th22d_1")
+
+
+def build_spares():
+    netlist = Netlist(1)
+    low = netlist.wire("spare_low")
+    netlist.cell("ncl_tie_1", "spare_tie", keep=True, HI="", LO=low)
+    for master, (inputs, output) in SPARES.items():
+        pins = {pin: low for pin in inputs}
+        if master in RESETS:
+            pins["RST"] = low
+        pins[output] = ""
+        netlist.cell(master, f"spare_{master.removeprefix('ncl_')}", keep=True, **pins)
+    return netlist
+
+
 PORTS = ["a_t", "a_f", "b_t", "b_f", "cin_t", "cin_f", "ki", "rst", "s_t", "s_f", "cout_t", "cout_f", "ko"]
 
 
@@ -152,6 +234,56 @@ def verilog(netlist, top):
     for master, name, pins in netlist.cells:
         connections = ", ".join(f".{pin}({net})" for pin, net in pins.items())
         lines.append(f"    {master} {name} ({connections});")
+    lines.append("endmodule")
+    return "\n".join(lines) + "\n"
+
+
+SERIAL_PORTS = ["a_t", "a_f", "b_t", "b_f", "s_t", "s_f", "ki", "ko", "rst"]
+
+
+def instances(netlist):
+    lines = []
+    for master, name, pins in netlist.cells:
+        connections = ", ".join(f".{pin}({net})" for pin, net in pins.items())
+        keep = "(* keep *) " if name in netlist.kept else ""
+        lines.append(f"    {keep}{master} {name} ({connections});")
+    return lines
+
+
+# the block's top: adder4 from its own file, the serial adder and the spare gates, sharing rst
+def block_verilog(top, spares):
+    serial = build_serial()
+    lines = [
+        "// generated by block/gen_adder4.py; do not edit",
+        '`include "adder4.v"',
+        "",
+        "module serial_adder (a_t, a_f, b_t, b_f, s_t, s_f, ki, ko, rst);",
+        "    input a_t, a_f, b_t, b_f, ki, rst;",
+        "    output s_t, s_f, ko;",
+        "",
+    ]
+    lines += [f"    wire {name};" for name in serial.wires if name not in SERIAL_PORTS]
+    lines.append("")
+    lines += instances(serial)
+    lines += [
+        "endmodule",
+        "",
+        f"module {top} (a_t, a_f, b_t, b_f, cin_t, cin_f, s_t, s_f, cout_t, cout_f, ki, ko,",
+        "    serial_a_t, serial_a_f, serial_b_t, serial_b_f, serial_s_t, serial_s_f, serial_ki, serial_ko, rst);",
+        "    input [3:0] a_t, a_f, b_t, b_f;",
+        "    input cin_t, cin_f, ki, serial_a_t, serial_a_f, serial_b_t, serial_b_f, serial_ki, rst;",
+        "    output [3:0] s_t, s_f;",
+        "    output cout_t, cout_f, ko, serial_s_t, serial_s_f, serial_ko;",
+        "",
+    ]
+    adder = ", ".join(f".{port}({port})" for port in PORTS)
+    lines.append(f"    adder4 adder ({adder});")
+    connections = ", ".join(f".{port}({port if port == 'rst' else 'serial_' + port})" for port in SERIAL_PORTS)
+    lines.append(f"    serial_adder serial ({connections});")
+    if spares:
+        netlist = build_spares()
+        lines += ["", *[f"    wire {name};" for name in netlist.wires], ""]
+        lines += instances(netlist)
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
 
@@ -204,9 +336,18 @@ def main():
     parser.add_argument("--bits", type=int, default=4)
     parser.add_argument("--top", default="adder4")
     parser.add_argument("--spice")
+    parser.add_argument("--block", action="store_true", help="write the block's top, which includes adder4.v")
+    parser.add_argument("--without-spares", action="store_true", help="leave the spare gates and their tie out, for a library without ncl_tie_1")
     args = parser.parse_args()
     if args.bits < 1 or not re.fullmatch(r"[a-z][a-z0-9_]*", args.top):
         parser.error("--bits must be at least 1 and --top a plain Verilog name")
+    if args.block:
+        if args.spice or args.bits != 4:
+            parser.error("--block takes neither --spice nor --bits")
+        write(args.out, block_verilog(args.top, not args.without_spares))
+        return
+    if args.without_spares:
+        parser.error("--without-spares goes with --block")
     netlist = build(args.bits)
     write(args.out, verilog(netlist, args.top))
     if args.spice:

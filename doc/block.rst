@@ -1,8 +1,14 @@
-adder4
-======
+Block
+=====
 
-adder4 is a 4-bit dual-rail NULL Convention Logic ripple adder built from the central cells alone. It is the block in
-which the library must place, route and pass sign-off before any other cell is drawn.
+The block, ``adder_block``, holds adder4, a bit-serial adder and a set of spare gates side by side. The two adders
+share rst and nothing else. adder4 is a 4-bit dual-rail NULL Convention Logic ripple adder built from the central
+cells alone, and it was the block in which the library had to place, route and pass sign-off before any other cell
+was drawn. The bit-serial adder adds one dual-rail bit at a time and keeps its carry in a ring of three register
+stages, one of which starts in DATA. One spare of each gate is placed with its inputs tied. With the taps and fillers
+that the flow places, they use every row cell of the library. The structural Verilog
+``block/adder_block.v`` is written by ``block/gen_adder4.py --block --top adder_block`` and includes
+``block/adder4.v``, which keeps its own module, so adder4's bench and planted faults hold for the block as well.
 
 Ports
 -----
@@ -15,19 +21,31 @@ Ports
      - meaning
    * - a_t[3:0], a_f[3:0], b_t[3:0], b_f[3:0], cin_t, cin_f
      - input
-     - dual-rail operands
+     - dual-rail operands of adder4
    * - s_t[3:0], s_f[3:0], cout_t, cout_f
      - output
-     - dual-rail sum and carry
+     - dual-rail sum and carry of adder4
    * - ki
      - input
-     - request from the next stage, high asks for DATA
+     - request from adder4's next stage, high asks for DATA
    * - ko
      - output
-     - request to the previous stage
+     - request from adder4 to its previous stage
+   * - serial_a_t, serial_a_f, serial_b_t, serial_b_f
+     - input
+     - dual-rail operand bits of the serial adder, least significant first
+   * - serial_s_t, serial_s_f
+     - output
+     - dual-rail sum bit of the serial adder
+   * - serial_ki
+     - input
+     - request from the serial adder's receiver, high asks for DATA
+   * - serial_ko
+     - output
+     - request from the serial adder to its sender
    * - rst
      - input
-     - resets every register to NULL
+     - resets every register of both adders, to NULL except for the serial adder's carry, which starts at DATA0
    * - VPWR, VGND
      - supply
      - pins on the met4 straps
@@ -121,6 +139,108 @@ placement parasitics, printed by ``timing.tcl``.
      - 0.164 ns
      - 0.327 ns
 
+Bit-serial adder
+----------------
+
+The module ``serial_adder`` adds two numbers one dual-rail bit at a time, least significant bit first. The carry of
+each bit is kept for the next one in a ring of register stages and never leaves the module, so words sent one after
+another form a single long addition, and only rst clears the carry.
+
+The sum uses adder4's XOR twice, sum = (a XOR b) XOR carry. The next carry is the majority of a, b and the carry, one
+ncl_th23_1 on each rail: carry_next_t = TH23(a_t, b_t, carry_t) and carry_next_f = TH23(a_f, b_f, carry_f). When a
+equals b the majority sets a carry rail before the carry arrives, but the sum needs all three inputs, so the stage
+does not complete without the carry.
+
+Each rail of every register is a TH22 with a reset, whose B input is the register's request.
+
+.. list-table::
+   :header-rows: 1
+
+   * - register
+     - cells
+     - takes
+     - request
+     - after reset
+   * - operand_register
+     - 4 ncl_th22n_1
+     - serial_a, serial_b
+     - operand_request
+     - NULL
+   * - carry_in_register
+     - 2 ncl_th22n_1
+     - carry_reset
+     - operand_request
+     - NULL
+   * - sum_register
+     - 2 ncl_th22n_1
+     - sum
+     - serial_ki
+     - NULL
+   * - carry_out_register
+     - 2 ncl_th22n_1
+     - carry_next
+     - carry_out_request
+     - NULL
+   * - carry_reset_register
+     - ncl_th22n_1 on the true rail, ncl_th22d_1 on the false rail
+     - carry_out
+     - carry_reset_request
+     - DATA0
+
+The ring is carry_in_register, the logic, carry_out_register and carry_reset_register. carry_in_register and the
+operand register form one stage, since one request gates both. Each request is the inverted completion of the
+registers that the gated register feeds, made by an ncl_inv_1 after a TH12 for each dual-rail bit and, for two bits,
+a TH22.
+
+.. list-table::
+   :header-rows: 1
+
+   * - request
+     - inverted completion of
+     - drives
+   * - serial_ko
+     - operand_register
+     - the sender
+   * - operand_request
+     - sum_register and carry_out_register
+     - operand_register and carry_in_register, 6 B pins
+   * - carry_out_request
+     - carry_reset_register
+     - carry_out_register
+   * - carry_reset_request
+     - carry_in_register
+     - carry_reset_register
+
+A stage takes a wavefront from the stage before it only while the stage after it holds the opposite wavefront ("NULL
+Convention Logic from first principles", section "The NCL Pipeline"). In a ring of two stages the stage after is
+also the stage before, so a stage can never hold DATA while its neighbour holds NULL and is asked to take it. The
+neighbour is asked for DATA only once the stage has returned to NULL, and the DATA is gone by then. A ring therefore
+needs at least three stages, one for the carry's DATA, one for the NULL that separates it from the next carry, and
+one free to move.
+
+At reset carry_reset_register holds DATA0 (a carry of 0) and every other register NULL. The DATA0 stage is the one
+before carry_in_register, which feeds the logic, so that during reset every gate of the logic sees
+NULL on all its inputs and starts at NULL. The TH23 and XOR gates have no reset, and beside a DATA carry and NULL
+operands they would keep whatever state they powered up in. When rst falls, operand_request is high and
+carry_in_register takes the DATA0 at once. carry_reset_register is then asked for NULL and returns to it, which
+asks carry_out_register for the first bit's carry.
+
+For each bit, the sum and the next carry complete once both operand bits have arrived and serial_ki asks for DATA.
+operand_request then falls, the operand register and carry_in_register return to NULL as the operands do, and the
+logic follows. carry_reset_register takes the next carry as soon as carry_in_register is NULL, carry_out_register
+returns to NULL, and once the receiver has taken NULL from the sum register operand_request rises and
+carry_in_register takes the next carry beside the next operands.
+
+Spare cells
+-----------
+
+The top holds one spare of each gate: ncl_th12_1, ncl_th22_1, ncl_th22_2, ncl_th22n_1, ncl_th22d_1, ncl_th23_1,
+ncl_th33_1, ncl_th44_1, ncl_inv_1 and ncl_buf_2 (spare_th12_1_0 and so on). Every input, RST included, is on the LO
+output of one ncl_tie_1 (spare_tie_0), so each spare threshold gate rests at NULL, and a later change can use a spare by
+reconnecting its pins in metal. The outputs of the spares and the HI output of the tie cell are left open. The
+synthesis script runs ``opt_clean -purge``, which removes every cell that drives no port, so the generator marks the
+spares and the tie cell ``(* keep *)``.
+
 Flow
 ----
 
@@ -135,7 +255,7 @@ OpenROAD script for each step, in the manner of the OpenROAD-flow-scripts platfo
      - does
    * - floorplan
      - ``floorplan.tcl``
-     - 17 rows of 118 ncl_site sites, with margins of two rows and 14 sites so that the cells' tracks stay on the
+     - 20 rows of 140 ncl_site sites, with margins of two rows and 14 sites so that the cells' tracks stay on the
        block's; met1 tracks at 0.37 um from 0.185 and met2 tracks on the 0.48 um site grid; pins on met2 and met3
    * - taps
      - ``tapcell.tcl``
@@ -206,13 +326,40 @@ after it. Against the middle column, the DATA path is 92 ps longer and the NULL 
 the middle column those of the tree that added ncl_th44_1 and ncl_th33_1 (commit 54e281a), and the first adder4's
 those of commit 0ac8566, each from ``build/block/timing.log``.
 
+In the block's top Yosys puts the instance name in front of adder4's names (adder.input_register_0), and
+``timing.tcl`` matches them with a leading ``*``. It times adder4's paths alone, and the serial adder's loops are not
+timed. The table gives the block's figures on a core of 20 rows of 140 sites.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - adder_block without the spares
+   * - logic cells
+     - 161, 1985.2 um2
+   * - core used by logic cells (67.2 by 66.6 um, 4475.5 um2)
+     - 44.4%
+   * - longest DATA path to adder4's request, tt_025C_1v80
+     - 3.203 ns
+   * - longest NULL path to adder4's request, tt_025C_1v80
+     - 5.095 ns
+   * - slew at the far register of input_request and of ki
+     - 0.254 ns and 0.143 ns
+
+The figures are those of the steps of ``make block`` with ``DESIGN=adder_block``, ``CORE_SITES=140`` and
+``CORE_ROWS=20`` on this change, before commit, with the top written by ``gen_adder4.py --block --without-spares``,
+because the library of that tree had no ncl_tie_1. The committed top adds the ten spare gates and the tie cell.
+The second checks of ``scripts/block_second.py`` (paths and area) agreed with them.
+
 Sign-off and the bench
 ----------------------
 
 ``[routed]`` in ``signoff/ncl.toml`` names the block's database and GDS, and ``signoff run signoff/ncl.toml`` runs
-drc (Magic and KLayout) and lvs on it. At commit 0ac8566 both passed, lvs with 1,224 devices matched. The
-check also asks that the block use every row cell, and ncl_th22d_1, which resets to DATA, has no use in adder4
-yet, so that item is a row of ``signoff/pending``.
+drc (Magic and KLayout) and lvs on it. At commit 0ac8566 both passed on adder4, lvs with 1,224 devices matched. The
+check also asks that the block use every row cell. ncl_th22d_1 and ncl_th23_1 are used in the serial adder's carry,
+and ncl_tie_1 ties the spares. On the block of the table above (without the spares), ``signoff run signoff/ncl.toml
+--only routed`` passed drc with Magic and KLayout, lvs with 1,546 devices matched, and the use of each of the eleven
+row cells of that tree.
 
 ``block/icarus.py`` runs the Icarus bench ``block/tb/adder4_tb.v`` on the routed netlist with the cells' Verilog
 models and their specify delays. The bench drives all 512 combinations of a, b and cin, each DATA wavefront followed
@@ -239,6 +386,74 @@ The figures are those of ``make icarus`` on ``build/block/6_final.v`` at commit 
 ``block/adder4.v`` in a copy, and the bench runs on Yosys's netlist of it: cin_t left open in bit 0 (second review,
 case 3), the article's XOR in bit 0 (R8), and the input register gated by its own completion (second review, case
 2). Each must make the bench fail, and each is a ``[[fault]]`` entry of ``signoff/ncl.toml``.
+
+On a netlist of the block's top, ``block/icarus.py`` runs adder4's bench with the serial adder at rest, and then
+``block/tb/serial_adder_tb.v`` with adder4 at rest. The serial bench sends every pair of 4-bit operands once, in an
+order drawn from a fixed seed, as 256 words of four bits, least significant bit first and one word after another,
+each bit a DATA wavefront followed by NULL. The carry runs on from one word into the next, and the bench's own sum
+follows it. Of the two operand bits of a wavefront, the one drawn to come last arrives 20 ns after the other. The
+sink stalls serial_ki as adder4's sink stalls ki. The bench fails on a pair at 11, a sum that completes before both
+operand bits of its wavefront have arrived, a sum bit other than that of a + b + carry, a serial_ko that falls or rises
+before its wavefront's inputs have arrived, or rises before the sum of its bit was taken, and a wait longer than
+2,000 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - serial adder
+   * - words with every sum bit right
+     - 256 of 256, 1,024 bits
+   * - stalls
+     - serial_ki held low 23 times while DATA waited and high 31 times while NULL waited
+   * - slowest completion
+     - 1.790 ns, against the gap before each last input
+   * - errors
+     - none
+
+The figures are those of ``block/icarus.py`` on ``build/block/6_final.v`` of the block without the spares above, on
+this change before commit. The planted fault ``tests/faults/serial_carry_null.patch`` resets carry_reset_register to
+NULL on both rails, so the ring starts with no carry. On the first bit (a 11, b 15, whose bit 0 is 1 in both) the
+majority passes its carry round the ring into the bit's own sum, which gives 1 against 0, and the bench stops there.
+A first bit with a unlike b would wait for the carry until the bench's time limit.
+
+Cell count
+----------
+
+``make cell-count`` counts each cell of the Makefile's CELLS in ``build/block/1_synth.v`` and in
+``build/block/6_final.def``, after the tests of ``tests/test_cell_count.py``. It fails when a cell is missing from
+either file, taps and fills being counted in the DEF alone because the flow places them, when a cell's count in the
+DEF differs from the netlist's, and on an instance of a cell outside the library. A missing or empty file, a statement
+or component that cannot be read, and a COMPONENTS count unlike its list fail as well. On the block without the spares
+above it counted these cells, each the same in both files.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - count
+   * - ncl_th12_1
+     - 72
+   * - ncl_th22_1
+     - 34
+   * - ncl_th22_2
+     - 1
+   * - ncl_th22n_1
+     - 39
+   * - ncl_th22d_1
+     - 1
+   * - ncl_th23_1
+     - 2
+   * - ncl_th33_1
+     - 1
+   * - ncl_th44_1
+     - 3
+   * - ncl_inv_1
+     - 7
+   * - ncl_buf_2
+     - 1
+   * - ncl_tap_1, in the DEF
+     - 1558
 
 The 1-bit slice
 ---------------

@@ -9,6 +9,7 @@ import runner
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "block", "icarus.py")
 NETLIST = os.path.join(ROOT, "block", "adder4.v")
+BLOCK = os.path.join(ROOT, "block", "adder_block.v")
 FAULTS = os.path.join(ROOT, "tests", "faults")
 
 work = tempfile.mkdtemp()
@@ -21,27 +22,29 @@ def run(netlist, name):
     return result.returncode, lines[-1] if lines else "", result.stdout + result.stderr
 
 
-def copy(name):
+# the block's top includes adder4.v from its own folder, so a copy takes both
+def copy(name, source=NETLIST):
     folder = os.path.join(work, name)
     os.makedirs(os.path.join(folder, "block"))
-    path = os.path.join(folder, "block", "adder4.v")
-    shutil.copy(NETLIST, path)
-    return folder, path
+    for path in (NETLIST, BLOCK):
+        shutil.copy(path, os.path.join(folder, "block"))
+    return folder, os.path.join(folder, "block", os.path.basename(source))
 
 
-def patched(name):
-    folder, path = copy(name)
-    result = subprocess.run(["git", "apply", os.path.join(FAULTS, f"adder4_{name}.patch")], cwd=folder, capture_output=True, text=True)
-    assert result.returncode == 0, f"adder4_{name}.patch does not apply: {result.stderr}"
+def patched(name, patch=None, source=NETLIST):
+    folder, path = copy(name, source)
+    patch = patch or f"adder4_{name}.patch"
+    result = subprocess.run(["git", "apply", os.path.join(FAULTS, patch)], cwd=folder, capture_output=True, text=True)
+    assert result.returncode == 0, f"{patch} does not apply: {result.stderr}"
     return path
 
 
-def edited(name, *changes):
-    _, path = copy(name)
+def edited(name, *changes, source=NETLIST):
+    _, path = copy(name, source)
     with open(path) as handle:
         text = handle.read()
     for old, new in zip(changes[::2], changes[1::2]):
-        assert old in text, f"{old!r} not in {NETLIST}"
+        assert old in text, f"{old!r} not in {source}"
         text = text.replace(old, new)
     with open(path, "w") as handle:
         handle.write(text)
@@ -62,6 +65,41 @@ def test_the_netlist_passes():
     assert last == "icarus: PASS", out
     assert "512 of 512 combinations right, 512 operands sent, 512 results taken" in out, out
     assert "the input register probed by name" in out, out
+
+
+def test_the_block_passes_both_benches():
+    code, last, out = run(BLOCK, "block")
+    assert code == 0, out
+    assert last == "icarus: PASS", out
+    assert "512 of 512 combinations right, 512 operands sent, 512 results taken" in out, out
+    assert "the input register probed by name" in out, out
+    assert "serial adder: 256 of 256 words right, 1024 bits sent, 1024 sums taken" in out, out
+
+
+def test_serial_carry_reset_to_null_fails_at_the_first_bit():
+    netlist = patched("serial_carry_null", "serial_carry_null.patch", BLOCK)
+    expect_failure(netlist, "serial_carry_null", "FAIL serial ", "bit 0 of word 0")
+
+
+def test_adder4_fault_reaches_the_block():
+    netlist = patched("block_xnor", "adder4_xnor.patch", BLOCK)
+    expect_failure(netlist, "block_xnor", "FAIL sum: ")
+
+
+def test_serial_sum_rails_exchanged_fails():
+    netlist = edited("serial_swapped", ".A(sum_t), .B(ki)", ".A(swapped), .B(ki)", ".A(sum_f), .B(ki)", ".A(sum_t), .B(ki)",
+                     ".A(swapped), .B(ki)", ".A(sum_f), .B(ki)", source=BLOCK)
+    expect_failure(netlist, "serial_swapped", "FAIL serial sum: ")
+
+
+def test_serial_sum_register_off_ki_fails_on_ki():
+    netlist = edited("serial_ungated", ".A(sum_t), .B(ki)", ".A(sum_t), .B(operand_request)", source=BLOCK)
+    expect_failure(netlist, "serial_ungated", "FAIL serial ki: a sum rail rose while ki was low")
+
+
+def test_netlist_of_neither_top_fails():
+    netlist = edited("renamed_top", "module adder4 (", "module adder5 (")
+    expect_failure(netlist, "renamed_top", "defines neither adder_block nor adder4")
 
 
 def test_cin_t_open_deadlocks_at_cin_1():

@@ -2,7 +2,8 @@ source [file dirname [info script]]/common.tcl
 load_step 6_final
 source $::env(FLOW_HOME)/platforms/sky130hd/setRC.tcl
 
-# slew at the far register of each request net, with ki driven as the next stage's ko inverter drives it
+# slew at the far register of each request net, with ki driven as the next stage's ko inverter drives it. In the
+# block's top Yosys prefixes adder4's names with its instance's (adder.input_register_0), hence the leading *
 set_driving_cell -lib_cell ncl_inv_1 -pin Y [get_ports ki]
 estimate_parasitics -placement
 proc worst_slew {pins} {
@@ -12,22 +13,23 @@ proc worst_slew {pins} {
     }
     return [format %.3f $worst]
 }
-puts "input_request_slew_ns = [worst_slew [get_pins input_register_*/B]]"
-puts "ki_slew_ns = [worst_slew [get_pins output_register_*/B]]"
+puts "input_request_slew_ns = [worst_slew [get_pins *input_register_*/B]]"
+puts "ki_slew_ns = [worst_slew [get_pins *output_register_*/B]]"
 
 # the request closes a loop through the input register, which would otherwise be broken at some data arc; the
 # request net is taken off the register in memory only, so that the data paths are timed whole
 set register_request [get_lib_pins */ncl_th22n_1/B]
+set request_net [get_full_name [get_nets *input_request]]
 set request_load 0.0
-foreach pin [get_pins input_register_*/B] {
+foreach pin [get_pins *input_register_*/B] {
     set request_load [expr {$request_load + [get_property $register_request capacitance]}]
-    disconnect_pin input_request $pin
+    disconnect_pin $request_net $pin
 }
-set_load $request_load [get_nets input_request]
+set_load $request_load [get_nets $request_net]
 
 estimate_parasitics -placement
 set data_inputs [get_ports {a_t* a_f* b_t* b_f* cin_t cin_f}]
-set completion [get_pins request_gate_0/Q]
+set completion [get_pins *request_gate_0/Q]
 
 report_checks -unconstrained -path_delay max -rise_from $data_inputs -to $completion -format full_clock_expanded -digits 3
 report_checks -unconstrained -path_delay max -fall_from $data_inputs -to $completion -format full_clock_expanded -digits 3

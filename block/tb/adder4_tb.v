@@ -30,16 +30,24 @@ module adder4_tb;
     wire [OUTPUTS-1:0] out_t = {cout_t, s_t};
     wire [OUTPUTS-1:0] out_f = {cout_f, s_f};
 
+`ifdef BLOCK_TOP
+    // the serial adder beside it rests at NULL with its receiver asking for NULL
+    adder_block dut (
+        .a_t(in_t[3:0]), .a_f(in_f[3:0]), .b_t(in_t[7:4]), .b_f(in_f[7:4]), .cin_t(in_t[8]), .cin_f(in_f[8]),
+        .s_t(s_t), .s_f(s_f), .cout_t(cout_t), .cout_f(cout_f), .ki(ki), .ko(ko),
+        .serial_a_t(1'b0), .serial_a_f(1'b0), .serial_b_t(1'b0), .serial_b_f(1'b0), .serial_s_t(), .serial_s_f(),
+        .serial_ki(1'b0), .serial_ko(), .rst(rst)
+    );
+`else
     adder4 dut (
         .a_t(in_t[3:0]), .a_f(in_f[3:0]), .b_t(in_t[7:4]), .b_f(in_f[7:4]), .cin_t(in_t[8]), .cin_f(in_f[8]),
         .s_t(s_t), .s_f(s_f), .cout_t(cout_t), .cout_f(cout_f), .ki(ki), .ko(ko), .rst(rst)
     );
+`endif
 
 `ifdef REGISTER_PROBES
-    wire [INPUTS-1:0] held_t = {dut.cin_t_held, dut.b_t3_held, dut.b_t2_held, dut.b_t1_held, dut.b_t0_held,
-                                dut.a_t3_held, dut.a_t2_held, dut.a_t1_held, dut.a_t0_held};
-    wire [INPUTS-1:0] held_f = {dut.cin_f_held, dut.b_f3_held, dut.b_f2_held, dut.b_f1_held, dut.b_f0_held,
-                                dut.a_f3_held, dut.a_f2_held, dut.a_f1_held, dut.a_f0_held};
+    // held_t and held_f, from cin down to a0, by the names that block/icarus.py found in the netlist
+    `include "probes.vh"
     localparam PROBES = 1;
 `else
     wire [INPUTS-1:0] held_t = 0;
