@@ -154,10 +154,10 @@ kit: extract
 
 # the block: Yosys on the structural Verilog, then OpenROAD step by step, then the GDS from the DEF and the cells' GDS;
 # the slice is the same flow on a width of one (make slice)
-DESIGN ?= adder4
+DESIGN ?= adder_block
 BLOCK ?= build/block
-CORE_SITES ?= 118
-CORE_ROWS ?= 17
+CORE_SITES ?= 140
+CORE_ROWS ?= 20
 BLOCK_ENV = DESIGN=$(DESIGN) RESULTS_DIR=$(BLOCK) LIBERTY=lib/ncl_tt_025C_1v80.lib SITE_LEF=lef/ncl_site.lef CELL_LEFS="$(CELLS:%=lef/%.lef)" CORE_SITES=$(CORE_SITES) CORE_ROWS=$(CORE_ROWS)
 OPENROAD = $(BLOCK_ENV) openroad -exit -no_init -threads 1
 SLICE = DESIGN=slice BLOCK=build/slice CORE_SITES=62 CORE_ROWS=9
@@ -167,7 +167,8 @@ adder4-netlist:
 	mkdir -p build/netlists
 	$(PYTHON) block/gen_adder4.py --out build/netlists/adder4.v
 	$(PYTHON) block/gen_adder4.py --bits 1 --top slice --out build/netlists/slice.v --spice build/netlists/slice.spice
-	@for file in adder4.v slice.v slice.spice; do \
+	$(PYTHON) block/gen_adder4.py --block --top adder_block --out build/netlists/adder_block.v
+	@for file in adder4.v slice.v slice.spice adder_block.v; do \
 		cmp -s block/$$file build/netlists/$$file || { echo "block/$$file is not what block/gen_adder4.py writes; run $(PYTHON) block/gen_adder4.py as make adder4-netlist does, with --out block/"; exit 1; }; \
 	done
 
@@ -239,8 +240,15 @@ tie-fill: cells
 
 .PHONY: tie-fill
 
+# every library cell in the block's synthesised netlist and in its final DEF, taps and fills in the DEF alone
+cell-count:
+	$(PYTHON) tests/test_cell_count.py
+	$(PYTHON) scripts/cell_count.py --netlist $(BLOCK)/1_synth.v --def $(BLOCK)/6_final.def $(foreach cell,$(filter ncl_tap_1 ncl_fill_1,$(CELLS)),--physical $(cell)) $(CELLS)
+
+.PHONY: cell-count
+
 check:
-	@for step in cells test udp taps relaxed pins contacts ordering networks characterise models hand kit adder4-netlist block block-second slice slice-bench icarus signoff slice-hand hold block-devices; do \
+	@for step in cells test udp taps tie-fill relaxed pins contacts ordering networks characterise models hand kit adder4-netlist block cell-count block-second slice slice-bench icarus signoff slice-hand hold block-devices; do \
 		start=$$(date +%s); \
 		$(MAKE) --no-print-directory $$step || exit 1; \
 		echo "step $$step took $$(( $$(date +%s) - start )) s"; \

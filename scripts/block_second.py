@@ -8,7 +8,7 @@ import sys
 from liberty import Failure, parse_liberty, read_table, require_units
 
 PATH_FIGURES = {"data": "data_to_completion_ns", "null": "null_to_completion_ns"}
-AREA_FIGURES = ["logic_cells", "taps", "logic_area_um2", "core_area_um2", "utilisation_pct"]
+AREA_FIGURES = ["logic_cells", "taps", "fills", "logic_area_um2", "core_area_um2", "utilisation_pct"]
 COLUMNS = ["Cap", "Slew", "Delay", "Time"]
 POINT = re.compile(r"(?P<edge>[\^v]) (?P<pin>\S+) \((?P<owner>[^()\s]+)\)$")
 NUMBER = re.compile(r"-?\d+(\.\d+)?([eE][-+]?\d+)?$")
@@ -289,13 +289,15 @@ def check_area(args):
     macros, sites = lef_sizes(args.lef)
     units, rows, components = read_def(args.def_file)
 
-    taps = logic_cells = 0
+    taps = fills = logic_cells = 0
     logic_area = 0.0
     for name, master, line in components:
         if master not in macros:
             raise Failure(f"{args.def_file}:{line}: {name} is a {master}, which no LEF gives")
         if macros[master]["class"] == ["CORE", "WELLTAP"]:
             taps += 1
+        elif macros[master]["class"] == ["CORE", "SPACER"]:
+            fills += 1
         else:
             logic_cells += 1
             width, height = macros[master]["size"]
@@ -314,6 +316,7 @@ def check_area(args):
     hand = {
         "logic_cells": (logic_cells, 0),
         "taps": (taps, 0),
+        "fills": (fills, 0),
         "logic_area_um2": (logic_area, area_tolerance),
         "core_area_um2": (core_area, PRINTED),
         "utilisation_pct": (100 * logic_area / core_area, PRINTED + 100 * area_tolerance / core_area),

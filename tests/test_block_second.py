@@ -248,7 +248,7 @@ def test_a_garbled_line_fails():
     timing = with_figure("taps", "seven")
     fails(area(timing=timing), f"{timing}:10: 'seven' is not a number")
     timing = written("taps_twice.log", text_of("timing.log") + "taps = 7\n")
-    fails(area(timing=timing), f"{timing}:14: taps is given twice")
+    fails(area(timing=timing), f"{timing}:15: taps is given twice")
     data = written("garbled_point.rpt", text_of("data_path.rpt").replace("0.050000    0.002000", "0.05x000    0.002000"))
     fails(paths(data=data), f"{data}:12: '0.05x000' is not a number")
     data = written("shifted_point.rpt", text_of("data_path.rpt").replace("   0.010000    0.100000", "  0.010000    0.100000 "))

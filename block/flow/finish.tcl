@@ -1,8 +1,8 @@
 source [file dirname [info script]]/common.tcl
 load_step 5_route
 
-# the tap fills every gap, so no gap of one to three sites splits the nwell
-filler_placement ncl_tap_1
+# the fill takes every gap, so no gap of one to three sites splits the nwell
+filler_placement ncl_fill_1
 check_placement -verbose
 write_db $results/6_final.odb
 write_def $results/6_final.def
