@@ -11,6 +11,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCH = os.path.join(ROOT, "block", "tb", "adder4_tb.v")
 SERIAL_BENCH = os.path.join(ROOT, "block", "tb", "serial_adder_tb.v")
 TAP_STAND_IN = os.path.join(ROOT, "block", "tb", "ncl_tap_1.v")
+FILL_STAND_IN = os.path.join(ROOT, "block", "tb", "ncl_fill_1.v")
 CELLS = os.path.join(ROOT, "cells")
 LOGIC_CELLS = ("ncl_inv_1", "ncl_th12_1", "ncl_th22_1", "ncl_th22n_1")
 OPERANDS = 512
@@ -49,6 +50,8 @@ def sources(netlist):
     # the tap has a model of its own once cells/ncl_tap_1.v exists
     if os.path.join(CELLS, "ncl_tap_1.v") not in models:
         models.append(TAP_STAND_IN)
+    if os.path.join(CELLS, "ncl_fill_1.v") not in models:
+        models.append(FILL_STAND_IN)
     return [netlist] + models
 
 

@@ -115,7 +115,7 @@ itself.
    * - ncl_buf_2
      - 1
      - 0
-   * - ncl_tap_1, as tap and filler
+   * - ncl_tap_1, as tap and filler while adder4 was the block
      - 1069
      - 1036
 
@@ -272,8 +272,8 @@ OpenROAD script for each step, in the manner of the OpenROAD-flow-scripts platfo
      - global and detailed routing on met1 to met4
    * - finish
      - ``finish.tcl``
-     - ncl_tap_1 in every gap, so no gap of one to three sites splits the nwell (design review R9), then the
-       database, DEF and netlists
+     - ncl_fill_1 in every gap, so no gap of one to three sites splits the nwell (design review R9), then the
+       database, DEF, netlists and the block's abstract
    * - timing
      - ``timing.tcl``
      - OpenSTA with the typical Liberty and placement parasitics, and the block's area
@@ -328,28 +328,37 @@ those of commit 0ac8566, each from ``build/block/timing.log``.
 
 In the block's top Yosys puts the instance name in front of adder4's names (adder.input_register_0), and
 ``timing.tcl`` matches them with a leading ``*``. It times adder4's paths alone, and the serial adder's loops are not
-timed. The table gives the block's figures on a core of 20 rows of 140 sites.
+timed. The table gives the block's figures on a core of 20 rows of 140 sites, beside adder4 alone on its core of 17
+rows of 118 sites (the first column of the table above). The flow places ncl_tap_1 at the tap distance of 14 um and
+fills every other gap with ncl_fill_1.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - adder_block without the spares
+     - adder_block
+     - adder4 alone
    * - logic cells
-     - 161, 1985.2 um2
-   * - core used by logic cells (67.2 by 66.6 um, 4475.5 um2)
-     - 44.4%
+     - 172, 2156.3 um2
+     - 123, 1497.7 um2
+   * - taps and fills
+     - 44 ncl_tap_1 and 1407 ncl_fill_1
+     - 1069 ncl_tap_1, as tap and filler
+   * - core used by logic cells
+     - 48.2% of 67.2 by 66.6 um (4475.5 um2)
+     - 46.7% of 3206.4 um2
    * - longest DATA path to adder4's request, tt_025C_1v80
-     - 3.203 ns
+     - 3.166 ns
+     - 3.180 ns
    * - longest NULL path to adder4's request, tt_025C_1v80
-     - 5.095 ns
+     - 5.092 ns
+     - 5.082 ns
    * - slew at the far register of input_request and of ki
-     - 0.254 ns and 0.143 ns
+     - 0.246 ns and 0.138 ns
+     - 0.249 ns and 0.164 ns
 
-The figures are those of the steps of ``make block`` with ``DESIGN=adder_block``, ``CORE_SITES=140`` and
-``CORE_ROWS=20`` on this change, before commit, with the top written by ``gen_adder4.py --block --without-spares``,
-because the library of that tree had no ncl_tie_1. The committed top adds the ten spare gates and the tie cell.
-The second checks of ``scripts/block_second.py`` (paths and area) agreed with them.
+The block's figures are those of ``make block`` on the tree that merges the tie and fill cells with the bit-serial
+adder and its spares, before commit, and ``make block-second`` agreed with them.
 
 Sign-off and the bench
 ----------------------
@@ -357,9 +366,8 @@ Sign-off and the bench
 ``[routed]`` in ``signoff/ncl.toml`` names the block's database and GDS, and ``signoff run signoff/ncl.toml`` runs
 drc (Magic and KLayout) and lvs on it. At commit 0ac8566 both passed on adder4, lvs with 1,224 devices matched. The
 check also asks that the block use every row cell. ncl_th22d_1 and ncl_th23_1 are used in the serial adder's carry,
-and ncl_tie_1 ties the spares. On the block of the table above (without the spares), ``signoff run signoff/ncl.toml
---only routed`` passed drc with Magic and KLayout, lvs with 1,546 devices matched, and the use of each of the eleven
-row cells of that tree.
+and ncl_tie_1 ties the spares. On the block of the table above, ``signoff run signoff/ncl.toml`` passed drc with
+Magic and KLayout, lvs with 1,668 devices matched, and the use of each of the thirteen row cells.
 
 ``block/icarus.py`` runs the Icarus bench ``block/tb/adder4_tb.v`` on the routed netlist with the cells' Verilog
 models and their specify delays. The bench drives all 512 combinations of a, b and cin, each DATA wavefront followed
@@ -411,8 +419,8 @@ before its wavefront's inputs have arrived, or rises before the sum of its bit w
    * - errors
      - none
 
-The figures are those of ``block/icarus.py`` on ``build/block/6_final.v`` of the block without the spares above, on
-this change before commit. The planted fault ``tests/faults/serial_carry_null.patch`` resets carry_reset_register to
+The figures are those of ``make icarus`` on ``build/block/6_final.v`` of the block of the table above, before
+commit. The planted fault ``tests/faults/serial_carry_null.patch`` resets carry_reset_register to
 NULL on both rails, so the ring starts with no carry. On the first bit (a 11, b 15, whose bit 0 is 1 in both) the
 majority passes its carry round the ring into the bit's own sum, which gives 1 against 0, and the bench stops there.
 A first bit with a unlike b would wait for the carry until the bench's time limit.
@@ -424,7 +432,7 @@ Cell count
 ``build/block/6_final.def``, after the tests of ``tests/test_cell_count.py``. It fails when a cell is missing from
 either file, taps and fills being counted in the DEF alone because the flow places them, when a cell's count in the
 DEF differs from the netlist's, and on an instance of a cell outside the library. A missing or empty file, a statement
-or component that cannot be read, and a COMPONENTS count unlike its list fail as well. On the block without the spares
+or component that cannot be read, and a COMPONENTS count unlike its list fail as well. On the block of the table
 above it counted these cells, each the same in both files.
 
 .. list-table::
@@ -433,27 +441,31 @@ above it counted these cells, each the same in both files.
    * - cell
      - count
    * - ncl_th12_1
-     - 72
+     - 73
    * - ncl_th22_1
-     - 34
+     - 35
    * - ncl_th22_2
-     - 1
-   * - ncl_th22n_1
-     - 39
-   * - ncl_th22d_1
-     - 1
-   * - ncl_th23_1
      - 2
-   * - ncl_th33_1
-     - 1
-   * - ncl_th44_1
+   * - ncl_th22n_1
+     - 40
+   * - ncl_th22d_1
+     - 2
+   * - ncl_th23_1
      - 3
+   * - ncl_th33_1
+     - 2
+   * - ncl_th44_1
+     - 4
    * - ncl_inv_1
-     - 7
+     - 8
    * - ncl_buf_2
+     - 2
+   * - ncl_tie_1
      - 1
    * - ncl_tap_1, in the DEF
-     - 1558
+     - 44
+   * - ncl_fill_1, in the DEF
+     - 1407
 
 The 1-bit slice
 ---------------

@@ -138,8 +138,8 @@ def test_netlist_that_prints_is_unparsed():
     expect_failure(netlist, "prints", "FAIL unparsed output: hello")
 
 
-def test_tap_cells_are_tolerated():
-    netlist = edited("taps", "endmodule", "    ncl_tap_1 tap_0 (.VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR));\n    ncl_tap_1 tap_1 ();\nendmodule")
+def test_tap_and_fill_cells_are_tolerated():
+    netlist = edited("taps", "endmodule", "    ncl_tap_1 tap_0 (.VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR));\n    ncl_tap_1 tap_1 ();\n    ncl_fill_1 fill_0 ();\nendmodule")
     code, last, out = run(netlist, "taps")
     assert code == 0, out
     assert last == "icarus: PASS", out

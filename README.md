@@ -32,19 +32,21 @@ building anything when any other tool or kit file is missing, naming each one.
 | `make networks` | the 20 networks of `signoff/networks.toml` synthesised apart and run through `signoff run signoff/networks.toml --only drc,abutment,lvs,lef` |
 | `make characterise` | Liberty of both corners into `build/lib` at the index grids of the committed `lib/*.lib`, one ngspice process for each cell and corner (`WORKERS=N`, `doc/characterisation.rst`) |
 | `make liberty` | searches each cell's index grid afresh and renews the committed `lib/*.lib` and the specify blocks of `cells/*.v` |
+| `make tie-fill` | the tests of the tie bench's judge and of the fill check, and the fill's wells and implants beside ncl_inv_1's |
 | `make udp` | every model of `cells/` against its logic in `cells/library.toml` over every input vector and held value, in Icarus |
 | `make models` | fails when a model's specify block is not the one that the committed typical Liberty gives |
 | `make hand` | the TH22 A to Q delay of the typical Liberty beside a two-stage hand estimate |
 | `make kit` | ncl_th22_1, ncl_th12_1, ncl_th22_2 and ncl_buf_2 beside the kit's maj3_1 fed back, or2_1, maj3_2 fed back and buf_2, written to `doc/studies/kit.rst`, with the delays of or2_1 and buf_2 beside the kit's own tt Liberty |
 | `make datasheets RUN="..."` | the pages of `doc/datasheets/` from the Liberty files, the reports and the kit study |
-| `make block` | adder4 through Yosys and OpenROAD into `build/block`, its GDS and its timing (`doc/block.rst`) |
+| `make block` | the block's top `adder_block` (adder4, the bit-serial adder and the spare gates) through Yosys and OpenROAD into `build/block`, its GDS and its timing (`doc/block.rst`) |
+| `make cell-count` | every library cell counted in the block's synthesised netlist and final DEF, after its own tests |
 | `make slice` | adder4's 1-bit slice (`block/slice.v`, written by the same generator) through the same flow into `build/slice`, with its GDS and abstract (`doc/block.rst`) |
 | `make slice-bench` | the tests of the slice bench's judge and of its hand sum |
 | `make slice-hand` | the Liberty arcs along the slice's DATA path beside the DATA cycle that the last `signoff run` gave at tt_025C_1v80 |
 | `make block-second` | adder4's DATA and NULL paths beside a sum of the Liberty arcs at OpenSTA's slews and loads, and its area, taps and utilisation beside the sums from its DEF and the cells' LEF, after its own tests |
 | `make block-devices` | the device count of adder4's routed lvs in the last `signoff run` beside the count from the cells' schematics |
 | `make hold` | the state-holding bench's figures of the last `signoff run` beside each hold state's static trip, and its drift on ncl_th22_1 without the hold network beside a leakage-over-capacitance figure (`doc/benches.rst`), after its own tests |
-| `make icarus` | the Icarus bench of the routed adder4, after its own tests |
+| `make icarus` | the Icarus benches of the routed block, adder4's and the bit-serial adder's, after their own tests |
 | `make narrow CELL=name` | remakes one cell only, the build of a planted fault |
 | `make bench` | times the synthesis of the cells over repeated runs (`BENCH_RUNS`, 20 by default), then each generated network once |
 
@@ -96,20 +98,22 @@ and is kept as a listed miss (`miss:` rows). CI prints that list.
 | ncl_th33_1 | Q = ABC + Q(A + B + C) | 11 | 17.58 |
 | ncl_th44_1 | Q = ABCD + Q(A + B + C + D) | 13 | 20.78 |
 | ncl_buf_2 | X = A, twice the output drive | 9 | 14.39 |
+| ncl_tie_1 | HI = 1, LO = 0 | 4 | 6.39 |
 | ncl_tap_1 | ties the nwell to VPWR and the substrate to VGND | 1 | 1.60 |
+| ncl_fill_1 | rails, wells and implants of one site, the block's filler | 1 | 1.60 |
 
 The areas are those of `signoff run signoff/ncl.toml` (figures CELL.area_um2). Every cell passes drc, abutment, lvs,
-pex, lef, original and rebuilt there. The ten logic cells pass logic, liberty and arcs at both corners against their
-Verilog models (`cells/NAME.v`, written by hand; the threshold gates with a hold network are UDPs with state, and
-each specify block is generated from the typical Liberty) and the Liberty files `lib/ncl_tt_025C_1v80.lib` and
-`lib/ncl_ss_100C_1v60.lib` that the characteriser writes (`doc/characterisation.rst`). The seven stateful cells pass
-the state-holding bench (`doc/benches.rst`), and each cell has a datasheet in `doc/datasheets/`. `doc/cells.rst`
-gives the networks of the schematics. The lower bound of a cell (its longer folded row in gate columns plus the two
-end sites) is 13 sites for ncl_th23_1 and ncl_th44_1 and 11 for ncl_th33_1. ncl_th44_1 and ncl_th33_1 meet it, and
-ncl_th23_1 is 5 sites over, with a diffusion break in each row and three empty gate columns added so that it routes.
-adder4 uses neither ncl_th22d_1, since it resets every register to NULL, nor ncl_th23_1, since it has no majority
-gate, so the routed check's use of each is a row of `signoff/pending`. The other cells of the library are rows of
-`signoff/pending`.
+pex, lef, original and rebuilt there. The eleven logic cells pass logic, liberty and arcs at both corners against
+their Verilog models (`cells/NAME.v`, written by hand; the threshold gates with a hold network are UDPs with state,
+and each specify block is generated from the typical Liberty) and the Liberty files `lib/ncl_tt_025C_1v80.lib` and
+`lib/ncl_ss_100C_1v60.lib` that the characteriser writes (`doc/characterisation.rst`). ncl_tie_1 has a function and
+leakage but no arc. The seven stateful cells pass the state-holding bench (`doc/benches.rst`), the tie passes its
+level and start-up bench, the tap and the fill have stated benches, and each cell has a datasheet in
+`doc/datasheets/`. `doc/cells.rst` gives the networks of the schematics. The lower bound of a cell (its longer folded
+row in gate columns plus the two end sites) is 13 sites for ncl_th23_1 and ncl_th44_1 and 11 for ncl_th33_1.
+ncl_th44_1 and ncl_th33_1 meet it, and ncl_th23_1 is 5 sites over, with a diffusion break in each row and three empty
+gate columns added so that it routes. The routed block uses every row cell: adder4, a bit-serial adder whose carry
+ring holds ncl_th22d_1 and ncl_th23_1, and one spare of each gate tied by ncl_tie_1 (`doc/block.rst`).
 
 ## Figures
 
@@ -146,6 +150,12 @@ HOME, pinned to two cores (`taskset -c 6,7`) of the development machine while ot
 | ncl_buf_2 against buf_2 | delay 0.888 (bound 1.0), energy per cycle 1.504 (bound 1.0), a row of `signoff/pending`; area 14.39 against 5.00 um2, 2.87 times | as above |
 | the kit side's delays beside the kit's own tt Liberty (or2_1 and buf_2) | 32 of 32 within 20% on the combined models and 10% on the kit's ngspice models; doubled delays and swapped edges fail | as above |
 | routed block, drc and lvs | pass, Magic and KLayout drc clean, lvs 1,174 devices matched; the block does not use ncl_th22d_1 or ncl_th23_1, rows of `signoff/pending` | `signoff run signoff/ncl.toml` in the CI run of commit 65ce15e |
+| ncl_tie_1's levels with 1 uA drawn from each output (bound 20 mV) | HI 5.75 mV below VPWR at tt and 7.51 mV at ss, LO 1.41 and 2.31 mV above VGND | `signoff run signoff/ncl.toml` in `make check` at commit MERGE23 |
+| ncl_tie_1's start-up from HI low and LO high after a 10 us supply ramp (bound 100 us) | 6.42 us at tt and 0.71 us at ss; 137.4 us at tt and -40 C, which no corner of the specification holds (`doc/benches.rst`) | as above, and `signoff sim signoff/ncl.toml tie --at temp=-40` for the cold figure |
+| routed block, every row cell used | pass: adder4, the bit-serial adder and eleven spare and tie cells use all thirteen row cells; drc clean in Magic and KLayout, lvs 1,668 devices matched | as above |
+| block area and cells | 172 logic cells of 2156.3 um2, 44 ncl_tap_1 and 1,407 ncl_fill_1 on a core of 4475.5 um2, 48.2% used by logic, beside adder4 alone with 123 cells of 1497.7 um2 and 1,069 taps as filler on 3206.4 um2 | `make block` and `make cell-count` in `make check` at commit MERGE23 |
+| Icarus bench of the bit-serial adder | 256 of 256 words of every pair of 4-bit operands right, 1,024 bits, serial_ki stalled 23 times in DATA and 31 times in NULL, no 11, no early completion | `make icarus` in `make check` at commit MERGE23 |
+| the carry stage reset to NULL (`serial_carry_null`) | caught: bit 0 of the first word (a 11, b 15) gives a sum of 1 against 0 | the `serial_carry_null` fault of `signoff run` at commit MERGE23 |
 | Icarus bench of the routed adder4 | 512 of 512 combinations right, ki stalled 17 times in DATA and 13 times in NULL, no 11, no early completion, no operand lost | `make icarus` in the CI run of commit 65ce15e |
 | adder4 area and cells | 123 logic cells of 1497.7 um2 and 1,069 taps on a core of 3206.4 um2, 46.7% used by logic (`doc/block.rst`) | `make block` in the CI run of commit 65ce15e |
 | DATA and NULL paths to the request at tt, OpenSTA | 3.180 ns and 5.082 ns, 8.262 ns together, against 3.171 and 5.347 ns of the first adder4 (commit 0ac8566) | as above |
@@ -205,8 +215,8 @@ against a limit of 60 min. The steps took the following.
 networks and device order of the threshold gates' schematics and the tests of their models. `doc/netlist.rst` gives the
 forms of SPICE that the reader takes and how it converts widths and names. `doc/relaxed_deck.rst` says how the
 relaxed-rule deck writes each rule. `doc/characterisation.rst` describes the characteriser and the specify blocks,
-`doc/benches.rst` the state-holding and tap benches, and `doc/block.rst` the adder4 block, its 1-bit slice and their
-benches.
+`doc/benches.rst` the state-holding, tie, tap and fill benches, and `doc/block.rst` the block (adder4, the bit-serial
+adder and the spares), adder4's 1-bit slice and their benches.
 `doc/design_review.rst` lists the findings of the design reviews with the test or run that covers each.
 `doc/studies/` holds the contact, ordering, pin-access, routing and kit studies, and `doc/datasheets/` a page for
 each cell.
