@@ -603,23 +603,23 @@ NULL and the input register held it with B low.
      - 4
      - 4
    * - data_cycle_ns
-     - 1.677
-     - 2.599
+     - 1.672
+     - 2.589
    * - null_cycle_ns
-     - 2.140
-     - 3.174
+     - 2.135
+     - 3.168
    * - ko_period_ns
-     - 25.23
-     - 26.55
+     - 25.22
+     - 26.54
    * - margin_mv
-     - 832.7
-     - 741.9
+     - 832.3
+     - 742.4
    * - drift_mv
-     - 0.003
+     - 0.005
      - 0.003
 
-The figures are those of ``signoff run signoff/ncl.toml`` in ``.ci/run`` on a clean clone of commit 65ce15e, whose
-slice has the TH33 input completion and the drive-2 request of the sections above. The first runs of the bench, on
+The figures are those of ``signoff run signoff/ncl.toml`` in ``.ci/run`` on a clean clone of commit e109500, whose
+slice has the TH33 input completion, the drive-2 request of the sections above and ncl_fill_1 as its filler. The first runs of the bench, on
 the slice before those changes, gave a DATA cycle of 1.606 ns at tt_025C_1v80 and 2.497 ns at ss_100C_1v60. With
 ``--schematic`` the DATA cycle was 0.783 ns at tt_025C_1v80 and 1.212 ns at ss_100C_1v60, half the extracted ones,
 because the schematic has no wire.
@@ -669,7 +669,7 @@ transition of the one before. The tables are read bilinearly within their points
      - 12.64
      - 0.434
 
-The sum is 1.693 ns beside a data_cycle_ns of 1.677 ns at tt_025C_1v80, a ratio of 0.99. The script fails when the
+The sum is 1.693 ns beside a data_cycle_ns of 1.671 ns at tt_025C_1v80, a ratio of 0.99. The script fails when the
 ratio lies outside 0.71 to 1.4, so a figure of twice or half the true one fails. ``make slice-hand`` runs it on the
 judge's output of the last ``signoff run`` (``build/signoff/ncl/spec/slice/tt_025C_1v80/post.log``), and
 ``tests/test_slice_hand.py`` shows that a doubled figure fails. The sum above is that of ``make slice-hand`` in the

@@ -117,57 +117,56 @@ ring holds ncl_th22d_1 and ncl_th23_1, and one spare of each gate tied by ncl_ti
 
 ## Figures
 
-A figure whose run is "the CI run of commit 65ce15e" comes from `.ci/run` on a clean clone of commit 65ce15e with only PATH set and an empty
+A figure whose run is "the CI run of commit e109500" comes from `.ci/run` on a clean clone of commit e109500 with only PATH set and an empty
 HOME, pinned to two cores (`taskset -c 6,7`) of the development machine while other jobs shared it. It passed, with
-`make check` taking 1386 s.
+`make check` taking 1544 s.
 
 | figure | value | run |
 |---|---|---|
-| `.ci/run` with only PATH and an empty HOME | passes; with FLOW_HOME and PYTHON_EXE pointed at missing folders it stops before building and names `platforms/sky130hd/setRC.tcl`, `platforms/sky130hd/sky130hd.lyt` and the missing Python | the CI run of commit 65ce15e, and the set-up lines of `.ci/run` alone with the two variables wrong |
-| diffusion licons and pin mcons doubled where the template gives room | 63 of 81 over eleven cells, 77.7% (bound 90%), a row of `signoff/pending`: every diffusion contact with room is doubled, and 18 pin mcons of ncl_th23_1, ncl_th44_1, ncl_th33_1 and ncl_th22d_1 got one cut | `make contacts` in the CI run of commit 65ce15e |
+| `.ci/run` with only PATH and an empty HOME | passes; with FLOW_HOME and PYTHON_EXE pointed at missing folders it stops before building and names `platforms/sky130hd/setRC.tcl`, `platforms/sky130hd/sky130hd.lyt` and the missing Python | the CI run of commit e109500, and the set-up lines of `.ci/run` alone with the two variables wrong |
+| diffusion licons and pin mcons doubled where the template gives room | 67 of 85 over thirteen cells, 78.8% (bound 90%), a row of `signoff/pending`: every diffusion contact with room is doubled, and 18 pin mcons of ncl_th23_1, ncl_th44_1, ncl_th33_1 and ncl_th22d_1 got one cut | `make contacts` in the CI run of commit e109500 |
 | diffusion contact groups doubled, library cell beside kit cell | ncl_inv_1 5 of 5 beside inv_1 4 of 4; ncl_th12_1 3 of 8 beside or2_1 3 of 7; ncl_th22_1 3 of 13 beside maj3_1 3 of 10; ncl_th22_2 6 of 16 beside maj3_2 7 of 12; ncl_buf_2 11 of 11 beside buf_2 5 of 8. The three shortfalls are rows of `signoff/pending` | as above |
-| generated networks and cells reaching the exhaustive optimum by width | 199 of 206, 96.6% (bound 90%); ncl_th22_2, ncl_th23_1, ncl_th33_1 and ncl_th44_1 have rows beyond the exhaustive bound and are listed with the heuristic's width | `make ordering` in the CI run of commit 65ce15e |
-| the same by lost room and by diffusion breaks | 205 of 206 (99.5%) and 206 of 206 (100.0%) | as above |
-| drawn spots under a relaxed value, eleven cells | 38, each in the cell's yield report | `make relaxed` in the CI run of commit 65ce15e |
-| signal pins with two access points apart, every cell and orientation | 34 of 34 pins of eleven cells in all four orientations | `make pins` in the CI run of commit 65ce15e |
+| generated networks and cells reaching the exhaustive optimum by width | 200 of 207, 96.6% (bound 90%); ncl_th22_2, ncl_th23_1, ncl_th33_1 and ncl_th44_1 have rows beyond the exhaustive bound and are listed with the heuristic's width | `make ordering` in the CI run of commit e109500 |
+| the same by lost room and by diffusion breaks | 206 of 207 (99.5%) and 207 of 207 (100.0%) | as above |
+| drawn spots under a relaxed value, thirteen cells | 38, each in the cell's yield report | `make relaxed` in the CI run of commit e109500 |
+| signal pins with two access points apart, every cell and orientation | 36 of 36 pins of thirteen cells in all four orientations | `make pins` in the CI run of commit e109500 |
 | routing study, the 200 generated networks | 198 of 200, 99.0% (bound 98%); median 0.51 s, longest 16.6 s (net_147), three at once on a loaded machine | `make routing` with the study of commit 4512aaa on the router of commit 759338a, before the estimate and outline of commit 6146c94 |
 | routing study, 117 NCL threshold gates of 16 to 32 devices | 30 of 117, 25.6% (bound 95%), a row of `signoff/pending`; median 64.6 s, longest 172.6 s (ncl_070) | as above |
 | routing study, 48 folded stacks | 35 of 48, 72.9% (bound 95%), a row of `signoff/pending`; median 4.0 s, longest 94.1 s (stack_044) | as above |
 | routing study, networks written that pass drc, lvs and lef | 256 of 263, 97.3% (bound 99%), a row of `signoff/pending`: m1.1 in net_060, net_112, net_168 and net_193, ct.2 in net_056, ncl_067 and stack_001 | as above |
-| the 20 networks of `signoff/networks.toml` | drc, abutment, lvs and lef pass | `make networks` in the CI run of commit 65ce15e |
+| the 20 networks of `signoff/networks.toml` | drc, abutment, lvs and lef pass | `make networks` in the CI run of commit e109500 |
 | the folded AND and the folded NOR4 of `tests/cases/router` | both written and clean in drc, lvs and lef with the outline check of commit 6146c94; the AND left a met1 sliver (m1.1) before it | `cargo test --release --locked --test router` |
-| planted faults caught | 14 of 14 written: `th22n_swap_a_rst`, `drop_second_contact`, `diff_end_at_kit_minimum`, `merge_across_break`, `narrow_break`, `remove_hold_network` and `remove_hold_network_th33` each against the disturbance and the retention rows, `slice_sum_swapped`, `slice_th22n_hold_removed`, `adder4_cin_t_open`, `adder4_xnor`, `adder4_self_gated` | `signoff run signoff/ncl.toml` in the CI run of commit 65ce15e |
-| drawn checks of the eleven cells and the slice, logic, liberty and arcs of the ten logic cells at both corners | pass (drc 12, lvs 24, lef 36, logic 51 of 52 with the tap's bench open as a `tool:` row, liberty 124, arcs 359 items) | as above |
-| characterisation of the eleven cells at both corners in CI, at the committed index grids | 371 s on two cores | the CI run of commit 65ce15e |
-| TH22 A to Q delay at 0.027 ns and 5.3 fF, tt | rise 151 ps beside a hand estimate of 163 ps, fall 329 ps beside 376 ps (`doc/characterisation.rst`) | `make hand` in the CI run of commit 65ce15e |
-| least input disturbance that upsets a hold state (bound at least 0.75 V), least over both corners | ncl_th22_1 0.797 V, ncl_th22n_1 0.800 V, ncl_th22d_1 0.788 V, ncl_th22_2 0.772 V, ncl_th23_1 0.791 V, ncl_th33_1 0.803 V, ncl_th44_1 0.806 V, all at ss (`doc/benches.rst`) | `signoff run signoff/ncl.toml` in the CI run of commit 65ce15e |
+| planted faults caught | 15 of 15 written: `th22n_swap_a_rst`, `drop_second_contact`, `diff_end_at_kit_minimum`, `merge_across_break`, `narrow_break`, `remove_hold_network` and `remove_hold_network_th33` each against the disturbance and the retention rows, `slice_sum_swapped`, `slice_th22n_hold_removed`, `adder4_cin_t_open`, `adder4_xnor`, `adder4_self_gated`, `serial_carry_null` | `signoff run signoff/ncl.toml` in the CI run of commit e109500 |
+| drawn checks of the thirteen cells and the slice, logic, liberty and arcs of the eleven logic cells at both corners | pass (drc 14, lvs 28, lef 42, logic 60 of 61 with the tap's bench open as a `tool:` row, liberty 140, arcs 359 items) | as above |
+| characterisation of the thirteen cells at both corners in CI, at the committed index grids | 426 s on two cores | the CI run of commit e109500 |
+| TH22 A to Q delay at 0.027 ns and 5.3 fF, tt | rise 151 ps beside a hand estimate of 163 ps, fall 329 ps beside 376 ps (`doc/characterisation.rst`) | `make hand` in the CI run of commit e109500 |
+| least input disturbance that upsets a hold state (bound at least 0.75 V), least over both corners | ncl_th22_1 0.797 V, ncl_th22n_1 0.800 V, ncl_th22d_1 0.788 V, ncl_th22_2 0.772 V, ncl_th23_1 0.791 V, ncl_th33_1 0.803 V, ncl_th44_1 0.806 V, all at ss (`doc/benches.rst`) | `signoff run signoff/ncl.toml` in the CI run of commit e109500 |
 | drift of the inner node over 20 us in a hold state (bound at most 10 mV) | at most 0.011 mV (ncl_th23_1), all seven cells at both corners | as above |
-| the disturbance beside each state's static trip (a slow ramp of the pulsed input) | every state of the three TH22 cells agrees within 2 mV below and 20 mV above the trip; ncl_th22_1 at tt 0.8262 V against 0.8240 V | `make hold` in the CI run of commit 65ce15e |
+| the disturbance beside each state's static trip (a slow ramp of the pulsed input) | every state of the three TH22 cells agrees within 2 mV below and 20 mV above the trip; ncl_th22_1 at tt 0.8262 V against 0.8240 V | `make hold` in the CI run of commit e109500 |
 | retention drift beside leakage over capacitance, ncl_th22_1 at ss without its hold network | bench 39.5 to 470.5 mV against 39.2 to 469.9 mV, ratios 0.876 to 1.055 (bound a factor of 4/3) | as above |
-| ncl_th22_1 against maj3_1 fed back, worst ratio over loads and corners | delay 0.885 (bound 0.8), energy per cycle 1.032 (bound 0.75), rows of `signoff/pending` | `make kit` in the CI run of commit 65ce15e |
+| ncl_th22_1 against maj3_1 fed back, worst ratio over loads and corners | delay 0.885 (bound 0.8), energy per cycle 1.032 (bound 0.75), rows of `signoff/pending` | `make kit` in the CI run of commit e109500 |
 | ncl_th12_1 against or2_1 | delay 1.013 and energy per cycle 1.275 (bound 1.0 each), rows of `signoff/pending` | as above |
 | ncl_th22_2 against maj3_2 fed back | delay 0.877 (bound 1.0), energy per cycle 1.042 (bound 1.0), a row of `signoff/pending`; area 17.58 against 11.26 um2, 1.56 times | as above |
 | ncl_buf_2 against buf_2 | delay 0.888 (bound 1.0), energy per cycle 1.504 (bound 1.0), a row of `signoff/pending`; area 14.39 against 5.00 um2, 2.87 times | as above |
 | the kit side's delays beside the kit's own tt Liberty (or2_1 and buf_2) | 32 of 32 within 20% on the combined models and 10% on the kit's ngspice models; doubled delays and swapped edges fail | as above |
-| routed block, drc and lvs | pass, Magic and KLayout drc clean, lvs 1,174 devices matched; the block does not use ncl_th22d_1 or ncl_th23_1, rows of `signoff/pending` | `signoff run signoff/ncl.toml` in the CI run of commit 65ce15e |
-| ncl_tie_1's levels with 1 uA drawn from each output (bound 20 mV) | HI 5.75 mV below VPWR at tt and 7.51 mV at ss, LO 1.41 and 2.31 mV above VGND | `signoff run signoff/ncl.toml` in `make check` at commit MERGE23 |
+| routed block, drc and lvs | pass, Magic and KLayout drc clean, lvs 1,668 devices matched | `signoff run signoff/ncl.toml` in the CI run of commit e109500 |
+| ncl_tie_1's levels with 1 uA drawn from each output (bound 20 mV) | HI 5.75 mV below VPWR at tt and 7.51 mV at ss, LO 1.41 and 2.31 mV above VGND | `signoff run signoff/ncl.toml` in the CI run of commit e109500 |
 | ncl_tie_1's start-up from HI low and LO high after a 10 us supply ramp (bound 100 us) | 6.42 us at tt and 0.71 us at ss; 137.4 us at tt and -40 C, which no corner of the specification holds (`doc/benches.rst`) | as above, and `signoff sim signoff/ncl.toml tie --at temp=-40` for the cold figure |
 | routed block, every row cell used | pass: adder4, the bit-serial adder and eleven spare and tie cells use all thirteen row cells; drc clean in Magic and KLayout, lvs 1,668 devices matched | as above |
-| block area and cells | 172 logic cells of 2156.3 um2, 44 ncl_tap_1 and 1,407 ncl_fill_1 on a core of 4475.5 um2, 48.2% used by logic, beside adder4 alone with 123 cells of 1497.7 um2 and 1,069 taps as filler on 3206.4 um2 | `make block` and `make cell-count` in `make check` at commit MERGE23 |
-| Icarus bench of the bit-serial adder | 256 of 256 words of every pair of 4-bit operands right, 1,024 bits, serial_ki stalled 23 times in DATA and 31 times in NULL, no 11, no early completion | `make icarus` in `make check` at commit MERGE23 |
-| the carry stage reset to NULL (`serial_carry_null`) | caught: bit 0 of the first word (a 11, b 15) gives a sum of 1 against 0 | the `serial_carry_null` fault of `signoff run` at commit MERGE23 |
-| Icarus bench of the routed adder4 | 512 of 512 combinations right, ki stalled 17 times in DATA and 13 times in NULL, no 11, no early completion, no operand lost | `make icarus` in the CI run of commit 65ce15e |
-| adder4 area and cells | 123 logic cells of 1497.7 um2 and 1,069 taps on a core of 3206.4 um2, 46.7% used by logic (`doc/block.rst`) | `make block` in the CI run of commit 65ce15e |
-| DATA and NULL paths to the request at tt, OpenSTA | 3.180 ns and 5.082 ns, 8.262 ns together, against 3.171 and 5.347 ns of the first adder4 (commit 0ac8566) | as above |
-| the paths beside a sum of the Liberty arcs at OpenSTA's slews and loads | 3.1811 ns and 5.0833 ns (bound 0.5%); with rise and fall exchanged 5.2068 and 3.1406 ns, which fail | `make block-second` in the CI run of commit 65ce15e |
-| logic cells, taps, area and lvs devices beside the sums from the DEF, the cells' LEF and schematics | 123, 1,069, 1497.70 um2 and 1,174, as OpenSTA and lvs give them | `make block-second` and `make block-devices` in the CI run of commit 65ce15e |
-| slew at the far register of the request nets, tt | input_request 0.249 ns from ncl_th22_2 against 0.448 ns from ncl_inv_1; ki 0.164 ns through ncl_buf_2 against 0.327 ns driven by ncl_inv_1 | `make block` in the CI run of commit 65ce15e, and commit 54e281a for the figures before |
-| extracted 1-bit slice through DATA, NULL, DATA and NULL in ngspice, the handshake closed by the bench | 4 of 4 wavefronts at tt_025C_1v80 and at ss_100C_1v60, with no 11, no early completion and ko after the input register (`doc/block.rst`) | `signoff run signoff/ncl.toml` in the CI run of commit 65ce15e |
-| the slice's DATA and NULL cycles (bound at most 4 ns each) | 1.677 and 2.140 ns at tt, 2.599 and 3.174 ns at ss | as above |
-| the slice's least rail margin while held (bound at least 600 mV) and its output register's drift over a 20 us hold (bound at most 10 mV) | 832.7 mV at tt and 741.9 mV at ss; at most 0.0032 mV | as above |
-| the slice's DATA cycle at tt beside a sum of the Liberty arcs along its path | 1.677 ns against 1.693 ns, ratio 0.99 (bound 0.71 to 1.4) | `make slice-hand` in the CI run of commit 65ce15e |
-| the slice's planted patches | both caught: the sum's rails exchanged fails the wavefront row, ncl_th22n_1 without its hold network fails the drift row (159.9 mV at tt and 796.3 mV at ss on the schematic) | faults `slice_sum_swapped` and `slice_th22n_hold_removed` in the CI run of commit 65ce15e; `signoff sim --schematic` for the drift |
-| the reader's forms, `tests/cases/reader`: each read, or refused with file, line and reason | 55 of 55: 17 read, 14 of them drawn byte for byte as the library cell that they copy, and 38 refused with file, line and reason. The three `repeat_` netlists are read alone and refused when given together | `cargo test --release --locked --test reader` in the CI run of commit 65ce15e |
+| block area and cells | 172 logic cells of 2156.3 um2, 44 ncl_tap_1 and 1,407 ncl_fill_1 on a core of 4475.5 um2, 48.2% used by logic, beside adder4 alone with 123 cells of 1497.7 um2 and 1,069 taps as filler on 3206.4 um2 | `make block` and `make cell-count` in the CI run of commit e109500 |
+| Icarus bench of the bit-serial adder | 256 of 256 words of every pair of 4-bit operands right, 1,024 bits, serial_ki stalled 23 times in DATA and 31 times in NULL, no 11, no early completion | `make icarus` in the CI run of commit e109500 |
+| the carry stage reset to NULL (`serial_carry_null`) | caught: bit 0 of the first word (a 11, b 15) gives a sum of 1 against 0 | the `serial_carry_null` fault of `signoff run` in the CI run of commit e109500 |
+| Icarus bench of the routed adder4 | 512 of 512 combinations right, ki stalled 17 times in DATA and 13 times in NULL, no 11, no early completion, no operand lost | `make icarus` in the CI run of commit e109500 |
+| adder4's DATA and NULL paths to the request at tt in the block, OpenSTA | 3.166 ns and 5.092 ns, 8.258 ns together, against 3.171 and 5.347 ns of the first adder4 (commit 0ac8566) | as above |
+| the paths beside a sum of the Liberty arcs at OpenSTA's slews and loads | 3.1665 ns and 5.0928 ns (bound 0.5%); with rise and fall exchanged 5.1854 and 3.1206 ns, which fail | `make block-second` in the CI run of commit e109500 |
+| logic cells, taps, fills, area and lvs devices beside the sums from the DEF, the cells' LEF and schematics | 172, 44, 1,407, 2156.24 um2 and 1,668, as OpenSTA and lvs give them | `make block-second` and `make block-devices` in the CI run of commit e109500 |
+| slew at the far register of the request nets, tt | input_request 0.246 ns from ncl_th22_2 against 0.448 ns from ncl_inv_1; ki 0.138 ns through ncl_buf_2 against 0.327 ns driven by ncl_inv_1 | `make block` in the CI run of commit e109500, and commit 54e281a for the figures before |
+| extracted 1-bit slice through DATA, NULL, DATA and NULL in ngspice, the handshake closed by the bench | 4 of 4 wavefronts at tt_025C_1v80 and at ss_100C_1v60, with no 11, no early completion and ko after the input register (`doc/block.rst`) | `signoff run signoff/ncl.toml` in the CI run of commit e109500 |
+| the slice's DATA and NULL cycles (bound at most 4 ns each) | 1.672 and 2.135 ns at tt, 2.589 and 3.168 ns at ss | as above |
+| the slice's least rail margin while held (bound at least 600 mV) and its output register's drift over a 20 us hold (bound at most 10 mV) | 832.3 mV at tt and 742.4 mV at ss; at most 0.0046 mV | as above |
+| the slice's DATA cycle at tt beside a sum of the Liberty arcs along its path | 1.671 ns against 1.693 ns, ratio 0.99 (bound 0.71 to 1.4) | `make slice-hand` in the CI run of commit e109500 |
+| the slice's planted patches | both caught: the sum's rails exchanged fails the wavefront row, ncl_th22n_1 without its hold network fails the drift row (159.9 mV at tt and 796.3 mV at ss on the schematic) | faults `slice_sum_swapped` and `slice_th22n_hold_removed` in the CI run of commit e109500; `signoff sim --schematic` for the drift |
+| the reader's forms, `tests/cases/reader`: each read, or refused with file, line and reason | 55 of 55: 17 read, 14 of them drawn byte for byte as the library cell that they copy, and 38 refused with file, line and reason. The three `repeat_` netlists are read alone and refused when given together | `cargo test --release --locked --test reader` in the CI run of commit e109500 |
 | the four answers of the review (`doc/netlist.rst`) | a Latin-1 byte in a comment is read and one in a net name refused with its line; `m=2` with an open drain refused as `m=1` is; one `.subckt` name in two files refused naming both, nothing written for it; an instance of another cell refused naming the subcircuit | as above |
 | mixed-case and upper-case twins (`case_mixed.spice`, `case_upper.spice`) | byte-identical layout, LEF and both reports | as above |
 
@@ -179,34 +178,36 @@ orders of commit 6146c94 took ncl_th22d_1 from 13 to 12 sites. The other cells k
 
 ## CI time
 
-`.ci/run` on a clean clone of commit 65ce15e with only PATH set and an empty HOME, pinned to two cores
-(`taskset -c 6,7`) of the development machine while other jobs shared it, passed with `make check` taking 1386 s,
+`.ci/run` on a clean clone of commit e109500 with only PATH set and an empty HOME, pinned to two cores
+(`taskset -c 6,7`) of the development machine while other jobs shared it, passed with `make check` taking 1544 s,
 against a limit of 60 min. The steps took the following.
 
 | step | time (s) |
 |---|---|
-| cells: fetch the crates, build the synthesiser and the characteriser, synthesise and stream the eleven cells | 130 |
-| test: unit, reader, bad-input, rebuild, room, widening, router, study, characteriser and specify tests, and the datasheet tests | 64 |
+| cells: fetch the crates, build the synthesiser and the characteriser, synthesise and stream the thirteen cells | 116 |
+| test: unit, reader, bad-input, rebuild, room, widening, fill, router, study, characteriser and specify tests, and the datasheet tests | 57 |
 | udp: every model against its logic in Icarus | 0 |
-| taps: the tap implant and tie checks and their tests | 10 |
-| relaxed: the relaxed-rule deck and its tests | 6 |
-| pins: the pin-access test and its tests | 53 |
+| taps: the tap implant and tie checks and their tests | 9 |
+| tie-fill: the tie judge's and fill check's tests and the fill's wells and implants | 3 |
+| relaxed: the relaxed-rule deck and its tests | 5 |
+| pins: the pin-access test and its tests | 45 |
 | contacts: the contact study beside the kit's cells | 5 |
-| ordering: the ordering study over 211 netlists | 38 |
-| networks: 20 generated networks synthesised and through drc, abutment, lvs and lef | 52 |
-| characterise: `signoff extract` and 20 ngspice processes on two workers at the committed grids | 371 |
+| ordering: the ordering study over 213 netlists | 36 |
+| networks: 20 generated networks synthesised and through drc, abutment, lvs and lef | 54 |
+| characterise: `signoff extract` and 22 ngspice processes on two workers, 6,506 sweep points at the committed grids | 426 |
 | models: the specify blocks against the committed Liberty | 0 |
-| hand: the TH22 hand estimate and its tests | 6 |
-| kit: the kit comparison of four pairs, the kit side against its Liberty, and their tests | 54 |
-| adder4-netlist: the committed Verilog and the slice's schematic against their generator | 0 |
-| block: Yosys, OpenROAD, the GDS and timing | 32 |
-| block-second: the block's paths and area beside their sums, and the tests | 4 |
-| slice: the slice's flow | 13 |
-| slice-bench: the tests of the slice bench's judge and hand sum | 1 |
-| icarus: the Icarus bench and its tests | 7 |
-| signoff: `signoff run signoff/ncl.toml` with 14 planted faults | 521 |
+| hand: the TH22 hand estimate and its tests | 7 |
+| kit: the kit comparison of four pairs, the kit side against its Liberty, and their tests | 68 |
+| adder4-netlist: the committed Verilog of adder4, the slice and the block against their generator | 1 |
+| block: Yosys, OpenROAD, the GDS and timing of `adder_block` | 70 |
+| cell-count: every library cell in the synthesised netlist and the DEF, and the tests | 1 |
+| block-second: the block's paths and area beside their sums, and the tests | 5 |
+| slice: the slice's flow | 14 |
+| slice-bench: the tests of the slice bench's judge and hand sum | 2 |
+| icarus: the Icarus benches of adder4 and the bit-serial adder, and their tests | 15 |
+| signoff: `signoff run signoff/ncl.toml` with 15 planted faults | 584 |
 | slice-hand: the slice's DATA cycle beside its Liberty sum | 0 |
-| hold: the hold benches' second checks and their tests | 19 |
+| hold: the hold benches' second checks and their tests | 21 |
 | block-devices: the routed lvs device count beside the cells' schematics | 0 |
 
 ## Documents
