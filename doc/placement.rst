@@ -88,7 +88,8 @@ edges that end corner to corner are judged as well as edges that overlap along t
      - 0.19
      - 0.16
 
-A neck is filled by a rectangle that covers the place between the two edges and is as wide as the layer's width in
+A hole that a net's met1 encloses with an area under the kit's m1.7 (0.14 um2) is filled before the edges are
+judged, since only the net itself stands round it. A neck is filled by a rectangle that covers the place between the two edges and is as wide as the layer's width in
 both directions, placed about the place's centre or else flush with either side. A notch is filled by the place
 itself. Every fill keeps the relaxed spacing from other nets' shapes and from the pins' access pads. Where another
 net keeps every fill out, or where a cell needs more than ``OUTLINE_FILLS`` (64) fills, the routing variant fails
@@ -97,6 +98,22 @@ with an error that names the net, the layer and the place, and the sweep goes on
 Pairs of shapes alone did not show a neck where two mcon pads on neighbouring tracks and the fills between them made
 a staircase. The met1 of ``tests/cases/router/and2_folded.spice`` held such a neck, 0.092 from corner to corner,
 which Magic's and KLayout's drc decks both reported as a met1 width error.
+
+Faults left after negotiation
+-----------------------------
+
+The negotiation prices the items that nets share, but not the space between two shapes of one net. A routing with
+no overlap can therefore still leave a notch or neck whose fill another net's shape keeps out, or two mcons of one
+net that stand closer than ct.2 (0.20) without coinciding, and the routing variant fails on it. A placement whose
+probes fail this way is noted. Where no placement routes as it is, the noted placements are routed again, narrowest
+first, with such places priced. Each item of either net within the layer's spacing plus one track pitch of the place
+is charged ``NOTCH_PRICE`` (2) past overlaps, both nets are ripped up, and the negotiation goes on within the same
+pass and stall bounds. A place beside which only drawn shapes and the supplies stand ends the variant at once,
+because routing again cannot move it. A variant that runs out of passes this way fails with the fault as its
+reason, followed by the passes spent.
+
+The second round runs only where the sweep found nothing, so every cell that routes without it keeps its layout.
+The eleven cells of ``cells/`` come out byte for byte as before in their ``.mag``, LEF and reports.
 
 Test cases
 ----------
@@ -116,5 +133,12 @@ Test cases
    * - ``tests/cases/router/crowded_pins.spice``
      - four devices whose twelve terminals are all ports. It fails with an error that names the file, the line, the
        net and both bounds (``crowded_pins_fail_naming_the_net_and_the_bounds``)
+   * - ``tests/cases/networks/stack_026.spice``
+     - a folded stack of the routing study. Every one of its placements that routes without an overlap leaves a
+       fill that another net keeps out, and it routes once such fills are priced, with no neck or notch
+       (``kept_out_fills_are_negotiated_again``)
 
-The tests are in ``synth/tests/router.rs``, and the estimate's own tests in ``synth/src/order.rs``.
+The tests are in ``synth/tests/router.rs``, the estimate's own tests in ``synth/src/order.rs``, and the test that a
+kept-out fill names its layer, place and net (another net's li1 0.189 um from the gap, and 0.190 um), and that two
+mcons of one net 0.199 um apart fail and 0.200 um apart pass, and that a met1 hole of 0.349 um by 0.4 um is filled
+and one of 0.35 um by 0.4 um is not, in ``synth/src/route/cuts.rs``.

@@ -46,11 +46,14 @@ pub struct Cell {
 pub struct Unrouted {
     pub error: Error,
     pub overlaps: Option<usize>,
+    /// whether a routing variant failed only on a fill that another net kept out, which negotiating again with
+    /// that fill priced may mend
+    pub notched: bool,
 }
 
 impl From<Error> for Unrouted {
     fn from(error: Error) -> Self {
-        Unrouted { error, overlaps: None }
+        Unrouted { error, overlaps: None, notched: false }
     }
 }
 
@@ -82,15 +85,15 @@ pub fn synthesise_with(path: &Path, t: &Template, options: Options) -> Result<Ce
         } else {
             return Err(cell.error(cell.line, format!("{} has no transistors; only a tap or fill cell may have none", cell.name)));
         };
-        return finish(path, t, &cell, drawn, String::new(), class, options, &Universes::default()).map_err(|u| u.error);
+        return finish(path, t, &cell, drawn, String::new(), class, options, &Universes::default(), false).map_err(|u| u.error);
     }
     let fingers = fold::fold(&cell, t)?;
     let universes = Universes::default();
-    let draw = |aligned: &order::Aligned, widened: usize, heuristic: &order::Aligned, best: Option<&optimum::Optimum>| {
+    let draw = |aligned: &order::Aligned, widened: usize, reprice_fills: bool, heuristic: &order::Aligned, best: Option<&optimum::Optimum>| {
         let drawn = layout::transistors(t, &cell, &fingers, aligned);
         let estimate = order::estimate(t, &fingers, aligned);
         let order_report = report::order_report(&cell.name, path, &fingers, aligned, &estimate, widened, heuristic, best);
-        finish(path, t, &cell, drawn, order_report, emit::Class::Logic, options, &universes).map(|done| Cell { widened, ..done })
+        finish(path, t, &cell, drawn, order_report, emit::Class::Logic, options, &universes, reprice_fills).map(|done| Cell { widened, ..done })
     };
     place::sweep(t, &fingers, draw)
 }
@@ -115,6 +118,7 @@ fn finish(
     class: emit::Class,
     options: Options,
     universes: &Universes,
+    reprice_fills: bool,
 ) -> std::result::Result<Cell, Unrouted> {
     let mut groups: BTreeMap<String, Vec<Vec<(i64, i64)>>> = BTreeMap::new();
     for terminal in &drawn.terminals {
@@ -154,6 +158,7 @@ fn finish(
     ];
     variants.retain(|v| !probes.contains(v));
     variants.splice(0..0, probes);
+    let mut notched = false;
     for (tried, ((lone_via, charge_stacked), (own_pins, pins_right), rip_all)) in variants.into_iter().enumerate() {
         let mut grid = route::Grid::new(t, &drawn);
         let (universe, allowed) = shared.get_or_insert_with(|| {
@@ -166,6 +171,7 @@ fn finish(
         grid.own_pins = own_pins;
         grid.pins_right = pins_right;
         grid.rip_all = rip_all;
+        grid.reprice_fills = reprice_fills;
         match grid.route_with(universe, allowed.clone(), &nets, options.passes, options.search) {
             Ok(routed) => {
                 let misses = grid.cuts.iter().filter(|c| c.room && c.cuts < 2).count();
@@ -181,6 +187,7 @@ fn finish(
                     (Some(a), Some(b)) => Some(a.min(b)),
                     (a, b) => a.or(b),
                 };
+                notched |= f.blocked.is_some();
                 failure = Some(f);
                 if tried == probes.len() - 1 && best.is_none() {
                     break;
@@ -191,7 +198,7 @@ fn finish(
     let Some((_, _, grid, routed)) = best else {
         let f = failure.expect("at least one charge");
         let error = cell.error(cell.line, format!("cannot route net {} within the template in at most {} passes: {}", f.net, options.passes, f.reason));
-        return Err(Unrouted { error, overlaps });
+        return Err(Unrouted { error, overlaps, notched: notched && !reprice_fills });
     };
     let mut cuts = drawn.cuts.clone();
     cuts.extend(grid.cuts.iter().cloned());

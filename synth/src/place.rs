@@ -21,11 +21,11 @@ pub const WIDEN_PLACES: usize = 8;
 
 /// Draws and routes placements until the narrowest that routes is found, keeping the one of that width with the
 /// fewest single cuts, or the first with none. Placements of one width are tried best first by the routing
-/// estimate. `draw` takes a placement, the empty columns added to it, and the
-/// heuristic's and the exhaustive search's best for the order report.
+/// estimate. `draw` takes a placement, the empty columns added to it, whether a fill kept out after negotiation is
+/// priced and negotiated again, and the heuristic's and the exhaustive search's best for the order report.
 pub fn sweep<F>(t: &Template, fingers: &[Finger], draw: F) -> Result<Cell>
 where
-    F: Fn(&Aligned, usize, &Aligned, Option<&Optimum>) -> std::result::Result<Cell, Unrouted>,
+    F: Fn(&Aligned, usize, bool, &Aligned, Option<&Optimum>) -> std::result::Result<Cell, Unrouted>,
 {
     let (heuristic, mut tries) = order::ranked(t, fingers, ORDERS_PER_ROW, PLACEMENT_TRIES);
     let best = optimum::optimum(t, fingers);
@@ -49,19 +49,23 @@ where
         }
         Err(unrouted) => {
             last = Some(unrouted.error);
-            Some(unrouted.overlaps.unwrap_or(usize::MAX))
+            Some((unrouted.overlaps.unwrap_or(usize::MAX), unrouted.notched))
         }
     };
+    let wider = |aligned: &Aligned, found: &Option<Cell>| found.as_ref().is_some_and(|f| aligned.sites() as i64 > f.sites || f.misses == 0);
 
     // the narrowest placement that routes, and among those of that width the first with no single cut or else
     // the one with fewest
     let mut routed = 0;
+    let mut notched: Vec<(usize, Aligned)> = Vec::new();
     for aligned in &tries {
-        if found.as_ref().is_some_and(|f| aligned.sites() as i64 > f.sites || f.misses == 0) || routed >= ROUTED_PLACEMENTS {
+        if wider(aligned, &found) || routed >= ROUTED_PLACEMENTS {
             break;
         }
-        if keep(draw(aligned, 0, &heuristic, best.as_ref()), &mut found).is_none() {
-            routed += 1;
+        match keep(draw(aligned, 0, false, &heuristic, best.as_ref()), &mut found) {
+            None => routed += 1,
+            Some((_, true)) => notched.push((0, aligned.clone())),
+            Some(_) => {}
         }
     }
 
@@ -88,15 +92,28 @@ where
         widened.sort_by_key(|aligned| aligned.sites());
         let mut ranked: Vec<(usize, Aligned)> = Vec::new();
         for aligned in widened {
-            if found.as_ref().is_some_and(|f| aligned.sites() as i64 > f.sites || f.misses == 0) {
+            if wider(&aligned, &found) {
                 break;
             }
-            if let Some(overlaps) = keep(draw(&aligned, step, &heuristic, best.as_ref()), &mut found) {
+            if let Some((overlaps, notch)) = keep(draw(&aligned, step, false, &heuristic, best.as_ref()), &mut found) {
+                if notch {
+                    notched.push((step, aligned.clone()));
+                }
                 ranked.push((overlaps, aligned));
             }
         }
         ranked.sort_by_key(|(overlaps, _)| *overlaps);
         nearest = ranked.into_iter().take(WIDEN_PLACEMENTS).map(|(_, aligned)| aligned).collect();
+    }
+
+    // placements that failed only on a fill kept out are negotiated again with the fill priced, narrowest first,
+    // once nothing has routed as it is, so that every cell that routes without it keeps its layout
+    notched.sort_by_key(|(_, aligned)| aligned.sites());
+    for (step, aligned) in notched {
+        if found.is_some() {
+            break;
+        }
+        keep(draw(&aligned, step, true, &heuristic, best.as_ref()), &mut found);
     }
     found.ok_or_else(|| {
         let last = last.expect("at least one placement");

@@ -301,3 +301,45 @@ fn crowded_pins_fail_naming_the_net_and_the_bounds() {
     let net = error.split("cannot route net ").nth(1).and_then(|rest| rest.split(' ').next()).unwrap();
     assert!(["A", "B", "C", "D", "E", "F", "G", "H", "J", "K", "L", "M"].contains(&net), "{error}");
 }
+
+/// Every pair of mcons of a written cell closer than the kit's ct.2 that do not coincide.
+fn mcon_faults(t: &Template, magic: &str) -> Vec<String> {
+    let vias = mag_rects(magic, &["viali"]);
+    let mut found = Vec::new();
+    for (a, first) in vias.iter().enumerate() {
+        for second in &vias[a + 1..] {
+            if first != second && first.too_close(second, t.rules["ct.2"].kit) {
+                found.push(format!("{first:?} and {second:?}"));
+            }
+        }
+    }
+    found
+}
+
+fn network(name: &str) -> String {
+    format!("{}/../tests/cases/networks/{name}.spice", env!("CARGO_MANIFEST_DIR"))
+}
+
+// every placement of this folded stack that routes without an overlap leaves a fill that another net keeps out,
+// so it routes only once such fills are priced and negotiated again
+#[test]
+fn kept_out_fills_are_negotiated_again() {
+    let t = template();
+    let cell = synthesise(Path::new(&network("stack_026")), &t).unwrap_or_else(|e| panic!("{e}"));
+    let mut found = outline_faults(&t, &cell.magic);
+    found.extend(mcon_faults(&t, &cell.magic));
+    assert!(found.is_empty(), "{found:?}");
+}
+
+// negotiated again with its fills priced, this gate was written first with two mcons of one inner net on
+// neighbouring columns of one track, 0.07 um apart (ct.2), and then with a met1 hole under 0.14 um2 (m1.7), both
+// reported by KLayout's deck
+#[test]
+fn mcons_of_one_net_keep_their_spacing() {
+    let t = template();
+    let cell = synthesise(Path::new(&network("ncl_065")), &t).unwrap_or_else(|e| panic!("{e}"));
+    let found = mcon_faults(&t, &cell.magic);
+    assert!(found.is_empty(), "{found:?}");
+    let holes: Vec<i128> = Outline::new(&mag_rects(&cell.magic, &["metal1", "viali"])).holes().into_iter().map(|(_, area)| area).collect();
+    assert!(holes.iter().all(|&area| area >= 140_000), "{holes:?}");
+}

@@ -43,7 +43,7 @@ impl Grid<'_> {
                     }
                     if let Some(other) = self.blocker(sa.layer, &bridge, &net) {
                         let reason = format!("{net} has a notch at ({:.3}, {:.3}) that {other} keeps from being filled", bridge.x0 as f64 / 1000.0, bridge.y0 as f64 / 1000.0);
-                        return Err(Failure { net, reason, overlaps: Some(0) });
+                        return Err(Failure { net, reason, overlaps: Some(0), blocked: Some((sa.layer, bridge, other)) });
                     }
                     added = Some(Shape { layer: sa.layer, rect: bridge, net: Some(net) });
                     break 'scan;
@@ -55,7 +55,27 @@ impl Grid<'_> {
             }
         }
         let net = self.shapes.last().and_then(|s| s.net.clone()).unwrap_or_default();
-        Err(Failure { net, reason: "notches still open after 64 fills".into(), overlaps: Some(0) })
+        Err(Failure { net, reason: "notches still open after 64 fills".into(), overlaps: Some(0), blocked: None })
+    }
+
+    /// Fails where two mcons of one net stand closer than ct.2 without coinciding, which the negotiation does not
+    /// see, since it prices only the items of other nets.
+    pub(super) fn check_vias(&self) -> Result<(), Failure> {
+        let Some(space) = self.space(Layer::Mcon) else { return Ok(()) };
+        let vias: Vec<&Shape> = self.shapes[self.fixed..].iter().filter(|s| s.layer == Layer::Mcon).collect();
+        for (a, first) in vias.iter().enumerate() {
+            for second in &vias[a + 1..] {
+                if first.net != second.net || first.rect == second.rect || !first.rect.too_close(&second.rect, space) {
+                    continue;
+                }
+                let net = first.net.clone().unwrap_or_default();
+                let at = |r: &Rect| format!("({:.3}, {:.3})", (r.x0 + r.x1) as f64 / 2000.0, (r.y0 + r.y1) as f64 / 2000.0);
+                let reason = format!("{net} has mcons at {} and {} closer than ct.2", at(&first.rect), at(&second.rect));
+                let place = first.rect.hull(&second.rect);
+                return Err(Failure { net: net.clone(), reason, overlaps: Some(0), blocked: Some((Layer::Mcon, place, net)) });
+            }
+        }
+        Ok(())
     }
 
     /// Where two shapes of one net meet edge to edge and the net's shapes cross that edge over less than the layer's
@@ -270,6 +290,74 @@ mod tests {
     fn a_wide_crossing_beside_the_junction_needs_no_fill() {
         let shapes = closed(vec![li("n", 5350, 1815, 5720, 1985), li("n", 5690, 1750, 5720, 1815), li("n", 5450, 1750, 5720, 1815)]);
         assert_eq!(shapes.len(), 3, "{shapes:?}");
+    }
+
+    #[test]
+    fn a_notch_kept_out_names_the_layer_the_place_and_the_net() {
+        let t = template();
+        let mut grid = Grid::new(&t, &layout::frame(&t, 12, false));
+        // n's two pads stand 130 nm apart, and m stands 189 nm above the gap, just under li.3, or 190 nm
+        let (gap, clear) = (li("m", 1200, 1359, 1370, 1529), li("m", 1200, 1360, 1370, 1530));
+        for (other, kept_out) in [(gap, true), (clear, false)] {
+            grid.shapes.truncate(grid.fixed);
+            grid.shapes.extend([li("n", 1000, 1000, 1170, 1170), li("n", 1300, 1000, 1470, 1170), other]);
+            match grid.close_notches() {
+                Err(failure) => {
+                    assert!(kept_out, "{}", failure.reason);
+                    assert_eq!(failure.net, "n");
+                    assert_eq!(failure.blocked, Some((Layer::Li, Rect::new(1170, 1000, 1300, 1170), "m".to_string())));
+                }
+                Ok(()) => assert!(!kept_out, "the notch was filled beside m"),
+            }
+        }
+    }
+
+    fn mcon(net: &str, x0: Nm, y0: Nm) -> Shape {
+        Shape { layer: Layer::Mcon, rect: Rect::new(x0, y0, x0 + 170, y0 + 170), net: Some(net.to_string()) }
+    }
+
+    // ct.2 is held at 200 nm
+    #[test]
+    fn mcons_of_one_net_keep_ct2_unless_they_coincide() {
+        let t = template();
+        let mut grid = Grid::new(&t, &layout::frame(&t, 12, false));
+        for (second, close) in [(mcon("n", 1369, 1000), true), (mcon("n", 1370, 1000), false), (mcon("n", 1000, 1000), false), (mcon("m", 1369, 1000), false)] {
+            grid.shapes.truncate(grid.fixed);
+            grid.shapes.extend([mcon("n", 1000, 1000), second]);
+            match grid.check_vias() {
+                Err(failure) => {
+                    assert!(close, "{}", failure.reason);
+                    assert_eq!(failure.net, "n");
+                    assert_eq!(failure.blocked, Some((Layer::Mcon, Rect::new(1000, 1000, 1539, 1170), "n".to_string())));
+                }
+                Ok(()) => assert!(!close, "two mcons of n 199 nm apart"),
+            }
+        }
+    }
+
+    fn m1(net: &str, x0: Nm, y0: Nm, x1: Nm, y1: Nm) -> Shape {
+        Shape { layer: Layer::Met1, rect: Rect::new(x0, y0, x1, y1), net: Some(net.to_string()) }
+    }
+
+    // a met1 ring round a hole 0.349 um by 0.4 um, under m1.7 of 0.14 um2, and one 0.35 um by 0.4 um
+    #[test]
+    fn a_met1_hole_under_the_least_area_is_filled() {
+        let t = template();
+        for (inner, filled) in [(349, true), (350, false)] {
+            let mut grid = Grid::new(&t, &layout::frame(&t, 12, false));
+            let (x0, y0) = (1000, 1000);
+            let (x1, y1) = (x0 + 140 + inner, y0 + 140 + 400);
+            grid.shapes.extend([
+                m1("n", x0, y0, x1 + 140, y0 + 140),
+                m1("n", x0, y1, x1 + 140, y1 + 140),
+                m1("n", x0, y0, x0 + 140, y1 + 140),
+                m1("n", x1, y0, x1 + 140, y1 + 140),
+            ]);
+            let fixed = grid.shapes.len();
+            grid.close_outlines().unwrap();
+            let added: Vec<Rect> = grid.shapes[fixed..].iter().map(|s| s.rect).collect();
+            assert_eq!(added.iter().any(|r| r.x0 == x0 + 140 && r.x1 == x1), filled, "{inner}: {added:?}");
+        }
     }
 
     #[test]

@@ -13,6 +13,7 @@ impl<'a> Grid<'a> {
             pins_right: false,
             own_pins: true,
             rip_all: false,
+            reprice_fills: false,
             keepouts: Vec::new(),
             stacked: Vec::new(),
         };

@@ -68,6 +68,8 @@ pub struct Grid<'a> {
     pub own_pins: bool,
     /// every net ripped up on every pass, rather than only those that overlap another
     pub rip_all: bool,
+    /// a fill kept out after negotiation is priced and negotiated again, rather than failing the variant
+    pub reprice_fills: bool,
     /// the access pads of the pins placed, which other nets' met1 keeps clear of after negotiation too
     keepouts: Vec<(Rect, String)>,
     /// by column and track, whether an mcon there would stack on a one-licon diffusion contact
@@ -87,6 +89,14 @@ pub struct Failure {
     pub reason: String,
     /// the fewest overlapping items of any pass where the negotiation ran out, or None where a net found no path
     pub overlaps: Option<usize>,
+    /// where a fill after negotiation was kept out: the layer, the place and the net that holds it
+    pub blocked: Option<(Layer, Rect, String)>,
+}
+
+impl Failure {
+    fn after(self, passes: usize) -> Failure {
+        Failure { reason: format!("{}, still after {passes} passes", self.reason), ..self }
+    }
 }
 
 const LI_STEP: u32 = 24;
@@ -100,6 +110,8 @@ const SHARING: u32 = 60;
 const MOST_PRESENT: u32 = 2_000;
 /// passes without fewer overlaps after which a negotiation is given up
 pub const STALL: usize = 20;
+/// past overlaps charged to each item beside a fill that another net keeps out
+const NOTCH_PRICE: u32 = 2;
 
 /// Every grid item of a cell of some width, with the items each one clashes with. It depends on the width alone,
 /// so one serves every placement and routing variant of that width.

@@ -22,7 +22,7 @@ impl Grid<'_> {
         self.keepouts.clear();
         if passes == 0 {
             let net = nets.first().map(|n| n.0.clone()).unwrap_or_default();
-            return Err(Failure { reason: format!("{net} is not routed after 0 passes, since none is allowed"), net, overlaps: None });
+            return Err(Failure { reason: format!("{net} is not routed after 0 passes, since none is allowed"), net, overlaps: None, blocked: None });
         }
         // a terminal with one usable node will hold that node whatever happens, so no other net may come near it
         let mut held = Vec::new();
@@ -56,6 +56,7 @@ impl Grid<'_> {
         let mut fewest = (usize::MAX, 0);
         // after the first pass only the nets that overlap another are ripped up, unless the variant asks for all
         let mut reroute = vec![true; nets.len()];
+        let mut last_notch: Option<Failure> = None;
         for pass in 1..=passes {
             for (n, (net, groups, pin)) in nets.iter().enumerate() {
                 if !reroute[n] {
@@ -64,7 +65,7 @@ impl Grid<'_> {
                 state.release(universe, n);
                 let (items, pin_rect) = self
                     .route_net(universe, &state, &allowed[n], n, groups, *pin, how)
-                    .map_err(|reason| Failure { net: net.clone(), reason, overlaps: None })?;
+                    .map_err(|reason| Failure { net: net.clone(), reason, overlaps: None, blocked: None })?;
                 state.take(universe, n, &items);
                 state.routes[n] = items;
                 state.pins[n] = pin_rect;
@@ -91,11 +92,48 @@ impl Grid<'_> {
                 for (net, _, pin) in nets {
                     self.double_net(net, *pin);
                 }
-                self.close_notches()?;
-                self.close_outlines()?;
-                let pins = nets.iter().zip(&state.pins).filter_map(|((net, _, _), pin)| pin.map(|r| (net.clone(), r))).collect();
-                let cost = state.routes.iter().flatten().map(|&item| base_cost(universe.items[item])).sum();
-                return Ok(Routed { pins, passes: pass, cost });
+                let failure = match self.check_vias().and_then(|_| self.close_notches()).and_then(|_| self.close_outlines()) {
+                    Ok(_) => {
+                        let pins = nets.iter().zip(&state.pins).filter_map(|((net, _, _), pin)| pin.map(|r| (net.clone(), r))).collect();
+                        let cost = state.routes.iter().flatten().map(|&item| base_cost(universe.items[item])).sum();
+                        return Ok(Routed { pins, passes: pass, cost });
+                    }
+                    Err(failure) => failure,
+                };
+
+                // a fill that another net keeps out, or two mcons of one net too close, is priced as an overlap of
+                // the items beside it and both nets are routed again, since the negotiation sees other nets only
+                let Some((layer, place, other)) = failure.blocked.clone().filter(|_| self.reprice_fills) else { return Err(failure) };
+                if pass == passes {
+                    return Err(failure.after(pass));
+                }
+                self.shapes.truncate(self.fixed);
+                self.cuts.clear();
+                self.keepouts.clear();
+                let reach = self.space(layer).unwrap_or(0) + self.t.track_pitch;
+                let mut priced = 0;
+                for (n, (net, _, _)) in nets.iter().enumerate() {
+                    if *net != failure.net && *net != other {
+                        continue;
+                    }
+                    let beside: Vec<usize> = state.routes[n]
+                        .iter()
+                        .copied()
+                        .filter(|&item| self.shapes_of(universe.items[item]).iter().any(|(l, rect)| *l == layer && rect.too_close(&place, reach)))
+                        .collect();
+                    priced += beside.len();
+                    for item in beside {
+                        state.history[item] += NOTCH_PRICE;
+                    }
+                    clashes.insert(n, 1);
+                }
+                // where only the drawn shapes and the supplies stand beside the place, routing again cannot move it
+                if priced == 0 {
+                    return Err(failure);
+                }
+                last_notch = Some(failure);
+            } else {
+                last_notch = None;
             }
             reroute = (0..nets.len()).map(|n| self.rip_all || clashes.contains_key(&n)).collect();
             let (&n, _) = clashes.iter().max_by_key(|(&n, &c)| (c, std::cmp::Reverse(n))).unwrap();
@@ -107,10 +145,16 @@ impl Grid<'_> {
             if overlaps < fewest.0 {
                 fewest = (overlaps, pass);
             } else if pass - fewest.1 >= STALL {
-                return Err(Failure { net: worst.clone(), reason: format!("{worst} still overlaps another net after {pass} passes, the last {STALL} without fewer overlaps"), overlaps: Some(fewest.0) });
+                if let Some(failure) = last_notch {
+                    return Err(failure.after(pass));
+                }
+                return Err(Failure { net: worst.clone(), reason: format!("{worst} still overlaps another net after {pass} passes, the last {STALL} without fewer overlaps"), overlaps: Some(fewest.0), blocked: None });
             }
         }
-        Err(Failure { net: worst.clone(), reason: format!("{worst} still overlaps another net after {passes} passes"), overlaps: Some(fewest.0) })
+        if let Some(failure) = last_notch {
+            return Err(failure.after(passes));
+        }
+        Err(Failure { net: worst.clone(), reason: format!("{worst} still overlaps another net after {passes} passes"), overlaps: Some(fewest.0), blocked: None })
     }
 
     pub(super) fn route_net(

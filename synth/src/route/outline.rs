@@ -92,6 +92,40 @@ impl Outline {
         edges
     }
 
+    /// The empty places that the union encloses, each as its cells and its area.
+    pub fn holes(&self) -> Vec<(Vec<Rect>, i128)> {
+        if self.xs.len() < 2 || self.ys.len() < 2 {
+            return Vec::new();
+        }
+        let (nx, ny) = (self.xs.len() - 1, self.ys.len() - 1);
+        let mut seen = vec![false; nx * ny];
+        let mut out = Vec::new();
+        for start in 0..nx * ny {
+            if seen[start] || self.filled[start] {
+                continue;
+            }
+            let (mut cells, mut open, mut stack) = (Vec::new(), false, vec![start]);
+            seen[start] = true;
+            while let Some(cell) = stack.pop() {
+                let (ix, iy) = (cell % nx, cell / nx);
+                cells.push(Rect::new(self.xs[ix], self.ys[iy], self.xs[ix + 1], self.ys[iy + 1]));
+                open |= ix == 0 || iy == 0 || ix == nx - 1 || iy == ny - 1;
+                let next = [(ix > 0).then(|| cell - 1), (ix + 1 < nx).then(|| cell + 1), (iy > 0).then(|| cell - nx), (iy + 1 < ny).then(|| cell + nx)];
+                for n in next.into_iter().flatten() {
+                    if !seen[n] && !self.filled[n] {
+                        seen[n] = true;
+                        stack.push(n);
+                    }
+                }
+            }
+            if !open {
+                let area = cells.iter().map(|r| i128::from(r.width()) * i128::from(r.height())).sum();
+                out.push((cells, area));
+            }
+        }
+        out
+    }
+
     /// Whether the union covers all of a rectangle (`all`) or none of it. A rectangle of no width or height is
     /// judged by the two strips of 1 nm on either side of it.
     fn covers(&self, rect: &Rect, all: bool) -> bool {
@@ -216,6 +250,15 @@ impl Grid<'_> {
         nets.dedup();
         let mut added = 0;
         for (layer, net) in nets {
+            // a hole in met1 under the kit's m1.7 is filled, since only the net itself stands round it
+            if layer == Layer::Met1 {
+                let rects: Vec<Rect> = self.shapes.iter().filter(|s| s.layer == layer && s.net.as_deref() == Some(net.as_str())).map(|s| s.rect).collect();
+                for (cells, area) in Outline::new(&rects).holes() {
+                    if area < MET1_HOLE {
+                        self.shapes.extend(cells.into_iter().map(|rect| Shape { layer, rect, net: Some(net.clone()) }));
+                    }
+                }
+            }
             while let Some(fill) = self.outline_fill(layer, &net) {
                 match fill {
                     Ok(rect) if added < OUTLINE_FILLS => {
@@ -224,16 +267,16 @@ impl Grid<'_> {
                     }
                     Ok(_) => {
                         let reason = format!("{net} still has a neck or notch on {layer:?} after {OUTLINE_FILLS} fills");
-                        return Err(Failure { net, reason, overlaps: Some(0) });
+                        return Err(Failure { net, reason, overlaps: Some(0), blocked: None });
                     }
                     Err((place, other)) => {
-                        let what = if other.is_empty() { "a cut".to_string() } else { other };
+                        let what = if other.is_empty() { "a cut".to_string() } else { other.clone() };
                         let reason = format!(
                             "{net} has a neck or notch on {layer:?} at ({:.3}, {:.3}) that {what} keeps from being filled",
                             place.x0 as f64 / 1000.0,
                             place.y0 as f64 / 1000.0
                         );
-                        return Err(Failure { net, reason, overlaps: Some(0) });
+                        return Err(Failure { net, reason, overlaps: Some(0), blocked: Some((layer, place, other)) });
                     }
                 }
             }
@@ -244,6 +287,8 @@ impl Grid<'_> {
 
 /// Fills that the outline check may add to one cell
 pub const OUTLINE_FILLS: usize = 64;
+/// the kit's m1.7, the least area of a hole in met1, in square nm
+const MET1_HOLE: i128 = 140_000;
 
 #[cfg(test)]
 mod tests {
