@@ -130,11 +130,11 @@ HOME, pinned to two cores (`taskset -c 6,7`) of the development machine while ot
 | the same by lost room and by diffusion breaks | 206 of 207 (99.5%) and 207 of 207 (100.0%) | as above |
 | drawn spots under a relaxed value, thirteen cells | 38, each in the cell's yield report | `make relaxed` in the CI run of commit e109500 |
 | signal pins with two access points apart, every cell and orientation | 36 of 36 pins of thirteen cells in all four orientations | `make pins` in the CI run of commit e109500 |
-| routing study, the 200 generated networks | 198 of 200, 99.0% (bound 98%); median 0.51 s, longest 16.6 s (net_147), three at once on a loaded machine | `make routing` with the study of commit 4512aaa on the router of commit 759338a, before the estimate and outline of commit 6146c94 |
-| routing study, 117 NCL threshold gates of 16 to 32 devices | 30 of 117, 25.6% (bound 95%); median 64.6 s, longest 172.6 s (ncl_070) | as above |
-| routing study, 48 folded stacks | 35 of 48, 72.9% (bound 95%); median 4.0 s, longest 94.1 s (stack_044) | as above |
-| routing study, networks written that pass drc, lvs and lef | 256 of 263, 97.3% (bound 99%): m1.1 in net_060, net_112, net_168 and net_193, ct.2 in net_056, ncl_067 and stack_001 | as above |
-| the same families with the router that prices kept-out fills (commit 2427b87) | NCL 45 of 117, 38.5% (16 devices 9 of 9, 20 devices 17 of 18, 24 devices 17 of 36, 26 to 32 devices 2 of 54); folded stacks 38 of 48, 79.2%; the 200 networks 198 of 200. Median and longest time, three at once: NCL 29.8 s and 61.1 s, stacks 3.0 s and 38.7 s, the 200 networks 0.5 s and 18.1 s. The twelve networks that newly route and the seven that failed a check above pass drc, lvs and lef. Every bound but the 200 networks' is a row of `signoff/pending` | each network through `artworksynth` alone, three at once, and `artworksynth study routing --checks` over those nineteen, on that router before it was committed; the whole study was not run again |
+| routing study, the 200 generated networks | 198 of 200, 99.0% (bound 98%); median 0.52 s, longest 17.6 s (net_117) | `make routing WORKERS=7` at commit 4dadd53, seven networks at once |
+| routing study, 117 NCL threshold gates of 16 to 32 devices | 45 of 117, 38.4% (bound 95%), a row of `signoff/pending`; none of 26 devices or more routes but two of 28; median 29.6 s, longest 62.8 s (ncl_107), a row of `signoff/pending` | as above |
+| routing study, 48 folded stacks | 38 of 48, 79.1% (bound 95%), a row of `signoff/pending`; median 3.2 s, longest 34.3 s (stack_002) | as above |
+| routing study, networks written that pass drc, lvs and lef | 281 of 281 (bound 99%) | as above |
+| the same study on the router of commit 759338a, before the estimate, the outline check and the retry of commits 6146c94 and 2427b87 | NCL 30 of 117, stacks 35 of 48, the 200 networks 198; 256 of 263 written passed drc, lvs and lef, with m1.1 in four networks and ct.2 in three | `make routing` with the study of commit 4512aaa, three at once |
 | the 20 networks of `signoff/networks.toml` | drc, abutment, lvs and lef pass | `make networks` in the CI run of commit e109500 |
 | the folded AND and the folded NOR4 of `tests/cases/router` | both written and clean in drc, lvs and lef with the outline check of commit 6146c94; the AND left a met1 sliver (m1.1) before it | `cargo test --release --locked --test router` |
 | planted faults caught | 15 of 15 written: `th22n_swap_a_rst`, `drop_second_contact`, `diff_end_at_kit_minimum`, `merge_across_break`, `narrow_break`, `remove_hold_network` and `remove_hold_network_th33` each against the disturbance and the retention rows, `slice_sum_swapped`, `slice_th22n_hold_removed`, `adder4_cin_t_open`, `adder4_xnor`, `adder4_self_gated`, `serial_carry_null` | `signoff run signoff/ncl.toml` in the CI run of commit e109500 |
