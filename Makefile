@@ -11,7 +11,7 @@ LIBS := lib/ncl_tt_025C_1v80.lib lib/ncl_ss_100C_1v60.lib
 MODELS := $(filter-out cells/ncl_tap_1.v cells/ncl_fill_1.v,$(CELLS:%=cells/%.v))
 WORKERS ?= $(shell nproc)
 
-.PHONY: all cells narrow lef check test taps relaxed deck contacts ordering pins signoff bench clean extract characterise liberty models hand datasheets kit block block-synth adder4-netlist slice icarus
+.PHONY: all cells narrow lef check test taps relaxed deck contacts ordering pins signoff bench clean extract characterise liberty models hand datasheets kit block block-synth adder4-netlist slice icarus routing networks block-second block-devices hold udp slice-bench slice-hand tie-fill cell-count
 
 all: cells
 
@@ -101,8 +101,6 @@ networks: $(SYNTH)
 		| magic -dnull -noconsole -rcfile $(MAGICRC) > magic_gds.log 2>&1 || (cat magic_gds.log; exit 1)
 	@for cell in $(NETWORKS) ncl_tap_1; do test -s build/networks/gds/$$cell.gds || { echo "Magic wrote no build/networks/gds/$$cell.gds"; exit 1; }; done
 	signoff run signoff/networks.toml --only drc,abutment,lvs,lef
-
-.PHONY: routing networks
 
 # OpenROAD pin access of every cell in every orientation, with two access points apart on each signal pin
 pins: cells
@@ -204,21 +202,15 @@ block-second:
 block-devices:
 	$(PYTHON) scripts/block_second.py devices --def $(BLOCK)/6_final.def --schematics cells --report build/signoff/ncl/report.json --odb $(BLOCK)/6_final.odb
 
-.PHONY: block-second block-devices
-
 # the state-holding bench's figures of the last signoff run beside each hold state's static trip, and its drift on
 # ncl_th22_1 without the hold network beside leakage over capacitance
 hold: extract
 	$(PYTHON) tests/test_hold_second.py
 	$(PYTHON) scripts/hold_second.py --workers 2
 
-.PHONY: hold
-
 # every model in cells/ against its cell's logic in cells/library.toml, in Icarus, for every input vector and held value
 udp:
 	$(PYTHON) tests/test_udp.py
-
-.PHONY: udp
 
 # the slice's wavefront bench: the tests of its judge and of its hand sum, and after signoff the hand sum of the
 # Liberty arcs beside the DATA cycle that the bench printed at tt_025C_1v80
@@ -230,22 +222,16 @@ slice-bench:
 slice-hand:
 	$(PYTHON) scripts/slice_hand.py --lib lib/ncl_tt_025C_1v80.lib --figures $(SLICE_FIGURES)
 
-.PHONY: slice-bench slice-hand
-
 # the tie bench's judge, and the fill's wells and implants beside a logic cell's
 tie-fill: cells
 	$(PYTHON) tests/test_tie_judge.py
 	$(PYTHON) tests/test_fill_cover.py
 	$(PYTHON) scripts/fill_cover.py --gds build/gds/ncl_fill_1.gds --lef lef/ncl_fill_1.lef --beside-gds build/gds/ncl_inv_1.gds --beside-lef lef/ncl_inv_1.lef
 
-.PHONY: tie-fill
-
 # every library cell in the block's synthesised netlist and in its final DEF, taps and fills in the DEF alone
 cell-count:
 	$(PYTHON) tests/test_cell_count.py
 	$(PYTHON) scripts/cell_count.py --netlist $(BLOCK)/1_synth.v --def $(BLOCK)/6_final.def $(foreach cell,$(filter ncl_tap_1 ncl_fill_1,$(CELLS)),--physical $(cell)) $(CELLS)
-
-.PHONY: cell-count
 
 check:
 	@for step in cells test udp taps tie-fill relaxed pins contacts ordering networks characterise models hand kit adder4-netlist block cell-count block-second slice slice-bench icarus signoff slice-hand hold block-devices; do \
