@@ -11,7 +11,7 @@ LIBS := lib/ncl_tt_025C_1v80.lib lib/ncl_ss_100C_1v60.lib
 MODELS := $(filter-out cells/ncl_tap_1.v cells/ncl_fill_1.v,$(CELLS:%=cells/%.v))
 WORKERS ?= $(shell nproc)
 
-.PHONY: all cells narrow lef check test taps relaxed deck contacts ordering pins signoff bench clean extract characterise liberty models hand datasheets kit block block-synth adder4-netlist slice icarus routing networks block-second block-devices hold udp slice-bench slice-hand tie-fill cell-count
+.PHONY: all cells narrow lef check test taps relaxed deck contacts ordering pins signoff bench clean extract characterise fine-step liberty models hand datasheets kit block block-synth adder4-netlist slice icarus routing networks block-second block-devices hold udp slice-bench slice-hand tie-fill cell-count
 
 all: cells
 
@@ -116,6 +116,11 @@ extract: cells
 CHARACTERISE_RUN = $(CHARACTERISE) --corners signoff/ncl.limits.toml --cells cells/library.toml $(CELLS:%=--cell %) --netlists build/extracted --lef build/lef --run build/characterise --out build/lib --workers $(WORKERS)
 characterise: $(CHARACTERISE) extract
 	$(CHARACTERISE_RUN) --grids lib
+
+# entries of the committed Liberty files simulated again at a fixed fine step (tests/cases/fine_step/library.toml)
+fine-step: $(CHARACTERISE) extract
+	rm -rf build/fine_step
+	$(CHARACTERISE) fine-step --entries tests/cases/fine_step/library.toml --corners signoff/ncl.limits.toml --cells cells/library.toml --netlists build/extracted --lib lib --run build/fine_step
 
 # searches every cell's index grid afresh, then renews the committed Liberty files and the specify blocks taken from
 # the typical one
@@ -234,7 +239,7 @@ cell-count:
 	$(PYTHON) scripts/cell_count.py --netlist $(BLOCK)/1_synth.v --def $(BLOCK)/6_final.def $(foreach cell,$(filter ncl_tap_1 ncl_fill_1,$(CELLS)),--physical $(cell)) $(CELLS)
 
 check:
-	@for step in cells test udp taps tie-fill relaxed pins contacts ordering networks characterise models hand kit adder4-netlist block cell-count block-second slice slice-bench icarus signoff slice-hand hold block-devices; do \
+	@for step in cells test udp taps tie-fill relaxed pins contacts ordering networks characterise fine-step models hand kit adder4-netlist block cell-count block-second slice slice-bench icarus signoff slice-hand hold block-devices; do \
 		start=$$(date +%s); \
 		$(MAKE) --no-print-directory $$step || exit 1; \
 		echo "step $$step took $$(( $$(date +%s) - start )) s"; \

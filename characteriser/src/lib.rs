@@ -2,6 +2,7 @@ pub mod cells;
 pub mod characterise;
 pub mod corner;
 pub mod expr;
+pub mod finestep;
 pub mod grid;
 pub mod liberty;
 pub mod libread;

@@ -5,7 +5,8 @@ use std::process::ExitCode;
 const USAGE: &str = "usage:
   characterise --corners FILE --cells FILE --netlists DIR --lef DIR --run DIR --out DIR [--workers N] [--corner NAME]...
                [--cell NAME]... [--grids DIR]
-  characterise specify --lib FILE FILE.v...";
+  characterise specify --lib FILE FILE.v...
+  characterise fine-step --entries FILE --corners FILE --cells FILE --netlists DIR --lib DIR --run DIR";
 
 fn value(args: &mut impl Iterator<Item = String>, flag: &str) -> Result<String, String> {
     args.next().ok_or_else(|| format!("{flag} needs a value\n{USAGE}"))
@@ -26,6 +27,24 @@ fn specify(mut args: impl Iterator<Item = String>) -> Result<(), String> {
         return Err(format!("no Verilog file given\n{USAGE}"));
     }
     characteriser::specify::write_specify(&lib, &files)
+}
+
+// Ok(false) where an entry lies outside its allowance
+fn fine_step(mut args: impl Iterator<Item = String>) -> Result<bool, String> {
+    let mut slots: [(&str, Option<PathBuf>); 6] = [("--entries", None), ("--corners", None), ("--cells", None), ("--netlists", None), ("--lib", None), ("--run", None)];
+    while let Some(arg) = args.next() {
+        let Some(slot) = slots.iter_mut().find(|(flag, _)| *flag == arg) else {
+            return Err(format!("unknown argument {arg}\n{USAGE}"));
+        };
+        slot.1 = Some(value(&mut args, &arg)?.into());
+    }
+    let mut given = Vec::new();
+    for (flag, slot) in slots {
+        given.push(slot.ok_or_else(|| format!("{flag} is needed\n{USAGE}"))?);
+    }
+    let [entries, corners, cells, netlists, lib, run]: [PathBuf; 6] = given.try_into().unwrap();
+    let judged = characteriser::finestep::check(&characteriser::finestep::Options { entries, corners, cells, netlists, lib, run })?;
+    Ok(judged.iter().all(|(_, figures)| figures.holds()))
 }
 
 fn characterise(mut args: impl Iterator<Item = String>) -> Result<(), String> {
@@ -70,14 +89,20 @@ fn characterise(mut args: impl Iterator<Item = String>) -> Result<(), String> {
 
 fn main() -> ExitCode {
     let mut args = std::env::args().skip(1).peekable();
-    let result = if args.peek().map(|arg| arg.as_str()) == Some("specify") {
-        args.next();
-        specify(args)
-    } else {
-        characterise(args)
+    let result = match args.peek().map(|arg| arg.as_str()) {
+        Some("specify") => {
+            args.next();
+            specify(args).map(|()| true)
+        }
+        Some("fine-step") => {
+            args.next();
+            fine_step(args)
+        }
+        _ => characterise(args).map(|()| true),
     };
     match result {
-        Ok(()) => ExitCode::SUCCESS,
+        Ok(true) => ExitCode::SUCCESS,
+        Ok(false) => ExitCode::FAILURE,
         Err(error) => {
             eprintln!("characterise: {error}");
             ExitCode::FAILURE

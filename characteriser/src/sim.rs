@@ -48,6 +48,10 @@ pub struct Results {
 pub struct Deck {
     pub text: String,
     pub jobs: Vec<Job>,
+    // the circuit before .control
+    pub head: String,
+    // the largest step of each arc job, where it is less than a share of the run; None for the share alone
+    pub steps: Vec<Option<f64>>,
 }
 
 fn spice_name(name: &str) -> String {
@@ -62,13 +66,52 @@ fn level(value: bool, vdd: f64) -> f64 {
     }
 }
 
+fn output_of(cell: &Cell) -> Result<&str, String> {
+    match (cell.output.as_deref(), cell.constants().is_empty()) {
+        (Some(output), _) => Ok(output),
+        (None, false) => Ok(""),
+        (None, true) => Err(format!("{} has no output to characterise", cell.name)),
+    }
+}
+
+// every arc at every point, then the leakage of every stable state, each arc's largest step a share of its run
 pub fn deck(cell: &Cell, corner: &Corner, netlist: &Path, ports: &[String], grid: &Grid, points: &[(usize, usize)], arcs: &[Arc], states: &[State]) -> Result<Deck, String> {
+    let mut jobs = Vec::new();
+    for index in 0..arcs.len() {
+        for &(slew, load) in points {
+            jobs.push(Job::Arc { arc: index, slew, load });
+        }
+    }
+    for state in 0..states.len() {
+        jobs.push(Job::Leakage { state });
+    }
+    let steps = vec![None; jobs.len()];
+    let head = head(cell, corner, netlist, ports)?;
+    deck_of(head, cell, corner, grid, arcs, states, jobs, steps)
+}
+
+// the given arc jobs with a largest step of at most `step` seconds each
+pub fn fixed_step(cell: &Cell, corner: &Corner, netlist: &Path, ports: &[String], grid: &Grid, arcs: &[Arc], states: &[State], jobs: Vec<Job>, step: f64) -> Result<Deck, String> {
+    let steps = vec![Some(step); jobs.len()];
+    let head = head(cell, corner, netlist, ports)?;
+    deck_of(head, cell, corner, grid, arcs, states, jobs, steps)
+}
+
+// seconds: the input ramp from rail to rail and the end of the transient of an arc at a grid point
+fn ramp_and_stop(grid: &Grid, slew: usize, load: usize) -> (f64, f64) {
+    let ramp = grid.slews[slew] * 1e-9 * RAMP_PER_SLEW;
+    let load = grid.loads[load] * 1e-12;
+    (ramp, ARC_START + ramp + TAIL + TAIL_PER_PF * load * 1e12)
+}
+
+pub fn largest_step(stop: f64, bound: Option<f64>) -> f64 {
+    let share = stop / STEPS_LEAST;
+    bound.map_or(share, |bound| bound.min(share))
+}
+
+fn head(cell: &Cell, corner: &Corner, netlist: &Path, ports: &[String]) -> Result<String, String> {
     let constants = cell.constants();
-    let output = match (cell.output.as_deref(), constants.is_empty()) {
-        (Some(output), _) => output,
-        (None, false) => "",
-        (None, true) => return Err(format!("{} has no output to characterise", cell.name)),
-    };
+    let output = output_of(cell)?;
     let vdd = corner.vdd;
     let mut text = String::new();
     writeln!(text, "* characterisation of {} at {}", cell.name, corner.name).unwrap();
@@ -107,23 +150,20 @@ pub fn deck(cell: &Cell, corner: &Corner, netlist: &Path, ports: &[String], grid
     }
     // a tight truncation tolerance keeps steps short on edges and long elsewhere
     writeln!(text, ".option method=gear trtol=1").unwrap();
+    Ok(text)
+}
+
+fn deck_of(head: String, cell: &Cell, corner: &Corner, grid: &Grid, arcs: &[Arc], states: &[State], jobs: Vec<Job>, steps: Vec<Option<f64>>) -> Result<Deck, String> {
+    let constants = cell.constants();
+    let output = spice_name(output_of(cell)?);
+    let vdd = corner.vdd;
+    let mut text = head.clone();
     writeln!(text, ".control").unwrap();
-
-    let mut jobs = Vec::new();
-    for index in 0..arcs.len() {
-        for &(slew, load) in points {
-            jobs.push(Job::Arc { arc: index, slew, load });
-        }
-    }
-    for state in 0..states.len() {
-        jobs.push(Job::Leakage { state });
-    }
-
-    for (number, job) in jobs.iter().enumerate() {
+    for (number, (job, bound)) in jobs.iter().zip(&steps).enumerate() {
         match job {
             Job::Arc { arc, slew, load } => {
                 let arc = &arcs[*arc];
-                let ramp = grid.slews[*slew] * 1e-9 * RAMP_PER_SLEW;
+                let (ramp, stop) = ramp_and_stop(grid, *slew, *load);
                 let load = grid.loads[*load] * 1e-12;
                 let force = cell.force(&arc.before)?;
                 writeln!(text, "alterparam ramp={ramp:e}\nalterparam cl={load:e}\nalterparam held={}", level(arc.before.output, vdd)).unwrap();
@@ -133,13 +173,13 @@ pub fn deck(cell: &Cell, corner: &Corner, netlist: &Path, ports: &[String], grid
                     let after = if pin == arc.pin { !before } else { before };
                     writeln!(text, "alterparam f_{name}={}\nalterparam b_{name}={}\nalterparam a_{name}={}", level(force[pin], vdd), level(before, vdd), level(after, vdd)).unwrap();
                 }
-                let stop = ARC_START + ramp + TAIL + TAIL_PER_PF * load * 1e12;
+                let largest = largest_step(stop, *bound);
                 let step = (ramp / 20.0).clamp(1e-12, 10e-12);
                 let pin = spice_name(&cell.inputs[arc.pin]);
                 let input_edge = if arc.input_rise { "rise" } else { "fall" };
                 let output_edge = if arc.output_rise { "rise" } else { "fall" };
                 let (first, second) = if arc.output_rise { (0.2, 0.8) } else { (0.8, 0.2) };
-                writeln!(text, "reset\ntran {step:e} {stop:e} 0 {:e}", stop / STEPS_LEAST).unwrap();
+                writeln!(text, "reset\ntran {step:e} {stop:e} 0 {largest:e}").unwrap();
                 writeln!(text, "meas tran m_delay trig v({pin}) val={} {input_edge}=1 td={ARC_START:e} targ v({output}) val={} {output_edge}=1 td={ARC_START:e}", vdd / 2.0, vdd / 2.0).unwrap();
                 writeln!(text, "meas tran m_transition trig v({output}) val={} {output_edge}=1 td={ARC_START:e} targ v({output}) val={} {output_edge}=1 td={ARC_START:e}", first * vdd, second * vdd).unwrap();
                 writeln!(text, "meas tran m_vpwr integ i(vvpwr) from={ARC_START:e} to={stop:e}").unwrap();
@@ -182,7 +222,7 @@ pub fn deck(cell: &Cell, corner: &Corner, netlist: &Path, ports: &[String], grid
         }
     }
     writeln!(text, "quit\n.endc\n.end").unwrap();
-    Ok(Deck { text, jobs })
+    Ok(Deck { text, jobs, head, steps })
 }
 
 fn settled(value: f64, high: bool, vdd: f64) -> bool {

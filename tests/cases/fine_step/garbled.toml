@@ -1,0 +1,5 @@
+largest_step_ps = 1
+
+[[entry]]
+corner = "typical"
+cell = "test_inv

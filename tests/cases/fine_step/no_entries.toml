@@ -1,0 +1,2 @@
+largest_step_ps = 1
+entry = []

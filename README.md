@@ -22,7 +22,7 @@ building anything when any other tool or kit file is missing, naming each one.
 | command | does |
 |---|---|
 | `make` | builds the synthesiser, synthesises every cell into `build/mag` and `build/lef`, and has Magic stream `build/gds` |
-| `make check` | the test command: unit, bad-input, router, study, characteriser and generator tests, the tap implant and tie checks, the relaxed-rule deck, the pin-access test, the contact and ordering studies, the sample of generated networks through signoff's layout checks, characterisation, the hand estimate, the kit comparison, the block and its Icarus bench, `signoff run signoff/ncl.toml`, and the second checks of the state-holding bench and the block |
+| `make check` | the test command: unit, bad-input, router, study, characteriser and generator tests, the tap implant and tie checks, the relaxed-rule deck, the pin-access test, the contact and ordering studies, the sample of generated networks through signoff's layout checks, characterisation, the Liberty entries simulated again at a fine step, the hand estimate, the kit comparison, the block and its Icarus bench, `signoff run signoff/ncl.toml`, and the second checks of the state-holding bench and the block |
 | `make lef` | renews the committed `lef/*.lef` from a fresh build (the sign-off compares them with the rebuilt copies) |
 | `make relaxed` | the relaxed-rule deck over every cell's GDS, after its own tests (`doc/relaxed_deck.rst`) |
 | `make pins` | OpenROAD's pin access on every cell in four orientations, written to `doc/studies/pins.rst` |
@@ -31,6 +31,7 @@ building anything when any other tool or kit file is missing, naming each one.
 | `make routing` | the routing study: the three families of `tests/cases/networks/families.toml` (the 200 generated networks, 117 NCL threshold gates and 48 folded stacks), each against its own bound, and every network that routes through signoff's drc, lvs and lef, written to `doc/studies/routing.rst` (not part of `make check`, since a failing network can take minutes) |
 | `make networks` | the 20 networks of `signoff/networks.toml` synthesised apart and run through `signoff run signoff/networks.toml --only drc,abutment,lvs,lef` |
 | `make characterise` | Liberty of both corners into `build/lib` at the index grids of the committed `lib/*.lib`, one ngspice process for each cell and corner (`WORKERS=N`, `doc/characterisation.rst`) |
+| `make fine-step` | the Liberty entries of `tests/cases/fine_step/library.toml` simulated again at a fixed 0.25 ps largest step with the characteriser's stimulus, each within 5% or 2 ps of that figure (`doc/characterisation.rst`) |
 | `make liberty` | searches each cell's index grid afresh and renews the committed `lib/*.lib` and the specify blocks of `cells/*.v` |
 | `make tie-fill` | the tests of the tie bench's judge and of the fill check, and the fill's wells and implants beside ncl_inv_1's |
 | `make udp` | every model of `cells/` against its logic in `cells/library.toml` over every input vector and held value, in Icarus |
