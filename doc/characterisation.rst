@@ -15,10 +15,11 @@ files as they were.
    make characterise      # build/lib/ncl_*.lib at the committed index grids, WORKERS=N sets the pool
    make liberty           # searches the grids afresh and renews lib/ and the specify blocks of cells/*.v
 
-Each cell and corner is one ngspice process. Its deck includes the kit's models from ``libs.tech/combined`` once, in
-the order that signoff's own decks use, and its ``.control`` block steps through every sweep point with
-``alterparam`` and ``reset``. The processes run in a pool of a given count of workers, each with its own folder
-under ``build/characterise`` and one ngspice thread, longest deck first.
+Each cell and corner is one ngspice process, followed by a second one for the arcs that are run again at a finer
+step (Sweep points). Each deck includes the kit's models from ``libs.tech/combined`` once, in the order that
+signoff's own decks use, and its ``.control`` block steps through every sweep point with ``alterparam`` and
+``reset``. The cells and corners run in a pool of a given count of workers, each with its own folder under
+``build/characterise`` and one ngspice thread, longest deck first.
 
 Models
 ------
@@ -98,9 +99,17 @@ finds no crossing fails the run in the same way, as does any ngspice error line.
        ``cell_leakage_power`` is their mean
 
 The transient uses Gear integration with ``trtol=1`` and a largest step of one 300th of its length, so steps are
-short on edges and long where nothing moves. A one-off comparison of this setting on 12 points of ncl_th22_1 at
-tt_025C_1v80 with a fixed 0.2 ps step gave delays within 0.3% and transitions within 1.3%. That comparison was run
-by hand and is not part of the build.
+short on edges and long where nothing moves. The measures interpolate between steps, and under a slow input ramp
+at a small load the output edge can be only a few of these steps long. Every arc whose output transition is shorter
+than 20 largest steps is therefore run again in the second process, with its largest step at a 20th of the
+transition of the first run, and its figures replace those of the first run.
+
+``make fine-step`` simulates the 17 entries of ``tests/cases/fine_step/library.toml`` again with the same stimulus
+and measures at a fixed largest step of 0.25 ps, and fails where a committed Liberty entry lies outside the greater
+of 5% and 2 ps of that figure. The entries cover every logic cell, both corners, delays and transitions of both
+output edges, and the least and greatest slews and loads. In ``make fine-step`` on the Liberty files of this
+change, before commit, no entry was outside. The largest errors were 0.04% of a delay (0.40 ps, ncl_buf_2 falling
+at 0.364 pF at ss_100C_1v60) and 0.28% of a transition (0.10 ps, the first entry).
 
 Index grids
 -----------
@@ -190,11 +199,11 @@ entry is the one nearest 0.04 ns and 0.005 pF.
      - two 0.42 um pfets, 35.6 kohm, 5.07 fF
      - 0.65 um nfet, 4.6 kohm, 8.37 fF
      - 376
-     - 329
+     - 330
      - 0.88
 
-The figures are those of ``make hand`` run on the Liberty file and extracted netlist of commit 0ac8566, at
-0.02724 ns and 0.005289 pF. The fall is the slower edge because the set network lifts the inner node through two
+The figures are those of ``make hand`` on the Liberty files of this change, before commit, at 0.02724 ns and
+0.005289 pF. The fall is the slower edge because the set network lifts the inner node through two
 0.42 um pfets in series.
 
 Tests
@@ -212,6 +221,14 @@ from the file, a cell with no table, a missing file and a file of another corner
 exactly its points and the reference point, its tables are written on it with the capacitance of the reference
 point, a grid that holds the reference point adds none, and the search still sweeps all 121 candidate points. ``tests/test_th22_hand.py``
 checks the hand estimate's table lookup, its capacitances and its failures on missing or garbled inputs.
+
+The same tests run an arc again when its transition is 0.99 times 20 largest steps, with its largest step at a 20th
+of it, and not at 1.01 times, and they read the second run's log as the first. ``characteriser/tests/fine_step.rs``
+checks the allowance just inside and just outside 2 ps and 5% on either side, the three coarse-step ncl_th12_1
+transitions, the entry read at its index point from a Liberty file written for the test, and failures on an entry
+off the grid, a missing timing group or table, a missing or garbled entries file and a missing netlist. The
+greatest error is picked in either order, and the test inverter is simulated against entries far from its figures,
+which fail, and 4% above them, which hold.
 
 Verilog delays
 --------------

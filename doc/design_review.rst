@@ -342,3 +342,19 @@ case below was repaired.
      - a test of two networks under one name, and a sentence of each datasheet taken from the characteriser's model
        list
      - ``synth/tests/study_routing.rs`` and ``tests/test_datasheet.py``
+
+Cases filed against the library
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - id
+     - failing case
+     - fix
+     - covered by
+   * - F1
+     - Three ncl_th12_1 rise transitions at 0.5 fF missed 5% or 2 ps, read from few coarse steps.
+     - Short output edges run again at a 20th of their transition.
+     - ``make fine-step``

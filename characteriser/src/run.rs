@@ -62,7 +62,7 @@ pub fn characterise(options: &Options) -> Result<(), String> {
     order.sort_by_key(|&index| (std::cmp::Reverse(tasks[index].prepared.deck.jobs.len()), index));
     let queue = Arc::new(Mutex::new(order));
     let tasks = Arc::new(tasks);
-    let done: Arc<Mutex<BTreeMap<usize, Result<Characterised, String>>>> = Arc::new(Mutex::new(BTreeMap::new()));
+    let done: Arc<Mutex<BTreeMap<usize, Result<(Characterised, usize), String>>>> = Arc::new(Mutex::new(BTreeMap::new()));
     let started = Instant::now();
     let total = tasks.len();
     let points: usize = tasks.iter().map(|task| task.prepared.deck.jobs.len()).sum();
@@ -70,7 +70,7 @@ pub fn characterise(options: &Options) -> Result<(), String> {
         Some(folder) => format!("at the grids of {}/ncl_*.lib", folder.display()),
         None => "with the search for bend points".to_string(),
     };
-    eprintln!("characterise: {total} ngspice processes, one for each cell and corner, {points} sweep points {grids}, on {workers} workers");
+    eprintln!("characterise: {total} cells and corners, each an ngspice process and a second for its short output edges, {points} sweep points {grids}, on {workers} workers");
 
     let mut handles = Vec::new();
     for worker in 0..workers.min(total.max(1)) {
@@ -94,7 +94,7 @@ pub fn characterise(options: &Options) -> Result<(), String> {
             let result = simulate(task, &folder, &stem);
             let mut done = done.lock().unwrap();
             let status = match &result {
-                Ok(figures) => format!("{} sweep points in {:.0} s", figures.runs, clock.elapsed().as_secs_f64()),
+                Ok((figures, refined)) => format!("{} sweep points, {refined} again at a finer step, in {:.0} s", figures.runs, clock.elapsed().as_secs_f64()),
                 Err(_) => "failed".to_string(),
             };
             eprintln!("characterise: [{}/{total}] {} at {}: {status} (worker {worker})", done.len() + 1, task.cell.name, task.corner.name);
@@ -108,9 +108,12 @@ pub fn characterise(options: &Options) -> Result<(), String> {
 
     let mut errors = Vec::new();
     let mut figures: BTreeMap<(String, String), Characterised> = BTreeMap::new();
+    let (mut processes, mut again) = (0, 0);
     for (index, result) in done {
         match result {
-            Ok(result) => {
+            Ok((result, refined)) => {
+                processes += if refined > 0 { 2 } else { 1 };
+                again += refined;
                 figures.insert((tasks[index].corner.name.clone(), tasks[index].cell.name.clone()), result);
             }
             Err(error) => errors.push(error),
@@ -139,13 +142,22 @@ pub fn characterise(options: &Options) -> Result<(), String> {
         std::fs::rename(&temporary, &path).map_err(|error| format!("{}: {error}", path.display()))?;
         eprintln!("characterise: wrote {}", path.display());
     }
-    eprintln!("characterise: {total} ngspice processes, {points} sweep points in {:.0} s", started.elapsed().as_secs_f64());
+    eprintln!("characterise: {processes} ngspice processes, {points} sweep points and {again} of them again at a finer step in {:.0} s", started.elapsed().as_secs_f64());
     Ok(())
 }
 
-fn simulate(task: &Task, folder: &Path, stem: &str) -> Result<Characterised, String> {
+// the sweep, then its short output edges again at a finer largest step; the count of those run again comes back
+fn simulate(task: &Task, folder: &Path, stem: &str) -> Result<(Characterised, usize), String> {
     let prepared = &task.prepared;
+    let (cell, corner, grid) = (&task.cell, &task.corner, &prepared.sweep.grid);
     let (log, log_path) = sim::run(&prepared.deck.text, folder, stem)?;
-    let results = sim::parse(&log, &log_path.display().to_string(), &task.cell, &task.corner, &prepared.sweep.grid, &prepared.arcs, &prepared.states, &prepared.deck.jobs)?;
-    characterise::assemble(&task.cell, &task.corner, prepared, &results)
+    let mut results = sim::parse(&log, &log_path.display().to_string(), cell, corner, grid, &prepared.arcs, &prepared.states, &prepared.deck.jobs)?;
+    let mut refined = 0;
+    if let Some(fine) = sim::refine(&prepared.deck, &results, cell, corner, grid, &prepared.arcs, &prepared.states)? {
+        let (log, log_path) = sim::run(&fine.text, folder, &format!("{stem}.fine"))?;
+        let again = sim::parse(&log, &log_path.display().to_string(), cell, corner, grid, &prepared.arcs, &prepared.states, &fine.jobs)?;
+        refined = again.arcs.len();
+        results.arcs.extend(again.arcs);
+    }
+    Ok((characterise::assemble(cell, corner, prepared, &results)?, refined))
 }

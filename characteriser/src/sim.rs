@@ -16,6 +16,9 @@ const TAIL_PER_PF: f64 = 100e-9;
 const RAMP_PER_SLEW: f64 = 1.0 / 0.6;
 // the least count of steps in a run, and where before its end the last levels are read
 const STEPS_LEAST: f64 = 300.0;
+// an arc whose output edge (20 to 80%) is shorter than this many of its run's largest steps is run again with the
+// largest step at that share of the edge, because the measures interpolate between steps
+pub const EDGE_STEPS: f64 = 20.0;
 const END_SHARE: f64 = 0.999;
 // levels before and after an arc must lie within this share of the rail
 const SETTLED_SHARE: f64 = 0.1;
@@ -48,7 +51,7 @@ pub struct Results {
 pub struct Deck {
     pub text: String,
     pub jobs: Vec<Job>,
-    // the circuit before .control
+    // the circuit before .control, which a second deck of the same cell and corner repeats
     pub head: String,
     // the largest step of each arc job, where it is less than a share of the run; None for the share alone
     pub steps: Vec<Option<f64>>,
@@ -88,6 +91,27 @@ pub fn deck(cell: &Cell, corner: &Corner, netlist: &Path, ports: &[String], grid
     let steps = vec![None; jobs.len()];
     let head = head(cell, corner, netlist, ports)?;
     deck_of(head, cell, corner, grid, arcs, states, jobs, steps)
+}
+
+// the arc jobs of a first deck whose output edge was shorter than EDGE_STEPS of its largest steps, each again with
+// its largest step at 1 / EDGE_STEPS of that edge; None where every edge had steps enough
+pub fn refine(first: &Deck, results: &Results, cell: &Cell, corner: &Corner, grid: &Grid, arcs: &[Arc], states: &[State]) -> Result<Option<Deck>, String> {
+    let mut jobs = Vec::new();
+    let mut steps = Vec::new();
+    for (job, step) in first.jobs.iter().zip(&first.steps) {
+        let Job::Arc { arc, slew, load } = job else { continue };
+        let figures = results.arcs.get(&(*arc, *slew, *load)).ok_or_else(|| format!("{} at {}: no first run of arc {arc} at point {slew},{load}", cell.name, corner.name))?;
+        let taken = largest_step(ramp_and_stop(grid, *slew, *load).1, *step);
+        let bound = figures.transition / EDGE_STEPS;
+        if bound < taken {
+            jobs.push(job.clone());
+            steps.push(Some(bound));
+        }
+    }
+    if jobs.is_empty() {
+        return Ok(None);
+    }
+    deck_of(first.head.clone(), cell, corner, grid, arcs, states, jobs, steps).map(Some)
 }
 
 // the given arc jobs with a largest step of at most `step` seconds each

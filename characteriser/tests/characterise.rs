@@ -275,3 +275,66 @@ fn a_tie_cell_is_written_with_its_functions_and_no_tables() {
         assert!(!text.contains(absent), "{absent} in\n{text}");
     }
 }
+
+fn inverter_deck() -> (Cell, sim::Deck) {
+    let cell = inverter();
+    let ports: Vec<String> = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"].iter().map(|port| port.to_string()).collect();
+    let deck = sim::deck(&cell, &typical(), &case("inv.spice"), &ports, &one_point(), &[(0, 0)], &cell.arcs().unwrap(), &cell.stable_states().unwrap()).unwrap();
+    (cell, deck)
+}
+
+// the largest step of the one-point run: 0.5 ns start, 1/0.6 of the 0.1 ns slew, 1.5 ns and 100 ns for each pF
+fn first_largest_step() -> f64 {
+    (0.5e-9 + 0.1e-9 / 0.6 + 1.5e-9 + 100e-9 * 0.01) / 300.0
+}
+
+// the last field of every tran line
+fn largest_steps(text: &str) -> Vec<f64> {
+    text.lines().filter(|line| line.starts_with("tran ")).map(|line| line.split_whitespace().last().unwrap().parse().unwrap()).collect()
+}
+
+fn near(a: f64, b: f64) -> bool {
+    (a - b).abs() <= 1e-9 * b.abs()
+}
+
+#[test]
+fn an_output_edge_under_twenty_largest_steps_is_run_again_at_a_twentieth_of_it() {
+    let (cell, deck) = inverter_deck();
+    let (arcs, states) = (cell.arcs().unwrap(), cell.stable_states().unwrap());
+    let first = largest_steps(&deck.text);
+    assert!(first.len() == 2 && first.iter().all(|step| near(*step, first_largest_step())), "{first:?}");
+    let edge = 20.0 * first_largest_step();
+    let mut results = Results::default();
+    results.arcs.insert((0, 0, 0), ArcFigures { transition: edge * 0.99, ..figures(1e-10) });
+    results.arcs.insert((1, 0, 0), ArcFigures { transition: edge * 1.01, ..figures(1e-10) });
+    let fine = sim::refine(&deck, &results, &cell, &typical(), &one_point(), &arcs, &states).unwrap().expect("no arc run again");
+    assert_eq!(fine.jobs, [sim::Job::Arc { arc: 0, slew: 0, load: 0 }]);
+    assert_eq!(fine.steps, [Some(edge * 0.99 / sim::EDGE_STEPS)]);
+    let again = largest_steps(&fine.text);
+    assert!(again.len() == 1 && near(again[0], edge * 0.99 / 20.0), "{again:?}");
+    assert!(fine.text.starts_with(&deck.head) && !fine.text.contains("\nop\n"));
+
+    // both edges long enough: nothing again; an arc without a first run is an error
+    results.arcs.insert((0, 0, 0), ArcFigures { transition: edge * 1.01, ..figures(1e-10) });
+    assert!(sim::refine(&deck, &results, &cell, &typical(), &one_point(), &arcs, &states).unwrap().is_none());
+    results.arcs.remove(&(1, 0, 0));
+    fails(sim::refine(&deck, &results, &cell, &typical(), &one_point(), &arcs, &states), &["test_inv", "no first run of arc 1"]);
+}
+
+#[test]
+fn a_fine_run_is_read_as_the_first() {
+    let (cell, deck) = inverter_deck();
+    let (arcs, states) = (cell.arcs().unwrap(), cell.stable_states().unwrap());
+    let mut results = Results::default();
+    results.arcs.insert((0, 0, 0), ArcFigures { transition: 1e-11, ..figures(1e-10) });
+    results.arcs.insert((1, 0, 0), ArcFigures { transition: 1e-11, ..figures(1e-10) });
+    let fine = sim::refine(&deck, &results, &cell, &typical(), &one_point(), &arcs, &states).unwrap().unwrap();
+    assert_eq!(fine.jobs.len(), 2);
+    // the first two runs of the case log are those of the two arcs
+    let log = std::fs::read_to_string(case("inv.txt")).unwrap();
+    let arcs_only = &log[..log.find("@ 2").unwrap()];
+    let again = sim::parse(arcs_only, "inv.txt", &cell, &typical(), &one_point(), &arcs, &states, &fine.jobs).unwrap();
+    assert_eq!(again.arcs.len(), 2);
+    assert!(again.leakage.is_empty());
+    fails(sim::parse(&log, "inv.txt", &cell, &typical(), &one_point(), &arcs, &states, &fine.jobs), &["inv.txt", "run 2 is not expected"]);
+}
