@@ -115,11 +115,13 @@ Index grids
 -----------
 
 Input transitions run from 0.01 ns to 1.5 ns. Loads run from 0.5 fF to 0.28 pF for each um of nfet width that
-drives the output, 0.182 pF for the 0.65 um output nfet of every cell drawn so far, where the output transition
-nears 1.5 ns. Each index has six base points in a geometric series, and five candidate points between them are
-simulated as well. A candidate is kept where a straight line between its neighbours misses its value by more than
-2% and more than 1 ps in any delay or transition table of the cell, first along the slews at the base loads, then
-along the loads at the kept slews. The tables of one cell share one grid, with the template named after the cell.
+drives the output, where the output transition nears 1.5 ns. That is 0.182 pF for the 0.65 um output nfet of every
+drive-1 cell but ncl_th22n_1, and 0.364 pF for the 1.3 um of ncl_th22_2 and ncl_buf_2. ncl_th22n_1 counts its reset
+nfet as well, so its loads run to 0.364 pF, where Q rises in 9.25 ns at tt_025C_1v80 and 12.4 ns at ss_100C_1v60
+through its two series pfets. Each index has six base points in a geometric series, and five candidate points
+between them are simulated as well. A candidate is kept where a straight line between its neighbours misses its
+value by more than 2% and more than 1 ps in any delay or transition table of the cell, first along the slews at the
+base loads, then along the loads at the kept slews. The tables of one cell share one grid, with the template named after the cell.
 
 The search runs in ``make liberty`` alone, which renews the committed grids together with the Liberty files.
 ``make characterise``, the step of ``make check``, passes ``--grids lib`` and sweeps each cell and corner at exactly

@@ -358,3 +358,7 @@ Cases filed against the library
      - Three ncl_th12_1 rise transitions at 0.5 fF missed 5% or 2 ps, read from few coarse steps.
      - Short output edges run again at a 20th of their transition.
      - ``make fine-step``
+   * - F2
+     - Two pages put ncl_th22n_1's largest load where its transition nears 1.5 ns, but Q rises in 9.25 ns there.
+     - The grid text and the datasheet generator give that rise.
+     - ``tests/test_datasheet.py``

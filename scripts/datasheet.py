@@ -38,6 +38,7 @@ def read_corner(path, library, name):
         raise Failure(f"{path}:{cell.line}: cell {name} has no area")
     data["dont_use"] = cell.value("dont_use") == "true"
     data["leakage"] = cell.value("cell_leakage_power")
+    data["max_transition"] = library.value("default_max_transition")
     data["states"] = []
     for group in cell.find("leakage_power"):
         if group.value("value") is None:
@@ -55,7 +56,8 @@ def read_corner(path, library, name):
         if direction not in ("input", "output"):
             raise Failure(f"{path}:{pin.line}: pin {pin.arguments[0]} of {name} has direction {direction}")
         data["pins"].append({"name": pin.arguments[0], "direction": direction, "capacitance": pin.value("capacitance"),
-                             "max_capacitance": pin.value("max_capacitance"), "function": pin.value("function")})
+                             "max_capacitance": pin.value("max_capacitance"), "function": pin.value("function"),
+                             "slowest": slowest_edges(path, library, pin)})
         if direction == "output":
             data["arcs"] += arcs(path, library, pin)
             data["timing"] += len(pin.find("timing"))
@@ -91,6 +93,23 @@ def arcs(path, library, pin):
                     raise Failure(f"{path}:{timing.line}: the tables of {arc} do not share one grid")
                 points.append((picked[0][0], picked[0][1], [value[2] for value in picked]))
             found.append({"pin": related, "when": when, "edge": edge, "points": points})
+    return found
+
+
+# the greatest transition of each edge over every slew and timing group, at the load nearest max_capacitance
+def slowest_edges(path, library, pin):
+    limit = pin.value("max_capacitance")
+    found = {}
+    if limit is None:
+        return found
+    for timing in pin.find("timing"):
+        for edge in EDGES:
+            for group in timing.find(f"{edge}_transition"):
+                table = read_table(path, library, group)
+                slews = table["indices"][0] if table["slew_first"] else table["indices"][1]
+                for slew in slews:
+                    value = float(entry(table, float(slew), float(limit))[2])
+                    found[edge] = max(found.get(edge, value), value)
     return found
 
 
@@ -485,12 +504,35 @@ def pins_section(corners):
         limits = [next((other["max_capacitance"] for other in corner["pins"] if other["name"] == pin["name"]), None)
                   for corner in corners]
         if all(limits):
+            beyond = beyond_max_transition(pin["name"], corners)
             if len(set(limits)) == 1:
-                lines += [f"The largest load on {pin['name']} is {limits[0]} pF at every corner (``max_capacitance``).", ""]
+                lines += [f"The largest load on {pin['name']} is {limits[0]} pF at every corner (``max_capacitance``){beyond}.", ""]
             else:
                 each = listed(f"{limit} pF at {corner['corner']}" for limit, corner in zip(limits, corners))
-                lines += [f"The largest load on {pin['name']} is {each} (``max_capacitance``).", ""]
+                lines += [f"The largest load on {pin['name']} is {each} (``max_capacitance``){beyond}.", ""]
     return lines
+
+
+# an edge is named where its slowest transition at the largest load exceeds default_max_transition at every corner;
+# at the slow corner alone most cells end a few percent over it
+def beyond_max_transition(name, corners):
+    bounds = [corner["max_transition"] for corner in corners]
+    if not all(bounds):
+        return ""
+    parts = []
+    for edge, verb in zip(EDGES, ["rises", "falls"]):
+        figures = [next((other["slowest"].get(edge) for other in corner["pins"] if other["name"] == name), None)
+                   for corner in corners]
+        if all(figure is not None and figure > float(bound) for figure, bound in zip(figures, bounds)):
+            if not parts:
+                parts.append(f"{verb} in " + listed(f"{figure:.3g} ns at {corner['corner']}" for figure, corner in zip(figures, corners)))
+            else:
+                parts.append(f"{verb} in " + listed(f"{figure:.3g}" for figure in figures) + " ns")
+    if not parts:
+        return ""
+    bound = listed(sorted(set(bounds)))
+    return f", where {name} " + ", and ".join(parts) + f", beyond the library's default_max_transition of {bound} ns"
+
 
 
 def size_section(corners, lef, order, devices, schematic_path, order_path):

@@ -163,6 +163,46 @@ def test_page_names_its_sources_and_run():
     assert "commit" not in good_page(), "a page without --run names a commit"
 
 
+def with_bound(source, bound, swaps=()):
+    """A copy of a test Liberty file with a default_max_transition and some values replaced."""
+    with open(source) as file:
+        text = file.read().replace("  delay_model : table_lookup;", f"  delay_model : table_lookup;\n  default_max_transition : {bound};")
+    for old, new in swaps:
+        assert old in text, old
+        text = text.replace(old, new)
+    path = os.path.join(work, f"bound_{len(os.listdir(work))}_{os.path.basename(source)}")
+    with open(path, "w") as file:
+        file.write(text)
+    return path
+
+
+def largest_load_sentence(libs):
+    code, out, pages = run("test_th22", libs=libs)
+    assert code == 0, out
+    return next(line for line in pages["test_th22.rst"].splitlines() if line.startswith("The largest load on Q"))
+
+
+def test_an_edge_beyond_the_max_transition_at_every_corner_is_named():
+    # the rise at 0.2 pF is 3.45 ns at tt and 13.45 ns at ss, the fall 4.45 and 14.45 ns
+    sentence = largest_load_sentence([with_bound(TYPICAL, 3.4), with_bound(SLOW, 3.4)])
+    assert sentence == ("The largest load on Q is 0.2 pF at every corner (``max_capacitance``), where Q rises in 3.45 ns "
+                        "at tt_test and 13.4 ns at ss_test, and falls in 4.45 and 14.4 ns, beyond the library's "
+                        "default_max_transition of 3.4 ns."), sentence
+    # within the bound at tt: the rise is not named
+    sentence = largest_load_sentence([with_bound(TYPICAL, 4), with_bound(SLOW, 4)])
+    assert "where Q falls in 4.45 ns at tt_test and 14.4 ns at ss_test, beyond" in sentence and "rises" not in sentence, sentence
+    assert largest_load_sentence([TYPICAL, SLOW]).endswith("(``max_capacitance``)."), "named without a bound"
+
+
+def test_the_slowest_transition_is_taken_over_the_slews_in_either_order():
+    # the greatest entry at 0.2 pF in the last slew row, then in the first
+    last = largest_load_sentence([with_bound(TYPICAL, 3.4), with_bound(SLOW, 3.4)])
+    first = largest_load_sentence([with_bound(TYPICAL, 3.4, [("3.11, 3.12, 3.13, 3.14, 3.15", "3.11, 3.12, 3.13, 3.14, 3.95")]),
+                                   with_bound(SLOW, 3.4, [('"13.15, 13.25, 13.35, 13.45"', '"13.95, 13.25, 13.35, 13.45"')])])
+    assert "rises in 3.45 ns at tt_test and 13.4 ns at ss_test" in last, last
+    assert "rises in 3.95 ns at tt_test and 13.9 ns at ss_test" in first, first
+
+
 def test_tap_page_without_timing():
     code, out, pages = run("test_tap")
     assert code == 0, out
