@@ -107,8 +107,8 @@ transition of the first run, and its figures replace those of the first run.
 ``make fine-step`` simulates the 17 entries of ``tests/cases/fine_step/library.toml`` again with the same stimulus
 and measures at a fixed largest step of 0.25 ps, and fails where a committed Liberty entry lies outside the greater
 of 5% and 2 ps of that figure. The entries cover every logic cell, both corners, delays and transitions of both
-output edges, and the least and greatest slews and loads. In ``make fine-step`` on the Liberty files of this
-change, before commit, no entry was outside. The largest errors were 0.04% of a delay (0.40 ps, ncl_buf_2 falling
+output edges, and the least and greatest slews and loads. In ``make fine-step`` of the CI run of commit da75b94 no
+entry was outside. The largest errors were 0.04% of a delay (0.40 ps, ncl_buf_2 falling
 at 0.364 pF at ss_100C_1v60) and 0.28% of a transition (0.10 ps, the first entry).
 
 Index grids
@@ -144,24 +144,25 @@ Figures
      - search (``make liberty``)
      - committed grids (``make characterise``)
    * - ngspice processes started
-     - 10, one for each of the five logic cells and two corners
-     - 10
+     - 42, one for each of the eleven logic cells and ncl_tie_1 at each corner, and a second for each logic cell
+       and corner
+     - 42
    * - sweep points at tt_025C_1v80
-     - 3,178 (ncl_inv_1 244, ncl_th12_1 488, ncl_th22_1 490, ncl_th22n_1 978, ncl_th22d_1 978)
-     - 1,888 (222, 260, 202, 738, 466)
+     - 6,751 (ncl_inv_1 244, ncl_th12_1 488, ncl_th22_1 490, ncl_th22_2 490, ncl_th22n_1 978, ncl_th22d_1 978,
+       ncl_th23_1 1,100, ncl_th33_1 740, ncl_th44_1 998, ncl_buf_2 244, ncl_tie_1 1), 6,386 of them run again
+     - 3,435 (222, 260, 202, 234, 738, 466, 452, 308, 422, 130, 1), 3,118 run again
    * - sweep points at ss_100C_1v60
-     - 3,178, as at tt_025C_1v80
-     - 1,724 (182, 200, 202, 738, 402)
-   * - time, six cells at two corners on two workers
-     - 477 s, the processes taking 951 s together
-     - 171 s, the processes taking 342 s together
+     - 6,751, as at tt_025C_1v80, 5,214 run again
+     - 3,071 (182, 200, 202, 202, 738, 402, 398, 272, 374, 100, 1), 2,318 run again
+   * - time, twelve cells at two corners on two workers
+     - 1,786 s, the processes taking 3,550 s together
+     - 865 s, the processes taking 1,725 s together
 
-The search figures are those of ``make characterise WORKERS=2`` on a copy of commit 759338a, whose target then ran
-the search. The committed-grid figures are those of ``make characterise WORKERS=2`` on a copy of the same commit with
-this change, before commit, on the same extracted netlists. Both ran on the development machine while other jobs
-shared it, and the times are printed by the command itself. Each run wrote Liberty files identical byte for byte to
-the committed ``lib/ncl_*.lib``, and ``signoff run signoff/ncl.toml --only rebuilt`` passed after the second. The
-committed grids hold 8 to 11 slews and 6 to 10 loads a cell, against the 11 by 11 candidate points that the search
+Both columns are runs of the characteriser of commit da75b94 with ``--workers 2`` pinned to two cores
+of the development machine while other jobs shared it, on the extracted netlists of ``make extract``. The times are
+printed by the command itself. The committed-grid run wrote Liberty files identical byte for byte to the committed
+``lib/ncl_*.lib``. The search kept other bend points than the committed grids, which were not renewed with it. The
+committed grids hold 7 to 11 slews and 6 to 10 loads a cell, against the 11 by 11 candidate points that the search
 sweeps for every arc. The tap and the fill have no logic, so each is written with its area and supply pins only and
 is marked ``dont_use``.
 
@@ -204,9 +205,8 @@ entry is the one nearest 0.04 ns and 0.005 pF.
      - 330
      - 0.88
 
-The figures are those of ``make hand`` on the Liberty files of this change, before commit, at 0.02724 ns and
-0.005289 pF. The fall is the slower edge because the set network lifts the inner node through two
-0.42 um pfets in series.
+The figures are those of ``make hand`` in the CI run of commit da75b94, at 0.02724 ns and 0.005289 pF. The fall is
+the slower edge because the set network lifts the inner node through two 0.42 um pfets in series.
 
 Tests
 -----

@@ -30,7 +30,7 @@ building anything when any other tool or kit file is missing, naming each one.
 | `make ordering` | the ordering study over the generated networks and the cells, written to `doc/studies/ordering.rst` |
 | `make routing` | the routing study: the three families of `tests/cases/networks/families.toml` (the 200 generated networks, 117 NCL threshold gates and 48 folded stacks), each against its own bound, and every network that routes through signoff's drc, lvs and lef, written to `doc/studies/routing.rst` (not part of `make check`, since a failing network can take minutes) |
 | `make networks` | the 20 networks of `signoff/networks.toml` synthesised apart and run through `signoff run signoff/networks.toml --only drc,abutment,lvs,lef` |
-| `make characterise` | Liberty of both corners into `build/lib` at the index grids of the committed `lib/*.lib`, one ngspice process for each cell and corner (`WORKERS=N`, `doc/characterisation.rst`) |
+| `make characterise` | Liberty of both corners into `build/lib` at the index grids of the committed `lib/*.lib`, one ngspice process for each cell and corner and a second for the arcs whose output edge is short against the largest step (`WORKERS=N`, `doc/characterisation.rst`) |
 | `make fine-step` | the Liberty entries of `tests/cases/fine_step/library.toml` simulated again at a fixed 0.25 ps largest step with the characteriser's stimulus, each within 5% or 2 ps of that figure (`doc/characterisation.rst`) |
 | `make liberty` | searches each cell's index grid afresh and renews the committed `lib/*.lib` and the specify blocks of `cells/*.v` |
 | `make tie-fill` | the tests of the tie bench's judge and of the fill check, and the fill's wells and implants beside ncl_inv_1's |
@@ -120,7 +120,10 @@ ring holds ncl_th22d_1 and ncl_th23_1, and one spare of each gate tied by ncl_ti
 
 A figure whose run is "the CI run of commit e109500" comes from `.ci/run` on a clean clone of commit e109500 with only PATH set and an empty
 HOME, pinned to two cores (`taskset -c 6,7`) of the development machine while other jobs shared it. It passed, with
-`make check` taking 1544 s.
+`make check` taking 1544 s. "The CI run of commit da75b94" is the same on commit da75b94, whose characteriser runs
+short output edges again at a finer step, with `make check` taking 1887 s. Its signoff verdict is that of e109500,
+and the figures below that name e109500 were not all read again from it. adder4's paths in the block are 3.162 and
+5.093 ns there, against 3.166 and 5.092 ns, and the slice's Liberty sum is 1.691 ns against 1.693 ns.
 
 | figure | value | run |
 |---|---|---|
@@ -140,8 +143,9 @@ HOME, pinned to two cores (`taskset -c 6,7`) of the development machine while ot
 | the folded AND and the folded NOR4 of `tests/cases/router` | both written and clean in drc, lvs and lef with the outline check of commit 6146c94; the AND left a met1 sliver (m1.1) before it | `cargo test --release --locked --test router` |
 | planted faults caught | 15 of 15 written: `th22n_swap_a_rst`, `drop_second_contact`, `diff_end_at_kit_minimum`, `merge_across_break`, `narrow_break`, `remove_hold_network` and `remove_hold_network_th33` each against the disturbance and the retention rows, `slice_sum_swapped`, `slice_th22n_hold_removed`, `adder4_cin_t_open`, `adder4_xnor`, `adder4_self_gated`, `serial_carry_null` | `signoff run signoff/ncl.toml` in the CI run of commit e109500 |
 | drawn checks of the thirteen cells and the slice, logic, liberty and arcs of the eleven logic cells at both corners | pass (drc 14, lvs 28, lef 42, logic 60 of 61 with the tap's bench open as a `tool:` row, liberty 140, arcs 359 items) | as above |
-| characterisation of the thirteen cells at both corners in CI, at the committed index grids | 426 s on two cores | the CI run of commit e109500 |
-| TH22 A to Q delay at 0.027 ns and 5.3 fF, tt | rise 151 ps beside a hand estimate of 163 ps, fall 329 ps beside 376 ps (`doc/characterisation.rst`) | `make hand` in the CI run of commit e109500 |
+| characterisation of the thirteen cells at both corners in CI, at the committed index grids | 744 s on two cores, 42 ngspice processes, 5,436 of the 6,506 sweep points run again at a finer step; 426 s before, with 22 processes and no second run | the CI run of commit da75b94, and of e109500 before |
+| Liberty entries simulated again at a fixed 0.25 ps largest step, 17 entries over every logic cell and both corners (bound the greater of 5% and 2 ps) | 17 of 17 within, the largest errors 0.04% of a delay and 0.28% of a transition; 3 of 17 outside on the Liberty files of commit de0e5a9, the ncl_th12_1 rise transitions at 0.5 fF up to 3.09 ps off | `make fine-step` in the CI run of commit da75b94, and at commit d5791bc before |
+| TH22 A to Q delay at 0.027 ns and 5.3 fF, tt | rise 151 ps beside a hand estimate of 163 ps, fall 330 ps beside 376 ps (`doc/characterisation.rst`) | `make hand` in the CI run of commit da75b94 |
 | least input disturbance that upsets a hold state (bound at least 0.75 V), least over both corners | ncl_th22_1 0.797 V, ncl_th22n_1 0.800 V, ncl_th22d_1 0.788 V, ncl_th22_2 0.772 V, ncl_th23_1 0.791 V, ncl_th33_1 0.803 V, ncl_th44_1 0.806 V, all at ss (`doc/benches.rst`) | `signoff run signoff/ncl.toml` in the CI run of commit e109500 |
 | drift of the inner node over 20 us in a hold state (bound at most 10 mV) | at most 0.011 mV (ncl_th23_1), all seven cells at both corners | as above |
 | the disturbance beside each state's static trip (a slow ramp of the pulsed input) | every state of the three TH22 cells agrees within 2 mV below and 20 mV above the trip; ncl_th22_1 at tt 0.8262 V against 0.8240 V | `make hold` in the CI run of commit e109500 |
@@ -180,36 +184,37 @@ orders of commit 6146c94 took ncl_th22d_1 from 13 to 12 sites. The other cells k
 
 ## CI time
 
-`.ci/run` on a clean clone of commit e109500 with only PATH set and an empty HOME, pinned to two cores
-(`taskset -c 6,7`) of the development machine while other jobs shared it, passed with `make check` taking 1544 s,
+`.ci/run` on a clean clone of commit da75b94 with only PATH set and an empty HOME, pinned to two cores
+(`taskset -c 6,7`) of the development machine while other jobs shared it, passed with `make check` taking 1887 s,
 against a limit of 60 min. The steps took the following.
 
 | step | time (s) |
 |---|---|
-| cells: fetch the crates, build the synthesiser and the characteriser, synthesise and stream the thirteen cells | 116 |
-| test: unit, reader, bad-input, rebuild, room, widening, fill, router, study, characteriser and specify tests, and the datasheet tests | 57 |
-| udp: every model against its logic in Icarus | 0 |
-| taps: the tap implant and tie checks and their tests | 9 |
-| tie-fill: the tie judge's and fill check's tests and the fill's wells and implants | 3 |
-| relaxed: the relaxed-rule deck and its tests | 5 |
-| pins: the pin-access test and its tests | 45 |
-| contacts: the contact study beside the kit's cells | 5 |
-| ordering: the ordering study over 213 netlists | 36 |
-| networks: 20 generated networks synthesised and through drc, abutment, lvs and lef | 54 |
-| characterise: `signoff extract` and 22 ngspice processes on two workers, 6,506 sweep points at the committed grids | 426 |
+| cells: fetch the crates, build the synthesiser and the characteriser, synthesise and stream the thirteen cells | 131 |
+| test: unit, reader, bad-input, rebuild, room, widening, fill, router, study, characteriser, fine-step and specify tests, and the datasheet tests | 101 |
+| udp: every model against its logic in Icarus | 1 |
+| taps: the tap implant and tie checks and their tests | 10 |
+| tie-fill: the tie judge's and fill check's tests and the fill's wells and implants | 4 |
+| relaxed: the relaxed-rule deck and its tests | 6 |
+| pins: the pin-access test and its tests | 49 |
+| contacts: the contact study beside the kit's cells | 4 |
+| ordering: the ordering study over 213 netlists | 27 |
+| networks: 20 generated networks synthesised and through drc, abutment, lvs and lef | 46 |
+| characterise: `signoff extract` and 42 ngspice processes on two workers, 6,506 sweep points at the committed grids and 5,436 of them again at a finer step | 744 |
+| fine-step: 17 Liberty entries simulated again at a fixed 0.25 ps largest step | 48 |
 | models: the specify blocks against the committed Liberty | 0 |
-| hand: the TH22 hand estimate and its tests | 7 |
-| kit: the kit comparison of four pairs, the kit side against its Liberty, and their tests | 68 |
-| adder4-netlist: the committed Verilog of adder4, the slice and the block against their generator | 1 |
-| block: Yosys, OpenROAD, the GDS and timing of `adder_block` | 70 |
+| hand: the TH22 hand estimate and its tests | 6 |
+| kit: the kit comparison of four pairs, the kit side against its Liberty, and their tests | 60 |
+| adder4-netlist: the committed Verilog of adder4, the slice and the block against their generator | 0 |
+| block: Yosys, OpenROAD, the GDS and timing of `adder_block` | 79 |
 | cell-count: every library cell in the synthesised netlist and the DEF, and the tests | 1 |
 | block-second: the block's paths and area beside their sums, and the tests | 5 |
-| slice: the slice's flow | 14 |
+| slice: the slice's flow | 13 |
 | slice-bench: the tests of the slice bench's judge and hand sum | 2 |
-| icarus: the Icarus benches of adder4 and the bit-serial adder, and their tests | 15 |
-| signoff: `signoff run signoff/ncl.toml` with 15 planted faults | 584 |
+| icarus: the Icarus benches of adder4 and the bit-serial adder, and their tests | 14 |
+| signoff: `signoff run signoff/ncl.toml` with 15 planted faults | 519 |
 | slice-hand: the slice's DATA cycle beside its Liberty sum | 0 |
-| hold: the hold benches' second checks and their tests | 21 |
+| hold: the hold benches' second checks and their tests | 17 |
 | block-devices: the routed lvs device count beside the cells' schematics | 0 |
 
 ## Documents
