@@ -72,12 +72,19 @@ pub struct Prepared {
     pub deck: sim::Deck,
 }
 
-// a committed grid is swept as it is, otherwise the candidate grid is swept and searched for bends
-pub fn prepare(cell: &Cell, corner: &Corner, netlist_path: &Path, committed: Option<&Grid>) -> Result<Prepared, String> {
+// the extracted netlist with every pin of the cell, and its full path for a deck run in another folder
+pub fn netlist_of(cell: &Cell, netlist_path: &Path) -> Result<(netlist::Netlist, std::path::PathBuf), String> {
     let mut pins = cell.inputs.clone();
     pins.extend(cell.output.clone());
     pins.extend(cell.constants().iter().map(|(pin, _)| pin.clone()));
     let netlist = netlist::read(netlist_path, &cell.name, &pins, cell.output.as_deref())?;
+    let full = std::fs::canonicalize(netlist_path).map_err(|error| format!("{}: {error}", netlist_path.display()))?;
+    Ok((netlist, full))
+}
+
+// a committed grid is swept as it is, otherwise the candidate grid is swept and searched for bends
+pub fn prepare(cell: &Cell, corner: &Corner, netlist_path: &Path, committed: Option<&Grid>) -> Result<Prepared, String> {
+    let (netlist, netlist_path) = netlist_of(cell, netlist_path)?;
     let candidates = Grid::candidates(netlist.output_nfet_width);
     let sweep = match committed {
         Some(committed) => Sweep::committed(&candidates, committed, REFERENCE_SLEW, REFERENCE_LOAD),
@@ -85,7 +92,6 @@ pub fn prepare(cell: &Cell, corner: &Corner, netlist_path: &Path, committed: Opt
     };
     let arcs = cell.arcs()?;
     let states = cell.stable_states()?;
-    let netlist_path = std::fs::canonicalize(netlist_path).map_err(|error| format!("{}: {error}", netlist_path.display()))?;
     let deck = sim::deck(cell, corner, &netlist_path, &netlist.ports, &sweep.grid, &sweep.points, &arcs, &states)?;
     Ok(Prepared { sweep, arcs, states, deck })
 }

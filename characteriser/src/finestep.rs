@@ -1,9 +1,8 @@
 use crate::cells::{self, Cell};
-use crate::characterise::slowest;
+use crate::characterise::{self, slowest};
 use crate::corner::{self, Corner};
-use crate::grid::Grid;
+use crate::grid::{same, Grid};
 use crate::libread::{self, Group};
-use crate::netlist;
 use crate::sim::{self, Job};
 use serde::Deserialize;
 use std::path::{Path, PathBuf};
@@ -95,10 +94,6 @@ pub fn read_entries(path: &Path) -> Result<(f64, Vec<Entry>), String> {
     Ok((read.largest_step_ps * 1e-12, read.entry))
 }
 
-fn same(a: f64, b: f64) -> bool {
-    (a - b).abs() <= 1e-9 * a.abs().max(b.abs())
-}
-
 // the entry's value in seconds from a parsed library, which must hold it at an index point
 pub fn liberty_value(library: &Group, file: &str, entry: &Entry) -> Result<f64, String> {
     let what = entry.describe();
@@ -160,10 +155,7 @@ pub struct Options {
 
 // one entry at the fixed step: the fine figure in seconds
 fn simulate(entry: &Entry, cell: &Cell, corner: &Corner, netlist_path: &Path, step: f64, folder: &Path, stem: &str) -> Result<f64, String> {
-    let mut pins = cell.inputs.clone();
-    pins.extend(cell.output.clone());
-    let netlist = netlist::read(netlist_path, &cell.name, &pins, cell.output.as_deref())?;
-    let netlist_path = std::fs::canonicalize(netlist_path).map_err(|error| format!("{}: {error}", netlist_path.display()))?;
+    let (netlist, netlist_path) = characterise::netlist_of(cell, netlist_path)?;
     let arcs = cell.arcs()?;
     let states = cell.stable_states()?;
     let members = members(cell, entry)?;

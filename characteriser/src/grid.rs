@@ -84,7 +84,8 @@ pub fn keep(grid: &Grid, tables: &[Vec<Vec<f64>>]) -> (Vec<usize>, Vec<usize>) {
     (slews, loads)
 }
 
-fn same(a: f64, b: f64) -> bool {
+// index values equal but for rounding in the last digits
+pub fn same(a: f64, b: f64) -> bool {
     (a - b).abs() <= 1e-9 * a.abs().max(b.abs())
 }
 

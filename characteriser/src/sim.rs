@@ -128,7 +128,7 @@ fn ramp_and_stop(grid: &Grid, slew: usize, load: usize) -> (f64, f64) {
     (ramp, ARC_START + ramp + TAIL + TAIL_PER_PF * load * 1e12)
 }
 
-pub fn largest_step(stop: f64, bound: Option<f64>) -> f64 {
+fn largest_step(stop: f64, bound: Option<f64>) -> f64 {
     let share = stop / STEPS_LEAST;
     bound.map_or(share, |bound| bound.min(share))
 }
